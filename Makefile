@@ -1,0 +1,53 @@
+# sicfwd
+
+PYTHON_VENV := .venv/bin/python
+CORNER ?= tt
+BENCH ?= zin
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export TMPDIR ?= /tmp
+
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners clean
+
+all: lane
+
+$(PYTHON_VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# Main job: long route at the typical corner, with its eye plot
+lane: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.lane --route long --corner tt --plot doc/plots/eye_long_tt.png
+
+lane-short: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.lane --route short --corner tt
+
+# Tests, then every signoff configuration, then the open items
+test: pytest signoff pending
+
+pytest: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m pytest -v tests
+
+signoff: $(PYTHON_VENV)
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Route models from their cross-sections
+channel: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.channel
+	$(PYTHON_VENV) -m sicfwd.channel --plot doc/plots/channel_loss.png
+
+# One bench deck at one corner, outside signoff
+bench: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.kit benches/$(BENCH).sp --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* clock receiver
+
+.subckt clock_rx in clk clkb vdd vss
+
+* threshold stages
+* Both copy the ratio of the TIA first inverter (lvt 4/0.15, pfet 8/0.15), so the replica
+* that the clock offset loop holds in sets their trip point and the duty cycle.
+xsense_up sensed in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsense_down sensed in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit only, two units on the first stage more than doubled its duty spread over corners
+xgain_up gained sensed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgain_down gained sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* taper
+* weak pfet of 6.5 um fingers centres the odd clock phase at the lanes, within 2 ps at tt
+xpre_up pre gained vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=3 ad=3.77 as=3.77 pd=27.16 ps=27.16
+xpre_down pre gained vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* launch keeps the 8 um pfet fingers of the first stages
+xlaunch_up launch pre vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xlaunch_down launch pre vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* phase splitter
+* 10 um pfet fingers balance rise and fall, so clkb stays the complement of clk
+xearly_up early launch vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xearly_down early launch vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* pass gate matched to the early inverter delay, clk and clkb cross within 5 ps at tt
+xpass_n launch vdd early_b vss sky130_fd_pr__nfet_01v8_lvt w=16.5 l=0.15 nf=3 ad=3.19 as=3.19 pd=23.16 ps=23.16
+xpass_p launch vss early_b vdd sky130_fd_pr__pfet_01v8 w=41.25 l=0.15 nf=3 ad=7.975 as=7.975 pd=56.16 ps=56.16
+* keepers pull early and early_b into step
+xkeep_up early_b early vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkeep_down early_b early vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkeep_b_up early early_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkeep_b_down early early_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drivers
+* clk is high while in is above the trip point
+* sixteen units for the 2 mm spine and sixteen lane inputs, about 450 fF
+xclk_up clk early vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xclk_down clk early vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xclkb_up clkb early_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xclkb_down clkb early_b vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+.ends clock_rx

@@ -1,0 +1,63 @@
+* offset correction loop
+
+.subckt dcoc sense vref inject mean fast iref vdd vss
+
+* mode control
+xnfastinverter fast_low fast vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfastinverter fast_low fast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail switch turns off over about 4 ns after the output switch opens, so the collapsing pair neither reaches the summing node nor kicks vref.
+xnfastdelay fast_late fast_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfastdelay fast_late fast_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias from iref
+xnreference iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The fast tail couples its switching edge into iref, so the other mirrors take their gate bias through a 20 ns filter.
+xrquiet iref quiet_bias vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcquiet quiet_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xnslowsource slow_bias quiet_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 40 fingers against one set the 1/40 step by layout
+xpslowbias slow_bias slow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=40 ad=2.9 as=3.045 pd=31.6 ps=33.18
+xpslowcopy slow_tail_bias slow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnslowtailbias slow_tail_bias slow_tail_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense filter
+* 545 kohm and 250 fF put the tracking filter near 1.2 MHz, so that the weak-inversion pair sees little data ripple
+xrfilter sense mean vss sky130_fd_pr__res_xhigh_po w=0.35 l=74
+xnfilter sense fast mean vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfilter sense fast_low mean vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcfilter mean vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* slow transconductor
+* 12 nA of tail current holds the pair near 0.15 uS, which sets the tracking corner below 20 kHz
+xnslowtail slow_tail slow_tail_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnslowsense slow_mirror mean slow_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnslowreference summing vref slow_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpslowmirror slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpslowoutput summing slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fast transconductor
+* 125 uA tail, on only while fast is high
+xnfasttail fast_tail iref fast_enable vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xnfastenable fast_enable fast_late vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xnfastsense fast_mirror mean fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xnfastreference fast_output vref fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* output switch, so that the idle lvt pair leaks nothing into the summing node
+xnfastswitch fast_output fast summing vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfastswitch fast_output fast_low summing vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfastmirror fast_mirror fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpfastoutput fast_output fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* miller integrator
+* The output stage runs at the current density of the fast mirror, so the summing node rests where the fast pair is balanced.
+xpintegrator integrator summing vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnintegrator integrator quiet_bias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+* 16 um x 16 um mim, about 0.5 pF, with a 9 kohm zero-nulling resistor
+xrzero summing zero vss sky130_fd_pr__res_high_po w=0.35 l=8
+xcintegrator zero integrator sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* current injector
+* The injector is an inverter whose output sits on the tia input. It sources or sinks up to about 0.8 mA and burns little when the offset is small.
+xninject inject integrator vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpinject inject integrator vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+.ends dcoc

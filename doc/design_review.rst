@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of the lane was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand and simulated nothing. A second reading of the plan and the specification added cases R1 to R4. Each finding below held for the plan. The table gives the failing case, its severity, the fix that is built or planned, and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model mapped a deskew code to a phase from the step alone, without the clock path's insertion delay (about 500 ps at tt, up to 860 ps at ss), so trained codes put the slicers 0.25 UI off centre at ss and ff.
+     - serious
+     - The model bench simulates the delay from the clock TIA input to the slicer clock at every code, against the data path, at its corner.
+     - Not built yet: the model bench. Until then the lane takes its deskew code from a short transistor run of the clock path against the data path at the same corner (``sicfwd/lane.py``, probe run).
+   * - 2
+     - A 6-bit line of 880 ps at tt gave 550 to 630 ps at ff, less than 1 UI plus the eye, so the search centred a cut window.
+     - serious
+     - A 7-bit line with at least 1000 ps at ff, and windows must have errors on both sides.
+     - The deskew line is 7-bit (``circuits/deskew_line.sp``). The deskew bench's range at ff and the logic-bench sweep are not built yet.
+   * - 3
+     - Training counted decisions made before the code changed, so the trim search ended 38 mV off.
+     - serious
+     - A settle time after every code write (register, default 8 words), and the model carries the analog latency.
+     - Not built yet: the logic and its bench.
+   * - 4
+     - A lane at 1e-4 BER passed deskew with a one-code window.
+     - serious
+     - A window needs at least 4 codes and errors on both sides, and its width is reported.
+     - Not built yet: the logic bench.
+   * - 5
+     - The clock path had no offset or duty control, and a far die at 1.71 V against a near die at 1.89 V gave 25 ps of duty error.
+     - serious
+     - The clock TIA has its own dcoc loop against a replica of the squarer threshold, the deskew loads are equal on both edges, and the corners carry vdd_far at the other end of its range.
+     - Built in ``lane/clock_path.sp`` and ``circuits/clock_rx.sp``; the corners carry vdd_far. The duty error in the model bench is not built yet.
+   * - 6
+     - Both 1:4 trees ran from one divide-by-2, so the first stage sampled inside the slicer's output delay.
+     - serious
+     - Each slicer output is retimed on the opposite clock phase, and every first-stage sample lies at least 250 ps from a slicer transition.
+     - The deserializer bench with real slicers at 5 mV and 350 mV, at every corner (rows ``deserializer_small``, ``deserializer_large``, ``deserializer_retime_small``, ``deserializer_retime_large``).
+   * - 7
+     - Crosstalk on the forwarded clock moved every lane's sampling point by up to 31 ps.
+     - serious
+     - The clock route runs between grounded shields, and the residual enters the budget.
+     - The route generator's test of the clock line's crosstalk (``tests/test_channel.py``). The budget line comes with the model.
+   * - 8
+     - Unscrambled idle data moved the offset loop's baseline by 63 mV of a 150 mV eye.
+     - serious
+     - User data is scrambled by a 23-bit LFSR synchronised during training.
+     - Not built yet: the logic, the model case and the logic-bench case with idle before data.
+   * - 9
+     - Deskew quantization is a full step, not half.
+     - serious
+     - The budget and the model carry one full step.
+     - Not built yet: the model and the logic-bench case.
+   * - 10
+     - Binary deskew weights left a third of an LSB for DNL at the code 31 to 32 transition.
+     - serious
+     - The upper bits are thermometer coded, so no step switches more than 8 unit loads.
+     - Built in ``circuits/deskew_line.sp``. The deskew bench that prints the largest and smallest step at every corner is not built yet.
+   * - 11
+     - Faults aimed at lane rows would rerun six lanes each and push CI past 30 minutes.
+     - serious
+     - Every fault names one row of a short bench, and the preamble is at most 32 bits.
+     - The lane runs 32 bits of preamble. The planted faults are not built yet.
+   * - 12
+     - The route targets contradicted each other (30 ohm DC against 0.24 dB/mm at 1 GHz).
+     - serious
+     - The generator starts from a stated cross-section, and loss is defined once as abs(S21) of the line alone in 50 ohm.
+     - The route generator's tests on alpha, DC resistance, Zc and S21 (``tests/test_channel.py``).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - Trim window too narrow
+     - Trim step between 2.5 and 4 mV at every corner.
+     - The slicer bench prints the step; the offset bench is not built yet.
+   * - Offset-loop fast corner a third lower in low gain
+     - At least 30 MHz in both gains.
+     - The dcoc bench in each gain (rows ``dcoc_fast_high``, ``dcoc_fast_low``).
+   * - The dcoc's own offset was never trimmed
+     - cal_en connects the slicer to the dcoc's filtered node (``mean``).
+     - Built in ``circuits/slicer.sp`` (port ``mean``). The offset bench is not built yet.
+   * - Energy counted the wrong supplies
+     - Supplies are split by what they feed.
+     - The lane bench's energy figure: data lane whole, clock path one sixteenth, aggressors and bench sources never.
+   * - The eye-width row is not the binding one
+     - The design target is about 0.72 UI at ss.
+     - The lane bench's eye width at every corner.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a 1 MHz track corner, random data makes 12.5 mV rms of baseline wander on a 315 mV signal, 88 mV at 1e-12, more than half the eye. PRBS7 repeats every 63.5 ns and shows none of it.
+     - serious
+     - The closed-loop track corner is at most 20 kHz at every corner and in both gains (about 12 mV at 1e-12), and the loop settles in fast mode before trim. The model's budgets get a baseline-wander term for random data.
+     - The dcoc bench (rows ``dcoc_track_high``, ``dcoc_track_low``). The model's term is not built yet.
+   * - R2
+     - The deserializer's dividers start in any phase, so a user word can arrive rotated by any of 16 bit positions, and a PRBS7 checker that locks to the stream accepts every rotation.
+     - serious
+     - An align step after deskew: the far end sends a marker word, each lane rotates to it, starts its descrambler there and aligns its FIFO with the other lanes. Tested with random divider phases.
+     - Not built yet: the logic and its bench.
+   * - R3
+     - The deskew code is fixed after training, but a supply or temperature change within the specified range moves the clock path's delay by about 8%, nearly the whole timing margin.
+     - serious
+     - Phase tracking or triggered retraining in mission, with a stated maximum drift between updates, which enters the timing budget. A logic case shifts the clock delay after lock.
+     - Not built yet: the logic, its bench and the model's budget.
+   * - R4
+     - Nothing holds the far end's training pattern until the near end has finished, so a far die that leaves training early truncates the deskew window and a code near the eye's edge is kept.
+     - serious
+     - A request and acknowledge for each step between the dies. The far end holds each pattern until the near end reports the step done. Tested with staggered resets.
+     - Not built yet: the logic and its bench.

@@ -1,0 +1,151 @@
+"""Corner headers and ngspice runs on the SKY130 kit."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+# Corners of the specification (vdd_far at the other end of its range)
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.80, "vdd_far": 1.80, "temp": 27, "rescap": "typical"},
+    "ss": {"process": "ss", "vdd": 1.71, "vdd_far": 1.89, "temp": 105, "rescap": "high"},
+    "ff": {"process": "ff", "vdd": 1.89, "vdd_far": 1.71, "temp": -40, "rescap": "low"},
+    "sf": {"process": "sf", "vdd": 1.80, "vdd_far": 1.80, "temp": 27, "rescap": "typical"},
+    "fs": {"process": "fs", "vdd": 1.80, "vdd_far": 1.80, "temp": 27, "rescap": "typical"},
+}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise ValueError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def header(name, seed=1):
+    """Model includes, temperature and supply parameters of one corner."""
+    c = corner(name)
+    process = c["process"]
+    rescap = c["rescap"]
+    param = {"typical": "nom"}.get(rescap, rescap)
+    cont = COMBINED / "continuous"
+    lines = [
+        f"* {name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {cont}/parameters_fet_{process}.spice",
+        f".include {cont}/parameters_res_{param}.spice",
+        f".include {cont}/parameters_cap_{param}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}.spice",
+        f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+        f".option seed={seed}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param vdd_far={c['vdd_far']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def localise(deck_text, deck_dir):
+    """Make relative .include and .lib paths absolute, so a copy runs anywhere."""
+    out = []
+    for line in deck_text.splitlines():
+        m = re.match(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)(['\"]?)(.*)$", line, re.I)
+        if m and not os.path.isabs(m.group(3)):
+            path = (Path(deck_dir) / m.group(3)).resolve()
+            line = f"{m.group(1)}{path}{m.group(5)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def prepare(deck, corner_name, workdir, seed=1):
+    """Copy a bench deck into workdir with the corner header after its title line."""
+    deck = Path(deck)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = localise(deck.read_text(), deck.parent)
+    title, _, body = text.partition("\n")
+    run = workdir / "run.sp"
+    run.write_text(f"{title}\n{header(corner_name, seed)}{body}")
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    return run
+
+
+def run(deck_path, workdir, timeout=3600):
+    """Run ngspice in batch mode on one thread; raise on any error or time-out."""
+    workdir = Path(workdir)
+    env = dict(os.environ, HOME=str(workdir), OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", str(Path(deck_path).name)],
+            cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}") from exc
+    log = proc.stdout + proc.stderr
+    (workdir / "run.log").write_text(log)
+    fatal = re.search(r"^\s*(Error|ERROR)\b.*$|simulation\(s\) aborted|doAnalyses: .*|Timestep too small", log, re.M)
+    if proc.returncode != 0 or fatal:
+        where = fatal.group(0) if fatal else f"exit {proc.returncode}"
+        raise SimulationError(f"ngspice failed on {deck_path}: {where} (log in {workdir / 'run.log'})")
+    return log
+
+
+def figures(log):
+    """Figures printed as 'name = number' lines."""
+    found = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            found[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="Run a bench deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", help="run folder (default build/run/DECK/CORNER)")
+    parser.add_argument("--timeout", type=int, default=3600)
+    args = parser.parse_args(argv)
+    workdir = Path(args.dir or ROOT / "build" / "run" / Path(args.deck).stem / args.corner)
+    print(f"running {args.deck} at {args.corner} in {workdir}", flush=True)
+    deck = prepare(args.deck, args.corner, workdir)
+    try:
+        log = run(deck, workdir, args.timeout)
+    except SimulationError as exc:
+        print(exc, file=sys.stderr)
+        return 1
+    for name, value in figures(log).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,481 @@
+"""Lane bench on transistors."""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import energy, eye, kit, prbs, waves
+
+ROOT = kit.ROOT
+UI = 500e-12
+BIT_RATE = 1 / UI
+WORD_BITS = 8
+WORD = WORD_BITS * UI
+EDGE = 30e-12
+
+# Bench set-up
+POWER_UP = 0.5e-9           # supply ramp from zero
+START = 90e-9               # first clock edge
+
+# The offset loops' filtered bias settles about 80 ns after power-up, so the clocks and data
+# start only then; the quiet interval costs little simulation time.
+DATA_CHANGE = 1.0e-9        # d0..d7 change this long after a clk250 rising edge
+SOURCE_OHM = 50             # clock and data bench sources
+AGGRESSOR_OHM = 350         # aggressor sources, like the lane's own driver
+CONTROL_OHM = 1000          # static controls
+IREF = 20e-6
+IREF_SHUNT = 1e6
+PREAMBLE_BITS = 32
+PRBS_BITS = 176
+FLUSH_WORDS = 4             # words clocked after the last one sent, to empty the pipeline
+WORD_SAMPLE = 2.0e-9        # q0..q7 are read this long after word_clk rises
+CODES = 128
+PROBE_CODES = (0, 32, 64, 96, 127)
+PROBE_PREAMBLE_BITS = 16
+PROBE_PRBS_BITS = 32
+DESKEW_EDGE = 4e-9          # the single spine edge of the deskew run
+SLICER_CLOCK_LOAD = 75e-15  # two slicer clock inputs and the deserializer's, with wire
+SLICER_APERTURE = 20e-12    # decision instant after the slicer clock's mid-rail crossing
+
+# Aggressor phases within PRBS7, far from the victim's own
+AGGRESSOR_OFFSETS = (41, 86)
+
+ROUTES = {
+    "long": {"data": "route_long", "clock": "route_clock_long", "gain_high": True, "aggressors": True},
+    "short": {"data": "route_short", "clock": "route_clock_short", "gain_high": False, "aggressors": False},
+}
+
+
+@dataclass
+class Setup:
+    corner: str
+    route: str
+    header: str
+    netlist: str
+    workdir: Path
+    vdd: float
+    vdd_far: float
+    notes: list = field(default_factory=list)
+
+
+def log(message):
+    print(message, flush=True)
+
+
+# Corner, models and cells
+
+def setup_from_environment(route, corner, workdir):
+    """Take the header and cells from signoff's variables where they are set."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path:
+        header = Path(header_path).read_text()
+        corner = os.environ.get("SIGNOFF_CORNER", corner)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd_far = float(os.environ["SIGNOFF_VDD_FAR"])
+    else:
+        header = kit.header(corner)
+        vdd = kit.corner(corner)["vdd"]
+        vdd_far = kit.corner(corner)["vdd_far"]
+    if netlist_path:
+        netlist = Path(netlist_path).read_text()
+    else:
+        netlist = "\n".join(p.read_text() for p in sorted((ROOT / "circuits").glob("*.sp")))
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or workdir or ROOT / "build" / "lane" / f"{route}_{corner}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    return Setup(corner, route, header, netlist, workdir, vdd, vdd_far)
+
+
+# Bench sources
+
+def pwl_bits(name, node, bits, t0, ui, high, edge=EDGE):
+    """PWL of a bit stream from t0, one value a UI, edges centred on the bit boundaries."""
+    points = [(0.0, high * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            t = t0 + index * ui
+            points.append((t - edge / 2, high * bits[index - 1]))
+            points.append((t + edge / 2, high * bits[index]))
+    return pwl_line(name, node, points)
+
+
+def pwl_line(name, node, points):
+    body = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+    return f"v{name} {node} 0 pwl({body})"
+
+
+def source_bits(name, node, bits, t0, ui, high, ohm):
+    return [pwl_bits(name, f"{node}_src", bits, t0, ui, high), f"r{name} {node}_src {node} {ohm}"]
+
+
+def source_clock(name, node, period, high, ohm, delay=START):
+    line = f"v{name} {node}_src 0 pulse(0 {high} {delay - EDGE / 2:.5e} {EDGE} {EDGE} {period / 2 - EDGE:.5e} {period:.5e})"
+    return [line, f"r{name} {node}_src {node} {ohm}"]
+
+
+def source_level(name, node, level, ohm=CONTROL_OHM):
+    return [f"v{name} {node}_src 0 {level}", f"r{name} {node}_src {node} {ohm}"]
+
+
+def source_window(name, node, level, t_on, t_off, ohm=CONTROL_OHM, edge=100e-12):
+    """A control high from t_on to t_off only."""
+    points = [(0.0, 0.0), (t_on, 0.0), (t_on + edge, level), (t_off, level), (t_off + edge, 0.0)]
+    return [pwl_line(name, f"{node}_src", points), f"r{name} {node}_src {node} {ohm}"]
+
+
+def source_iref(name, node):
+    """Reference current from vdd with a finite source resistance."""
+    return [f"i{name} vdd_bias {node} {IREF}", f"r{name} vdd_bias {node} {IREF_SHUNT}"]
+
+
+def word_sources(bits, high):
+    """d0..d7 of the serializer, a new word every 4 ns, d0 sent first."""
+    if len(bits) % WORD_BITS:
+        raise ValueError("the stream must be whole words")
+    lines = []
+    for lane_bit in range(WORD_BITS):
+        column = bits[lane_bit::WORD_BITS]
+        lines += source_bits(f"d{lane_bit}", f"d{lane_bit}", column, START + DATA_CHANGE, WORD, high, SOURCE_OHM)
+    return lines
+
+
+def code_bits(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"deskew code {code} outside 0..{CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+# Decks
+
+def stream(preamble_bits, prbs_bits):
+    """The far end's bits: a 1010 preamble for offset acquisition, then PRBS7."""
+    return [1, 0] * (preamble_bits // 2) + [int(b) for b in prbs.prbs7(prbs_bits)]
+
+
+def lane_deck(setup, bits, preamble_bits, code, t_stop, probe_codes=(), saves=()):
+    """The corner's whole lane: far-die transmitters, routes, near-die receivers and clock path."""
+    route = ROUTES[setup.route]
+    vdd, vdd_far = setup.vdd, setup.vdd_far
+    gain = vdd if route["gain_high"] else 0
+    preamble_end = START + DATA_CHANGE + preamble_bits * UI + 4e-9
+    lines = [f"sicfwd lane, {setup.route} route, {setup.corner}", setup.header, setup.netlist]
+    for part in ("tx_lane", "rx_lane", "clock_path", "clock_load"):
+        lines.append(f".include {ROOT / 'lane' / (part + '.sp')}")
+    lines.append(f".include {ROOT / 'channel' / (route['data'] + '.sp')}")
+    lines.append(f".include {ROOT / 'channel' / (route['clock'] + '.sp')}")
+
+    # supplies, split by what they feed
+    # The run starts from a power-up ramp: an operating point of the dividers and latches
+    # without reset takes minutes of gmin stepping, and a real lane powers up anyway.
+    far_supplies = ("tx_data", "tx_clock")
+    near_supplies = ("rx_data", "rx_clock", "other", "bias", "control")
+    for name in far_supplies + near_supplies:
+        level = vdd_far if name in far_supplies else vdd
+        lines.append(pwl_line(name, f"vdd_{name}", [(0.0, 0.0), (POWER_UP, level)]))
+
+    # transmit clocks and data
+    lines += source_clock("clk250", "clk250", 4e-9, vdd_far, SOURCE_OHM)
+    lines += source_clock("clk500", "clk500", 2e-9, vdd_far, SOURCE_OHM)
+    lines += source_clock("clk1g", "clk1g", 1e-9, vdd_far, SOURCE_OHM)
+    lines += word_sources(bits, vdd_far)
+    lines += [
+        "xtx d0 d1 d2 d3 d4 d5 d6 d7 clk250 clk500 clk1g tx_pad vdd_tx_data 0 tx_lane",
+        "xclock_tx clk1g clock_tx_pad vdd_tx_clock 0 clock_tx",
+    ]
+
+    # routes, with the aggressors ending in their own receivers
+    if route["aggressors"]:
+        lines.append(
+            f"xroute aggressor1_near tx_pad aggressor2_near aggressor1_far rx_pad aggressor2_far 0 {route['data']}")
+        count = len(bits) + 2 * WORD_BITS * FLUSH_WORDS
+        for index, offset in enumerate(AGGRESSOR_OFFSETS, start=1):
+            pattern = [int(b) for b in prbs.prbs7(count + offset)][offset:]
+            lines += source_bits(f"aggressor{index}", f"aggressor{index}_near", pattern,
+                                 START + DATA_CHANGE, UI, vdd_far, AGGRESSOR_OHM)
+            lines.append(f"xaggressor{index}_pad aggressor{index}_far vdd_other 0 pad_esd")
+            lines.append(
+                f"xaggressor{index}_tia aggressor{index}_far aggressor{index}_out vdd_other vdd_other 0 tia")
+    else:
+        lines.append(f"xroute tx_pad rx_pad 0 {route['data']}")
+    lines.append(f"xclock_route clock_tx_pad clock_rx_pad 0 {route['clock']}")
+
+    # near die controls
+    lines += source_level("gain_high", "gain_high", gain)
+    lines += source_window("fast", "fast", vdd, START, preamble_end)
+    lines += source_window("clock_fast", "clock_fast", vdd, START, preamble_end)
+    lines += source_level("cal_en", "cal_en", 0)
+    for side in ("even", "odd"):
+        for bit in range(6):
+            lines += source_level(f"trim_{side}{bit}", f"trim_{side}{bit}", 0)
+    for bit, value in enumerate(code_bits(code)):
+        lines += source_level(f"code{bit}", f"code{bit}", vdd * value)
+    lines += source_iref("iref_data", "iref_data")
+    lines += source_iref("iref_clock", "iref_clock")
+
+    # near die clock path, spine and the other lanes' loads
+    lines += [
+        "xclock_rx clock_rx_pad clock_fast iref_clock spine_root vdd_rx_clock 0 clock_rx_path",
+        "xspine spine_root spine 0 clock_spine",
+    ]
+    for index in range(15 - len(probe_codes)):
+        lines.append(f"xspine_load{index} spine vdd_other 0 deskew_line_input")
+    for index, probe in enumerate(probe_codes, start=1):
+        pins = " ".join(("vdd_control" if value else "0") for value in code_bits(probe))
+        lines.append(f"xprobe{index} spine {pins} probe{index}_clk probe{index}_clkb vdd_other 0 deskew_line")
+        lines.append(f"xprobe{index}_load probe{index}_clk probe{index}_clkb vdd_other 0 lane_clock_load")
+
+    # near die data lane
+    codes = " ".join(f"code{bit}" for bit in range(7))
+    trims_even = " ".join(f"trim_even{bit}" for bit in range(6))
+    trims_odd = " ".join(f"trim_odd{bit}" for bit in range(6))
+    words = " ".join(f"q{bit}" for bit in range(8))
+    lines.append(
+        f"xrx rx_pad gain_high fast iref_data spine cal_en {codes} {trims_even} {trims_odd} "
+        f"{words} word_clk tia_out vref vdd_rx_data 0 rx_lane")
+
+    # analysis
+    names = " ".join(saves)
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "option method=gear",
+        "option klu",
+        f"save {names}",
+        f"tran 2p {t_stop:.5e} 0 25p uic",
+        f"wrdata waves.txt {names}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(setup, name, deck_text, timeout):
+    path = setup.workdir / f"{name}.sp"
+    path.write_text(deck_text)
+    (setup.workdir / ".spiceinit").write_text(kit.SPICEINIT)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    kit.run(path, setup.workdir, timeout=timeout)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    target = setup.workdir / f"{name}.txt"
+    (setup.workdir / "waves.txt").replace(target)
+    log(f"{name}: ngspice took {cpu:.0f} CPU seconds")
+    return target
+
+
+# Deskew code from the clock path against the data path
+
+def rising_edges(t, v, level):
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def wrap(phase):
+    """Fold a time into (-UI/2, UI/2]."""
+    return (phase + UI / 2) % UI - UI / 2
+
+
+def choose_code(code_delays, eye_centre):
+    """The code whose clock edge, after the slicer's aperture, falls nearest the eye centre.
+
+    code_delays maps the probed codes to the time of their slicer clock's rising
+    edge, unwrapped over the codes; codes between them are interpolated.
+    """
+    probed = sorted(code_delays)
+    if len(probed) < 2:
+        raise ValueError("at least two probed codes are needed")
+    every = np.arange(CODES)
+    phase = np.interp(every, probed, [code_delays[c] for c in probed]) + SLICER_APERTURE
+    error = np.abs(wrap(phase - eye_centre))
+    best = int(np.argmin(error))
+    return best, float(error[best])
+
+
+def deskew_deck(setup, codes, t_stop):
+    """Deskew lines at several codes, driven like the spine, for their delay against code."""
+    vdd = setup.vdd
+    lines = [f"sicfwd deskew increments, {setup.corner}", setup.header, setup.netlist, ""]
+    lines.append(pwl_line("supply", "vdd_lines", [(0.0, 0.0), (POWER_UP, vdd)]))
+    lines.append(pwl_line("control", "vdd_control", [(0.0, 0.0), (POWER_UP, vdd)]))
+    # one rising edge, so each line's whole delay shows, however long
+    edge = [(0.0, 0.0), (DESKEW_EDGE - EDGE / 2, 0.0), (DESKEW_EDGE + EDGE / 2, vdd)]
+    lines += [pwl_line("spine", "spine_src", edge), "rspine spine_src spine 200"]
+    for index, code in enumerate(codes):
+        pins = " ".join(("vdd_control" if value else "0") for value in code_bits(code))
+        lines.append(f"xline{index} spine {pins} clk{index} clkb{index} vdd_lines 0 deskew_line")
+        # slicer and deserializer clock inputs, gate and wire estimate
+        lines.append(f"cclk{index} clk{index} 0 {SLICER_CLOCK_LOAD}")
+        lines.append(f"cclkb{index} clkb{index} 0 {SLICER_CLOCK_LOAD}")
+    names = " ".join(f"clk{index}" for index in range(len(codes)))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "option method=gear",
+        "option klu",
+        f"save {names}",
+        f"tran 1p {t_stop:.5e} 0 5p uic",
+        f"wrdata waves.txt {names}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_phase(t, v, level, t_start, t_end):
+    """Mean phase within a UI of the rising edges in a window, by the circular mean."""
+    edges = rising_edges(t, v, level)
+    edges = edges[(edges > t_start) & (edges < t_end)]
+    if len(edges) < 4:
+        raise kit.SimulationError(f"only {len(edges)} clock edges in the window")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * edges / UI))) * UI / (2 * np.pi))
+
+
+def find_code(setup, timeout):
+    """Deskew code from the clock path against the data path at this corner.
+
+    A short lane run at code 0 gives the eye centre and the slicer clock's phase;
+    a run of the deskew line alone gives the delay that each code adds.
+    """
+    bits = stream(PROBE_PREAMBLE_BITS, PROBE_PRBS_BITS)
+    t_stop = START + DATA_CHANGE + len(bits) * UI + 6e-9
+    saves = ["tia_out", "vref", "xrx.clk"]
+    deck = lane_deck(setup, bits, PROBE_PREAMBLE_BITS, 0, t_stop, (), saves)
+    data = waves.read_wrdata(simulate(setup, "deskew_probe", deck, timeout), saves)
+    t = data["time"]
+    t_start = START + DATA_CHANGE + (PROBE_PREAMBLE_BITS + 8) * UI
+    t_end = t[-1] - 1e-9
+    width, centre, _ = eye.eye_width(t, data["tia_out"] - data["vref"], UI, t_start, t_end)
+    phase0 = edge_phase(t, data["xrx.clk"], setup.vdd / 2, t_start, t_end)
+
+    names = [f"clk{index}" for index in range(len(PROBE_CODES))]
+    deck = deskew_deck(setup, PROBE_CODES, DESKEW_EDGE + 8e-9)
+    lines = waves.read_wrdata(simulate(setup, "deskew_lines", deck, timeout), names)
+    arrival = {}
+    for code, name in zip(PROBE_CODES, names):
+        edges = rising_edges(lines["time"], lines[name], setup.vdd / 2)
+        edges = edges[edges > DESKEW_EDGE]
+        if len(edges) != 1:
+            raise kit.SimulationError(f"deskew line at code {code}: {len(edges)} rising edges, not one")
+        arrival[code] = float(edges[0])
+    delays = {code: phase0 + arrival[code] - arrival[0] for code in PROBE_CODES}
+    for code in PROBE_CODES:
+        log(f"deskew probe: code {code:3d} adds {(arrival[code] - arrival[0]) * 1e12:7.1f} ps")
+    code, error = choose_code(delays, centre)
+    log(f"deskew probe: eye centre {centre * 1e12:.1f} ps, width {width:.3f} UI, clock at code 0 "
+        f"{phase0 * 1e12:.1f} ps, code {code}, {error * 1e12:.1f} ps from the centre")
+    return code
+
+
+# PRBS run
+
+def received_bits(t, data, t_from):
+    """q0..q7 of every word, read after each word_clk rising edge, q0 first."""
+    clock_edges = rising_edges(t, data["word_clk"], float(np.max(data["word_clk"])) / 2)
+    times = clock_edges[(clock_edges > t_from) & (clock_edges + WORD_SAMPLE < t[-1])] + WORD_SAMPLE
+    received = []
+    high = float(np.max(data["word_clk"]))
+    for moment in times:
+        for bit in range(WORD_BITS):
+            value = waves.sample(t, data[f"q{bit}"], [moment])[0]
+            received.append(1 if value > high / 2 else 0)
+    return received
+
+
+SUPPLIES = (("vtx_data", "vdd_far", 1.0), ("vrx_data", "vdd", 1.0),
+            ("vtx_clock", "vdd_far", 1 / 16), ("vrx_clock", "vdd", 1 / 16))
+
+
+def run_lane(setup, code, timeout, plot=None):
+    bits = stream(PREAMBLE_BITS, PRBS_BITS)
+    t_sent = START + DATA_CHANGE + len(bits) * UI
+    t_stop = t_sent + FLUSH_WORDS * WORD + 4e-9
+    saves = ["tia_out", "vref", "word_clk"] + [f"q{b}" for b in range(8)]
+    saves += [f"{name}#branch" for name, _, _ in SUPPLIES]
+    deck = lane_deck(setup, bits, PREAMBLE_BITS, code, t_stop, (), saves)
+    data = waves.read_wrdata(simulate(setup, "lane", deck, timeout), saves)
+    t = data["time"]
+
+    # PRBS compare, preamble left out
+    received = received_bits(t, data, START)
+    sent = bits[PREAMBLE_BITS:]
+    result = prbs.align(sent, received, min_compared=127)
+    log(f"prbs: {len(received)} bits read, latency {result.latency} bits, "
+        f"{result.compared} compared, {result.errors} errors at {list(result.positions)}")
+
+    # eye at the slicer input over the PRBS part
+    t_start = START + DATA_CHANGE + (PREAMBLE_BITS + 16) * UI
+    t_end = t_sent + 2e-9
+    signal = data["tia_out"] - data["vref"]
+    width, centre, _ = eye.eye_width(t, signal, UI, t_start, t_end)
+    height = eye.eye_height(t, signal, UI, centre, t_start, t_end).height if width > 0 else 0.0
+    log(f"eye: {width:.3f} UI wide, centred {centre * 1e12:.0f} ps into the UI, {height * 1e3:.1f} mV high")
+    if plot:
+        eye.plot_eye(plot, t, signal, UI, t_start, t_end, centre=centre,
+                     title=f"{setup.route} route, {setup.corner}, slicer input (schematic)")
+        log(f"eye plot written to {plot}")
+
+    # energy over whole words of PRBS
+    volts = {"vdd": setup.vdd, "vdd_far": setup.vdd_far}
+    supplies = [(name, t, data[f"{name}#branch"], volts[rail], weight) for name, rail, weight in SUPPLIES]
+    e_start = START + DATA_CHANGE + (PREAMBLE_BITS + 16) * UI
+    e_stop = e_start + ((t_sent - e_start) // WORD) * WORD
+    total, parts, _ = energy.energy_per_bit(supplies, e_start, e_stop, BIT_RATE)
+    for name, value in parts.items():
+        log(f"energy: {name} {value * 1e12:.2f} pJ/bit")
+
+    return {
+        "prbs_bits": result.compared,
+        "prbs_errors": result.errors,
+        "prbs_latency_bits": result.latency,
+        "eye_width_ui": width,
+        "eye_height_mv": height * 1e3,
+        "energy_pj_per_bit": total * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the transistor lane at one corner.")
+    parser.add_argument("--route", choices=sorted(ROUTES), default="long")
+    parser.add_argument("--corner", default="tt", help="used when signoff does not set the corner")
+    parser.add_argument("--dir", help="run folder (default build/lane/ROUTE_CORNER)")
+    parser.add_argument("--code", type=int, help="deskew code, instead of the probe run")
+    parser.add_argument("--plot", help="write the eye at the slicer input to this PNG")
+    parser.add_argument("--timeout", type=int, default=3000, help="seconds allowed for each ngspice run")
+    args = parser.parse_args(argv)
+
+    started = time.process_time()
+    setup = setup_from_environment(args.route, args.corner, args.dir)
+    log(f"lane: {args.route} route at {setup.corner}, vdd {setup.vdd} V, vdd_far {setup.vdd_far} V, in {setup.workdir}")
+    try:
+        code = args.code if args.code is not None else find_code(setup, args.timeout)
+        figures = run_lane(setup, code, args.timeout, args.plot)
+    except (kit.SimulationError, ValueError, KeyError, OSError) as exc:
+        print(f"lane failed: {exc}", file=sys.stderr)
+        return 1
+
+    # codes used, not yet from the logic
+    figures.update({"deskew_code": code, "gain_high": int(ROUTES[args.route]["gain_high"]),
+                    "trim_even": 0, "trim_odd": 0})
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log(f"lane: {children + time.process_time() - started:.0f} CPU seconds in all")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
