@@ -13,7 +13,7 @@ vline vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* clock from the spine
+* clock with 30 ps edges through 100 ohm
 vclock source 0 pulse(0 {vdd} 100p 30p 30p 470p 1n)
 rclock source in 100
 

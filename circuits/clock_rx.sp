@@ -3,17 +3,17 @@
 .subckt clock_rx in clk clkb vdd vss
 
 * threshold stages
-* Both copy the ratio of the TIA first inverter (lvt 4/0.15, pfet 8/0.15), so the replica
-* that the clock offset loop holds in sets their trip point and the duty cycle.
-xsense_up sensed in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Both are one finger of the TIA first inverter (lvt 4/0.15, pfet 12/0.15 in three fingers), so
+* vref_gen, which the clock offset loop holds the TIA output on, is their trip point too.
+xsense_up sensed in vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xsense_down sensed in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one unit only, two units on the first stage more than doubled its duty spread over corners
-xgain_up gained sensed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgain_up gained sensed vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xgain_down gained sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * taper
-* weak pfet of 6.5 um fingers centres the odd clock phase at the lanes, within 2 ps at tt
-xpre_up pre gained vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.15 nf=3 ad=3.77 as=3.77 pd=27.16 ps=27.16
+* weak pfet of 6.4 um fingers centres the odd clock phase at the lanes over corners
+xpre_up pre gained vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=3 ad=3.712 as=3.712 pd=26.76 ps=26.76
 xpre_down pre gained vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * launch keeps the 8 um pfet fingers of the first stages
 xlaunch_up launch pre vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9

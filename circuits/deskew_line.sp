@@ -257,10 +257,10 @@ xlaunch_up launch tail vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=1 ad=2.1
 xlaunch_down launch tail vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * phase splitter
-* pfet of 4.2 um sets the high time of clk within 2 ps at tt
+* pfet of 4.2 um holds the high time of clk within 3.5 ps at tt over all codes
 xearly_up early launch vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xearly_down early launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* pass gate sized to match the early inverter delay, clk and clkb cross within 4 ps at tt
+* pass gate sized to match the early inverter delay, clk and clkb cross within 3 ps at tt
 xpass_n launch vdd early_b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xpass_p launch vss early_b vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * weak keepers pull early and early_b into step
