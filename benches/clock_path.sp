@@ -16,8 +16,8 @@ rwire near far sky130_fd_pr__res_generic_m3 w=1 l=250
 * wire estimate
 cnear near vss 19f
 cfar far vss 19f
-xlane1 far vdd vss deskew_line_input
-xlane2 far vdd vss deskew_line_input
+xlane1 far xlane1_head vdd vss deskew_line_input
+xlane2 far xlane2_head vdd vss deskew_line_input
 .ends spine_section
 
 * 2 mm spine, the lane under test replaces one input at the far end
@@ -33,7 +33,7 @@ rwire tap7 end sky130_fd_pr__res_generic_m3 w=1 l=250
 * wire estimate
 cnear tap7 vss 19f
 cfar end vss 19f
-xlane end vdd vss deskew_line_input
+xlane end xlane_head vdd vss deskew_line_input
 .ends spine
 
 * supplies

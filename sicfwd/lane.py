@@ -40,7 +40,8 @@ PROBE_CODES = (0, 32, 64, 96, 127)
 PROBE_PREAMBLE_BITS = 16
 PROBE_PRBS_BITS = 32
 DESKEW_EDGE = 4e-9          # the single spine edge of the deskew run
-SLICER_CLOCK_LOAD = 75e-15  # two slicer clock inputs and the deserializer's, with wire
+SLICER_CLOCK_LOAD = 75e-15
+FIRST_CELL_LOAD = 10e-15  # two slicer clock inputs and the deserializer's, with wire
 SLICER_APERTURE = 20e-12    # decision instant after the slicer clock's mid-rail crossing
 
 # Aggressor phases within PRBS7, far from the victim's own
@@ -158,14 +159,14 @@ def stream(preamble_bits, prbs_bits):
     return [1, 0] * (preamble_bits // 2) + [int(b) for b in prbs.prbs7(prbs_bits)]
 
 
-def lane_deck(setup, bits, preamble_bits, code, t_stop, probe_codes=(), saves=()):
+def lane_deck(setup, bits, preamble_bits, code, t_stop, saves):
     """The corner's whole lane: far-die transmitters, routes, near-die receivers and clock path."""
     route = ROUTES[setup.route]
     vdd, vdd_far = setup.vdd, setup.vdd_far
     gain = vdd if route["gain_high"] else 0
     preamble_end = START + DATA_CHANGE + preamble_bits * UI + 4e-9
     lines = [f"sicfwd lane, {setup.route} route, {setup.corner}", setup.header, setup.netlist]
-    for part in ("tx_lane", "rx_lane", "clock_path", "clock_load"):
+    for part in ("tx_lane", "rx_lane", "clock_path"):
         lines.append(f".include {ROOT / 'lane' / (part + '.sp')}")
     lines.append(f".include {ROOT / 'channel' / (route['data'] + '.sp')}")
     lines.append(f".include {ROOT / 'channel' / (route['clock'] + '.sp')}")
@@ -223,12 +224,10 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, probe_codes=(), saves=()
         "xclock_rx clock_rx_pad clock_fast iref_clock spine_root vdd_rx_clock 0 clock_rx_path",
         "xspine spine_root spine 0 clock_spine",
     ]
-    for index in range(15 - len(probe_codes)):
-        lines.append(f"xspine_load{index} spine vdd_other 0 deskew_line_input")
-    for index, probe in enumerate(probe_codes, start=1):
-        pins = " ".join(("vdd_control" if value else "0") for value in code_bits(probe))
-        lines.append(f"xprobe{index} spine {pins} probe{index}_clk probe{index}_clkb vdd_other 0 deskew_line")
-        lines.append(f"xprobe{index}_load probe{index}_clk probe{index}_clkb vdd_other 0 lane_clock_load")
+    for index in range(15):
+        lines.append(f"xspine_load{index} spine spine_load{index} vdd_other 0 deskew_line_input")
+        # first cell of that lane's chain, gate and wire estimate
+        lines.append(f"cspine_load{index} spine_load{index} 0 {FIRST_CELL_LOAD}")
 
     # near die data lane
     codes = " ".join(f"code{bit}" for bit in range(7))
@@ -353,7 +352,7 @@ def find_code(setup, timeout):
     bits = stream(PROBE_PREAMBLE_BITS, PROBE_PRBS_BITS)
     t_stop = START + DATA_CHANGE + len(bits) * UI + 6e-9
     saves = ["tia_out", "vref", "xrx.clk"]
-    deck = lane_deck(setup, bits, PROBE_PREAMBLE_BITS, 0, t_stop, (), saves)
+    deck = lane_deck(setup, bits, PROBE_PREAMBLE_BITS, 0, t_stop, saves)
     data = waves.read_wrdata(simulate(setup, "deskew_probe", deck, timeout), saves)
     t = data["time"]
     t_start = START + DATA_CHANGE + (PROBE_PREAMBLE_BITS + 8) * UI
@@ -405,7 +404,7 @@ def run_lane(setup, code, timeout, plot=None):
     t_stop = t_sent + FLUSH_WORDS * WORD + 4e-9
     saves = ["tia_out", "vref", "word_clk"] + [f"q{b}" for b in range(8)]
     saves += [f"{name}#branch" for name, _, _ in SUPPLIES]
-    deck = lane_deck(setup, bits, PREAMBLE_BITS, code, t_stop, (), saves)
+    deck = lane_deck(setup, bits, PREAMBLE_BITS, code, t_stop, saves)
     data = waves.read_wrdata(simulate(setup, "lane", deck, timeout), saves)
     t = data["time"]
 
