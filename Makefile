@@ -1,5 +1,6 @@
 # sicfwd
 
+SHELL := /bin/bash
 PYTHON_VENV := .venv/bin/python
 CORNER ?= tt
 BENCH ?= zin
@@ -30,10 +31,16 @@ test: pytest signoff pending
 pytest: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m pytest -v tests
 
+# CPU time: the whole run, then each lane bench by its own log
 signoff: $(PYTHON_VENV)
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		TIMEFORMAT="CPU time of signoff run $$config: %U s user, %S s system, %R s wall"; \
+		time signoff run $$config || exit 1; \
+		for log in build/signoff/$$name/spec/*/*/command.log; do \
+			if [ -f "$$log" ]; then echo "$$log: $$(grep -h 'CPU seconds' $$log | tr '\n' ' ')"; fi; \
+		done; \
 	done
 
 pending:

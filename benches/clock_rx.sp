@@ -1,5 +1,6 @@
 * clock receiver bench
 .include ../circuits/clock_rx.sp
+.include ../circuits/vref_gen.sp
 .include ../circuits/deskew_line.sp
 
 * spine stand-in
@@ -31,10 +32,8 @@ vrx vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* replica bias, a diode-connected copy of the first stage
-xreplica_up vref vref vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreplica_down vref vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* replica bias, the lane's own reference
+xreplica vref vdd_bench 0 vref_gen
 
 * clock TIA stand-in, a sine about vref through 50 ohm
 vsine wave vref sin(0 {amplitude} 1g)

@@ -12,8 +12,8 @@ xgain_up gained sensed vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 
 xgain_down gained sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * taper
-* weak pfet of 6.4 um fingers centres the odd clock phase at the lanes over corners
-xpre_up pre gained vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=3 ad=3.712 as=3.712 pd=26.76 ps=26.76
+* pfet of 8 um fingers centres the odd clock phase at the lanes over corners
+xpre_up pre gained vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xpre_down pre gained vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * launch keeps the 8 um pfet fingers of the first stages
 xlaunch_up launch pre vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9

@@ -119,24 +119,34 @@ Block figures
      - 311
      - tx
    * - Deskew range (ps)
-     - 1442
-     - 1998
-     - 1050
+     - 1439
+     - 1996
+     - 1048
      - deskew
    * - Largest deskew step (ps)
-     - 13.8
-     - 19.1
-     - 10.1
+     - 12.2
+     - 17.0
+     - 9.9
      - deskew
    * - Deserializer errors with 5 mV and 350 mV slicer inputs (of 104 bits)
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - deserializer
+   * - Clock phase error at the lanes, clkb against clk (ps)
+     - -6.7
+     - -3.5
+     - -4.4
+     - clock_path
+   * - Clock duty error at the squarer's pin (ps)
+     - 1.9
+     - 6.1
+     - 1.1
+     - clock_rx
    * - Slicer trim step, smallest to largest (mV)
      - 1.8 to 5.0
      - 1.5 to 3.4
      - 2.4 to 7.9
      - slicer
 
-The trim step misses its 2.5 to 4 mV window at every corner and is an open item.
+The trim step misses its 2.5 to 4 mV window at every corner and is an open item. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.

@@ -96,6 +96,36 @@ Slow slicer with capacitance always switched in
 Trim step outside its window (open)
    The step follows the input pair's current-to-transconductance ratio and the internal-node dynamics, so it varies 2.3 times between ss and ff, compresses on the negative side and has an over-weighted top bit. It is 1.8 to 5.0 mV at tt, against the 2.5 to 4 mV window. A voltage-domain trim (a resistor ladder into a small auxiliary pair), whose step depends only on a width ratio and vdd, is the planned fix.
 
+Clock receiver and deskew line
+------------------------------
+
+Loads that kept their charge
+   An NMOS switch in front of a PMOS capacitor only pulled the plate to vdd minus a threshold and kept charge between edges, so the high time drifted by up to 70 ps along the line at tt. The loads are transmission gates now, whose channel and junctions are the capacitance.
+
+Select lines coupling the edges
+   Select lines shared by both nodes of a cell, or driven weakly, coupled node edges through the gate capacitance and stretched the high time by 2.6 ps a cell at ss. Each node has its own select pair, driven by a local inverter.
+
+Group fingers with shared diffusion
+   A group of 8 units had less junction per unit than the binary loads, so the 7 to 8 step was 4.3 ps against 11 ps elsewhere at ss. Every finger has its own diffusion now.
+
+Too much load a node
+   At the first sizing each node took 143 ps at tt and pulses shrank along the line. The pass gate alone is the unit load now.
+
+Pulse-width gain at ss
+   Nodes that did not settle within half a period stretched duty errors 2.3 times. Smaller units and stronger select drivers cut that to about 1.5 times, at the cost of range at ff (1048 ps).
+
+Last group's step too large
+   The last cell drove a heavily loaded stage and gave a 19.1 ps step at ss. A spare cell that is never selected now follows cell 15.
+
+Clock splitter on a weak node
+   The clk and clkb splitter fed from a chain node gave 20 to 30 ps of skew. A predriver, a balanced splitter inverter and sized pass gates bring it to 3 to 6 ps.
+
+Squarer's gain stage loading the first stage
+   A two-unit second stage loaded the first and spread the duty cycle by 12 ps over corners. One unit followed by a taper fixed it.
+
+Squarer trip point off the reference
+   The squarer's first two stages first had a 4/8 um ratio, while vref_gen copies the TIA's 4/12 um first inverter, so the clock's offset loop centred the clock off the squarer's trip point. Both stages now copy the TIA's first inverter, and the taper's PMOS was retuned from 19.2 to 24 um: the phase error at the lanes is -6.7, -3.5 and -4.4 ps at tt, ss and ff (``benches/clock_path.sp``), where the first stages alone at 4/12 um, before the retune, gave 7.9 to 19.5 ps.
+
 Lane bench
 ----------
 

@@ -238,9 +238,14 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, saves):
         f"xrx rx_pad gain_high fast iref_data spine cal_en {codes} {trims_even} {trims_odd} "
         f"{words} word_clk tia_out vref vdd_rx_data 0 rx_lane")
 
-    # analysis
+    lines += transient(saves, 2e-12, t_stop, 25e-12)
+    return "\n".join(lines) + "\n"
+
+
+def transient(saves, step, t_stop, largest):
+    """A transient from the supply ramp, writing the saved vectors to waves.txt."""
     names = " ".join(saves)
-    lines += [
+    return [
         "",
         ".control",
         "set wr_singlescale",
@@ -249,13 +254,12 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, saves):
         "option method=gear",
         "option klu",
         f"save {names}",
-        f"tran 2p {t_stop:.5e} 0 25p uic",
+        f"tran {step:.3e} {t_stop:.5e} 0 {largest:.3e} uic",
         f"wrdata waves.txt {names}",
         "quit",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(setup, name, deck_text, timeout):
@@ -316,21 +320,7 @@ def deskew_deck(setup, codes, t_stop):
         # slicer and deserializer clock inputs, gate and wire estimate
         lines.append(f"cclk{index} clk{index} 0 {SLICER_CLOCK_LOAD}")
         lines.append(f"cclkb{index} clkb{index} 0 {SLICER_CLOCK_LOAD}")
-    names = " ".join(f"clk{index}" for index in range(len(codes)))
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "option method=gear",
-        "option klu",
-        f"save {names}",
-        f"tran 1p {t_stop:.5e} 0 5p uic",
-        f"wrdata waves.txt {names}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += transient([f"clk{index}" for index in range(len(codes))], 1e-12, t_stop, 5e-12)
     return "\n".join(lines) + "\n"
 
 
