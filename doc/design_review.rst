@@ -24,7 +24,7 @@ Serious findings
      - A 6-bit line of 880 ps at tt gave 550 to 630 ps at ff, less than 1 UI plus the eye, so the search centred a cut window.
      - serious
      - A 7-bit line with at least 1000 ps at ff, and windows must have errors on both sides.
-     - The deskew line is 7-bit (``circuits/deskew_line.sp``). The deskew bench's range at ff and the logic-bench sweep are not built yet.
+     - The deskew line is 7-bit (``circuits/deskew_line.sp``), and ``benches/deskew.sp`` gives 1048 ps at ff. That bench is not in the sign-off configuration yet, and the logic-bench sweep is not built yet.
    * - 3
      - Training counted decisions made before the code changed, so the trim search ended 38 mV off.
      - serious
@@ -64,7 +64,7 @@ Serious findings
      - Binary deskew weights left a third of an LSB for DNL at the code 31 to 32 transition.
      - serious
      - The upper bits are thermometer coded, so no step switches more than 8 unit loads.
-     - Built in ``circuits/deskew_line.sp``. The deskew bench that prints the largest and smallest step at every corner is not built yet.
+     - Built in ``circuits/deskew_line.sp``. ``benches/deskew.sp`` prints the largest and smallest step (17.0 and 14.2 ps at ss, 9.9 and 6.7 ps at ff); it is not in the sign-off configuration yet.
    * - 11
      - Faults aimed at lane rows would rerun six lanes each and push CI past 30 minutes.
      - serious

@@ -16,24 +16,24 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 ## Results
 
-Every figure below comes from the schematic: no block is drawn yet, and no layout is extracted. The lane figures come from `signoff run signoff/sicfwd.toml`, whose lane benches run `sicfwd/lane.py` on the whole transistor lane at each corner. The PRBS rows compare 176 bits of PRBS7 after a 32-bit preamble, so they show that the lane carries data, not that its error rate is low.
+Every figure below comes from the schematic: no block is drawn yet, and no layout is extracted. The lane figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone (SIGNOFF OPEN, 695 s wall and 2935 s of CPU on 8 cores), whose lane benches run `sicfwd/lane.py` on the whole transistor lane at each corner. A lane bench takes 560 to 690 CPU seconds. The PRBS rows compare 176 bits of PRBS7 after a 32-bit preamble, so they show that the lane carries data, not that its error rate is low.
 
 | Row of the specification | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) |
 | PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | |
-| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.775 UI | 0.533 UI | 0.823 UI |
-| Eye height at the slicer input, long route | at least 60 mV | 243 mV | 241 mV | 291 mV |
+| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.775 UI | 0.532 UI | 0.825 UI |
+| Eye height at the slicer input, long route | at least 60 mV | 241 mV | 239 mV | 289 mV |
 | Input impedance at 1 GHz, high gain | 35 to 90 ohm | 56.0 ohm | 74.4 ohm | 43.7 ohm |
 | Input impedance at 1 GHz, low gain | 35 to 90 ohm | 58.0 ohm | 79.0 ohm | 44.1 ohm |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.77 pJ/bit | 7.10 pJ/bit | 11.6 pJ/bit |
-| Energy, short route | at most 28 pJ/bit at tt | 9.13 pJ/bit | | |
+| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.55 pJ/bit | 6.94 pJ/bit | 11.3 pJ/bit |
+| Energy, short route | at most 28 pJ/bit at tt | 8.68 pJ/bit | | |
 | Residual slicer offset after trim | at most 12 mV | not built | | |
 | Deskew range / largest step | at least 520 ps / at most 32 ps | 1439 ps / 12.2 ps | 1996 ps / 17.0 ps | 1048 ps / 9.9 ps |
 | Timing margin per side at 1e-12, model | at least 0.15 UI | not built | | |
 | Model against transistors, eye width and height | within 20 % | not built | | |
 
-The deskew figures come from `benches/deskew.sp` run at each corner with `make bench BENCH=deskew CORNER=C`; that bench is not in the sign-off configuration yet. The lane used deskew codes 108 (tt), 67 (ss) and 86 (ff) on the long route, found by a short run of the clock path against the data path at the same corner, with the gain set by route and the slicer trims at zero. Codes found by the logic on the model come later. What is open stands in `signoff/pending`, which `make test` prints.
+The deskew figures come from `benches/deskew.sp` run at each corner with `make bench BENCH=deskew CORNER=C`; that bench is not in the sign-off configuration yet. The lane used deskew codes 64 (tt), 35 (ss) and 25 (ff) on the long route and 23 on the short route, found by a short run of the clock path against the data path at the same corner, with the gain set by route and the slicer trims at zero. Codes found by the logic on the model come later. What is open stands in `signoff/pending`, which `make test` prints.
 
 ![Eye at the slicer input, long route, tt](doc/plots/eye_long_tt.png)
 
