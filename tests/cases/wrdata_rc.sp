@@ -1,4 +1,5 @@
 * wrdata rc case
+* Generator of wrdata_rc.txt, the committed input of the waveform reader's tests: ngspice -b wrdata_rc.sp
 v1 a 0 pulse(0 1 0 1n 1n 3n 10n)
 r1 a b 1k
 c1 b 0 1p
