@@ -1,6 +1,7 @@
 * deskew line
 
-* spine load of one lane
+* input stage, also the spine load of each other lane
+* 0.84/2.52 for equal rise and fall, as in every chain inverter, so the cells hold the duty cycle
 .subckt deskew_line_input in head vdd vss
 xinput_up head in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xinput_down head in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -224,7 +225,6 @@ xouter2_pass_p out outer2_select_n outer2_plate vdd sky130_fd_pr__pfet_01v8 w=1.
 .subckt deskew_line in code0 code1 code2 code3 code4 code5 code6 clk clkb vdd vss
 
 * input stage
-* 0.84/2.52 for equal rise and fall, as in every chain inverter, so the cells hold the duty cycle
 xinput in head vdd vss deskew_line_input
 
 * upper bits
