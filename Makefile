@@ -4,12 +4,13 @@ SHELL := /bin/bash
 PYTHON_VENV := .venv/bin/python
 CORNER ?= tt
 BENCH ?= zin
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners clean
 
 all: lane
 
@@ -55,6 +56,10 @@ channel: $(PYTHON_VENV)
 # One bench deck at one corner, outside signoff
 bench: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m sicfwd.kit benches/$(BENCH).sp --corner $(CORNER)
+
+# Skewed and crossed corners, outside CI, recorded in doc/corners.rst
+corners: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.corners --jobs $(JOBS)
 
 clean:
 	rm -rf build

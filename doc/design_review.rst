@@ -134,3 +134,68 @@ Second reading
      - serious
      - A request and acknowledge for each step between the dies. The far end holds each pattern until the near end reports the step done. Tested with staggered resets.
      - Not built yet: the logic and its bench.
+
+Logic revision
+--------------
+
+The logic, model and budget sections of the plan were revised to take in cases R1 to R4. One reviewer who had no part in the revision read it with the specification and worked cases by hand. Four findings held. A fifth did not hold and is kept with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A sideband frame is decoded about 624 ns after its start bit. When die B leaves reset inside one of die A's frames, A decodes B's second HELLO after A has left link-up, takes it for a reset and drops back, which drops B in turn, and the race can repeat for ever.
+     - serious
+     - A three-way HELLO with a heard-you bit. After link-up only a HELLO with the bit clear means that the other die was reset.
+     - Logic-bench cases with staggered resets at offsets across one sideband frame, and a reset of either die during each step.
+   * - L2
+     - About 70 words pass between REQ and the decoded ACK of a track burst, so PRBS7 words reach the user as descrambled noise, or accepted user words are lost.
+     - serious
+     - The far end sends the stop word 0x00FF on every lane in the same word before PRBS7, and the near end ends rx_valid and freezes its descrambler on the first word where every lane shows it.
+     - Logic-bench case of numbered user words across several track bursts (each arrives once, in order, unchanged).
+   * - L3
+     - The clock path is at least 750 ps longer than the data path and up to 3 ns when the last eye is kept, so a 1% supply step moves the sampling point 6 to 24 ps. Probing the window's own edge codes made the code dither by up to 1.5 steps. The ss margin fell to 0.126 UI.
+     - serious
+     - The search keeps the least-delay eye among windows within one code of the widest. The track probes lie two steps inside each edge with a hysteresis of two bursts. The budget carries a dead band of one step and the supply step that the model measures at the trained code.
+     - The model bench's clock-path supply sensitivity at the trained code, and logic-bench cases with equal eyes and with a noisy window edge.
+   * - L4
+     - A code trained near 117 at 105 C reaches code 127 after a fall of about 60 C, and drift then eats the margin.
+     - serious
+     - When the code comes within half the trained width of either end, the track step hops one UI to the neighbouring eye, and the align that follows absorbs the bit shift.
+     - Logic-bench case that ramps the model's clock delay by 400 ps after lock.
+   * - L5
+     - The route's DC resistance would use up the whole 6 dB at 1 GHz.
+     - did not hold
+     - None. The trace is thinner than a skin depth at 1 GHz, so its resistance stays near the DC value, and most of the long route's loss is flat.
+     - The route generator's tests, which measure 6.05 dB at 1 GHz over 25 mm and 0.500 dB over 2 mm (``tests/test_channel.py``).
+
+First lane
+----------
+
+The first lane, as built, was read block by block with its benches and its eye at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Wire loads stopped at the block boundary. The lane levels and the serializer carried them, but no net inside the TIA, slicer, dcoc, vref_gen, deserializer, clock_rx or deskew line did.
+     - serious
+     - An estimated capacitance on every internal net longer than a few micrometres, each with the length and layer it stands for. The TIA keeps its estimates until its extracted layout replaces them.
+     - The lane rows at every corner after the change.
+   * - F2
+     - The transistor eye on the long route at ss was 0.53 UI over 176 bits of PRBS7, against about 0.74 UI of peak-distortion eye that the timing budget needs for 0.15 UI a side.
+     - serious
+     - Raise the receiver's bandwidth at ss until the transistor eye at ss reaches at least 0.70 UI, with energy at tt under 10 pJ/bit.
+     - The eye rows at ss and the model's margin rows at every corner.

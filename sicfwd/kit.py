@@ -19,6 +19,14 @@ CORNERS = {
     "fs": {"process": "fs", "vdd": 1.80, "vdd_far": 1.80, "temp": 27, "rescap": "typical"},
 }
 
+# Crossed corners, run outside CI by sicfwd.corners
+CORNERS.update({
+    "ss_cold": {"process": "ss", "vdd": 1.71, "vdd_far": 1.89, "temp": -40, "rescap": "high"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "vdd_far": 1.71, "temp": 105, "rescap": "low"},
+    "ss_passives_low": {"process": "ss", "vdd": 1.71, "vdd_far": 1.89, "temp": 105, "rescap": "low"},
+    "ff_passives_high": {"process": "ff", "vdd": 1.89, "vdd_far": 1.71, "temp": -40, "rescap": "high"},
+})
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
