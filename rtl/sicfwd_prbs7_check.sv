@@ -1,0 +1,64 @@
+// Self-synchronising PRBS7 checker
+
+module sicfwd_prbs7_check (
+  input  logic        clk,
+  input  logic        rst_ni,
+  input  logic        enable_i,
+  input  logic        clear_i,
+  input  logic        valid_i = 1'b1,
+  input  logic [15:0] word_i,
+  output logic [15:0] errors_o,
+  output logic        locked_o
+);
+
+  logic [6:0] history_q, history_next;
+  logic       history_valid_q, locked_q;
+  logic [4:0] mismatches;
+
+  // Predict every bit from the seven received before it. Seven equal zeros never
+  // occur in PRBS7, so an all-zero history counts as a mismatch to keep a dead
+  // lane from passing.
+  always_comb begin
+    history_next = history_q;
+    mismatches   = 5'd0;
+    for (int i = 0; i < 16; i++) begin
+      if ((word_i[i] != (history_next[5] ^ history_next[6])) || (history_next == 7'h00)) begin
+        mismatches = mismatches + 5'd1;
+      end
+      history_next = {history_next[5:0], word_i[i]};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      history_q       <= 7'h00;
+      history_valid_q <= 1'b0;
+      locked_q        <= 1'b0;
+    end else if (!enable_i) begin
+      history_valid_q <= 1'b0;
+      locked_q        <= 1'b0;
+    end else if (valid_i) begin
+      history_q       <= history_next;
+      history_valid_q <= 1'b1;
+      if (history_valid_q && (mismatches == 5'd0)) begin
+        locked_q <= 1'b1;
+      end
+    end
+  end
+
+  // Count after lock
+  sicfwd_counter_sat #(
+    .Width   (16),
+    .AddWidth(5)
+  ) u_errors (
+    .clk        (clk),
+    .rst_ni     (rst_ni),
+    .clear_i    (clear_i),
+    .increment_i(1'b0),
+    .add_i      ((enable_i && valid_i && locked_q) ? mismatches : 5'd0),
+    .count_o    (errors_o)
+  );
+
+  assign locked_o = locked_q;
+
+endmodule

@@ -1,0 +1,190 @@
+// Receive FIFO, 8 to 16 bits, word_clk to clk
+
+module sicfwd_rx_fifo #(
+  parameter int unsigned StartLevel = 2
+) (
+  input  logic        word_clk,
+  input  logic        clk,
+  input  logic        rst_ni,
+  input  logic [7:0]  word_i,
+  input  logic [3:0]  rotation_i,
+  input  logic [2:0]  read_delay_i,
+  output logic [15:0] word_o,
+  output logic        valid_o,
+  output logic [15:0] raw_o,
+  output logic        raw_valid_o
+);
+
+  localparam int unsigned Depth    = 8;
+  localparam int unsigned MaxDelay = 4;
+
+  function automatic logic [3:0] gray_to_binary(logic [3:0] gray);
+    logic [3:0] binary;
+    binary[3] = gray[3];
+    for (int i = 2; i >= 0; i--) begin
+      binary[i] = binary[i+1] ^ gray[i];
+    end
+    return binary;
+  endfunction
+
+  logic [15:0] memory_q [Depth];
+  logic [3:0]  write_binary_q, write_gray_q, read_gray_sync;
+  logic [3:0]  read_binary_q, read_gray_q, write_gray_sync;
+
+  // Synchronise the reset release into each domain
+  logic write_rst_n, read_rst_n;
+
+  sicfwd_sync #(.Width(1)) u_write_reset (
+    .clk   (word_clk),
+    .rst_ni(rst_ni),
+    .d_i   (1'b1),
+    .q_o   (write_rst_n)
+  );
+
+  sicfwd_sync #(.Width(1)) u_read_reset (
+    .clk   (clk),
+    .rst_ni(rst_ni),
+    .d_i   (1'b1),
+    .q_o   (read_rst_n)
+  );
+
+  // Write side: pair bytes, earlier byte low
+  logic       half_q;
+  logic [7:0] low_q;
+  logic       full, write;
+
+  sicfwd_sync #(.Width(4)) u_read_pointer (
+    .clk   (word_clk),
+    .rst_ni(write_rst_n),
+    .d_i   (read_gray_q),
+    .q_o   (read_gray_sync)
+  );
+
+  assign full  = (write_gray_q == {~read_gray_sync[3:2], read_gray_sync[1:0]});
+  assign write = half_q && !full;
+
+  always_ff @(posedge word_clk or negedge write_rst_n) begin
+    if (!write_rst_n) begin
+      half_q         <= 1'b0;
+      low_q          <= 8'h00;
+      write_binary_q <= 4'd0;
+      write_gray_q   <= 4'd0;
+    end else begin
+      half_q <= ~half_q;
+      if (!half_q) begin
+        low_q <= word_i;
+      end
+      if (write) begin
+        write_binary_q <= write_binary_q + 4'd1;
+        write_gray_q   <= (write_binary_q + 4'd1) ^ ((write_binary_q + 4'd1) >> 1);
+      end
+    end
+  end
+
+  // Entries are read only after their pointer has crossed
+  always_ff @(posedge word_clk or negedge write_rst_n) begin
+    if (!write_rst_n) begin
+      for (int i = 0; i < Depth; i++) begin
+        memory_q[i] <= 16'h0000;
+      end
+    end else if (write) begin
+      memory_q[write_binary_q[2:0]] <= {word_i, low_q};
+    end
+  end
+
+  // Read side: start at StartLevel words, stop when empty
+  logic [3:0]  level;
+  logic        running_q, read;
+  logic [15:0] raw_q;
+  logic        raw_valid_q;
+
+  sicfwd_sync #(.Width(4)) u_write_pointer (
+    .clk   (clk),
+    .rst_ni(read_rst_n),
+    .d_i   (write_gray_q),
+    .q_o   (write_gray_sync)
+  );
+
+  assign level = gray_to_binary(write_gray_sync) - read_binary_q;
+  assign read  = (level != 4'd0) && (running_q || (level >= 4'(StartLevel)));
+
+  always_ff @(posedge clk or negedge read_rst_n) begin
+    if (!read_rst_n) begin
+      read_binary_q <= 4'd0;
+      read_gray_q   <= 4'd0;
+      running_q     <= 1'b0;
+      raw_q         <= 16'h0000;
+      raw_valid_q   <= 1'b0;
+    end else begin
+      running_q   <= read;
+      raw_valid_q <= read;
+      if (read) begin
+        raw_q         <= memory_q[read_binary_q[2:0]];
+        read_binary_q <= read_binary_q + 4'd1;
+        read_gray_q   <= (read_binary_q + 4'd1) ^ ((read_binary_q + 4'd1) >> 1);
+      end
+    end
+  end
+
+  // Rotate across the last two words, bit 0 of the earlier word first
+  logic [15:0] previous_q, rotated_q;
+  logic        rotated_valid_q;
+  logic [31:0] window;
+
+  assign window = {raw_q, previous_q};
+
+  always_ff @(posedge clk or negedge read_rst_n) begin
+    if (!read_rst_n) begin
+      previous_q      <= 16'h0000;
+      rotated_q       <= 16'h0000;
+      rotated_valid_q <= 1'b0;
+    end else begin
+      rotated_valid_q <= raw_valid_q;
+      if (raw_valid_q) begin
+        previous_q <= raw_q;
+        rotated_q  <= window[rotation_i +: 16];
+      end
+    end
+  end
+
+  // Delay by whole words for lane-to-lane alignment
+  logic [16:0] delay_q [MaxDelay];
+  logic [16:0] delayed, out_q;
+
+  always_ff @(posedge clk or negedge read_rst_n) begin
+    if (!read_rst_n) begin
+      for (int i = 0; i < MaxDelay; i++) begin
+        delay_q[i] <= 17'h00000;
+      end
+    end else begin
+      delay_q[0] <= {rotated_valid_q, rotated_q};
+      for (int i = 1; i < MaxDelay; i++) begin
+        delay_q[i] <= delay_q[i-1];
+      end
+    end
+  end
+
+  always_comb begin
+    if (read_delay_i == 3'd0) begin
+      delayed = {rotated_valid_q, rotated_q};
+    end else if (read_delay_i >= 3'(MaxDelay)) begin
+      delayed = delay_q[MaxDelay-1];
+    end else begin
+      delayed = delay_q[read_delay_i - 3'd1];
+    end
+  end
+
+  always_ff @(posedge clk or negedge read_rst_n) begin
+    if (!read_rst_n) begin
+      out_q <= 17'h00000;
+    end else begin
+      out_q <= delayed;
+    end
+  end
+
+  assign word_o      = out_q[15:0];
+  assign valid_o     = out_q[16];
+  assign raw_o       = raw_q;
+  assign raw_valid_o = raw_valid_q;
+
+endmodule
