@@ -4,13 +4,14 @@ SHELL := /bin/bash
 PYTHON_VENV := .venv/bin/python
 CORNER ?= tt
 BENCH ?= zin
+LOGIC_LINK ?= $(firstword $(wildcard tests/cases/link_tt_long.json) tests/cases/link_synthetic_tt.json)
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench corners clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic clean
 
 all: lane
 
@@ -60,6 +61,16 @@ bench: $(PYTHON_VENV)
 # Skewed and crossed corners, outside CI, recorded in doc/corners.rst
 corners: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m sicfwd.corners --jobs $(JOBS)
+
+# Link model at one corner: its link file for the logic bench and its bathtub
+model: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.model --route long --corner $(CORNER) --write tests/cases/link_$(CORNER)_long.json
+	$(PYTHON_VENV) -m sicfwd.bathtub tests/cases/link_$(CORNER)_long.json --plot doc/plots/bathtub_long_$(CORNER).png
+
+# Logic: the two-die bench and reset test, then one training trace on the typical link
+logic: $(PYTHON_VENV)
+	$(PYTHON_VENV) -m sicfwd.logic_bench
+	$(PYTHON_VENV) -m sicfwd.train $(LOGIC_LINK) --route long --plot doc/plots/training_trace.png
 
 clean:
 	rm -rf build

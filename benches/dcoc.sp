@@ -13,8 +13,8 @@ vlow gain_off 0 0
 vacquire fast_source 0 dc 0 pwl(0 {vdd} 40n {vdd} 40.03n 0)
 
 * receiver lane with its loads and bias
-* drive is the far driver and route at DC, 425 ohm long and 358 ohm short
-.subckt dcoc_lane in out mean fast gain_high midpoint vdd vss drive=425
+* drive is the far driver and route at DC, 437 ohm long and 356 ohm short
+.subckt dcoc_lane in out mean fast gain_high midpoint vdd vss drive=437
 xpad in vdd vss pad_esd
 xtia in out gain_high vdd vss tia
 xslicea vss out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -28,19 +28,19 @@ rdrive midpoint in {drive}
 .ends dcoc_lane
 
 * lanes with a 0.2 mA offset step at 5 ns
-xrisehigh in_rise_high out_rise_high mean_rise_high rise_fast_high gain_high_b midpoint vdd 0 dcoc_lane drive=425
+xrisehigh in_rise_high out_rise_high mean_rise_high rise_fast_high gain_high_b midpoint vdd 0 dcoc_lane drive=437
 rrisehigh fast_source rise_fast_high 1k
 rgainrisehigh gain_on gain_high_b 1k
 irisehigh in_rise_high 0 dc 0 ac 1 pwl(0 0 5n 0 5.03n 0.2m)
-xriselow in_rise_low out_rise_low mean_rise_low rise_fast_low gain_low_b midpoint vdd 0 dcoc_lane drive=358
+xriselow in_rise_low out_rise_low mean_rise_low rise_fast_low gain_low_b midpoint vdd 0 dcoc_lane drive=356
 rriselow fast_source rise_fast_low 1k
 rgainriselow gain_off gain_low_b 1k
 iriselow in_rise_low 0 dc 0 ac 1 pwl(0 0 5n 0 5.03n 0.2m)
-xfallhigh in_fall_high out_fall_high mean_fall_high fall_fast_high gain_high_c midpoint vdd 0 dcoc_lane drive=425
+xfallhigh in_fall_high out_fall_high mean_fall_high fall_fast_high gain_high_c midpoint vdd 0 dcoc_lane drive=437
 rfallhigh fast_source fall_fast_high 1k
 rgainfallhigh gain_on gain_high_c 1k
 ifallhigh in_fall_high 0 dc 0 pwl(0 0 5n 0 5.03n -0.2m)
-xfalllow in_fall_low out_fall_low mean_fall_low fall_fast_low gain_low_c midpoint vdd 0 dcoc_lane drive=358
+xfalllow in_fall_low out_fall_low mean_fall_low fall_fast_low gain_low_c midpoint vdd 0 dcoc_lane drive=356
 rfalllow fast_source fall_fast_low 1k
 rgainfalllow gain_off gain_low_c 1k
 ifalllow in_fall_low 0 dc 0 pwl(0 0 5n 0 5.03n -0.2m)

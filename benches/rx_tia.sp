@@ -34,12 +34,12 @@ vvrefhigh vref_high 0 {vdd}
 xprobehigh in_probe_high out_probe_high gain_probe_high fast_probe_high tia_high dcoc_high vref_high vdd 0 rx_tia_lane
 rgainprobehigh gain_on gain_probe_high 1k
 rfastprobehigh fast_off fast_probe_high 1k
-rdriveprobehigh midpoint in_probe_high 425
+rdriveprobehigh midpoint in_probe_high 437
 iprobehigh 0 in_probe_high dc 0 ac 1
 xprobelow in_probe_low out_probe_low gain_probe_low fast_probe_low vdd vdd vdd vdd 0 rx_tia_lane
 rgainprobelow gain_off gain_probe_low 1k
 rfastprobelow fast_off fast_probe_low 1k
-rdriveprobelow midpoint in_probe_low 358
+rdriveprobelow midpoint in_probe_low 356
 iprobelow 0 in_probe_low dc 0 ac 1
 
 * step lanes: far driver of 350 ohm with 30 ps edges, far pad, route
@@ -72,10 +72,10 @@ echo "vref_supply_ma = $&vref_ma"
 
 * transimpedance and bandwidth, the driver resistor taken out of the probe current
 ac dec 50 1e7 2e10
-let zt_high = v(out_probe_high)/(1 - v(in_probe_high)/425)
-let zt_low = v(out_probe_low)/(1 - v(in_probe_low)/358)
-let zin_high = 1/(1/v(in_probe_high) - 1/425)
-let zin_low = 1/(1/v(in_probe_low) - 1/358)
+let zt_high = v(out_probe_high)/(1 - v(in_probe_high)/437)
+let zt_low = v(out_probe_low)/(1 - v(in_probe_low)/356)
+let zin_high = 1/(1/v(in_probe_high) - 1/437)
+let zin_low = 1/(1/v(in_probe_low) - 1/356)
 * response to a 50 ohm line, the pads included
 let line_high = mag(zt_high*50/(50 + zin_high))
 let line_low = mag(zt_low*50/(50 + zin_low))

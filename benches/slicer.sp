@@ -1,5 +1,6 @@
 * slicer trim step and clock to q
 .include ../circuits/slicer.sp
+.include ../circuits/vref_gen.sp
 
 .subckt bench_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,10 +36,9 @@ xdriver clock_mid clk vdd_clock 0 bench_driver
 vlevel level 0 {vcm}
 vstep in_source level pulse(0 0 0.7n 30p 30p 970p 2n) ac 1
 rin in_source in 100
-vreference ref_source 0 {vcm}
-rref ref_source vref 1k
-xref_hold vref 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-rmean ref_source mean 1k
+vreference vdd_reference 0 {vdd}
+xreference vref vdd_reference 0 vref_gen
+rmean vref mean 1k
 
 * controls
 vcal cal_en 0 0
@@ -57,15 +57,22 @@ xload_qb qb vdd 0 bench_load
 let vmid = supply/2
 let high = supply
 
-* thresholds at codes that expose every binary carry
-* codes are entered offset by 31, because compose reads a list of negative numbers as one sum
-compose codes values 0 15 16 23 24 27 28 29 30 31 32 33 34 35 38 39 46 47 62
-let codes = codes - 31
-let ncodes = length(codes)
-let thresholds = codes*0
+* input levels are taken about the reference
+op
+let level = v(vref)
+set center_value = "$&level"
+setplot const
+let center = $center_value
+
+* threshold at every code, from -31 to +31
+* The first code is searched over the whole range, every later code in a window just above its
+* neighbour, so 10 bisection steps resolve 12 uV.
+let ncodes = 63
+let thresholds = vector(ncodes)*0
+let failures = 0
 let index = 0
 while index < ncodes
-  let code = codes[index]
+  let code = index - 31
   let magnitude = abs(code)
   let sign = 0
   if code > 0
@@ -79,53 +86,54 @@ while index < ncodes
   end
   alter vtrim5 dc = sign
 
-  * bisect the input level at the third decision
-  let low = vmid - 0.16
-  let top = vmid + 0.16
+  * bisect the input level at the second decision
+  if index = 0
+    let low = center - 0.16
+    let top = center + 0.16
+    let steps = 14
+  else
+    let low = center + thresholds[index-1] - 0.002
+    let top = center + thresholds[index-1] + 0.010
+    let steps = 10
+  end
+  let floor_level = low
+  let ceiling_level = top
   let step = 0
-  while step < 13
+  while step < steps
     let guess = (low + top)/2
     alter vlevel dc = guess
-    tran 10p 3n
+    tran 10p 1.68n
     let decision = v(q)[length(time)-1]
     if decision > vmid
       let top = guess
     else
       let low = guess
     end
+    destroy all
     let step = step + 1
   end
-  let thresholds[index] = (low + top)/2 - vmid
-  if abs(thresholds[index]) gt 0.159
-    echo "Error: threshold of code $&code at the edge of the search range"
+  let thresholds[index] = (low + top)/2 - center
+  if (top - floor_level < 1e-4) or (ceiling_level - low < 1e-4)
+    echo "Error: threshold of code $&code at the edge of its search window"
+    let failures = failures + 1
   end
   let threshold_mv = thresholds[index]*1000
   echo "code $&code threshold $&threshold_mv mV"
   let index = index + 1
 end
 
-* step between neighbouring measured codes
-let smallest = 1
-let largest = 0
-let index = 1
-while index < ncodes
-  let slope = (thresholds[index] - thresholds[index-1])/(codes[index] - codes[index-1])
-  if slope < smallest
-    let smallest = slope
-  end
-  if slope > largest
-    let largest = slope
-  end
-  let index = index + 1
+* step between neighbouring codes
+let steps_mv = 1000*(thresholds[1,62] - thresholds[0,61])
+let smallest_mv = vecmin(steps_mv)
+let largest_mv = vecmax(steps_mv)
+let offset_mv = thresholds[31]*1000
+let range_mv = (thresholds[62] - thresholds[0])*1000
+if failures = 0
+  echo "trim_step_min_mv = $&smallest_mv"
+  echo "trim_step_max_mv = $&largest_mv"
+  echo "trim_range_mv = $&range_mv"
+  echo "threshold_code0_mv = $&offset_mv"
 end
-let smallest_mv = smallest*1000
-let largest_mv = largest*1000
-let offset_mv = thresholds[9]*1000
-let range_mv = (thresholds[ncodes-1] - thresholds[0])*1000
-echo "trim_step_min_mv = $&smallest_mv"
-echo "trim_step_max_mv = $&largest_mv"
-echo "trim_range_mv = $&range_mv"
-echo "threshold_code0_mv = $&offset_mv"
 
 * clock to q with an alternating input
 let bit = 0
@@ -133,7 +141,7 @@ while bit < 6
   alter vtrim$&bit dc = 0
   let bit = bit + 1
 end
-alter vlevel dc = vmid
+alter vlevel dc = center
 * the loop counter is a shell variable because every tran opens a new plot
 set run = 0
 while $run < 2

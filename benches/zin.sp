@@ -22,7 +22,7 @@ xsliceb vss out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2
 cwire out vss 15f
 .ends zin_load
 
-* high gain receiver, long route: 350 ohm driver and 75 ohm of route at DC
+* high gain receiver, long route: 350 ohm driver and 87 ohm of route at DC
 xpadhigh in_high vdd 0 pad_esd
 xtiahigh in_high out_high gain_high vdd 0 tia
 xloadhigh out_high 0 zin_load
@@ -30,10 +30,10 @@ xdcochigh out_high vref_high in_high mean_high fast_high iref_high vdd 0 dcoc
 xvrefhigh vref_high vdd 0 vref_gen
 irefhigh vdd iref_high dc 20u
 rrefhigh vdd iref_high 1meg
-rdrivehigh midpoint in_high 425
+rdrivehigh midpoint in_high 437
 iprobehigh 0 in_high dc 0 ac 1
 
-* low gain receiver, short route: 350 ohm driver and 8 ohm of route at DC
+* low gain receiver, short route: 350 ohm driver and 6 ohm of route at DC
 xpadlow in_low vdd 0 pad_esd
 xtialow in_low out_low gain_low vdd 0 tia
 xloadlow out_low 0 zin_load
@@ -41,7 +41,7 @@ xdcoclow out_low vref_low in_low mean_low fast_low iref_low vdd 0 dcoc
 xvreflow vref_low vdd 0 vref_gen
 ireflow vdd iref_low dc 20u
 rreflow vdd iref_low 1meg
-rdrivelow midpoint in_low 358
+rdrivelow midpoint in_low 356
 iprobelow 0 in_low dc 0 ac 1
 
 .control
@@ -52,8 +52,8 @@ echo "bias_out_low_v = $&v(out_low)"
 echo "vref_v = $&v(vref_high)"
 ac lin 1 1e9 1e9
 * remove the driver resistor from the admittance seen by the probe
-let zin_high = mag(1/(1/v(in_high) - 1/425))
-let zin_low = mag(1/(1/v(in_low) - 1/358))
+let zin_high = mag(1/(1/v(in_high) - 1/437))
+let zin_low = mag(1/(1/v(in_low) - 1/356))
 echo "zin_high_ohm = $&zin_high"
 echo "zin_low_ohm = $&zin_low"
 .endc

@@ -39,4 +39,15 @@ xclk_up clk early vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=
 xclk_down clk early vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xclkb_up clkb early_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xclkb_down clkb early_b vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+
+* wire estimates, metal1 at 0.1 fF/um
+* 10 um between the threshold stages, 15 um into the taper
+csensed sensed vss 1f
+cgained gained vss 1.5f
+* 20 um to the launch gates, 30 um to the splitter and pass gate
+cpre pre vss 2f
+claunch launch vss 3f
+* 50 um along the sixteen driver fingers, each phase
+cearly early vss 5f
+cearly_b early_b vss 5f
 .ends clock_rx

@@ -23,8 +23,12 @@ xnslowtailbias slow_tail_bias slow_tail_bias vss vss sky130_fd_pr__nfet_01v8 w=0
 * sense filter
 * 545 kohm and 250 fF put the tracking filter near 1.2 MHz, so that the weak-inversion pair sees little data ripple
 xrfilter sense mean vss sky130_fd_pr__res_xhigh_po w=0.35 l=74
-xnfilter sense fast mean vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpfilter sense fast_low mean vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* In fast mode 2 kohm and the filter and pair gates, about 450 fF, keep a pole near 150 MHz. Without it
+* the 1 GHz preamble reached the fast pair at full swing, the saturated pair left 45 mV of offset at ss,
+* and the mean node held a sample of the preamble when the switch opened.
+xrfast sense fast_filter sky130_fd_pr__res_generic_po w=0.5 l=20.8
+xnfilter fast_filter fast mean vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfilter fast_filter fast_low mean vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcfilter mean vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * slow transconductor
@@ -36,8 +40,9 @@ xpslowmirror slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=
 xpslowoutput summing slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast transconductor
-* 125 uA tail, on only while fast is high
-xnfasttail fast_tail iref fast_enable vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* 14 fingers against one, about 280 uA, on only while fast is high
+* The fast-mode filter pole takes the peaking that once held the tail at 140 uA.
+xnfasttail fast_tail iref fast_enable vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 xnfastenable fast_enable fast_late vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xnfastsense fast_mirror mean fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnfastreference fast_output vref fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -60,4 +65,29 @@ xcintegrator zero integrator sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xninject inject integrator vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpinject inject integrator vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
+* wire estimates, metal1 at 0.1 fF/um
+* 20 um of mode control to the switches and the tail
+cfast_low fast_low vss 2f
+cfast_late fast_late vss 1f
+* 30 um of bias from iref across the block, 20 um from the filter
+ciref iref vss 3f
+cquiet_bias quiet_bias vss 2f
+cslow_bias slow_bias vss 1f
+cslow_tail_bias slow_tail_bias vss 1f
+* 15 um from the filter to both pairs
+cmean mean vss 1.5f
+cfast_filter fast_filter vss 0.5f
+* 10 um in each transconductor
+cslow_mirror slow_mirror vss 1f
+cslow_tail slow_tail vss 1f
+cfast_mirror fast_mirror vss 1f
+cfast_output fast_output vss 1f
+cfast_tail fast_tail vss 1f
+* 15 um from both transconductors to the integrator
+csumming summing vss 1.5f
+czero zero vss 0.5f
+* 15 um from the integrator to the injector gates
+cintegrator integrator vss 1.5f
+* 10 um from the injector to the block edge
+cinject inject vss 1f
 .ends dcoc

@@ -89,4 +89,28 @@ xsplit_odd_second odd_second q3 q7 quarter_clock quarter_clock_bar vdd vss deser
 * word clock
 * rises a gate delay after the quarter clock falls, ahead of the outputs, and drives the word register
 xword quarter_clock word_clk vdd vss deserializer_inverter size=3
+
+* wire estimates, metal1 at 0.1 fF/um
+* 20 um from the last buffers to the retiming and divider latches
+cclock clock vss 2f
+cclock_bar clock_bar vss 2f
+* 30 um to the seven latches of each half-rate phase
+ceven_clock even_clock vss 3f
+ceven_clock_bar even_clock_bar vss 3f
+codd_clock odd_clock vss 3f
+codd_clock_bar odd_clock_bar vss 3f
+* 50 um to the twenty latches of the quarter clock
+cquarter_clock quarter_clock vss 5f
+cquarter_clock_bar quarter_clock_bar vss 5f
+* 10 um between the divider latches and their clock pairs
+cearly early vss 1f
+clate late vss 1f
+cquarter_late quarter_late vss 1f
+* 10 um from retiming to the first split, 15 um between the splits
+ceven_retimed even_retimed vss 1f
+codd_retimed odd_retimed vss 1f
+ceven_first even_first vss 1.5f
+ceven_second even_second vss 1.5f
+codd_first odd_first vss 1.5f
+codd_second odd_second vss 1.5f
 .ends deserializer

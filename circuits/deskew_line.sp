@@ -168,6 +168,19 @@ xmiddle_pass_n middle middle_select middle_plate vss sky130_fd_pr__nfet_01v8 w=3
 xmiddle_pass_p middle middle_select_n middle_plate vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
 xouter_pass_n out outer_select outer_plate vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
 xouter_pass_p out outer_select_n outer_plate vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+
+* wire estimates, metal1 at about 0.12 fF/um
+* chain nodes, 8 um along each load group and on to the next inverter
+cmiddle middle vss 1f
+cout out vss 1f
+* select lines, 5 um across the group
+cmiddle_select middle_select vss 0.6f
+cmiddle_select_n middle_select_n vss 0.6f
+couter_select outer_select vss 0.6f
+couter_select_n outer_select_n vss 0.6f
+* plates, 5 um of local interconnect joining the fingers
+cmiddle_plate middle_plate vss 0.5f
+couter_plate outer_plate vss 0.5f
 .ends deskew_line_cell
 
 * two inverters with the binary units
@@ -220,6 +233,24 @@ xmiddle2_pass_n middle middle2_select middle2_plate vss sky130_fd_pr__nfet_01v8 
 xmiddle2_pass_p middle middle2_select_n middle2_plate vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
 xouter2_pass_n out outer2_select outer2_plate vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
 xouter2_pass_p out outer2_select_n outer2_plate vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+
+* wire estimates, metal1 at about 0.12 fF/um
+* chain nodes, 8 um past the three load groups
+cmiddle middle vss 1f
+cout out vss 1f
+* select lines, 3 um each
+cmiddle0_select middle0_select vss 0.4f
+cmiddle0_select_n middle0_select_n vss 0.4f
+couter0_select outer0_select vss 0.4f
+couter0_select_n outer0_select_n vss 0.4f
+cmiddle1_select middle1_select vss 0.4f
+cmiddle1_select_n middle1_select_n vss 0.4f
+couter1_select outer1_select vss 0.4f
+couter1_select_n outer1_select_n vss 0.4f
+cmiddle2_select middle2_select vss 0.4f
+cmiddle2_select_n middle2_select_n vss 0.4f
+couter2_select outer2_select vss 0.4f
+couter2_select_n outer2_select_n vss 0.4f
 .ends deskew_line_fine
 
 .subckt deskew_line in code0 code1 code2 code3 code4 code5 code6 clk clkb vdd vss
@@ -274,4 +305,36 @@ xclk_up clk early vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9
 xclk_down clk early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclkb_up clkb early_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xclkb_down clkb early_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire estimates
+* input, 10 um of metal2 from the spine tap to the input stage
+cin in vss 1.2f
+* code bits, 20 um of metal2 from the lane's control pins
+ccode0 code0 vss 2.4f
+ccode1 code1 vss 2.4f
+ccode2 code2 vss 2.4f
+ccode3 code3 vss 2.4f
+ccode4 code4 vss 2.4f
+ccode5 code5 vss 2.4f
+ccode6 code6 vss 2.4f
+* group selects, metal2 from the decoder at the input end to cells placed every 12 um
+coff1 off1 vss 1.4f
+coff2 off2 vss 2.9f
+coff3 off3 vss 4.3f
+coff4 off4 vss 5.8f
+coff5 off5 vss 7.2f
+coff6 off6 vss 8.6f
+coff7 off7 vss 10f
+coff8 off8 vss 11.5f
+coff9 off9 vss 13f
+coff10 off10 vss 14.4f
+coff11 off11 vss 15.8f
+coff12 off12 vss 17.3f
+coff13 off13 vss 18.7f
+coff14 off14 vss 20.2f
+coff15 off15 vss 21.6f
+* buffer nets, 6 um of metal1 each, and 10 um from the splitter to the output drivers
+claunch launch vss 0.7f
+cearly early vss 1.2f
+cearly_b early_b vss 1.2f
 .ends deskew_line

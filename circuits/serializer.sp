@@ -45,9 +45,15 @@ xselb1n b_down held vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 xoutp out selected_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xoutn out selected_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* internal wiring, wire estimate
+* wire estimates, metal1 at 0.1 fF/um
+* 20 um of clock to the eight clocked gates, each phase
+cclk_bar clk_bar vss 2f
+cclk_buf clk_buf vss 2f
+* 10 um between latch, keeper and select
+cheld_bar held_bar vss 1f
 cheld held vss 1f
 cselected selected_bar vss 1f
+* 20 um to the next stage
 cout out vss 2f
 .ends serializer_mux2
 
@@ -62,6 +68,7 @@ xdelay2p clk_late clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=
 xdelay2n clk_late clk_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * clock wire to the stages, wire estimate
+* 40 um of metal1 at 0.1 fF/um
 cwire clk_late vss 4f
 .ends serializer_clock_delay
 

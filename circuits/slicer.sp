@@ -4,20 +4,6 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends slicer_inverter
 
-.subckt slicer_nor a b y vdd vss
-xpa middle a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb y b middle vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends slicer_nor
-
-* static trim control driver
-* the nmos grows with the capacitor group so that an active control stays at ground while the sense node swings
-.subckt slicer_driver a y vdd vss size=1
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={0.42*size} l=0.15 nf={size} ad={0.1218*size} as={0.1218*size} pd={1.42*size} ps={1.42*size}
-.ends slicer_driver
-
 * output latch gate
 * decide drives the lower nmos, so that its load is the same whichever state the latch holds
 .subckt slicer_latch_gate hold decide y vdd vss
@@ -36,11 +22,12 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 xp a off b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends slicer_switch
 
-* trim capacitor, active while its control is low
-* one unit of 0.42 um by 0.17 um moves the threshold by about 3 mV at tt
-.subckt slicer_trim sense control vss units=1
-xweight control sense control vss sky130_fd_pr__nfet_01v8 w={0.42*units} l=0.17 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
-.ends slicer_trim
+* tap select, y follows a while select is high and b while it is low
+* The taps carry no current, so nmos pass gates at their 0.7 to 1 V level are enough.
+.subckt slicer_select a b y select select_bar vss
+xa a select y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb b select_bar y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends slicer_select
 
 .subckt slicer in mean vref clk cal_en trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
@@ -72,55 +59,207 @@ xcross_p_ref decide_ref decide_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=
 * and makes the slicer toggle near its threshold
 xreset_decide_in decide_in clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xreset_decide_ref decide_ref clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 2 um recharges a sense node with all its trim capacitors in the low clock phase
 xreset_sense_in sense_in clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_sense_ref sense_ref clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* trim pair, a copy of the input pair with the same switches in front
+* Both trim gates sit on the middle of a resistor ladder at code 0, and at code k the reference
+* side's gate moves k ladder steps above or below it. The pair copies the input pair, so the
+* threshold moves by those k steps while the middle sits at vref. The ladder is a fixed share of
+* vdd and draws nothing from vref, which the offset loop and the other slicer share, but its
+* middle drifts below vref at ss, where the steps shrink to 0.8 to 3.3 mV. Trim gates held by a capacitor alone, without the switches, came out 1.6 times stronger
+* than the input pair, whose gates dip with the tail through their switches.
+xtrim_in sense_in trim_in_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_ref sense_ref trim_ref_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_in_switch centre trim_in_gate always_high always_low vdd vss slicer_switch
+xtrim_in_dummy centre trim_in_gate always_low always_high vdd vss slicer_switch
+* The input side's trim gate takes the ladder's middle through 20 kohm and the same hold as the
+* selected tap, so that both trim gates carry the same kick. Straight from vref it left -3.9 mV at
+* code 0.
+xcentre_path middle centre vss sky130_fd_pr__res_high_po w=0.69 l=43
+xhold_centre centre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtrim_ref_switch selected trim_ref_gate always_high always_low vdd vss slicer_switch
+xtrim_ref_dummy selected trim_ref_gate always_low always_high vdd vss slicer_switch
+* 10 um square mim, about 200 fF, holds the selected tap against the kick. It settles within
+* 0.4 mV 60 ns after a full-scale code change, inside the logic's default settle time, where 1 pF
+* was still 18 mV off.
+xhold_selected selected vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* trim ladder, 31 steps of about 3.3 mV each way about a middle at 0.45 vdd
+* 750 ohm units between about 200 kohm to vdd and 160 kohm to ground, 4.4 uA from vdd.
+xladder_top vdd up31 vss sky130_fd_pr__res_high_po w=1.41 l=1177
+xladder_up31 up31 up30 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up30 up30 up29 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up29 up29 up28 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up28 up28 up27 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up27 up27 up26 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up26 up26 up25 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up25 up25 up24 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up24 up24 up23 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up23 up23 up22 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up22 up22 up21 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up21 up21 up20 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up20 up20 up19 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up19 up19 up18 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up18 up18 up17 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up17 up17 up16 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up16 up16 up15 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up15 up15 up14 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up14 up14 up13 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up13 up13 up12 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up12 up12 up11 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up11 up11 up10 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up10 up10 up9 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up9 up9 up8 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up8 up8 up7 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up7 up7 up6 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up6 up6 up5 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up5 up5 up4 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up4 up4 up3 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up3 up3 up2 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up2 up2 up1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_up1 up1 middle vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down1 middle down1 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down2 down1 down2 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down3 down2 down3 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down4 down3 down4 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down5 down4 down5 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down6 down5 down6 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down7 down6 down7 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down8 down7 down8 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down9 down8 down9 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down10 down9 down10 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down11 down10 down11 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down12 down11 down12 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down13 down12 down13 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down14 down13 down14 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down15 down14 down15 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down16 down15 down16 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down17 down16 down17 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down18 down17 down18 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down19 down18 down19 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down20 down19 down20 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down21 down20 down21 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down22 down21 down22 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down23 down22 down23 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down24 down23 down24 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down25 down24 down25 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down26 down25 down26 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down27 down26 down27 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down28 down27 down28 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down29 down28 down29 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down30 down29 down30 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_down31 down30 down31 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
+xladder_bottom down31 vss vss sky130_fd_pr__res_high_po w=1.41 l=944
+
 * trim decode
+* Both selects of every pass gate come from local inverters. With one side on the trim pin, the
+* kick coupled through the pass gates' gates differently on the two sides, and every code that used
+* the inverter side sat about 1 mV low, which gave steps from 1.5 to 5 mV at tt.
 xsign_invert trim5 sign_bar vdd vss slicer_inverter
+xsign_buffer sign_bar sign vdd vss slicer_inverter
 xbit0_invert trim0 bit0_bar vdd vss slicer_inverter
+xbit0_buffer bit0_bar bit0 vdd vss slicer_inverter
 xbit1_invert trim1 bit1_bar vdd vss slicer_inverter
+xbit1_buffer bit1_bar bit1 vdd vss slicer_inverter
 xbit2_invert trim2 bit2_bar vdd vss slicer_inverter
+xbit2_buffer bit2_bar bit2 vdd vss slicer_inverter
 xbit3_invert trim3 bit3_bar vdd vss slicer_inverter
+xbit3_buffer bit3_bar bit3 vdd vss slicer_inverter
 xbit4_invert trim4 bit4_bar vdd vss slicer_inverter
-xraise0 bit0_bar sign_bar raise0 vdd vss slicer_nor
-xraise1 bit1_bar sign_bar raise1 vdd vss slicer_nor
-xraise2 bit2_bar sign_bar raise2 vdd vss slicer_nor
-xraise3 bit3_bar sign_bar raise3 vdd vss slicer_nor
-xraise4 bit4_bar sign_bar raise4 vdd vss slicer_nor
-xlower0 bit0_bar trim5 lower0 vdd vss slicer_nor
-xlower1 bit1_bar trim5 lower1 vdd vss slicer_nor
-xlower2 bit2_bar trim5 lower2 vdd vss slicer_nor
-xlower3 bit3_bar trim5 lower3 vdd vss slicer_nor
-xlower4 bit4_bar trim5 lower4 vdd vss slicer_nor
+xbit4_buffer bit4_bar bit4 vdd vss slicer_inverter
 
-* capacitor drivers
-* every control comes from an inverter, so that both sides see the same source at code zero
-xadd0 raise0 add0 vdd vss slicer_driver size=1
-xadd1 raise1 add1 vdd vss slicer_driver size=1
-xadd2 raise2 add2 vdd vss slicer_driver size=1
-xadd3 raise3 add3 vdd vss slicer_driver size=2
-xadd4 raise4 add4 vdd vss slicer_driver size=4
-xsubtract0 lower0 subtract0 vdd vss slicer_driver size=1
-xsubtract1 lower1 subtract1 vdd vss slicer_driver size=1
-xsubtract2 lower2 subtract2 vdd vss slicer_driver size=1
-xsubtract3 lower3 subtract3 vdd vss slicer_driver size=2
-xsubtract4 lower4 subtract4 vdd vss slicer_driver size=4
+* tap tree above the middle, bit 0 first
+xup_pick0_0 up1 middle up_pick0_0 bit0 bit0_bar vss slicer_select
+xup_pick0_1 up3 up2 up_pick0_1 bit0 bit0_bar vss slicer_select
+xup_pick0_2 up5 up4 up_pick0_2 bit0 bit0_bar vss slicer_select
+xup_pick0_3 up7 up6 up_pick0_3 bit0 bit0_bar vss slicer_select
+xup_pick0_4 up9 up8 up_pick0_4 bit0 bit0_bar vss slicer_select
+xup_pick0_5 up11 up10 up_pick0_5 bit0 bit0_bar vss slicer_select
+xup_pick0_6 up13 up12 up_pick0_6 bit0 bit0_bar vss slicer_select
+xup_pick0_7 up15 up14 up_pick0_7 bit0 bit0_bar vss slicer_select
+xup_pick0_8 up17 up16 up_pick0_8 bit0 bit0_bar vss slicer_select
+xup_pick0_9 up19 up18 up_pick0_9 bit0 bit0_bar vss slicer_select
+xup_pick0_10 up21 up20 up_pick0_10 bit0 bit0_bar vss slicer_select
+xup_pick0_11 up23 up22 up_pick0_11 bit0 bit0_bar vss slicer_select
+xup_pick0_12 up25 up24 up_pick0_12 bit0 bit0_bar vss slicer_select
+xup_pick0_13 up27 up26 up_pick0_13 bit0 bit0_bar vss slicer_select
+xup_pick0_14 up29 up28 up_pick0_14 bit0 bit0_bar vss slicer_select
+xup_pick0_15 up31 up30 up_pick0_15 bit0 bit0_bar vss slicer_select
+xup_pick1_0 up_pick0_1 up_pick0_0 up_pick1_0 bit1 bit1_bar vss slicer_select
+xup_pick1_1 up_pick0_3 up_pick0_2 up_pick1_1 bit1 bit1_bar vss slicer_select
+xup_pick1_2 up_pick0_5 up_pick0_4 up_pick1_2 bit1 bit1_bar vss slicer_select
+xup_pick1_3 up_pick0_7 up_pick0_6 up_pick1_3 bit1 bit1_bar vss slicer_select
+xup_pick1_4 up_pick0_9 up_pick0_8 up_pick1_4 bit1 bit1_bar vss slicer_select
+xup_pick1_5 up_pick0_11 up_pick0_10 up_pick1_5 bit1 bit1_bar vss slicer_select
+xup_pick1_6 up_pick0_13 up_pick0_12 up_pick1_6 bit1 bit1_bar vss slicer_select
+xup_pick1_7 up_pick0_15 up_pick0_14 up_pick1_7 bit1 bit1_bar vss slicer_select
+xup_pick2_0 up_pick1_1 up_pick1_0 up_pick2_0 bit2 bit2_bar vss slicer_select
+xup_pick2_1 up_pick1_3 up_pick1_2 up_pick2_1 bit2 bit2_bar vss slicer_select
+xup_pick2_2 up_pick1_5 up_pick1_4 up_pick2_2 bit2 bit2_bar vss slicer_select
+xup_pick2_3 up_pick1_7 up_pick1_6 up_pick2_3 bit2 bit2_bar vss slicer_select
+xup_pick3_0 up_pick2_1 up_pick2_0 up_pick3_0 bit3 bit3_bar vss slicer_select
+xup_pick3_1 up_pick2_3 up_pick2_2 up_pick3_1 bit3 bit3_bar vss slicer_select
+xup_pick4_0 up_pick3_1 up_pick3_0 up_selected bit4 bit4_bar vss slicer_select
 
-* trim capacitors
-* a positive code slows the input side and raises the threshold, a negative code slows the reference side
-xtrim_add0 sense_in add0 vss slicer_trim units=1
-xtrim_add1 sense_in add1 vss slicer_trim units=2
-xtrim_add2 sense_in add2 vss slicer_trim units=4
-xtrim_add3 sense_in add3 vss slicer_trim units=8
-xtrim_add4 sense_in add4 vss slicer_trim units=16
-xtrim_subtract0 sense_ref subtract0 vss slicer_trim units=1
-xtrim_subtract1 sense_ref subtract1 vss slicer_trim units=2
-xtrim_subtract2 sense_ref subtract2 vss slicer_trim units=4
-xtrim_subtract3 sense_ref subtract3 vss slicer_trim units=8
-xtrim_subtract4 sense_ref subtract4 vss slicer_trim units=16
+* tap tree below the middle, bit 0 first
+xdown_pick0_0 down1 middle down_pick0_0 bit0 bit0_bar vss slicer_select
+xdown_pick0_1 down3 down2 down_pick0_1 bit0 bit0_bar vss slicer_select
+xdown_pick0_2 down5 down4 down_pick0_2 bit0 bit0_bar vss slicer_select
+xdown_pick0_3 down7 down6 down_pick0_3 bit0 bit0_bar vss slicer_select
+xdown_pick0_4 down9 down8 down_pick0_4 bit0 bit0_bar vss slicer_select
+xdown_pick0_5 down11 down10 down_pick0_5 bit0 bit0_bar vss slicer_select
+xdown_pick0_6 down13 down12 down_pick0_6 bit0 bit0_bar vss slicer_select
+xdown_pick0_7 down15 down14 down_pick0_7 bit0 bit0_bar vss slicer_select
+xdown_pick0_8 down17 down16 down_pick0_8 bit0 bit0_bar vss slicer_select
+xdown_pick0_9 down19 down18 down_pick0_9 bit0 bit0_bar vss slicer_select
+xdown_pick0_10 down21 down20 down_pick0_10 bit0 bit0_bar vss slicer_select
+xdown_pick0_11 down23 down22 down_pick0_11 bit0 bit0_bar vss slicer_select
+xdown_pick0_12 down25 down24 down_pick0_12 bit0 bit0_bar vss slicer_select
+xdown_pick0_13 down27 down26 down_pick0_13 bit0 bit0_bar vss slicer_select
+xdown_pick0_14 down29 down28 down_pick0_14 bit0 bit0_bar vss slicer_select
+xdown_pick0_15 down31 down30 down_pick0_15 bit0 bit0_bar vss slicer_select
+xdown_pick1_0 down_pick0_1 down_pick0_0 down_pick1_0 bit1 bit1_bar vss slicer_select
+xdown_pick1_1 down_pick0_3 down_pick0_2 down_pick1_1 bit1 bit1_bar vss slicer_select
+xdown_pick1_2 down_pick0_5 down_pick0_4 down_pick1_2 bit1 bit1_bar vss slicer_select
+xdown_pick1_3 down_pick0_7 down_pick0_6 down_pick1_3 bit1 bit1_bar vss slicer_select
+xdown_pick1_4 down_pick0_9 down_pick0_8 down_pick1_4 bit1 bit1_bar vss slicer_select
+xdown_pick1_5 down_pick0_11 down_pick0_10 down_pick1_5 bit1 bit1_bar vss slicer_select
+xdown_pick1_6 down_pick0_13 down_pick0_12 down_pick1_6 bit1 bit1_bar vss slicer_select
+xdown_pick1_7 down_pick0_15 down_pick0_14 down_pick1_7 bit1 bit1_bar vss slicer_select
+xdown_pick2_0 down_pick1_1 down_pick1_0 down_pick2_0 bit2 bit2_bar vss slicer_select
+xdown_pick2_1 down_pick1_3 down_pick1_2 down_pick2_1 bit2 bit2_bar vss slicer_select
+xdown_pick2_2 down_pick1_5 down_pick1_4 down_pick2_2 bit2 bit2_bar vss slicer_select
+xdown_pick2_3 down_pick1_7 down_pick1_6 down_pick2_3 bit2 bit2_bar vss slicer_select
+xdown_pick3_0 down_pick2_1 down_pick2_0 down_pick3_0 bit3 bit3_bar vss slicer_select
+xdown_pick3_1 down_pick2_3 down_pick2_2 down_pick3_1 bit3 bit3_bar vss slicer_select
+xdown_pick4_0 down_pick3_1 down_pick3_0 down_selected bit4 bit4_bar vss slicer_select
+
+* sign, a positive code raises the reference side's trim gate and so the threshold
+xsign up_selected down_selected selected sign sign_bar vss slicer_select
 
 * set-reset latch
 xset qb decide_in q vdd vss slicer_latch_gate
 xreset q decide_ref qb vdd vss slicer_latch_gate
+
+* wire estimates, metal1 at about 0.12 fF/um
+* input nets, 8 um from the select switches to each pair gate
+cgate_in gate_in vss 1f
+cgate_ref gate_ref vss 1f
+* sense nodes, 12 um across the input and trim pairs
+csense_in sense_in vss 1.4f
+csense_ref sense_ref vss 1.4f
+* decide nodes, 8 um to the latch
+cdecide_in decide_in vss 1f
+cdecide_ref decide_ref vss 1f
+* tail, 12 um under the input and trim pairs
+ctail tail vss 1.4f
+* trim gates, 8 um from their switches to the trim pair, as the input nets
+ctrim_in_gate trim_in_gate vss 1f
+ctrim_ref_gate trim_ref_gate vss 1f
+* tree outputs and the centre node, 20 um each
+cup_selected up_selected vss 2.4f
+cdown_selected down_selected vss 2.4f
+cselected selected vss 2.4f
+ccentre centre vss 2.4f
 .ends slicer

@@ -8,8 +8,16 @@ xnfirst first in vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as
 xpfirst first in vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 
 * miller compensation
-* 16 um x 16 um mim, about 520 fF, damps the input resonance with the 200 fF pad and a 350 ohm driver
-xcmiller in miller sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 5.5 um x 5.5 um mim, about 60 fF, in both gains
+xcmiller in miller sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* The low gain adds 15 um x 15 um, about 460 fF, because the short route's 350 ohm source leaves
+* the input resonance with the 200 fF pad undamped. The long route's loss damps it, and there the
+* whole capacitor held the lane's ss eye at 0.53 UI, against 0.80 UI with 60 fF.
+xcmillerlow in miller_low sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* about 20 ohm at mid-rail, in series with the 400 ohm below; a 100 ohm switch let the short
+* route overshoot by 11 %
+xnmillerlow miller_low gain_low miller vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xpmillerlow miller_low gain_high miller vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 * 400 ohm limits the feed-forward through the capacitor
 xrmiller miller first sky130_fd_pr__res_generic_po w=1 l=7.834
 
@@ -43,5 +51,26 @@ xpswitch feedback gain_high out vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 a
 * gain control inverter
 xngain gain_low gain_high vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpgain gain_low gain_high vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates, until the extracted layout replaces them
+* 1 um metal1 at 0.12 fF/um, 2 um metal2 at 0.11 fF/um, minimum metal1 at 0.1 fF/um
+* 25 um of 1 um metal1 over the first gates, to the Miller and feedback heads
+cin in vss 3f
+* 30 um of 1 um metal1 from the first drains to the second gates and both resistors
+cfirst first vss 3.6f
+* 40 um of 1 um metal1 along the second drains and the third gates
+csecond second vss 4.8f
+* 10 um between the local resistor segments and their switch
+clocal local vss 1.2f
+* 45 um of 2 um metal2 along the third drains to the feedback resistor and switch
+cout out vss 5f
+* 15 um of 2 um metal2 from the feedback segments to the switch
+cfeedback feedback vss 1.7f
+* 10 um from the Miller plates to their resistor and switch
+cmiller miller vss 1.2f
+cmiller_low miller_low vss 1.2f
+* 30 um of gain control to both switches, each phase
+cgain_low gain_low vss 3f
+cgain_high gain_high vss 3f
 
 .ends tia

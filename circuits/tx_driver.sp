@@ -21,7 +21,15 @@ xoutn drain_down gate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 a
 xrup drain_up pad sky130_fd_pr__res_generic_po w=4 l=12.5
 xrdown drain_down pad sky130_fd_pr__res_generic_po w=4 l=22.2
 
-* output gate and poly to substrate, wire estimate
+* wire estimates
+* 10 um of metal1 between predriver stages, 0.1 fF/um
+cpre1 pre1 vss 0.5f
+cpre2 pre2 vss 1f
+* 30 um of metal1 to both output gates
 cgate gate vss 4f
+* 15 um of 2 um metal1 from each output drain to its resistor, 0.15 fF/um
+cdrain_up drain_up vss 2.3f
+cdrain_down drain_down vss 2.3f
+* poly of both resistors to substrate, and their 20 um of 4 um metal2 to the pad
 cpoly pad vss 10f
 .ends tx_driver

@@ -11,4 +11,8 @@ xpreplica vref vref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=
 * 30 um x 30 um mim, about 1.8 pF, holds vref against slicer kickback
 xcbypass vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* wire estimate
+* 15 um of metal1 from the replica to the capacitor, 0.1 fF/um
+cvref vref vss 1.5f
+
 .ends vref_gen

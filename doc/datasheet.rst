@@ -60,7 +60,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - Kit ESD diodes to both rails and the pad's metal, 200 fF at 0.9 V at tt.
    * - tia
      - in out gain_high
-     - Inverting shunt-feedback TIA. gain_high high selects 224 ohm feedback (long route), low selects 168 ohm (short route).
+     - Inverting shunt-feedback TIA. gain_high high selects 224 ohm feedback and 60 fF of Miller capacitance (long route), low selects 168 ohm and 520 fF (short route).
    * - dcoc
      - sense vref inject mean fast iref
      - Offset loop: holds the TIA's mean output on vref by current into the TIA input. fast high for acquisition. iref takes 20 uA from vdd.
@@ -69,7 +69,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - Replica of the TIA's first inverter with a 1.8 pF kit capacitor.
    * - slicer
      - in mean vref clk cal_en trim0..trim5 q qb
-     - StrongARM latch and SR latch. Evaluates while clk is high. cal_en high compares ``mean`` instead of ``in``. Sign-magnitude trim, trim5 the sign, a high trim5 raises the threshold.
+     - StrongARM latch and SR latch. Evaluates while clk is high. cal_en high compares ``mean`` instead of ``in``. Sign-magnitude trim: the threshold moves up by trim[4:0] steps while trim5 is high and down by trim[4:0] steps while it is low. A step is one step of a resistor ladder about vref, about 3.3 mV.
    * - deserializer
      - even odd clk clkb q0..q7 word_clk
      - Retimes each slicer on the opposite phase, then two 1:4 trees. q0 is the earliest bit. Read q0..q7 at the falling edge of word_clk.
@@ -94,39 +94,49 @@ Block figures
      - ff
      - Bench
    * - Input impedance at 1 GHz, high gain (ohm)
-     - 56.0
-     - 74.4
-     - 43.7
+     - 54.5
+     - 73.3
+     - 43.1
      - zin
    * - Input impedance at 1 GHz, low gain (ohm)
-     - 58.0
-     - 79.0
-     - 44.1
+     - 59.7
+     - 81.3
+     - 45.5
      - zin
+   * - Single bit on the long route, peak as a share of the step / first post-cursor (%)
+     - 96.0 / 3.9
+     - 96.5 / 6.1
+     - 98.0 / 2.3
+     - rx_pulse
    * - Offset loop track corner, high / low gain (kHz)
      - 8.6 / 5.7
      - 5.6 / 4.0
-     - 15.3 / 9.6
+     - 15.4 / 9.6
      - dcoc
    * - Offset loop fast corner, high / low gain (MHz)
-     - 122 / 49
-     - 85 / 43
-     - 163 / 60
+     - 84 / 49
+     - 57 / 38
+     - 119 / 65
      - dcoc
+   * - Offset after fast mode, first PRBS7 period / drift of the mean over 2 us (mV)
+     - 5.0 / 0.52
+     - 14.4 / 1.00
+     - 0.7 / 0.49
+     - dcoc_handover
    * - Driver output resistance (ohm)
      - 357
      - 418
      - 311
      - tx
    * - Deskew range (ps)
-     - 1439
-     - 1996
-     - 1048
+     - 1495
+     - 2066
+     - 1090
      - deskew
    * - Largest deskew step (ps)
-     - 12.2
-     - 17.0
-     - 9.9
+     - 15.1
+     - 21.2
+     - 11.3
      - deskew
    * - Deserializer errors with 5 mV and 350 mV slicer inputs (of 104 bits)
      - 0 / 0
@@ -134,19 +144,175 @@ Block figures
      - 0 / 0
      - deserializer
    * - Clock phase error at the lanes, clkb against clk (ps)
-     - -6.7
+     - -7.2
      - -3.5
-     - -4.4
+     - -5.4
      - clock_path
    * - Clock duty error at the squarer's pin (ps)
-     - 1.9
+     - 1.7
      - 6.1
-     - 1.1
+     - 0.9
      - clock_rx
-   * - Slicer trim step, smallest to largest (mV)
-     - 1.8 to 5.0
-     - 1.5 to 3.4
-     - 2.4 to 7.9
+   * - Slicer trim step, smallest to largest over all 62 steps (mV)
+     - 1.4 to 5.2
+     - 0.8 to 3.3
+     - not run
      - slicer
+   * - Slicer clock to q at 5 mV, rise / fall (ps)
+     - 231 / 292
+     - 327 / 435
+     - not run
+     - slicer
+   * - Residual slicer offset after trim, worse slicer, worst of 2 mismatch samples (mV)
+     - 7.3
+     - 8.8
+     - 11.4
+     - offset
 
-The trim step misses its 2.5 to 4 mV window at every corner and is an open item. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
+The impedance and offset-loop benches drive the TIA from the far driver's midpoint through the driver's 350 ohm and the route's DC resistance, 437 ohm for the long route in high gain and 356 ohm for the short route in low gain. The trim step misses its 2.5 to 4 mV window at tt and ss and is an open item.
+
+The offset figures come from ``signoff sim signoff/sicfwd.toml offset --corner C --samples 2``, two of the sixteen mismatch samples that sign-off runs at each corner. The deskew figures at ss and ff come from ``signoff sim`` of the deskew bench, and those at tt from an earlier version of the same bench that took the delays at the first edges after the operating point. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
+
+Registers
+---------
+
+The logic's register block is an APB slave with a 12-bit byte address and 32-bit data. It is always ready and never signals an error. Addresses that are not listed read as zero and ignore writes. The table follows ``rtl/sicfwd_pkg.sv``, where the addresses and reset values are defined once. Time-outs and intervals count ``clk`` cycles (8 ns), and the settle time counts words (one word per ``clk`` cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x000
+     - CONTROL
+     - RW
+     - 0x3
+     - [0] train enable, [1] track enable, [2] PRBS7 mission instead of user data, [8] retrain (write 1, reads 0), [9] clear error counts (write 1, reads 0)
+   * - 0x004
+     - LANE_ENABLE
+     - RW
+     - 0xFFFF
+     - [15:0] receive lanes that take part in training and alignment
+   * - 0x008
+     - GAIN_HIGH
+     - RW
+     - 0xFFFF
+     - [15:0] TIA gain per lane: 1 high (long route), 0 low (short route)
+   * - 0x00C
+     - SETTLE
+     - RW
+     - 8
+     - [7:0] words waited after every code or pattern change before counting
+   * - 0x010
+     - TIMEOUT_LINK_UP
+     - RW
+     - 125000
+     - link-up time before no partner is reported
+   * - 0x014
+     - TIMEOUT_ACK
+     - RW
+     - 2000
+     - wait for an ACK, and for the stop word of a track burst
+   * - 0x018
+     - TIMEOUT_TRIM
+     - RW
+     - 8192
+     - trim step
+   * - 0x01C
+     - TIMEOUT_DESKEW
+     - RW
+     - 131072
+     - deskew step, including the confirmation count
+   * - 0x020
+     - TIMEOUT_ALIGN
+     - RW
+     - 4096
+     - marker, skew and start steps
+   * - 0x024
+     - TIMEOUT_TRACK
+     - RW
+     - 8192
+     - track probes
+   * - 0x028
+     - TIMEOUT_HOLD
+     - RW
+     - 262144
+     - far end: longest hold of a pattern without DONE
+   * - 0x02C
+     - TRACK_INTERVAL
+     - RW
+     - 1250000
+     - mission time between track bursts (10 ms)
+   * - 0x030
+     - STATUS
+     - RO
+     - 0
+     - [3:0] state, [8:4] failed step, [12:9] failure reason, [13] link up, [14] no partner, [31:16] failed lanes
+   * - 0x034
+     - LANE_STATUS_LOW
+     - RO
+     - 0
+     - 4 bits a lane, lanes 0 to 7
+   * - 0x038
+     - LANE_STATUS_HIGH
+     - RO
+     - 0
+     - 4 bits a lane, lanes 8 to 15
+   * - 0x03C
+     - BURSTS
+     - RO
+     - 0
+     - [15:0] track bursts since training
+   * - 0x040
+     - ID
+     - RO
+     - 0x53460001
+     - identification
+   * - 0x044
+     - SWEEP_WORDS
+     - RW
+     - 256
+     - [10:0] words counted at each deskew code
+   * - 0x048
+     - PROBE_WORDS
+     - RW
+     - 1024
+     - [10:0] words counted at each track probe
+   * - 0x100 + 4n
+     - LANE_CODES[n]
+     - RO
+     - 0x00202000
+     - [6:0] deskew code, [13:8] trim_even, [21:16] trim_odd, [31:24] window width
+   * - 0x140 + 4n
+     - LANE_TRACK[n]
+     - RO
+     - 0
+     - [6:0] period in codes, [15:8] track moves, [23:16] hops, [27:24] rotation, [30:28] read delay
+   * - 0x180 + 4n
+     - LANE_ERRORS[n]
+     - RO
+     - 0
+     - [15:0] PRBS7 errors in mission, saturating
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (STATUS[3:0])
+     - Code
+   * - idle, link up
+     - 0
+   * - link-up
+     - 1
+   * - acquire, trim, deskew, marker, skew, start
+     - 2 to 7
+   * - mission
+     - 8
+   * - track burst
+     - 9
+   * - failed
+     - 10
+
+The failure reasons are no partner (1), no ACK (2), time-out (3), lane (4, the lanes are in STATUS[31:16] and their codes in the lane status registers) and skew (5). The steps are numbered as in the sideband messages (acquire 1, trim 2, deskew 3, marker 4, skew 5, start 6 and 7, track 8).

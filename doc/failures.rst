@@ -57,6 +57,18 @@ Hand-over kick
 Fast-mode peaking
    A small filter switch was the dominant pole in fast mode. Widening it pushed the fast corner to 225 MHz with 4.6 dB of peaking, so the fast tail was cut from about 300 to 125 uA.
 
+Whole Miller capacitor on the long route
+   With 520 fF around the first inverter in both gains, the long route's eye at ss was 0.53 UI (lane, 176 bits). In ``benches/rx_pulse.sp`` a single bit reached only 89 % of the step at ss and left 15.5 % of its height one UI later (10.3 % at tt), because the capacitor, multiplied by the first inverter's gain, loads the input for most of a UI. The short route still needs the whole capacitor, so it is split: 60 fF in both gains and 460 fF that the gain switch adds in low gain only. The single bit now reaches 96.5 % of the step with a 6.1 % first post-cursor at ss (3.9 % at tt), and the lane's eye on the long route is 0.78 UI at ss, 0.82 UI at tt and 0.83 UI at ff, each with no error in 176 bits of PRBS7.
+
+Miller capacitors tried in high gain
+   Front-end runs at ss (driver, pads, long route with both aggressors, TIA and offset loop, 127 bits of PRBS7, aggressors 280 ps ahead of the victim as in the lane) gave 0.60 UI with 520 fF, 0.74 with 100 fF, 0.77 with 60 fF, 0.36 with 45 fF and 0.34 with 30 fF. Below 60 fF the wider bandwidth passes more far-end crosstalk (a quiet victim saw 240 mV peaks at the TIA output with 30 fF and 150 mV with 520 fF), which crossed the threshold in the middle of 1010 runs. These runs still carried the old offset loop's offset (see below), so only their order carries over.
+
+Switch in series with the low-gain capacitor
+   An 8/16 um switch, about 100 ohm, in series with the 460 fF raised the short route's overshoot in ``benches/rx_tia.sp`` from 3.0 % to 10.7 % at tt. A 64/128 um switch gives 3.8 % (0.9 % at ss, 5.2 % at ff). The clock TIA is always in high gain, so on the short route it now overshoots by 23 % at tt and 28 % at ff in a front-end run. Its squarer uses only the crossings, and the short-route lane at tt had no error in 176 bits with a 0.87 UI eye.
+
+Offset left by fast mode
+   In fast mode the filter switch tied the mean node to the TIA output, so the fast pair saw the 1 GHz preamble at full swing and, saturated, balanced the time spent above and below vref instead of the mean. In ``benches/dcoc_handover.sp`` the loop left 45 mV on the preamble and 36 mV on the first PRBS7 period at ss, the mean node held 43 mV of preamble when the switch opened, and the output's mean then moved 2.5 mV in 2 us at ss and 3.7 mV at tt. In a front-end run at ss a 40 mV offset let crosstalk cross the threshold in mid-bit and cut the eye from 0.87 to 0.56 UI at the worst aggressor phase. A 5 kohm resistor in the fast path brought the fast corner at ss down to 28 MHz (21 MHz in low gain), below its 30 MHz row. 1 kohm with 1.6 times the tail current left 13 mV at tt, and 1 kohm with twice the tail 17 mV. 2 kohm, a pole near 150 MHz with the filter and pair gates, and twice the tail leave 5 mV at tt and 14 mV at ss on the first period, move the mean by 0.5 and 1.0 mV in 2 us, and keep the fast corners at 57 and 38 MHz at ss.
+
 Transmitter
 -----------
 
@@ -93,8 +105,8 @@ Unequal trim drivers
 Slow slicer with capacitance always switched in
    Keeping trim capacitance on at code 0 slowed the slicer to 375 to 455 ps at 5 mV and cut the retiming margin to 203 ps. Capacitance is switched in only for nonzero codes, and the deserializer's clock buffer has seven stages instead of five.
 
-Trim step outside its window (open)
-   The step follows the input pair's current-to-transconductance ratio and the internal-node dynamics, so it varies 2.3 times between ss and ff, compresses on the negative side and has an over-weighted top bit. It is 1.8 to 5.0 mV at tt, against the 2.5 to 4 mV window. A voltage-domain trim (a resistor ladder into a small auxiliary pair), whose step depends only on a width ratio and vdd, is the planned fix.
+Trim step outside its window
+   The capacitive trim's step followed the input pair's current-to-transconductance ratio and the internal-node dynamics, so it varied 2.3 times between ss and ff, compressed on the negative side and had an over-weighted top bit (1.8 to 5.0 mV at tt). The trim is now a voltage on a copy of the input pair (see Slicer below).
 
 Clock receiver and deskew line
 ------------------------------
@@ -137,3 +149,96 @@ Offset loop not settled at the first bit
 
 Probe deskew lines too slow
    Extra deskew lines loaded by whole slicers and deserializers made the code search run slower than the lane. The search now runs the lane at code 0 for the clock phase and a deskew-only deck, with a single spine edge, for the delay each code adds.
+
+Datapath logic
+--------------
+
+Enum state set through a conditional operator
+   The sideband receiver first chose its next state with ``state_d = line ? StIdle : StData``. Icarus stopped with "This assignment requires an explicit cast", so no unit test could run. The choice is now an ``if`` with one enum assignment in each branch.
+
+FIFO start level
+   With reading started at 4 of 8 words, the synchroniser delays leave the write side seeing the FIFO nearly full. In the FIFO unit test with ``word_clk`` 1% fast the first word was lost after 1.2 words of drift, and a pair of periods 0.16% apart lost words within 1500 cycles. Reading now starts at 2 words, and the same tests lose the first word after 3.2 words of drift and none in the 1500 cycles.
+
+Logic control and training
+--------------------------
+
+Package constants in port connections
+   The first two-die run never saw a PRBS7 word: the checker stayed unlocked at all 128 codes and every lane failed as no eye. An expression with a package constant in a port connection (``.enable_i(pattern_i == PatPrbs)``) left the whole instance frozen in Icarus, so the transmit lanes kept sending the idle word. Every such port is now driven by a plain signal assigned beside it.
+
+Lane at 1e-4 passed training
+   With only the window rule (at least 4 codes, errors on both sides), a lane whose best error rate was 1e-4 trained as ready in the ``ber_1e4`` case. Its eye was closed by noise rather than by timing, so it was flat over most of the UI, and at a pass probability of 0.66 for 256 words a code, runs of 4 clean codes came up by chance. The kept code is now counted once more over 4096 words, which such a lane passes with probability 0.0014, and any error fails it as no eye.
+
+Idle lanes slowed the bench
+   With one lane trained on 16-lane dies, 30 us of simulation took 19.6 CPU seconds, against 2.6 s on one-lane dies. Every idle lane still rewrote its 45 registers and re-evaluated its next-state logic on a word counter shared by all lanes. The lane's registers now load only while an operation runs, the skew word count is noted in the sequencer instead of in each lane, and the idle search and check logic sees a constant input. The same run then took 12.7 s, and cases with up to four lanes run on four-lane dies.
+
+Skew reference as a logic loop
+   Yosys found a logic loop in the skew reference search, whose temporaries were assigned only on some paths of the loop. The search is now two blocks, one that marks which lanes may be the reference and one that takes the delays from the last such lane.
+
+Link model
+----------
+
+Deskew lines simulated all at once
+   Two supplies of 24 full deskew lines in one deck took 5.5 GB and more than 100 CPU seconds at tt, because every line carries its static decoder and select drivers through the whole transient. The model now simulates codes 0, 1, 2, 4, 8, 120 and 127 (0 and 127 again at the stepped supply), sums the fine bits, interpolates the identical thermometer cells and checks the sum at code 127, to within 4 ps at tt. The run stops once the slowest line has switched.
+
+Coarse time step on the clock path
+   A largest step of 50 ps put a deskew line's delay at code 0 68 ps late against a 2 ps step, and 20 ps put it 50 ps late. Every model transient now takes 10 ps, which is within 16 ps of the 2 ps result in the absolute delay and within 0.2 ps in a difference.
+
+Clock path with its slicers cost too much
+   The clock path down to clocked slicers, with the lane's own line, took more than 170 CPU seconds for 54 ns at tt. The clock run now ends at the spine with sixteen line input stages, and the lines run drives each line with the spine's measured edge and duty cycle.
+
+Clock offset loop not settled
+   With 20 ns of fast mode the slicer clock's high time still stood 80 ps above half a period, and starting the integrator from a guessed voltage made it slew away first. The fast loop has a slow tail that takes about 50 ns to settle within a picosecond, so the clock run keeps fast mode for 80 ns. It fails unless the high time has stopped moving before the handover, and the budget carries what it still moves after it. The handover itself moves the high time from 536 to 519 ps at tt.
+
+Supply step inside a crosstalk pulse
+   With the 1% supply step placed 1.5 ns after the second aggressor's bit, its crosstalk pulse ended in a 16 mV tail and its peak-distortion sum reached 299 mV against 155 mV for the first aggressor. The step now comes after the last crosstalk window has ended.
+
+Crosstalk at its worst phase
+   Taking each aggressor at its worst phase as well as its worst pattern closed the peak-distortion eye at tt to 0.57 UI and the early margin to -0.13 UI, because a crosstalk pulse of 82 mV followed by -63 mV adds up to 155 mV on some phase. Lanes launched by one clock keep their aggressors on the victim's grid, so the model now takes the aggressors' bits on that grid, referred to the victim's own launch-to-pad delay, with their worst pattern.
+
+Slicer
+------
+
+Binary trim pairs on ladder taps
+   Trim pairs of 1, 1, 1, 2 and 4 units of 0.42 um, on 1, 2 and 4 steps of a 30 mV ladder and driven by small lvt inverters, moved the threshold back by 25 mV from code -16 to -15 at tt, and the other steps ran from 0.3 to 6.8 mV. The sense nodes kicked each weakly held trim gate by tens of millivolts, differently on the two sides.
+
+Hold capacitors on the trim pairs
+   With 4 um by 4 um of mim a unit on every trim gate the step grew from 4.7 mV near code 0 to 8.1 mV near full scale at tt. The input pair compresses at a large imbalance, so a trim that adds current to one side expands toward full scale. The trim is now a copy of the input pair whose reference-side gate takes a ladder tap, which moves the threshold by the tap voltage itself.
+
+Trim gates stronger than the input pair
+   The first copy of the input pair had its trim gates on hold capacitors and the ladder, without switches. A 51 mV tap moved the threshold by 87 mV at tt, and ideal sources on the trim gates gave 88 mV. The input pair's gates dip with the tail through their switches, and the trim gates did not. The trim gates now sit behind the same switches as the input pair.
+
+Trim codes displaced by the pin drive
+   With the tree's pass gates switched by the trim pin on one side and by a local inverter on the other, every code that used the inverter side sat about 1 mV low at tt, steady over 31 decisions, and the steps ran from 1.5 to 5.0 mV while the ladder itself was uniform within 0.1 mV. A larger hold capacitor (2 pF), a ladder of 32 uA and wider pass gates each left it in place. Both sides are now switched by local inverters, and codes -31 to -29 then stepped by 3.5 and 3.1 mV. With the later changes to the hold and the ladder, single codes still sit up to about 1.2 mV off, and the steps at tt run from 1.4 to 5.2 mV with 40 of 62 inside the 2.5 to 4 mV window (open).
+
+Selected tap too slow
+   A 1 pF hold capacitor on the selected tap left 18 mV of a full-scale code change 60 ns later at tt, through up to 50 kohm of pass gates and ladder, against the logic's default settle time of 64 ns. 200 fF settles within 0.4 mV in the same time.
+
+Ladder hung from vref
+   With the ladder's middle on vref, each slicer drew up to 0.7 uA from vref where vref sat at mid-supply. The deserializer testbench feeds vref through 1 kohm, and with 5 mV inputs at ss it then saw 1, and with a further change 5, errors in 104 bits. The ladder is now a share of vdd whose middle sits within 1 mV of vref at tt and connects to nothing outside the slicer, and the same bench shows no errors at ss. At ss the middle then sits below vref and the trim pair works at a lower common mode than the input pair, so the steps shrink to 0.8 to 3.3 mV there (open, with the trim step below).
+
+Residual offset between the calibration and data paths (open)
+   In the offset bench the search ends within a step or two of the calibration-path threshold, and the nominal residual is under 0.3 mV, but in the first mismatch sample the even slicer's threshold on the data path sits 7.3, 8.8 and 11.4 mV above the eye centre at tt, ss and ff. Both slicers load the offset loop's filtered node during calibration, so a likely cause is the other slicer's kick left on that slow node, which the data path never sees. Only 2 of the 16 samples a corner were run.
+
+Deskew line
+-----------
+
+Whole next stages in the bench
+   With both slicers and the deserializer as whole cells on the line's outputs, 4 ns of the sweep took 13.6 CPU seconds at tt against 3.0 s for the line alone, because the deserializer's dividers and the slicers' decisions add time points. The bench now carries copies of the devices that hang on the clock nets: each slicer's tail and precharge devices, with drains on nodes that fall while the clock is high, and the deserializer's first two clock buffer stages.
+
+Coarse time steps in the code sweep
+   With a largest time step of 50 ps, neighbouring codes differed by -10 to +32 ps at tt. At 20 ps the largest step read 19.4 ps against 15.1 ps at 10 ps, with a smallest step of 6.1 ps against 10.3 ps. The sweep runs at 10 ps.
+
+Neighbouring codes on one time grid
+   Eight lines at neighbouring codes in one run, so that each step would be taken on a shared grid, gave steps from 0.7 to 48 ps at tt on a 50 ps grid, because every crossing snapped to the shared time points. The sweep keeps one line a run.
+
+Delays taken at the first edges
+   To shorten each run, the sweep first took the delays at the first edges after the operating point. At ff the operating point often needed more than gmin stepping and left the splitter's keepers in either state, and the rising delay then stepped by -15 to +37 ps while the falling delay stepped by 6 to 11 ps. The delays are taken one period in, as before.
+
+Sweep over its run-time target (open)
+   The sweep takes about 13 minutes of one core at ss and at ff, against a target of 2 minutes a corner. Every time point evaluates all of the line's 430 devices, most of them static decoder and select drivers, and one code needs about 4 s at 10 ps. Device bypass with a 1 mV node tolerance cut a 4 ns run from 3.2 to 2.3 CPU seconds at a 20 ps step. Larger steps cost too much accuracy (see above).
+
+Idle words sent after a numbered word
+   In ``normal_tt`` and ``normal_ff`` 125 words arrived as wrong and none as idle. The bench's source read the idle count as a global inside a function of a continuous assignment, which was not evaluated again when the case set the count, so the first word went out numbered. The idle count is now an argument, and words are numbered from 1 so that a one-lane case can tell word 0 from an idle zero.
+
+Hop never reached in the drift case
+   The first ``drift_track`` run at ss kept code 97, tracked 25 steps down to code 72 and never came within half a window of either end, so no hop was seen. The case now runs at tt on a lane whose delay steps are longer above code 50, which makes the least-delay window the widest, and starts it near code 27.

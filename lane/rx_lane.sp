@@ -27,6 +27,14 @@ xdeserializer even_qb odd_qb clk clkb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd vss d
 ctia_out tia_out vss 6f
 cpad_tia pad vss 3f
 cvref vref vss 8f
+* 30 um of metal1 from the dcoc's filter to both slicers
+cmean mean vss 3f
+* 20 um from each slicer to the deserializer, or to its dummy load
 ceven_q even_q vss 2f
 codd_q odd_q vss 2f
+ceven_qb even_qb vss 2f
+codd_qb odd_qb vss 2f
+* 40 um of metal2 from the deskew buffers to both slicers and the deserializer
+cclk clk vss 4f
+cclkb clkb vss 4f
 .ends rx_lane

@@ -1,6 +1,7 @@
 """Lane bench on transistors."""
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -36,10 +37,7 @@ PRBS_BITS = 176
 FLUSH_WORDS = 4             # words clocked after the last one sent, to empty the pipeline
 WORD_SAMPLE = 2.0e-9        # q0..q7 are read this long after word_clk rises
 CODES = 128
-PROBE_CODES = (0, 32, 64, 96, 127)
-PROBE_PREAMBLE_BITS = 16
-PROBE_PRBS_BITS = 32
-DESKEW_EDGE = 4e-9          # the single spine edge of the deskew run
+TRIM_CODES = 64
 SLICER_CLOCK_LOAD = 75e-15
 FIRST_CELL_LOAD = 10e-15  # two slicer clock inputs and the deserializer's, with wire
 SLICER_APERTURE = 20e-12    # decision instant after the slicer clock's mid-rail crossing
@@ -152,6 +150,13 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(7)]
 
 
+def trim_bits(code):
+    """trim0..trim5 of a sign-magnitude slicer trim, trim5 the sign."""
+    if not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code {code} outside 0..{TRIM_CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
 # Decks
 
 def stream(preamble_bits, prbs_bits):
@@ -159,7 +164,7 @@ def stream(preamble_bits, prbs_bits):
     return [1, 0] * (preamble_bits // 2) + [int(b) for b in prbs.prbs7(prbs_bits)]
 
 
-def lane_deck(setup, bits, preamble_bits, code, t_stop, saves):
+def lane_deck(setup, bits, preamble_bits, code, t_stop, saves, trim_even=0, trim_odd=0):
     """The corner's whole lane: far-die transmitters, routes, near-die receivers and clock path."""
     route = ROUTES[setup.route]
     vdd, vdd_far = setup.vdd, setup.vdd_far
@@ -211,9 +216,9 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, saves):
     lines += source_window("fast", "fast", vdd, START, preamble_end)
     lines += source_window("clock_fast", "clock_fast", vdd, START, preamble_end)
     lines += source_level("cal_en", "cal_en", 0)
-    for side in ("even", "odd"):
-        for bit in range(6):
-            lines += source_level(f"trim_{side}{bit}", f"trim_{side}{bit}", 0)
+    for side, trim in (("even", trim_even), ("odd", trim_odd)):
+        for bit, value in enumerate(trim_bits(trim)):
+            lines += source_level(f"trim_{side}{bit}", f"trim_{side}{bit}", vdd * value)
     for bit, value in enumerate(code_bits(code)):
         lines += source_level(f"code{bit}", f"code{bit}", vdd * value)
     lines += source_iref("iref_data", "iref_data")
@@ -289,41 +294,6 @@ def wrap(phase):
     return (phase + UI / 2) % UI - UI / 2
 
 
-def choose_code(code_delays, eye_centre):
-    """The code whose clock edge, after the slicer's aperture, falls nearest the eye centre.
-
-    code_delays maps the probed codes to the time of their slicer clock's rising
-    edge, unwrapped over the codes; codes between them are interpolated.
-    """
-    probed = sorted(code_delays)
-    if len(probed) < 2:
-        raise ValueError("at least two probed codes are needed")
-    every = np.arange(CODES)
-    phase = np.interp(every, probed, [code_delays[c] for c in probed]) + SLICER_APERTURE
-    error = np.abs(wrap(phase - eye_centre))
-    best = int(np.argmin(error))
-    return best, float(error[best])
-
-
-def deskew_deck(setup, codes, t_stop):
-    """Deskew lines at several codes, driven like the spine, for their delay against code."""
-    vdd = setup.vdd
-    lines = [f"sicfwd deskew increments, {setup.corner}", setup.header, setup.netlist, ""]
-    lines.append(pwl_line("supply", "vdd_lines", [(0.0, 0.0), (POWER_UP, vdd)]))
-    lines.append(pwl_line("control", "vdd_control", [(0.0, 0.0), (POWER_UP, vdd)]))
-    # one rising edge, so each line's whole delay shows, however long
-    edge = [(0.0, 0.0), (DESKEW_EDGE - EDGE / 2, 0.0), (DESKEW_EDGE + EDGE / 2, vdd)]
-    lines += [pwl_line("spine", "spine_src", edge), "rspine spine_src spine 200"]
-    for index, code in enumerate(codes):
-        pins = " ".join(("vdd_control" if value else "0") for value in code_bits(code))
-        lines.append(f"xline{index} spine {pins} clk{index} clkb{index} vdd_lines 0 deskew_line")
-        # slicer and deserializer clock inputs, gate and wire estimate
-        lines.append(f"cclk{index} clk{index} 0 {SLICER_CLOCK_LOAD}")
-        lines.append(f"cclkb{index} clkb{index} 0 {SLICER_CLOCK_LOAD}")
-    lines += transient([f"clk{index}" for index in range(len(codes))], 1e-12, t_stop, 5e-12)
-    return "\n".join(lines) + "\n"
-
-
 def edge_phase(t, v, level, t_start, t_end):
     """Mean phase within a UI of the rising edges in a window, by the circular mean."""
     edges = rising_edges(t, v, level)
@@ -333,40 +303,33 @@ def edge_phase(t, v, level, t_start, t_end):
     return float(np.angle(np.mean(np.exp(2j * np.pi * edges / UI))) * UI / (2 * np.pi))
 
 
-def find_code(setup, timeout):
-    """Deskew code from the clock path against the data path at this corner.
+def launch_bit(t, pad, bits, t_first, ui=UI, search=64):
+    """Clock edge, counted in UI from t_first, that launches bit 0 of bits at a transmit node.
 
-    A short lane run at code 0 gives the eye centre and the slicer clock's phase;
-    a run of the deskew line alone gives the delay that each code adds.
+    The node's mid-level crossings give the phase of its bit boundaries; it is read in the
+    middle of each bit, and the first index where the whole sequence shows is bit 0's.
     """
-    bits = stream(PROBE_PREAMBLE_BITS, PROBE_PRBS_BITS)
-    t_stop = START + DATA_CHANGE + len(bits) * UI + 6e-9
-    saves = ["tia_out", "vref", "xrx.clk"]
-    deck = lane_deck(setup, bits, PROBE_PREAMBLE_BITS, 0, t_stop, saves)
-    data = waves.read_wrdata(simulate(setup, "deskew_probe", deck, timeout), saves)
-    t = data["time"]
-    t_start = START + DATA_CHANGE + (PROBE_PREAMBLE_BITS + 8) * UI
-    t_end = t[-1] - 1e-9
-    width, centre, _ = eye.eye_width(t, data["tia_out"] - data["vref"], UI, t_start, t_end)
-    phase0 = edge_phase(t, data["xrx.clk"], setup.vdd / 2, t_start, t_end)
+    bits = [int(b) for b in bits]
+    level = 0.5 * (float(np.max(pad)) + float(np.min(pad)))
+    edges = np.concatenate([rising_edges(t, pad, level), rising_edges(t, -pad, -level)])
+    edges = edges[edges > t_first]
+    if edges.size < 4:
+        raise kit.SimulationError(f"only {edges.size} transitions at the transmit node")
+    delay = float(np.angle(np.mean(np.exp(2j * np.pi * (edges - t_first) / ui))) * ui / (2 * np.pi)) % ui
+    times = t_first + delay + (np.arange(search + len(bits)) + 0.5) * ui
+    times = times[times < t[-1]]
+    read = (np.interp(times, t, pad) > level).astype(int)
+    for start in range(min(search, read.size - len(bits) + 1)):
+        if np.array_equal(read[start:start + len(bits)], bits):
+            return start
+    raise kit.SimulationError("the sent bits do not show at the transmit node")
 
-    names = [f"clk{index}" for index in range(len(PROBE_CODES))]
-    deck = deskew_deck(setup, PROBE_CODES, DESKEW_EDGE + 8e-9)
-    lines = waves.read_wrdata(simulate(setup, "deskew_lines", deck, timeout), names)
-    arrival = {}
-    for code, name in zip(PROBE_CODES, names):
-        edges = rising_edges(lines["time"], lines[name], setup.vdd / 2)
-        edges = edges[edges > DESKEW_EDGE]
-        if len(edges) != 1:
-            raise kit.SimulationError(f"deskew line at code {code}: {len(edges)} rising edges, not one")
-        arrival[code] = float(edges[0])
-    delays = {code: phase0 + arrival[code] - arrival[0] for code in PROBE_CODES}
-    for code in PROBE_CODES:
-        log(f"deskew probe: code {code:3d} adds {(arrival[code] - arrival[0]) * 1e12:7.1f} ps")
-    code, error = choose_code(delays, centre)
-    log(f"deskew probe: eye centre {centre * 1e12:.1f} ps, width {width:.3f} UI, clock at code 0 "
-        f"{phase0 * 1e12:.1f} ps, code {code}, {error * 1e12:.1f} ps from the centre")
-    return code
+
+def agreement_pct(model, transistors):
+    """Difference of the model's figure from the transistors', in percent of the transistors'."""
+    if not (np.isfinite(model) and np.isfinite(transistors)) or transistors <= 0:
+        raise ValueError(f"cannot compare a model figure of {model!r} with {transistors!r}")
+    return 100.0 * abs(model - transistors) / transistors
 
 
 # PRBS run
@@ -388,13 +351,15 @@ SUPPLIES = (("vtx_data", "vdd_far", 1.0), ("vrx_data", "vdd", 1.0),
             ("vtx_clock", "vdd_far", 1 / 16), ("vrx_clock", "vdd", 1 / 16))
 
 
-def run_lane(setup, code, timeout, plot=None):
+def run_lane(setup, codes, timeout, link=None, plot=None):
+    """PRBS7 through the transistor lane with the given codes; the model's eye for the same bits if link is given."""
     bits = stream(PREAMBLE_BITS, PRBS_BITS)
     t_sent = START + DATA_CHANGE + len(bits) * UI
     t_stop = t_sent + FLUSH_WORDS * WORD + 4e-9
-    saves = ["tia_out", "vref", "word_clk"] + [f"q{b}" for b in range(8)]
+    saves = ["tia_out", "vref", "word_clk", "xtx.serial", "xrx.clk"] + [f"q{b}" for b in range(8)]
     saves += [f"{name}#branch" for name, _, _ in SUPPLIES]
-    deck = lane_deck(setup, bits, PREAMBLE_BITS, code, t_stop, saves)
+    deck = lane_deck(setup, bits, PREAMBLE_BITS, codes["deskew"], t_stop, saves,
+                     trim_even=codes["trim_even"], trim_odd=codes["trim_odd"])
     data = waves.read_wrdata(simulate(setup, "lane", deck, timeout), saves)
     t = data["time"]
 
@@ -405,9 +370,18 @@ def run_lane(setup, code, timeout, plot=None):
     log(f"prbs: {len(received)} bits read, latency {result.latency} bits, "
         f"{result.compared} compared, {result.errors} errors at {list(result.positions)}")
 
-    # eye at the slicer input over the PRBS part
-    t_start = START + DATA_CHANGE + (PREAMBLE_BITS + 16) * UI
-    t_end = t_sent + 2e-9
+    # eye window over the same PRBS bits in the lane and in the model
+    # The window starts one bit boundary before each bit's main cursor, from the clock edge that launched bit 0.
+    # The serializer's output is read, because the pad also carries the aggressors' near-end crosstalk.
+    launch = START + launch_bit(t, data["xtx.serial"], bits, START) * UI
+    cursor = link.t0 + float(np.argmax(link.pulse)) * link.dt - UI / 2 if link is not None else 0.0
+    first_bit = PREAMBLE_BITS + 16
+    t_start = launch + first_bit * UI + cursor
+    t_end = launch + len(bits) * UI + cursor
+    log(f"eye window: bit 0 launched at {launch * 1e9:.3f} ns, bits {first_bit} to {len(bits)}, "
+        f"{t_start * 1e9:.3f} to {t_end * 1e9:.3f} ns")
+
+    # transistor eye at the slicer input
     signal = data["tia_out"] - data["vref"]
     width, centre, _ = eye.eye_width(t, signal, UI, t_start, t_end)
     height = eye.eye_height(t, signal, UI, centre, t_start, t_end).height if width > 0 else 0.0
@@ -416,6 +390,12 @@ def run_lane(setup, code, timeout, plot=None):
         eye.plot_eye(plot, t, signal, UI, t_start, t_end, centre=centre,
                      title=f"{setup.route} route, {setup.corner}, slicer input (schematic)")
         log(f"eye plot written to {plot}")
+
+    # sampling point against the eye centre
+    decision = edge_phase(t, data["xrx.clk"], setup.vdd / 2, t_start, t_end) + SLICER_APERTURE
+    offset = wrap(decision - centre)
+    log(f"sampling: even slicer decides {decision * 1e12 % (UI * 1e12):.0f} ps into the UI, "
+        f"{offset * 1e12:+.1f} ps from the eye centre")
 
     # energy over whole words of PRBS
     volts = {"vdd": setup.vdd, "vdd_far": setup.vdd_far}
@@ -426,14 +406,63 @@ def run_lane(setup, code, timeout, plot=None):
     for name, value in parts.items():
         log(f"energy: {name} {value * 1e12:.2f} pJ/bit")
 
-    return {
+    figures = {
         "prbs_bits": result.compared,
         "prbs_errors": result.errors,
         "prbs_latency_bits": result.latency,
         "eye_width_ui": width,
         "eye_height_mv": height * 1e3,
         "energy_pj_per_bit": total * 1e12,
+        "centre_offset_ps": offset * 1e12,
     }
+    if link is not None:
+        figures.update(model_eye(link, bits, launch, first_bit, cursor, codes["deskew"], offset, width, height))
+    return figures
+
+
+def model_eye(link, bits, launch, first_bit, cursor, code, offset, width, height):
+    """The model's noiseless eye for the bits that the lane sent, and its difference from the transistors'."""
+    from . import model
+
+    # aggressors as the lane drove them, against the victim's launch
+    aggressor_bits = []
+    if ROUTES[link.route]["aggressors"]:
+        count = len(bits) + 2 * WORD_BITS * FLUSH_WORDS
+        for offset_bits in AGGRESSOR_OFFSETS:
+            aggressor_bits.append([int(b) for b in prbs.prbs7(count + offset_bits)][offset_bits:])
+    grid, predicted = model.slicer_waveform(link, bits, aggressor_bits,
+                                            aggressor_delay=START + DATA_CHANGE - launch)
+    m_start = first_bit * UI + cursor
+    m_end = len(bits) * UI + cursor
+    model_width, model_centre, _ = eye.eye_width(grid, predicted, UI, m_start, m_end)
+    model_height = eye.eye_height(grid, predicted, UI, model_centre, m_start, m_end).height
+    delays = link.clock_delay
+    step = max(abs(float(delays[code] - delays[max(code - 1, 0)])),
+               abs(float(delays[min(code + 1, CODES - 1)] - delays[code])))
+    log(f"model: eye {model_width:.3f} UI wide, {model_height * 1e3:.1f} mV high for the same bits; "
+        f"deskew step at code {code} {step * 1e12:.1f} ps")
+    return {
+        "model_eye_width_ui": model_width,
+        "model_eye_height_mv": model_height * 1e3,
+        "width_error_pct": agreement_pct(model_width, width),
+        "height_error_pct": agreement_pct(model_height, height),
+        "centre_offset_steps": abs(offset) / step,
+    }
+
+
+def train_codes(setup, route, timeout):
+    """Link parameters from the blocks at this corner, then the logic's training on them in Icarus."""
+    from . import model, train
+
+    link, extra = model.build_link(setup, ROUTES[route]["gain_high"])
+    path = setup.workdir / "link.json"
+    command = f"python -m sicfwd.model --corner {setup.corner} --route {route}"
+    path.write_text(json.dumps(model.to_dict(link, command, extra), indent=1) + "\n")
+    log(f"link parameters written to {path}")
+    codes = train.train(path, route, workdir=setup.workdir / "train")
+    log(f"training: gain_high {codes['gain_high']}, trim_even {codes['trim_even']}, "
+        f"trim_odd {codes['trim_odd']}, deskew {codes['deskew']}")
+    return codes, link
 
 
 def main(argv=None):
@@ -441,7 +470,8 @@ def main(argv=None):
     parser.add_argument("--route", choices=sorted(ROUTES), default="long")
     parser.add_argument("--corner", default="tt", help="used when signoff does not set the corner")
     parser.add_argument("--dir", help="run folder (default build/lane/ROUTE_CORNER)")
-    parser.add_argument("--code", type=int, help="deskew code, instead of the probe run")
+    parser.add_argument("--code", type=int,
+                        help="design runs only: this deskew code with trims at zero, and no model or training")
     parser.add_argument("--plot", help="write the eye at the slicer input to this PNG")
     parser.add_argument("--timeout", type=int, default=3000, help="seconds allowed for each ngspice run")
     args = parser.parse_args(argv)
@@ -450,15 +480,22 @@ def main(argv=None):
     setup = setup_from_environment(args.route, args.corner, args.dir)
     log(f"lane: {args.route} route at {setup.corner}, vdd {setup.vdd} V, vdd_far {setup.vdd_far} V, in {setup.workdir}")
     try:
-        code = args.code if args.code is not None else find_code(setup, args.timeout)
-        figures = run_lane(setup, code, args.timeout, args.plot)
+        if args.code is not None:
+            codes = {"gain_high": int(ROUTES[args.route]["gain_high"]), "trim_even": 0, "trim_odd": 0,
+                     "deskew": args.code}
+            link = None
+        else:
+            codes, link = train_codes(setup, args.route, args.timeout)
+        if codes["gain_high"] != int(ROUTES[args.route]["gain_high"]):
+            raise ValueError(f"training set gain_high {codes['gain_high']} on the {args.route} route")
+        figures = run_lane(setup, codes, args.timeout, link, args.plot)
     except (kit.SimulationError, ValueError, KeyError, OSError) as exc:
         print(f"lane failed: {exc}", file=sys.stderr)
         return 1
 
-    # codes used, not yet from the logic
-    figures.update({"deskew_code": code, "gain_high": int(ROUTES[args.route]["gain_high"]),
-                    "trim_even": 0, "trim_odd": 0})
+    # codes used
+    figures.update({"deskew_code": codes["deskew"], "gain_high": codes["gain_high"],
+                    "trim_even": codes["trim_even"], "trim_odd": codes["trim_odd"]})
     children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log(f"lane: {children + time.process_time() - started:.0f} CPU seconds in all")
     for name, value in figures.items():

@@ -34,33 +34,59 @@ def test_rising_edges_interpolated():
     assert edges == pytest.approx([1.25e-9], abs=1e-15)
 
 
-def test_choose_code_nearest_centre():
-    print("10 ps a code from 100 ps: the edge lands on a 300 ps centre at code 18 with 20 ps aperture")
-    delays = {0: 100e-12, 127: 100e-12 + 1270e-12}
-    code, error = lane.choose_code(delays, 300e-12)
-    assert code == 18
-    assert error == pytest.approx(0.0, abs=1e-15)
-
-
-def test_choose_code_wraps_a_unit_interval():
-    print("a centre one UI later is the same sampling point: the nearest code is chosen either way")
-    delays = {0: 100e-12, 127: 100e-12 + 1270e-12}
-    first, _ = lane.choose_code(delays, 300e-12)
-    second, _ = lane.choose_code(delays, 300e-12 + UI)
-    assert first == second
-
-
-def test_choose_code_interpolates_unequal_steps():
-    print("unequal steps in both orders: the interpolation follows the probed delays")
-    early = {0: 0.0, 64: 320e-12, 127: 450e-12}
-    late = {0: 0.0, 64: 130e-12, 127: 450e-12}
-    assert lane.choose_code(early, 200e-12 + lane.SLICER_APERTURE)[0] == 40
-    assert lane.choose_code(late, 200e-12 + lane.SLICER_APERTURE)[0] == 78
-
-
-def test_choose_code_needs_two_probes():
+def test_trim_bits_sign_last():
+    print("trim code 37 is +5 steps: trim0 and trim2 high with the sign bit trim5")
+    assert lane.trim_bits(37) == [1, 0, 1, 0, 0, 1]
+    assert lane.trim_bits(5) == [1, 0, 1, 0, 0, 0]
     with pytest.raises(ValueError):
-        lane.choose_code({0: 0.0}, 0.0)
+        lane.trim_bits(64)
+
+
+def pad_wave(bits, first, delay, t_first=2e-9, dt=2e-12, low=0.6, high=1.2):
+    """Bits at a pad from the clock edge first*UI after t_first, delay later, 30 ps edges."""
+    t = np.arange(0.0, t_first + (first + len(bits) + 8) * UI, dt)
+    v = np.full(t.size, low)
+    for index, bit in enumerate(bits):
+        start = t_first + (first + index) * UI + delay
+        v[(t >= start) & (t < start + UI)] = high if bit else low
+    kernel = np.ones(15) / 15
+    return t, np.convolve(v, kernel, mode="same")
+
+
+def test_launch_bit_known_start():
+    print("bits launched from edge 9 after a 170 ps delay are found at edge 9, not one either side")
+    bits = [1, 0] * 8 + [int(b) for b in lane.prbs.prbs7(40)]
+    t, v = pad_wave(bits, 9, 170e-12)
+    assert lane.launch_bit(t, v, bits, 2e-9) == 9
+    t, v = pad_wave(bits, 10, 170e-12)
+    assert lane.launch_bit(t, v, bits, 2e-9) == 10
+
+
+def test_launch_bit_late_delay_wraps_to_the_right_edge():
+    print("a pad delay of 0.9 UI still points at the launching edge, the bits read in their middles")
+    bits = [1, 0] * 8 + [int(b) for b in lane.prbs.prbs7(40)]
+    t, v = pad_wave(bits, 4, 0.9 * UI)
+    assert lane.launch_bit(t, v, bits, 2e-9) == 4
+
+
+def test_launch_bit_missing_bits_fail():
+    print("a pad that never shows the sequence, or that does not move, fails")
+    bits = [1, 0] * 8 + [int(b) for b in lane.prbs.prbs7(40)]
+    t, v = pad_wave([1 - b for b in bits], 3, 100e-12)
+    with pytest.raises(lane.kit.SimulationError):
+        lane.launch_bit(t, v, bits, 2e-9)
+    with pytest.raises(lane.kit.SimulationError):
+        lane.launch_bit(t, np.full(t.size, 0.9), bits, 2e-9)
+
+
+def test_agreement_in_percent_of_transistors():
+    print("0.6 UI from the model against 0.75 UI on transistors is 20 %, the other way round 25 %")
+    assert lane.agreement_pct(0.6, 0.75) == pytest.approx(20.0, rel=1e-12)
+    assert lane.agreement_pct(0.75, 0.6) == pytest.approx(25.0, rel=1e-12)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(0.6, 0.0)
+    with pytest.raises(ValueError):
+        lane.agreement_pct(float("nan"), 0.6)
 
 
 def test_pwl_bits_edges_on_boundaries():

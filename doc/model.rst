@@ -1,0 +1,298 @@
+Link model
+==========
+
+The link model predicts the timing margin of a lane at a bit error ratio of 1e-12. It takes
+every input from block simulations that it runs itself at the corner under study, so the model
+at ss describes the ss transistors and nothing else. From those simulations it writes the link
+parameters, builds the worst-case eye by peak-distortion analysis, and subtracts the random and
+bounded terms of the timing budget on each side of the sampling point. Every figure it prints is
+a model estimate from the schematic. The margin assumes 3 ps rms of random jitter on data and on
+the clock, plus the TIA's simulated output noise.
+
+The same parameters serve the logic bench, which closes its training loops around the model, and
+the lane benches, which compare the model's eye with the transistor eye for the same bits.
+
+Running the model
+-----------------
+
+You can run the model at one corner with::
+
+   make model CORNER=ss
+
+This runs ``python -m sicfwd.model --route long --corner ss``, writes the link parameters to
+``tests/cases/link_ss_long.json`` and draws ``doc/plots/bathtub_long_ss.png``. Under signoff the
+bench ``model`` runs the same command at tt, ss and ff, takes the corner's header and netlist
+from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and leaves ``link.json`` in its run folder.
+The command exits non-zero when any simulation or step fails.
+
+Other options:
+
+========================= =========================================================================
+Option                    Effect
+========================= =========================================================================
+``--route short``         Short route in low gain, with no aggressors
+``--link FILE``           Takes the link parameters from a file instead of simulating
+``--code N``              Takes the margins at deskew code N instead of the eye-centre stand-in
+``--write FILE``          Also writes the link parameters to FILE
+========================= =========================================================================
+
+Until the trained code is passed in, the sampling point is a stand-in: the even slicer's decision
+time that puts both slicers equally far from the centres of their own eyes (``standin_time`` in
+``sicfwd/budget.py``, called from ``main`` in ``sicfwd/model.py``). The deskew terms of the budget
+then use the least-delay code that reaches that time.
+
+Block simulations
+-----------------
+
+Five kinds of run make the link parameters. Each block is loaded by its next stage as in the
+lane.
+
+================= ============================================================== =========================================
+Run               Circuit                                                        Result
+================= ============================================================== =========================================
+``pulses``        Last serializer stage from bench half-rate data and a 1 GHz    Pulse of a 1 launched on a rising and on a
+                  clock, driver, pads, route with both aggressors, TIA, offset   falling clock edge, both crosstalk pulses,
+                  loop, reference and both slicers                               the data path's move for a 1% supply step
+``noise_*``       The same front end at an operating point, ``.noise``           TIA output noise at the slicer input, the
+                                                                                 offset loop's residual
+``trim``          Slicer alone, threshold found by bisection at trims -31, 0,    Threshold at zero trim, trim step
+                  +31
+``clock``         Clock launch, shielded route, clock TIA with its offset loop,  Transmit edge to spine, spine duty cycle
+                  squarer, spine and the input stage of sixteen deskew lines     and edge, move for a 1% supply step
+``lines``         Deskew lines alone at codes 0, 1, 2, 4, 8, 120 and 127, and    Delay to clk and clkb at each code, the
+                  at 0 and 127 with the supply 1% higher, driven with the        line's move for a 1% supply step
+                  spine's own edge and duty cycle
+================= ============================================================== =========================================
+
+Note the following points about these runs:
+
+- The pulse run starts from the DC operating point with the driver at 0. A 20 ns 1010 preamble,
+  with the offset loop in its fast mode for the first 18 ns, centres the TIA output before the
+  isolated bits are sent.
+  Each pulse is the TIA output against ``vref`` less a straight baseline fitted to the 2.5 ns of
+  zeros before it, with its sign flipped because the TIA inverts and the deserializer takes
+  ``qb``.
+- The slicers are held in reset during the pulse run, so their input load is the precharge one
+  and no kickback lands on a pulse.
+- The aggressors are driven at the near end of the route through 350 ohm, as in the lane. Their
+  pulses are referred to a clock edge that the victim's own launch-to-pad delay earlier, so that
+  an aggressor lane with the victim's transmitter would send them on the same grid.
+- The noise comes from three operating points: the driver holding 0, holding 1, and a balanced
+  source of half of ``vdd_far`` through 350 ohm at the route. The largest is used. The balanced
+  point also gives the residual offset of the offset loop, which it holds on ``vref`` as it holds
+  the mean of random data.
+- The clock run keeps the clock's offset loop in its fast mode for 80 ns and then hands over to
+  tracking, as the acquire step does. The spine's high time must have stopped moving before the
+  handover. What it still moves over the 6 ns window after the handover is the loop's drift,
+  which the budget carries, and a drift beyond 5 ps fails the run.
+- The deskew line's fine loads add and its thermometer cells are identical, so the delay at every
+  code is the sum of the fine bits alone plus the cells, interpolated between one and fifteen
+  cells. Code 127 is simulated to check the sum, and the difference is written to the link file
+  as ``line_sum_error_s``.
+- Capacitors of 75 fF stand in for the slicer and deserializer clock pins on the line outputs,
+  as in the lane's deskew probe.
+- The clock's transmit-to-spine delay is the sum of two stages that each take less than a clock
+  period, transmit edge to the receive pad and receive pad to spine, and the run checks the sum
+  against the spine's phase. Decisions only depend on it modulo 2 UI, but its supply
+  sensitivity grows with the whole delay.
+- Every transient runs with a largest step of 10 ps. Steps of 25 ps moved a 2 ns line by tens of
+  picoseconds.
+
+Link-parameter file
+-------------------
+
+The file is JSON, one per corner and route. The format below is shared with the logic bench and
+the training, whose names and meanings stay fixed.
+
+=========================== ===============================================================================
+Key                         Meaning
+=========================== ===============================================================================
+``format``                  ``sicfwd-link-1``
+``generator``               The command that made the file
+``corner``, ``route``       For example ``ss``, ``long``
+``source``                  ``schematic``
+``ui_s``, ``dt_s``          500 ps, and the sample spacing of every waveform (1 ps)
+``t0_s``                    Time of the first pulse sample after the launching clock edge (0)
+``pulse_v``                 Pulse of a 1 among 0s launched on a rising edge, transmitted 1 positive
+``odd_pulse_v``             The same launched on a falling edge (odd bits)
+``aggressor_pulse_v``       Both aggressors' crosstalk pulses at the victim's slicer input (empty on the short route)
+``aggressor_pad_delay_s``   The victim's launch-to-pad delay that the aggressor pulses are shifted by
+``noise_rms_v``             TIA output noise at the slicer input, rms
+``offset_v``                Decision offset at zero trim, positive when a zero input decides 1
+``trim_step_v``             Threshold move per trim step on the model's slicer input, signed
+``clock_delay_s``           128 values: transmit rising edge to the even slicer's decision instant
+``odd_offset_s``            The odd slicer's decision less the even one's and one UI, at code 0
+``odd_offset_by_code_s``    The same at every code
+``supply_delay_s_per_pct``  128 values: move of the clock path against the data path for a 1% supply step
+``clock_drift_s``           Change of the spine's high time over the window after the offset loop's handover
+``gain_high``               The TIA gain that the route uses
+``line_sum_error_s``        Code 127 simulated less the sum of its fine bits and cells
+``data_supply_shift_s``     The data path's move for a 1% supply step
+``loop_residual_v``         The offset loop's residual on a balanced input
+=========================== ===============================================================================
+
+Bit n is launched at n UI. With the offset loop holding the mean on ``vref``, the slicer input is
+
+.. math::
+
+   x(t) = \sum_k \left(b_k - \tfrac{1}{2}\right) p(t - kT - t_0)
+        + \sum_a \sum_k \left(a_k - \tfrac{1}{2}\right) g_a(t - kT - t_0)
+        + V_{os} - s\,V_{trim} + n(t)
+
+and a bit is decided 1 when :math:`x > 0`. The even slicer decides at
+:math:`2mT + t_{clk}(\mathrm{code})` and the odd slicer one UI plus ``odd_offset_s`` later.
+
+The slicer raises its own threshold for a positive trim, but the TIA inverts and the lane takes
+``qb``, so on the model's slicer input a positive trim lowers the threshold. ``trim_step_v`` is
+therefore negative with the present slicer, and the decision rule above holds with that sign.
+
+``slicer_waveform`` in ``sicfwd/model.py`` returns :math:`x(t)` without offset and noise for given
+victim and aggressor bits, by convolution on the 1 ps grid. The lane benches measure it with the
+same eye code as the transistor waveform.
+
+Peak-distortion eye
+-------------------
+
+For a 1 whose pulse is sampled at time :math:`\tau` after its launch, the worst level is
+
+.. math::
+
+   y_1(\tau) = \tfrac{1}{2}\Big(p(\tau) - \sum_{k \ne 0} |p_k(\tau - kT)|
+               - \sum_a \sum_k |g_a(\tau - kT)|\Big)
+
+where :math:`p_k` is the even or odd pulse by the parity of bit k. The worst 0 is
+:math:`-y_1`. The aggressors' bits lie on the victim's grid, because all lanes are launched by
+one clock, and take their worst pattern. The eye at a threshold :math:`\theta` is the run of
+:math:`\tau` around the sampling point where :math:`y_1 > |\theta|`, and the eye height at the
+sampling point is :math:`2 y_1`. Each slicer is judged on the pulses of the bits it decides.
+
+Timing budget
+-------------
+
+Each side's margin is the distance from the sampling point to the eye edge less the terms below.
+The worse slicer sets each side.
+
+======================== =============================================================== =====================
+Term                     What it is                                                      Source
+======================== =============================================================== =====================
+Half eye                 Half the peak-distortion eye at zero threshold                  Pulse run
+Placement                Sampling point against that eye's centre: the duty-cycle        Clock and lines runs
+                         error, the odd pulse's own timing and the code's delay
+Offset and wander        Eye edge moved by a threshold of 12 mV plus Q times the         The specification's
+                         baseline wander                                                 offset limit, wander
+                                                                                         from the pulse
+Random                   Q times the rss of 3 ps data jitter, 3 ps clock jitter and the  The specification's
+                         TIA noise over the edge slope                                   jitter, noise run
+Deskew quantization      One full step at the sampling code                              Lines run
+Track dead band          One full step at the sampling code                              Lines run
+Supply step              Move of the clock path against the data path for 1% of          Clock, lines and
+                         supply, at the sampling code                                    pulse runs
+Clock drift              The clock offset loop's drift after its handover                Clock run
+Slicer aperture          10 ps                                                           Allowance, not
+                                                                                         simulated
+Clock crosstalk          3 ps residual through the shields                               Allowance, not
+                                                                                         simulated
+======================== =============================================================== =====================
+
+Q is 7.03 at 1e-12. Baseline wander of scrambled data through the offset loop's track corner
+:math:`f_c` is Gaussian with
+
+.. math::
+
+   \sigma_w = A \sqrt{\pi f_c T}
+
+where A is half the settled swing, the sum of the pulse's cursors over two. The track corner is
+taken at the 20 kHz limit of the offset loop's own row. The residual offset is the
+specification's 12 mV limit, not a measured figure, until the offset bench gives one.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/sicfwd.toml model --corner C`` on the
+schematic, long route with both aggressors, at the eye-centre stand-in sampling point. Margins
+are model estimates at 1e-12 with 3 ps rms random jitter on data and on the clock and the noise
+in the table. The CPU time is the bench's own, on a machine shared with other runs.
+
+================================== =========== =========== ===========
+Figure                             tt          ss          ff
+================================== =========== =========== ===========
+Margin before the sampling point   0.158 UI    0.042 UI    0.209 UI
+Margin after the sampling point    0.198 UI    0.064 UI    0.269 UI
+Peak-distortion eye width          0.848 UI    0.798 UI    0.845 UI
+Peak-distortion eye height         364 mV      345 mV      374 mV
+Pulse peak                         635 mV      693 mV      578 mV
+TIA output noise, rms              0.83 mV     0.98 mV     0.72 mV
+Baseline wander, rms               1.93 mV     2.07 mV     1.78 mV
+Duty-cycle error at the code       1.5 ps      8.0 ps      -2.1 ps
+Deskew step at the code            14.5 ps     27.9 ps     7.9 ps
+Supply step, clock against data    39.4 ps     57.8 ps     25.5 ps
+Clock drift after the handover     -0.74 ps    -0.85 ps    -0.39 ps
+Clock delay at code 0              2835 ps     3631 ps     2263 ps
+Trim step on the model's input     -3.31 mV    -3.15 mV    -3.51 mV
+Sampling code (stand-in)           7           23          10
+CPU time                           258 s       258 s       295 s
+================================== =========== =========== ===========
+
+Each side's budget at the three corners, in UI, for the slicer that sets it:
+
+================================== ================= ================= =================
+Term                               tt                ss                ff
+================================== ================= ================= =================
+Half eye                           0.424             0.420 / 0.399     0.422
+Placement                          -0.010 / +0.010   -0.011 / -0.005   -0.023 / +0.023
+Offset and wander                  -0.032 / -0.012   -0.051 / -0.015   -0.022 / -0.008
+Random                             -0.060            -0.061 / -0.060   -0.060
+Deskew quantization                -0.029            -0.056            -0.016
+Track dead band                    -0.029            -0.056            -0.016
+Supply step                        -0.079            -0.116            -0.051
+Clock drift                        -0.001            -0.002            -0.001
+Slicer aperture                    -0.020            -0.020            -0.020
+Clock crosstalk                    -0.006            -0.006            -0.006
+Margin                             0.158 / 0.198     0.042 / 0.064     0.209 / 0.269
+================================== ================= ================= =================
+
+Where two figures are given, the first is before the sampling point and the second after it.
+
+On the short route in low gain at tt (``python -m sicfwd.model --route short --corner tt``, which
+wrote ``tests/cases/link_tt_short.json``) the margins are 0.257 UI before and 0.252 UI after the
+sampling point, with a peak-distortion eye of 0.939 UI and 445 mV.
+
+The margin row of the specification (0.15 UI a side) is met at tt and ff and missed at ss. The
+supply step and the deskew step take most of the ss budget. The clock path is about 3.6 ns long
+at ss, of which the deskew line at code 0 is 2.6 ns, and it moves by about 1.8% of its delay for
+1% of supply, so a 1% step costs 58 ps against the data path. At code 23 the line carries from its fine
+group into a thermometer cell, and that step is 28 ps, which enters twice (quantization and dead
+band).
+
+Bathtub
+-------
+
+.. image:: plots/bathtub_long_ss.png
+
+The bathtub above was drawn by ``python -m sicfwd.bathtub tests/cases/link_ss_long.json --plot
+doc/plots/bathtub_long_ss.png`` from the link file of the ss run in the results table. It is a
+model estimate on the long route at ss. The red lines are the deterministic eye edges, which
+hold the peak-distortion eye and every bounded term of the budget, and each side's Gaussian tail
+holds that side's random terms.
+
+Planted fault
+-------------
+
+The fault ``tests/faults/miller.patch`` enters the TIA's Miller capacitor a thousand times too
+large. Run by hand on a patched copy of the circuits at tt, the model gave a pulse peak of
+436 mV, a peak-distortion eye of 0.776 UI and 206 mV, and margins of 0.118 UI before and
+0.154 UI after the sampling point, so the margin before the sampling point fails the
+specification's 0.15 UI where the product gives 0.158 UI. Note that this leaves little room: a
+change that takes the product's tt margin under 0.15 UI also hides the fault at tt.
+
+Limits of the model
+-------------------
+
+- A short transient proves no error rate. Every rate the model gives is an estimate from
+  Gaussian tails of the assumed jitter and the simulated noise.
+- The model is linear in the bits. The pulse is taken around the zero level, so a TIA that
+  compresses a 1 differently is not caught.
+- The aggressors are synchronous with the victim. At their worst phase, rather than on the
+  victim's grid, the peak-distortion eye at tt closed to 0.57 UI.
+- The slicer aperture and the clock's crosstalk through the shields are allowances from the
+  timing table of the architecture, not simulations. The clock route model has no aggressor.

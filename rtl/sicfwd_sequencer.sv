@@ -1,0 +1,462 @@
+// Near-end training sequencer
+
+module sicfwd_sequencer
+  import sicfwd_pkg::*;
+#(
+  parameter int unsigned NumLanes = Lanes
+) (
+  input  logic                   clk,
+  input  logic                   rst_ni,
+
+  // Registers
+  input  logic                   train_enable_i,
+  input  logic                   track_enable_i,
+  input  logic                   prbs_mode_i,
+  input  logic                   retrain_i,
+  input  logic [NumLanes-1:0]       lane_enable_i,
+  input  logic [7:0]             settle_i,
+  input  logic [31:0]            timeout_ack_i,
+  input  logic [31:0]            timeout_trim_i,
+  input  logic [31:0]            timeout_deskew_i,
+  input  logic [31:0]            timeout_align_i,
+  input  logic [31:0]            timeout_track_i,
+  input  logic [31:0]            track_interval_i,
+
+  // Sideband
+  input  logic                   link_up_i,
+  output logic                   msg_valid_o,
+  output msg_e                   msg_type_o,
+  output step_e                  msg_step_o,
+  input  logic                   msg_ready_i,
+  input  logic                   ack_valid_i,
+  input  step_e                  ack_step_i,
+
+  // Receive lanes
+  output lane_op_e               lane_op_o,
+  output logic                   lane_start_o,
+  output logic                   lane_abort_o,
+  output logic [NumLanes-1:0][2:0]  read_delay_o,
+  output logic                   seed_o,
+  output logic                   advance_o,
+  output logic                   check_o,
+  output logic                   dcoc_fast_o,
+  input  logic [NumLanes-1:0]       lane_done_i,
+  input  lane_status_e [NumLanes-1:0] lane_status_i,
+  input  logic [NumLanes-1:0]       align_word_i,
+  input  logic [NumLanes-1:0]       stop_word_i,
+
+  // Status
+  output logic                   rx_valid_o,
+  output seq_state_e             seq_state_o,
+  output step_e                  failed_step_o,
+  output fail_e                  fail_reason_o,
+  output logic [NumLanes-1:0]       failed_lanes_o,
+  output logic [15:0]            bursts_o
+);
+
+  typedef enum logic [3:0] {
+    StIdle,
+    StRequest,
+    StWaitAck,
+    StSettle,
+    StAcquire,
+    StLanes,
+    StSkewSet,
+    StSkewCheck,
+    StDone,
+    StWatchAlign,
+    StMission,
+    StFailed
+  } state_e;
+
+  state_e                 state_d, state_q;
+  step_e                  step_d, step_q;
+  logic                   ack_seen_d, ack_seen_q;
+  logic [31:0]            timer_d, timer_q;
+  logic [31:0]            interval_d, interval_q;
+  logic [7:0]             settle_d, settle_q;
+  logic [NumLanes-1:0]       done_d, done_q;
+  logic [3:0]             phase_q;
+  logic [NumLanes-1:0][3:0]  arrival_d, arrival_q;
+  logic [NumLanes-1:0][2:0]  delay_d, delay_q;
+  logic                   flowing_d, flowing_q;
+  logic                   prbs_d, prbs_q;
+  logic                   valid_q;
+  step_e                  failed_step_d, failed_step_q;
+  fail_e                  fail_reason_d, fail_reason_q;
+  logic [NumLanes-1:0]       failed_lanes_d, failed_lanes_q;
+  logic [15:0]            bursts_d, bursts_q;
+
+  lane_op_e               lane_op;
+  logic                   lane_start, lane_abort;
+  logic                   all_done, all_align, any_align, all_stop, watching_stop;
+  logic [NumLanes-1:0]       lane_bad;
+  logic [31:0]            step_timeout;
+  logic                   skew_ok;
+  logic [NumLanes-1:0]    reference_ok;
+  logic [NumLanes-1:0][2:0]  skew_delay;
+
+  // Lanes that take part
+  always_comb begin
+    all_done  = 1'b1;
+    all_align = 1'b1;
+    any_align = 1'b0;
+    all_stop  = 1'b1;
+    for (int i = 0; i < NumLanes; i++) begin
+      lane_bad[i] = lane_enable_i[i] && (lane_status_i[i] != LaneReady) &&
+                    (lane_status_i[i] != LaneEndOfRange);
+      if (lane_enable_i[i]) begin
+        all_done  = all_done && (done_q[i] || lane_done_i[i]);
+        all_align = all_align && align_word_i[i];
+        any_align = any_align || align_word_i[i];
+        all_stop  = all_stop && stop_word_i[i];
+      end
+    end
+    if (lane_enable_i == '0) begin
+      all_align = 1'b0;
+      all_stop  = 1'b0;
+    end
+  end
+
+  // Read delays from the latest arrival, within four words
+  always_comb begin
+    skew_ok    = 1'b0;
+    skew_delay = '0;
+    for (int reference = int'(NumLanes) - 1; reference >= 0; reference--) begin
+      if (lane_enable_i[reference] && reference_ok[reference]) begin
+        skew_ok = 1'b1;
+        for (int i = 0; i < NumLanes; i++) begin
+          skew_delay[i] = lane_enable_i[i] ? 3'(arrival_q[reference] - arrival_q[i]) : 3'd0;
+        end
+      end
+    end
+  end
+
+  // A lane can be the reference when no enabled lane arrives more than 4 words before it
+  always_comb begin
+    for (int reference = 0; reference < NumLanes; reference++) begin
+      reference_ok[reference] = 1'b1;
+      for (int i = 0; i < NumLanes; i++) begin
+        if (lane_enable_i[i] && (4'(arrival_q[reference] - arrival_q[i]) > 4'd4)) begin
+          reference_ok[reference] = 1'b0;
+        end
+      end
+    end
+  end
+
+  // Time-out of the state in progress
+  always_comb begin
+    unique case (state_q)
+      StWaitAck: step_timeout = timeout_ack_i;
+      StLanes: begin
+        unique case (step_q)
+          StepTrim:   step_timeout = timeout_trim_i;
+          StepDeskew: step_timeout = timeout_deskew_i;
+          StepTrack:  step_timeout = timeout_track_i;
+          default:    step_timeout = timeout_align_i;
+        endcase
+      end
+      default: step_timeout = (step_q == StepTrack) ? timeout_track_i : timeout_align_i;
+    endcase
+  end
+
+  // Operation each step asks of the lanes
+  always_comb begin
+    unique case (step_q)
+      StepTrim:   lane_op = OpTrim;
+      StepDeskew: lane_op = OpDeskew;
+      StepMarker: lane_op = OpRotation;
+      StepSkew:   lane_op = OpSkew;
+      StepTrack:  lane_op = OpProbe;
+      default:    lane_op = OpIdle;
+    endcase
+  end
+
+  assign watching_stop = flowing_q && (step_q == StepTrack);
+
+  always_comb begin
+    state_d        = state_q;
+    step_d         = step_q;
+    ack_seen_d     = ack_seen_q;
+    timer_d        = timer_q + 32'd1;
+    interval_d     = interval_q;
+    settle_d       = settle_q;
+    done_d         = done_q | lane_done_i;
+    arrival_d      = arrival_q;
+
+    // Word count at which each lane first saw the align word
+    if (state_q == StLanes && step_q == StepSkew) begin
+      for (int i = 0; i < NumLanes; i++) begin
+        if (lane_done_i[i]) begin
+          arrival_d[i] = phase_q;
+        end
+      end
+    end
+    delay_d        = delay_q;
+    flowing_d      = flowing_q;
+    prbs_d         = prbs_q;
+    failed_step_d  = failed_step_q;
+    fail_reason_d  = fail_reason_q;
+    failed_lanes_d = failed_lanes_q;
+    bursts_d       = bursts_q;
+    lane_start     = 1'b0;
+    lane_abort     = 1'b0;
+    seed_o         = 1'b0;
+
+    if (ack_valid_i && (ack_step_i == step_q)) begin
+      ack_seen_d = 1'b1;
+    end
+
+    // Stop the flow of words on the first word where every lane shows the stop word
+    if (watching_stop && all_stop) begin
+      flowing_d = 1'b0;
+    end
+
+    unique case (state_q)
+      StIdle: begin
+        if (link_up_i && train_enable_i) begin
+          step_d         = StepAcquire;
+          state_d        = StRequest;
+          failed_step_d  = StepNone;
+          fail_reason_d  = FailNone;
+          failed_lanes_d = '0;
+          delay_d        = '0;
+        end
+      end
+
+      StRequest: begin
+        ack_seen_d = 1'b0;
+        if (msg_ready_i) begin
+          unique case (step_q)
+            StepStart, StepStartPrbs: state_d = StWatchAlign;
+            default:                  state_d = StWaitAck;
+          endcase
+        end
+      end
+
+      StWaitAck: begin
+        if (ack_seen_q && !watching_stop) begin
+          state_d  = StSettle;
+          settle_d = 8'd0;
+        end else if (timer_q >= step_timeout) begin
+          state_d       = StFailed;
+          failed_step_d = step_q;
+          fail_reason_d = fail_e'(watching_stop ? FailTimeout : FailNoAck);
+        end
+      end
+
+      // Wait for the far end's new pattern to reach the counters
+      StSettle: begin
+        settle_d = settle_q + 8'd1;
+        if (settle_q >= settle_i) begin
+          done_d = '0;
+          if (step_q == StepAcquire) begin
+            state_d = StAcquire;
+          end else begin
+            state_d    = StLanes;
+            lane_start = 1'b1;
+          end
+        end
+      end
+
+      // Fast offset loop for 64 words
+      StAcquire: begin
+        if (timer_q >= 32'd63) begin
+          state_d = StDone;
+        end
+      end
+
+      StLanes: begin
+        if (all_done) begin
+          if (|lane_bad) begin
+            state_d        = StFailed;
+            failed_step_d  = step_q;
+            fail_reason_d  = FailLane;
+            failed_lanes_d = lane_bad;
+          end else if (step_q == StepSkew) begin
+            state_d = StSkewSet;
+          end else begin
+            state_d = StDone;
+          end
+        end else if (timer_q >= step_timeout) begin
+          lane_abort     = 1'b1;
+          state_d        = StFailed;
+          failed_step_d  = step_q;
+          fail_reason_d  = FailTimeout;
+          failed_lanes_d = lane_enable_i & ~done_q;
+        end
+      end
+
+      // Delay the early lanes, then check that the align word arrives everywhere at once
+      StSkewSet: begin
+        if (timer_q == 32'd0) begin
+          if (skew_ok) begin
+            delay_d = skew_delay;
+          end else begin
+            state_d       = StFailed;
+            failed_step_d = step_q;
+            fail_reason_d = FailSkew;
+          end
+        end else if (timer_q >= {24'd0, settle_i} + 32'd16) begin
+          state_d = StSkewCheck;
+        end
+      end
+
+      StSkewCheck: begin
+        if (all_align) begin
+          state_d = StDone;
+        end else if (any_align || (timer_q >= step_timeout)) begin
+          state_d        = StFailed;
+          failed_step_d  = step_q;
+          fail_reason_d  = FailSkew;
+          failed_lanes_d = lane_enable_i & ~align_word_i;
+        end
+      end
+
+      StDone: begin
+        if (msg_ready_i) begin
+          state_d = StRequest;
+          // Skew is measured with every read delay at zero
+          if (step_q == StepMarker) begin
+            delay_d = '0;
+          end
+          unique case (step_q)
+            StepAcquire: step_d = StepTrim;
+            StepTrim:    step_d = StepDeskew;
+            StepDeskew:  step_d = StepMarker;
+            StepMarker:  step_d = StepSkew;
+            StepSkew:    step_d = step_e'(prbs_mode_i ? StepStartPrbs : StepStart);
+            StepTrack:   step_d = StepMarker;
+            default: begin
+              state_d = StIdle;
+            end
+          endcase
+        end
+      end
+
+      // Both scramblers start on the word after the align word
+      StWatchAlign: begin
+        if (all_align) begin
+          seed_o     = 1'b1;
+          state_d    = StMission;
+          flowing_d  = 1'b1;
+          prbs_d     = (step_q == StepStartPrbs);
+          interval_d = 32'd0;
+        end else if (timer_q >= step_timeout) begin
+          state_d       = StFailed;
+          failed_step_d = step_q;
+          fail_reason_d = FailTimeout;
+        end
+      end
+
+      StMission: begin
+        interval_d = interval_q + 32'd1;
+        if (track_enable_i && (interval_q >= track_interval_i)) begin
+          step_d   = StepTrack;
+          state_d  = StRequest;
+          bursts_d = bursts_q + 16'd1;
+        end
+      end
+
+      StFailed: ;
+
+      default: state_d = StIdle;
+    endcase
+
+    if (retrain_i || !link_up_i || !train_enable_i) begin
+      state_d   = StIdle;
+      step_d    = StepNone;
+      flowing_d = 1'b0;
+      prbs_d    = 1'b0;
+      lane_abort = 1'b1;
+    end
+
+    if (state_d != state_q) begin
+      timer_d = 32'd0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q        <= StIdle;
+      step_q         <= StepNone;
+      ack_seen_q     <= 1'b0;
+      timer_q        <= 32'd0;
+      interval_q     <= 32'd0;
+      settle_q       <= 8'd0;
+      done_q         <= '0;
+      phase_q        <= 4'd0;
+      arrival_q      <= '0;
+      delay_q        <= '0;
+      flowing_q      <= 1'b0;
+      prbs_q         <= 1'b0;
+      valid_q        <= 1'b0;
+      failed_step_q  <= StepNone;
+      fail_reason_q  <= FailNone;
+      failed_lanes_q <= '0;
+      bursts_q       <= 16'd0;
+    end else begin
+      state_q        <= state_d;
+      step_q         <= step_d;
+      ack_seen_q     <= ack_seen_d;
+      timer_q        <= timer_d;
+      interval_q     <= interval_d;
+      settle_q       <= settle_d;
+      done_q         <= done_d;
+      phase_q        <= phase_q + 4'd1;
+      arrival_q      <= arrival_d;
+      delay_q        <= delay_d;
+      flowing_q      <= flowing_d;
+      prbs_q         <= prbs_d;
+      valid_q        <= advance_o;
+      failed_step_q  <= failed_step_d;
+      fail_reason_q  <= fail_reason_d;
+      failed_lanes_q <= failed_lanes_d;
+      bursts_q       <= bursts_d;
+    end
+  end
+
+  // Messages to the far end
+  assign msg_valid_o = (state_q == StRequest) || (state_q == StDone);
+  assign msg_type_o  = msg_e'((state_q == StDone) ? MsgDone : MsgReq);
+  assign msg_step_o  = step_q;
+
+  // Lanes
+  assign lane_op_o    = lane_op;
+  assign lane_start_o = lane_start;
+  assign lane_abort_o = lane_abort;
+  assign read_delay_o = delay_q;
+  assign advance_o    = flowing_q && !prbs_q && !(watching_stop && all_stop);
+  assign check_o      = flowing_q && prbs_q;
+  assign dcoc_fast_o  = (state_q == StAcquire);
+
+  // The descrambler output is registered, so valid follows advance by one cycle
+  assign rx_valid_o = valid_q;
+
+  // Status
+  always_comb begin
+    unique case (state_q)
+      StIdle:    seq_state_o = seq_state_e'(link_up_i ? SeqIdle : SeqLinkUp);
+      StFailed:  seq_state_o = SeqFailed;
+      StMission: seq_state_o = SeqMission;
+      default: begin
+        unique case (step_q)
+          StepAcquire:              seq_state_o = SeqAcquire;
+          StepTrim:                 seq_state_o = SeqTrim;
+          StepDeskew:               seq_state_o = SeqDeskew;
+          StepMarker:               seq_state_o = SeqMarker;
+          StepSkew:                 seq_state_o = SeqSkew;
+          StepStart, StepStartPrbs: seq_state_o = SeqStart;
+          StepTrack:                seq_state_o = SeqTrack;
+          default:                  seq_state_o = SeqIdle;
+        endcase
+      end
+    endcase
+  end
+
+  assign failed_step_o  = failed_step_q;
+  assign fail_reason_o  = fail_reason_q;
+  assign failed_lanes_o = failed_lanes_q;
+  assign bursts_o       = bursts_q;
+
+endmodule

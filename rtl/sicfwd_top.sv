@@ -1,0 +1,273 @@
+// sicfwd logic, 16 lanes each way
+
+module sicfwd_top
+  import sicfwd_pkg::*;
+#(
+  parameter int unsigned NumLanes = Lanes
+) (
+  input  logic                   clk,
+  input  logic                   clk_tx,
+  input  logic                   rst_ni,
+
+  // APB
+  input  logic                   psel_i,
+  input  logic                   penable_i,
+  input  logic                   pwrite_i,
+  input  logic [11:0]            paddr_i,
+  input  logic [31:0]            pwdata_i,
+  output logic [31:0]            prdata_o,
+  output logic                   pready_o,
+  output logic                   pslverr_o,
+
+  // Sideband
+  input  logic                   sb_i,
+  output logic                   sb_o,
+
+  // Transmit lanes, clk_tx
+  output logic [NumLanes-1:0][7:0]  tx_word_o,
+
+  // Receive lanes, each on its own word clock
+  input  logic [NumLanes-1:0]       word_clk,
+  input  logic [NumLanes-1:0][7:0]  rx_word_i,
+
+  // Analog controls of the receive lanes
+  output logic [NumLanes-1:0]       gain_high_o,
+  output logic [NumLanes-1:0]       dcoc_fast_o,
+  output logic [NumLanes-1:0]       cal_en_o,
+  output logic [NumLanes-1:0][5:0]  trim_even_o,
+  output logic [NumLanes-1:0][5:0]  trim_odd_o,
+  output logic [NumLanes-1:0][6:0]  deskew_o,
+
+  // User data
+  input  logic [NumLanes-1:0][15:0] tx_data_i,
+  output logic                   tx_ready_o,
+  output logic [NumLanes-1:0][15:0] rx_data_o,
+  output logic                   rx_valid_o,
+  output logic                   link_up_o
+);
+
+  // Registers
+  logic                   train_enable, track_enable, prbs_mode, retrain, clear_errors;
+  logic [NumLanes-1:0]       lane_enable, gain_high;
+  logic [7:0]             settle;
+  logic [31:0]            timeout_link_up, timeout_ack, timeout_trim, timeout_deskew;
+  logic [31:0]            timeout_align, timeout_track, timeout_hold, track_interval;
+  logic [10:0]            sweep_words, probe_words;
+
+  // Sideband
+  logic                   link_up, no_partner;
+  logic                   near_valid, near_ready, ack_valid, far_valid, far_ready;
+  logic                   req_valid, done_valid;
+  msg_e                   near_type;
+  step_e                  near_step, ack_step, far_ack_step, far_step;
+
+  // Far end
+  pattern_e               pattern;
+  logic                   tx_seed, tx_advance;
+
+  // Near end
+  lane_op_e               lane_op;
+  logic                   lane_start, lane_abort, rx_seed, rx_advance, check, dcoc_fast;
+  logic [NumLanes-1:0][2:0]  read_delay;
+  logic [NumLanes-1:0]       lane_done, align_word, stop_word;
+  lane_status_e [NumLanes-1:0] lane_status;
+  logic [NumLanes-1:0][3:0]  rotation;
+  logic [NumLanes-1:0][2:0]  lane_read_delay;
+  logic [NumLanes-1:0][7:0]  width, moves, hops;
+  logic [NumLanes-1:0][6:0]  period;
+  logic [NumLanes-1:0][15:0] errors;
+  seq_state_e             seq_state;
+  step_e                  failed_step;
+  fail_e                  fail_reason;
+  logic [NumLanes-1:0]       failed_lanes;
+  logic [15:0]            bursts;
+
+  sicfwd_regs #(
+    .NumLanes(NumLanes)
+  ) u_regs (
+    .clk              (clk),
+    .rst_ni           (rst_ni),
+    .psel_i           (psel_i),
+    .penable_i        (penable_i),
+    .pwrite_i         (pwrite_i),
+    .paddr_i          (paddr_i),
+    .pwdata_i         (pwdata_i),
+    .prdata_o         (prdata_o),
+    .pready_o         (pready_o),
+    .pslverr_o        (pslverr_o),
+    .train_enable_o   (train_enable),
+    .track_enable_o   (track_enable),
+    .prbs_mode_o      (prbs_mode),
+    .retrain_o        (retrain),
+    .clear_errors_o   (clear_errors),
+    .lane_enable_o    (lane_enable),
+    .gain_high_o      (gain_high),
+    .settle_o         (settle),
+    .timeout_link_up_o(timeout_link_up),
+    .timeout_ack_o    (timeout_ack),
+    .timeout_trim_o   (timeout_trim),
+    .timeout_deskew_o (timeout_deskew),
+    .timeout_align_o  (timeout_align),
+    .timeout_track_o  (timeout_track),
+    .timeout_hold_o   (timeout_hold),
+    .track_interval_o (track_interval),
+    .sweep_words_o    (sweep_words),
+    .probe_words_o    (probe_words),
+    .seq_state_i      (seq_state),
+    .failed_step_i    (failed_step),
+    .fail_reason_i    (fail_reason),
+    .link_up_i        (link_up),
+    .no_partner_i     (no_partner),
+    .failed_lanes_i   (failed_lanes),
+    .bursts_i         (bursts),
+    .lane_status_i    (lane_status),
+    .deskew_i         (deskew_o),
+    .trim_even_i      (trim_even_o),
+    .trim_odd_i       (trim_odd_o),
+    .width_i          (width),
+    .period_i         (period),
+    .moves_i          (moves),
+    .hops_i           (hops),
+    .rotation_i       (rotation),
+    .read_delay_i     (lane_read_delay),
+    .errors_i         (errors)
+  );
+
+  sicfwd_sideband u_sideband (
+    .clk              (clk),
+    .rst_ni           (rst_ni),
+    .sb_i             (sb_i),
+    .sb_o             (sb_o),
+    .timeout_link_up_i(timeout_link_up),
+    .link_up_o        (link_up),
+    .no_partner_o     (no_partner),
+    .near_valid_i     (near_valid),
+    .near_type_i      (near_type),
+    .near_step_i      (near_step),
+    .near_ready_o     (near_ready),
+    .ack_valid_o      (ack_valid),
+    .ack_step_o       (ack_step),
+    .far_valid_i      (far_valid),
+    .far_step_i       (far_ack_step),
+    .far_ready_o      (far_ready),
+    .req_valid_o      (req_valid),
+    .done_valid_o     (done_valid),
+    .far_step_o       (far_step)
+  );
+
+  sicfwd_responder u_responder (
+    .clk           (clk),
+    .rst_ni        (rst_ni),
+    .link_up_i     (link_up),
+    .timeout_hold_i(timeout_hold),
+    .req_valid_i   (req_valid),
+    .done_valid_i  (done_valid),
+    .step_i        (far_step),
+    .ack_valid_o   (far_valid),
+    .ack_step_o    (far_ack_step),
+    .ack_ready_i   (far_ready),
+    .pattern_o     (pattern),
+    .seed_o        (tx_seed),
+    .advance_o     (tx_advance),
+    .tx_ready_o    (tx_ready_o)
+  );
+
+  sicfwd_sequencer #(
+    .NumLanes(NumLanes)
+  ) u_sequencer (
+    .clk             (clk),
+    .rst_ni          (rst_ni),
+    .train_enable_i  (train_enable),
+    .track_enable_i  (track_enable),
+    .prbs_mode_i     (prbs_mode),
+    .retrain_i       (retrain),
+    .lane_enable_i   (lane_enable),
+    .settle_i        (settle),
+    .timeout_ack_i   (timeout_ack),
+    .timeout_trim_i  (timeout_trim),
+    .timeout_deskew_i(timeout_deskew),
+    .timeout_align_i (timeout_align),
+    .timeout_track_i (timeout_track),
+    .track_interval_i(track_interval),
+    .link_up_i       (link_up),
+    .msg_valid_o     (near_valid),
+    .msg_type_o      (near_type),
+    .msg_step_o      (near_step),
+    .msg_ready_i     (near_ready),
+    .ack_valid_i     (ack_valid),
+    .ack_step_i      (ack_step),
+    .lane_op_o       (lane_op),
+    .lane_start_o    (lane_start),
+    .lane_abort_o    (lane_abort),
+    .read_delay_o    (read_delay),
+    .seed_o          (rx_seed),
+    .advance_o       (rx_advance),
+    .check_o         (check),
+    .dcoc_fast_o     (dcoc_fast),
+    .lane_done_i     (lane_done),
+    .lane_status_i   (lane_status),
+    .align_word_i    (align_word),
+    .stop_word_i     (stop_word),
+    .rx_valid_o      (rx_valid_o),
+    .seq_state_o     (seq_state),
+    .failed_step_o   (failed_step),
+    .fail_reason_o   (fail_reason),
+    .failed_lanes_o  (failed_lanes),
+    .bursts_o        (bursts)
+  );
+
+  for (genvar lane = 0; lane < NumLanes; lane++) begin : g_lane
+    sicfwd_tx_lane u_tx_lane (
+      .clk      (clk),
+      .clk_tx   (clk_tx),
+      .rst_ni   (rst_ni),
+      .pattern_i(pattern),
+      .seed_i   (tx_seed),
+      .advance_i(tx_advance),
+      .data_i   (tx_data_i[lane]),
+      .word_o   (tx_word_o[lane])
+    );
+
+    sicfwd_rx_lane u_rx_lane (
+      .clk           (clk),
+      .rst_ni        (rst_ni),
+      .word_clk      (word_clk[lane]),
+      .rx_word_i     (rx_word_i[lane]),
+      .enable_i      (lane_enable[lane]),
+      .op_i          (lane_op),
+      .start_i       (lane_start),
+      .abort_i       (lane_abort),
+      .settle_i      (settle),
+      .sweep_words_i (sweep_words),
+      .probe_words_i (probe_words),
+      .read_delay_i  (read_delay[lane]),
+      .seed_i        (rx_seed),
+      .valid_i       (rx_advance),
+      .check_i       (check),
+      .clear_errors_i(clear_errors),
+      .dcoc_fast_i   (dcoc_fast),
+      .gain_high_i   (gain_high[lane]),
+      .gain_high_o   (gain_high_o[lane]),
+      .dcoc_fast_o   (dcoc_fast_o[lane]),
+      .cal_en_o      (cal_en_o[lane]),
+      .trim_even_o   (trim_even_o[lane]),
+      .trim_odd_o    (trim_odd_o[lane]),
+      .deskew_o      (deskew_o[lane]),
+      .done_o        (lane_done[lane]),
+      .status_o      (lane_status[lane]),
+      .align_word_o  (align_word[lane]),
+      .stop_word_o   (stop_word[lane]),
+      .data_o        (rx_data_o[lane]),
+      .errors_o      (errors[lane]),
+      .width_o       (width[lane]),
+      .period_o      (period[lane]),
+      .moves_o       (moves[lane]),
+      .hops_o        (hops[lane]),
+      .rotation_o    (rotation[lane]),
+      .read_delay_o  (lane_read_delay[lane])
+    );
+  end
+
+  assign link_up_o = link_up;
+
+endmodule
