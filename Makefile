@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON_VENV := .venv/bin/python
 CORNER ?= tt
 BENCH ?= zin
-LOGIC_LINK ?= $(firstword $(wildcard tests/cases/link_tt_long.json) tests/cases/link_synthetic_tt.json)
+LOGIC_LINK ?= tests/cases/link_tt_long.json
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -69,7 +69,7 @@ model: $(PYTHON_VENV)
 
 # Logic: the two-die bench and reset test, then one training trace on the typical link
 logic: $(PYTHON_VENV)
-	$(PYTHON_VENV) -m sicfwd.logic_bench
+	$(PYTHON_VENV) -m sicfwd.logic_bench --jobs 4
 	$(PYTHON_VENV) -m sicfwd.train $(LOGIC_LINK) --route long --plot doc/plots/training_trace.png
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand and simulated nothing. A second reading of the plan and the specification added cases R1 to R4. Each finding below held for the plan. The table gives the failing case, its severity, the fix that is built or planned, and the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan of the lane was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand and simulated nothing. A second reading of the plan and the specification added cases R1 to R4. Each finding below held for the plan. The table gives the failing case, its severity, the fix that is built or planned, and the test or run that covers it. Where the covering part is not built yet or its row is not met, the part stands in ``signoff/pending``.
 
 Serious findings
 ----------------
@@ -19,27 +19,27 @@ Serious findings
      - The model mapped a deskew code to a phase from the step alone, without the clock path's insertion delay (about 500 ps at tt, up to 860 ps at ss), so trained codes put the slicers 0.25 UI off centre at ss and ff.
      - serious
      - The model bench simulates the delay from the clock TIA input to the slicer clock at every code, against the data path, at its corner.
-     - Not built yet: the model bench. Until then the lane takes its deskew code from a short transistor run of the clock path against the data path at the same corner (``sicfwd/lane.py``, probe run).
+     - The model bench's clock-path table at every code (``sicfwd/pulse.py``), and the lane bench, which prints the distance of the trained sampling point from the transistor eye's centre (``centre_offset_ps``, ``centre_offset_steps``).
    * - 2
      - A 6-bit line of 880 ps at tt gave 550 to 630 ps at ff, less than 1 UI plus the eye, so the search centred a cut window.
      - serious
      - A 7-bit line with at least 1000 ps at ff, and windows must have errors on both sides.
-     - The deskew line is 7-bit (``circuits/deskew_line.sp``), and ``benches/deskew.sp`` gives 1048 ps at ff. That bench is not in the sign-off configuration yet, and the logic-bench sweep is not built yet.
+     - The deskew bench's range at every corner (row ``deskew_range``), and the logic bench's cases on the model's ff parameters and with the eye moved by fractions of a step (``normal_ff``, ``eye_fraction``).
    * - 3
      - Training counted decisions made before the code changed, so the trim search ended 38 mV off.
      - serious
      - A settle time after every code write (register, default 8 words), and the model carries the analog latency.
-     - Not built yet: the logic and its bench.
+     - The logic-bench case ``settle_latency`` (a 10 mV offset at analog latencies of 0, 4 and 8 words).
    * - 4
      - A lane at 1e-4 BER passed deskew with a one-code window.
      - serious
      - A window needs at least 4 codes and errors on both sides, and its width is reported.
-     - Not built yet: the logic bench.
+     - The logic-bench case ``ber_1e4``, which must report no eye. The kept code is also confirmed over 4096 words.
    * - 5
      - The clock path had no offset or duty control, and a far die at 1.71 V against a near die at 1.89 V gave 25 ps of duty error.
      - serious
      - The clock TIA has its own dcoc loop against a replica of the squarer threshold, the deskew loads are equal on both edges, and the corners carry vdd_far at the other end of its range.
-     - Built in ``lane/clock_path.sp`` and ``circuits/clock_rx.sp``; the corners carry vdd_far. The duty error in the model bench is not built yet.
+     - Built in ``lane/clock_path.sp`` and ``circuits/clock_rx.sp``; the corners carry vdd_far. The model bench simulates the duty error at every code, and it enters the margin.
    * - 6
      - Both 1:4 trees ran from one divide-by-2, so the first stage sampled inside the slicer's output delay.
      - serious
@@ -49,27 +49,27 @@ Serious findings
      - Crosstalk on the forwarded clock moved every lane's sampling point by up to 31 ps.
      - serious
      - The clock route runs between grounded shields, and the residual enters the budget.
-     - The route generator's test of the clock line's crosstalk (``tests/test_channel.py``). The budget line comes with the model.
+     - The route generator's test of the clock line's crosstalk (``tests/test_channel.py``), and the clock-crosstalk line of the model's budget.
    * - 8
      - Unscrambled idle data moved the offset loop's baseline by 63 mV of a 150 mV eye.
      - serious
      - User data is scrambled by a 23-bit LFSR synchronised during training.
-     - Not built yet: the logic, the model case and the logic-bench case with idle before data.
+     - The scrambler's unit tests (``tests/logic/test_scrambler.py``), the model's baseline-wander term, and the logic-bench case ``normal_tt`` with a microsecond of idle before data.
    * - 9
      - Deskew quantization is a full step, not half.
      - serious
      - The budget and the model carry one full step.
-     - Not built yet: the model and the logic-bench case.
+     - The model's budget, which takes one full step at the trained code, and the logic-bench case ``eye_fraction``.
    * - 10
      - Binary deskew weights left a third of an LSB for DNL at the code 31 to 32 transition.
      - serious
      - The upper bits are thermometer coded, so no step switches more than 8 unit loads.
-     - Built in ``circuits/deskew_line.sp``. ``benches/deskew.sp`` prints the largest and smallest step (17.0 and 14.2 ps at ss, 9.9 and 6.7 ps at ff); it is not in the sign-off configuration yet.
+     - Built in ``circuits/deskew_line.sp``. The deskew bench prints the largest step over all 127 transitions at every corner (row ``deskew_step``).
    * - 11
      - Faults aimed at lane rows would rerun six lanes each and push CI past 30 minutes.
      - serious
      - Every fault names one row of a short bench, and the preamble is at most 32 bits.
-     - The lane runs 32 bits of preamble. The planted faults are not built yet.
+     - The lane runs 32 bits of preamble, and the three planted faults name rows of the model, deskew and logic benches. CI still takes about an hour, because the lane, deskew and logic benches take longer than planned (``signoff/pending``).
    * - 12
      - The route targets contradicted each other (30 ohm DC against 0.24 dB/mm at 1 GHz).
      - serious
@@ -88,13 +88,13 @@ Minor findings
      - Covered by
    * - Trim window too narrow
      - Trim step between 2.5 and 4 mV at every corner.
-     - The slicer bench prints the step; the offset bench is not built yet.
+     - The slicer bench prints every step, and the offset bench holds the residual offset (row ``slicer_offset``). The step still misses its window (``signoff/pending``).
    * - Offset-loop fast corner a third lower in low gain
      - At least 30 MHz in both gains.
      - The dcoc bench in each gain (rows ``dcoc_fast_high``, ``dcoc_fast_low``).
    * - The dcoc's own offset was never trimmed
      - cal_en connects the slicer to the dcoc's filtered node (``mean``).
-     - Built in ``circuits/slicer.sp`` (port ``mean``). The offset bench is not built yet.
+     - Built in ``circuits/slicer.sp`` (port ``mean``). The offset bench calibrates both slicers behind the TIA, dcoc and vref_gen with their mismatch.
    * - Energy counted the wrong supplies
      - Supplies are split by what they feed.
      - The lane bench's energy figure: data lane whole, clock path one sixteenth, aggressors and bench sources never.
@@ -118,22 +118,22 @@ Second reading
      - With a 1 MHz track corner, random data makes 12.5 mV rms of baseline wander on a 315 mV signal, 88 mV at 1e-12, more than half the eye. PRBS7 repeats every 63.5 ns and shows none of it.
      - serious
      - The closed-loop track corner is at most 20 kHz at every corner and in both gains (about 12 mV at 1e-12), and the loop settles in fast mode before trim. The model's budgets get a baseline-wander term for random data.
-     - The dcoc bench (rows ``dcoc_track_high``, ``dcoc_track_low``). The model's term is not built yet.
+     - The dcoc bench (rows ``dcoc_track_high``, ``dcoc_track_low``) and the model's baseline-wander term.
    * - R2
      - The deserializer's dividers start in any phase, so a user word can arrive rotated by any of 16 bit positions, and a PRBS7 checker that locks to the stream accepts every rotation.
      - serious
      - An align step after deskew: the far end sends a marker word, each lane rotates to it, starts its descrambler there and aligns its FIFO with the other lanes. Tested with random divider phases.
-     - Not built yet: the logic and its bench.
+     - The align step in the logic, the unit tests of the FIFO and word alignment with random divider phases, and the logic-bench cases ``normal_tt`` and ``bursts`` with random divider phases and lane-to-lane skew.
    * - R3
      - The deskew code is fixed after training, but a supply or temperature change within the specified range moves the clock path's delay by about 8%, nearly the whole timing margin.
      - serious
      - Phase tracking or triggered retraining in mission, with a stated maximum drift between updates, which enters the timing budget. A logic case shifts the clock delay after lock.
-     - Not built yet: the logic, its bench and the model's budget.
+     - The logic's track bursts, the logic-bench case ``drift_track`` (the clock delay ramped by 400 ps after lock), and the model's dead-band and supply-step lines.
    * - R4
      - Nothing holds the far end's training pattern until the near end has finished, so a far die that leaves training early truncates the deskew window and a code near the eye's edge is kept.
      - serious
      - A request and acknowledge for each step between the dies. The far end holds each pattern until the near end reports the step done. Tested with staggered resets.
-     - Not built yet: the logic and its bench.
+     - The logic's REQ, ACK and DONE for every step, and the logic-bench cases ``staggered_reset`` and ``reset_in_step``.
 
 Logic revision
 --------------

@@ -32,14 +32,13 @@ Option                    Effect
 ========================= =========================================================================
 ``--route short``         Short route in low gain, with no aggressors
 ``--link FILE``           Takes the link parameters from a file instead of simulating
-``--code N``              Takes the margins at deskew code N instead of the eye-centre stand-in
+``--code N``              Takes the margins at deskew code N instead of the trained code (design runs)
 ``--write FILE``          Also writes the link parameters to FILE
 ========================= =========================================================================
 
-Until the trained code is passed in, the sampling point is a stand-in: the even slicer's decision
-time that puts both slicers equally far from the centres of their own eyes (``standin_time`` in
-``sicfwd/budget.py``, called from ``main`` in ``sicfwd/model.py``). The deskew terms of the budget
-then use the least-delay code that reaches that time.
+The sampling point is the deskew code that the logic trains on these link parameters. The bench
+writes ``link.json``, runs ``sicfwd.train`` on it in Icarus (lane 0 of two dies joined by the
+model), and takes every margin at the code that training kept.
 
 Block simulations
 -----------------
@@ -208,29 +207,28 @@ specification's 12 mV limit, not a measured figure, until the offset bench gives
 Results
 -------
 
-The figures below come from ``signoff sim signoff/sicfwd.toml model --corner C`` on the
-schematic, long route with both aggressors, at the eye-centre stand-in sampling point. Margins
-are model estimates at 1e-12 with 3 ps rms random jitter on data and on the clock and the noise
-in the table. The CPU time is the bench's own, on a machine shared with other runs.
+The figures below come from ``python -m sicfwd.model --corner C --route long`` on the
+schematic of this revision, long route with both aggressors, whose link files are
+``tests/cases/link_C_long.json``, and from ``python -m sicfwd.model --link`` on those files, which
+trains on them and takes the margins at the trained code. Margins are model estimates at 1e-12
+with 3 ps rms random jitter on data and on the clock and the noise in the table.
 
 ================================== =========== =========== ===========
 Figure                             tt          ss          ff
 ================================== =========== =========== ===========
-Margin before the sampling point   0.158 UI    0.042 UI    0.209 UI
-Margin after the sampling point    0.198 UI    0.064 UI    0.269 UI
-Peak-distortion eye width          0.848 UI    0.798 UI    0.845 UI
-Peak-distortion eye height         364 mV      345 mV      374 mV
+Margin before the sampling point   0.178 UI    0.081 UI    0.226 UI
+Margin after the sampling point    0.177 UI    0.022 UI    0.229 UI
+Peak-distortion eye width          0.847 UI    0.797 UI    0.845 UI
+Peak-distortion eye height         373 mV      371 mV      389 mV
 Pulse peak                         635 mV      693 mV      578 mV
 TIA output noise, rms              0.83 mV     0.98 mV     0.72 mV
-Baseline wander, rms               1.93 mV     2.07 mV     1.78 mV
-Duty-cycle error at the code       1.5 ps      8.0 ps      -2.1 ps
-Deskew step at the code            14.5 ps     27.9 ps     7.9 ps
-Supply step, clock against data    39.4 ps     57.8 ps     25.5 ps
-Clock drift after the handover     -0.74 ps    -0.85 ps    -0.39 ps
+Baseline wander, rms               1.93 mV     2.08 mV     1.78 mV
+Duty-cycle error at the code       0.4 ps      7.9 ps      -4.6 ps
+Deskew step at the code            11.2 ps     28.0 ps     7.9 ps
+Supply step, clock against data    46.0 ps     58.2 ps     31.2 ps
 Clock delay at code 0              2835 ps     3631 ps     2263 ps
-Trim step on the model's input     -3.31 mV    -3.15 mV    -3.51 mV
-Sampling code (stand-in)           7           23          10
-CPU time                           258 s       258 s       295 s
+Trim step on the model's input     -2.28 mV    -1.88 mV    -2.90 mV
+Trained sampling code              50          24          70
 ================================== =========== =========== ===========
 
 Each side's budget at the three corners, in UI, for the slicer that sets it:
@@ -239,38 +237,39 @@ Each side's budget at the three corners, in UI, for the slicer that sets it:
 Term                               tt                ss                ff
 ================================== ================= ================= =================
 Half eye                           0.424             0.420 / 0.399     0.422
-Placement                          -0.010 / +0.010   -0.011 / -0.005   -0.023 / +0.023
+Placement                          +0.011 / -0.011   +0.030 / -0.045   +0.005 / -0.005
 Offset and wander                  -0.032 / -0.012   -0.051 / -0.015   -0.022 / -0.008
 Random                             -0.060            -0.061 / -0.060   -0.060
-Deskew quantization                -0.029            -0.056            -0.016
-Track dead band                    -0.029            -0.056            -0.016
-Supply step                        -0.079            -0.116            -0.051
+Deskew quantization                -0.022            -0.056            -0.016
+Track dead band                    -0.022            -0.056            -0.016
+Supply step                        -0.092            -0.116            -0.062
 Clock drift                        -0.001            -0.002            -0.001
 Slicer aperture                    -0.020            -0.020            -0.020
 Clock crosstalk                    -0.006            -0.006            -0.006
-Margin                             0.158 / 0.198     0.042 / 0.064     0.209 / 0.269
+Margin                             0.178 / 0.177     0.081 / 0.022     0.226 / 0.229
 ================================== ================= ================= =================
 
 Where two figures are given, the first is before the sampling point and the second after it.
 
-On the short route in low gain at tt (``python -m sicfwd.model --route short --corner tt``, which
-wrote ``tests/cases/link_tt_short.json``) the margins are 0.257 UI before and 0.252 UI after the
-sampling point, with a peak-distortion eye of 0.939 UI and 445 mV.
+The short route in low gain at tt (``python -m sicfwd.model --route short --corner tt``) wrote
+``tests/cases/link_tt_short.json``. Its margins were taken at the eye centre before the circuits of
+this revision and are not repeated here.
 
 The margin row of the specification (0.15 UI a side) is met at tt and ff and missed at ss. The
 supply step and the deskew step take most of the ss budget. The clock path is about 3.6 ns long
 at ss, of which the deskew line at code 0 is 2.6 ns, and it moves by about 1.8% of its delay for
-1% of supply, so a 1% step costs 58 ps against the data path. At code 23 the line carries from its fine
-group into a thermometer cell, and that step is 28 ps, which enters twice (quantization and dead
-band).
+1% of supply, so a 1% step costs 58 ps against the data path. At the trained code 24 the line
+carries from its fine group into a thermometer cell, and that step is 28 ps, which enters twice
+(quantization and dead band).
 
 Bathtub
 -------
 
 .. image:: plots/bathtub_long_ss.png
 
-The bathtub above was drawn by ``python -m sicfwd.bathtub tests/cases/link_ss_long.json --plot
-doc/plots/bathtub_long_ss.png`` from the link file of the ss run in the results table. It is a
+The bathtub above was drawn by ``python -m sicfwd.bathtub tests/cases/link_ss_long.json --code 24
+--plot doc/plots/bathtub_long_ss.png`` from the link file of the ss run in the results table, at
+its trained code. It is a
 model estimate on the long route at ss. The red lines are the deterministic eye edges, which
 hold the peak-distortion eye and every bounded term of the budget, and each side's Gaussian tail
 holds that side's random terms.

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import resource
+import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -489,7 +490,7 @@ def main(argv=None):
         if codes["gain_high"] != int(ROUTES[args.route]["gain_high"]):
             raise ValueError(f"training set gain_high {codes['gain_high']} on the {args.route} route")
         figures = run_lane(setup, codes, args.timeout, link, args.plot)
-    except (kit.SimulationError, ValueError, KeyError, OSError) as exc:
+    except (kit.SimulationError, ValueError, KeyError, OSError, RuntimeError, subprocess.CalledProcessError) as exc:
         print(f"lane failed: {exc}", file=sys.stderr)
         return 1
 

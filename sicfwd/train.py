@@ -57,7 +57,7 @@ def train(link_json_path, route, seed=1, workdir=None):
     link = link_tables.load_link(link_json_path)
 
     text = pathlib.Path(link_json_path).read_bytes()
-    folder = pathlib.Path(workdir) if workdir else BUILD / hashlib.sha1(
+    folder = pathlib.Path(workdir).resolve() if workdir else BUILD / hashlib.sha1(
         text + route.encode() + str(seed).encode()).hexdigest()[:12]
     folder.mkdir(parents=True, exist_ok=True)
     print(f"training on {link_json_path} ({route} route) in {folder}")

@@ -59,7 +59,7 @@ CASES = {
     "noisy_edge": dict(test="noisy_edge", corner="tt", lanes_a=1, lanes_b=1,
                        into_a={0: {"noise_rms_v": 0.028}}),
     "drift_track": dict(test="drift_track", corner="tt", lanes_a=1, lanes_b=1,
-                        into_a={0: {"delay_shift_s": -68e-12, "upper_steps": 1.25}}),
+                        into_a={0: {"delay_shift_s": 220e-12, "upper_steps": 1.25}}),
     "bursts": dict(test="bursts", corner="tt", lanes_a=2, lanes_b=2, random=True, idle_words=0),
 }
 

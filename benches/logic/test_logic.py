@@ -223,10 +223,7 @@ async def ber_1e4(dut):
     bench.check("failed_lanes_a", status["failed_lanes"] == 2, f"{status['failed_lanes']:#x}")
     value = await bench.lane_status("a", 1)
     bench.check("lane_a1_no_eye", value == LANE_NO_EYE, f"status {value}")
-    codes = await bench.codes("a", 0)
-    window = bench.expect["lanes"]["a"]["0"]["window"]
-    bench.check("lane_a0_deskew", window is not None and abs(codes["deskew"] - window[0]) <= 2,
-                f"code {codes['deskew']}, model {window}")
+    await bench.check_lane("a", 0)
     status, waited = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 60000, poll=2000)
     bench.check("mission_b", status["state"] == SEQ_MISSION, f"{status}")
 

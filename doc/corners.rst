@@ -1,0 +1,124 @@
+Skewed and crossed corners
+==========================
+
+Sign-off judges the lane at the three corners of the specification (tt, ss and ff). The corners below lie inside the specification's ranges too, but no row is held there in CI. You run them with ``make corners`` (``sicfwd/corners.py``), which runs each block's shortest bench and the long-route lane at every corner below, one simulation a core, and writes every figure to ``build/corners/results.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - vdd_far
+     - Temperature
+     - Resistors and capacitors
+   * - sf
+     - sf
+     - 1.80 V
+     - 1.80 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.80 V
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - 1.89 V
+     - -40 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 1.71 V
+     - 105 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.71 V
+     - 1.89 V
+     - 105 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.89 V
+     - 1.71 V
+     - -40 C
+     - high
+
+Results
+-------
+
+The figures below come from ``python -m sicfwd.corners --benches zin dcoc clock_rx tx`` and ``python -m sicfwd.corners --benches deserializer``, on the schematic with the circuits of this revision. The slicer, deskew and lane benches have not run at these corners yet. A figure outside the range that the same row holds at tt, ss and ff is marked as a miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row at tt, ss, ff)
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - Input impedance, high / low gain (35 to 90 ohm)
+     - 57.3 / 63.2
+     - 53.0 / 57.8
+     - 195 / 157, miss
+     - 62.4 / 63.9
+     - 126 / 121, miss
+     - 32.9 / 34.2, miss
+   * - Offset loop track corner, high / low gain (at most 20 kHz)
+     - 7.4 / 4.7
+     - 10.3 / 7.3
+     - no corner found, miss
+     - 6.8 / 5.0
+     - 3.2 / 1.8
+     - 17.8 / 11.7
+   * - Offset loop fast corner, high / low gain (at least 30 MHz)
+     - 100 / 54
+     - 67 / 44
+     - no corner found, miss
+     - 39 / 25, miss
+     - 24 / 14, miss
+     - 204 / 148
+   * - TIA input and output bias in high gain, vref (V)
+     - 0.759 / 0.756, 0.755
+     - 0.864 / 0.871, 0.869
+     - 0.486 / 0.599, 0.733
+     - 0.845 / 0.771, 0.824
+     - 0.817 / 0.812, 0.816
+     - 0.822 / 0.824, 0.821
+   * - Clock duty error at the squarer (ps)
+     - -0.1
+     - 2.9
+     - 25.0
+     - 3.4
+     - 6.0
+     - 1.0
+   * - Transmit pattern errors, driver output resistance (ohm)
+     - 0, 373
+     - 0, 347
+     - 0, 376
+     - 0, 352
+     - 0, 362
+     - 0, 358
+   * - Deserializer errors with 5 mV and 350 mV inputs
+     - DESERIALIZER_SF
+     - DESERIALIZER_FS
+     - DESERIALIZER_SS_COLD
+     - DESERIALIZER_FF_HOT_LOW
+     - DESERIALIZER_SS_PASSIVES_LOW
+     - DESERIALIZER_FF_PASSIVES_HIGH
+
+What failed
+-----------
+
+The receiver front end does not hold its operating point over the crossings. At ss and -40 C the offset loop cannot pull the TIA's output up to vref (0.599 V against 0.733 V), so the input sits at 0.486 V, the first inverter's lvt NMOS is nearly off, the loop gain falls and the input impedance rises to 195 ohm. The offset-loop bench then finds no closed-loop corner at all, and the clock squarer's duty error grows to 25 ps. Slow transistors with low passives give too little loop gain for the feedback resistor, so the impedance rises to 126 ohm and the fast corner falls to 24 MHz. Fast transistors with high passives give 33 ohm, below the 35 ohm limit. Fast and hot at low supply leave the fast corner at 25 MHz in low gain.
+
+These cases are not mended in this revision and stand in ``signoff/pending`` (``crossed_corners``). The likely fixes are a feedback resistor that tracks the transistors (for example a metal or diffusion resistor in series with the poly one), an offset loop with more output range at low temperature, and a fast-mode tail that does not depend on the passives.
+
+The skewed corners (sf and fs) pass every figure that was run.

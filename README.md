@@ -16,28 +16,17 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 ## Results
 
-Every figure below comes from the schematic: no block is drawn yet, and no layout is extracted. The lane figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone (SIGNOFF OPEN, 695 s wall and 2935 s of CPU on 8 cores), whose lane benches run `sicfwd/lane.py` on the whole transistor lane at each corner. A lane bench takes 560 to 690 CPU seconds. The PRBS rows compare 176 bits of PRBS7 after a 32-bit preamble, so they show that the lane carries data, not that its error rate is low.
+The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye. Every figure below comes from the schematic, because no block is drawn yet. The lane, model, offset, deskew and logic figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone (RUN_NOTE). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the TIA's simulated output noise (0.72 to 0.98 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) |
-| PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | |
-| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.775 UI | 0.532 UI | 0.825 UI |
-| Eye height at the slicer input, long route | at least 60 mV | 241 mV | 239 mV | 289 mV |
-| Input impedance at 1 GHz, high gain | 35 to 90 ohm | 56.0 ohm | 74.4 ohm | 43.7 ohm |
-| Input impedance at 1 GHz, low gain | 35 to 90 ohm | 58.0 ohm | 79.0 ohm | 44.1 ohm |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.55 pJ/bit | 6.94 pJ/bit | 11.3 pJ/bit |
-| Energy, short route | at most 28 pJ/bit at tt | 8.68 pJ/bit | | |
-| Residual slicer offset after trim | at most 12 mV | not built | | |
-| Deskew range / largest step | at least 520 ps / at most 32 ps | 1439 ps / 12.2 ps | 1996 ps / 17.0 ps | 1048 ps / 9.9 ps |
-| Timing margin per side at 1e-12, model | at least 0.15 UI | not built | | |
-| Model against transistors, eye width and height | within 20 % | not built | | |
+RESULT_ROWS
 
-The deskew figures come from `benches/deskew.sp` run at each corner with `make bench BENCH=deskew CORNER=C`; that bench is not in the sign-off configuration yet. The lane used deskew codes 64 (tt), 35 (ss) and 25 (ff) on the long route and 23 on the short route, found by a short run of the clock path against the data path at the same corner, with the gain set by route and the slicer trims at zero. Codes found by the logic on the model come later. What is open stands in `signoff/pending`, which `make test` prints.
+What is open stands in `signoff/pending`, which `make test` prints. The ss margin misses its row by a wide margin because the clock path is long and sensitive to supply (`doc/model.rst`). The skewed and crossed corners are run outside CI by `make corners` and recorded in `doc/corners.rst`, where the receiver front end fails at ss and -40 C and with passives against transistors.
 
 ![Eye at the slicer input, long route, tt](doc/plots/eye_long_tt.png)
 
-The eye above was written by `make lane` (schematic, long route with both aggressors, tt, 176 bits of PRBS7).
+The eye above was written by `make lane` (schematic, long route with both aggressors, tt, 176 bits of PRBS7, codes from the logic's training on the model). The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`.
 
 ## Set-up
 
@@ -50,15 +39,29 @@ On a fresh machine with the SKY130 kit under `$PDK_ROOT`, ngspice and `signoff` 
 
 `signoff` is a tool that the project needs. It judges what the project has built at the typical, slow and fast corners. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make lane-short` (the short route at tt), `make channel` (rewrites the route models and their plot), `make bench BENCH=zin CORNER=ss` (one bench deck at one corner, outside signoff).
+`make test` needs Icarus Verilog 13 and Yosys with read_slang (both in `/usr/local/bin` on the project's machines) for the logic's tests and bench, and cocotb, which comes from `requirements.txt`.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make lane-short` | The short route at tt |
+| `make model CORNER=ss` | The link model at one corner, its link file in `tests/cases/` and its bathtub |
+| `make logic` | The two-die logic bench and reset test, then one training trace on the typical link |
+| `make corners` | Each block's shortest bench and the long-route lane at the skewed and crossed corners |
+| `make channel` | Rewrites the route models and their plot |
+| `make bench BENCH=zin CORNER=ss` | One bench deck at one corner, outside signoff |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | Operating conditions, blocks and ports, block figures |
+| `doc/datasheet.rst` | Operating conditions, blocks and ports, block figures, registers |
 | `doc/channel.rst` | The route models and their cross-sections |
 | `doc/design_review.rst` | The plan review, each finding with its fix and the run that covers it |
+| `doc/model.rst` | The link model: its equations, block simulations, budget and results |
+| `doc/logic.rst` | The logic: datapath, control and training, and the cases of its bench |
+| `doc/corners.rst` | Skewed and crossed corners |
 | `doc/failures.rst` | Design failures met on the way, with cause and fix |
 
 ## Layout of the repository
@@ -68,8 +71,9 @@ Other targets: `make lane-short` (the short route at tt), `make channel` (rewrit
 | `circuits/` | Leaf blocks, one `.subckt` a file |
 | `lane/` | Levels above the leaves: transmit lane, receive lane, clock path, spine |
 | `channel/` | Route models written by `python3 -m sicfwd.channel` |
-| `benches/` | Plain ngspice decks |
-| `sicfwd/` | Python: route generator, lane bench, measurements |
-| `tests/` | Tests, with their inputs in `tests/cases/` |
+| `benches/` | Plain ngspice decks, and the logic's two-die bench in `benches/logic/` |
+| `rtl/` | The logic in SystemVerilog, one module a file |
+| `sicfwd/` | Python: route generator, lane bench, link model, training and logic-bench runners, measurements |
+| `tests/` | Tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, failures met, plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
