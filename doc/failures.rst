@@ -148,7 +148,10 @@ Offset loop not settled at the first bit
    After the supply ramp the offset loops' filtered bias takes about 80 ns to settle, and the loop held in fast mode against the transmitter's static level ran its integrator into the rail, so the clock path stayed stuck for 18 ns of a 16 ns preamble. The clocks and data now start at 90 ns, and fast mode covers the preamble only.
 
 Probe deskew lines too slow
-   Extra deskew lines loaded by whole slicers and deserializers made the code search run slower than the lane. The search now runs the lane at code 0 for the clock phase and a deskew-only deck, with a single spine edge, for the delay each code adds.
+   Extra deskew lines loaded by whole slicers and deserializers made the code search run slower than the lane. The search now runs the lane at code 0 for the clock phase and a deskew-only deck, with a single spine edge, for the delay each code adds. The probe run has since gone, because the lane takes its codes from the logic's training on the model.
+
+Launch read at the pad
+   The lane finds the clock edge that launched bit 0, so that the model's eye covers the same bits. At ss the transmit pad also carries the aggressors' near-end crosstalk, and reading the bits there failed. The lane now reads the serializer's output, before the driver.
 
 Datapath logic
 --------------
@@ -173,6 +176,22 @@ Idle lanes slowed the bench
 
 Skew reference as a logic loop
    Yosys found a logic loop in the skew reference search, whose temporaries were assigned only on some paths of the loop. The search is now two blocks, one that marks which lanes may be the reference and one that takes the delays from the last such lane.
+
+Idle words sent after a numbered word
+   In ``normal_tt`` and ``normal_ff`` 125 words arrived as wrong and none as idle. The bench's source read the idle count as a global inside a function of a continuous assignment, which was not evaluated again when the case set the count, so the first word went out numbered. The idle count is now an argument, and words are numbered from 1 so that a one-lane case can tell word 0 from an idle zero.
+
+Hop never reached in the drift case
+   The first ``drift_track`` run at ss kept code 97, tracked 25 steps down to code 72 and never came within half a window of either end, so no hop was seen. The case now runs at tt on a lane whose delay steps are longer above code 50, which makes the least-delay window the widest, and starts it near code 27.
+
+Trim search ran the wrong way
+   The slicer's trim raises its own threshold for a positive signed trim, but the TIA inverts and the deserializer takes qb, so a positive trim lowers the received bit's threshold. On the model's link files, whose trim step came out negative, the successive approximation ran to the rail and the lane failed as offset out of range. The logic now sends a level that raises the received bit's threshold with the sign bit clear, and the bench's channel takes the step with its sign.
+
+Drift case set up on the synthetic link
+   On the model's typical link the drift case trained at code 54, so the 400 ps ramp never came near an end and no hop was seen (2 of 9 checks failed). The lane's clock delay in that case is now 220 ps later, which puts the kept window's centre near code 30, and the case passed its 9 checks (``python -m sicfwd.logic_bench --case drift_track``).
+
+A neighbour lane held to one window
+   In ``ber_1e4`` the neighbour lane's check took only the least-delay window, while training may keep any window within a code of the widest. On the model's typical link the lane kept code 93 of two windows of 36 and 37 codes. The check now uses the same rule as every other lane check, and the case passed its 9 checks.
+
 
 Link model
 ----------
@@ -236,9 +255,3 @@ Delays taken at the first edges
 
 Sweep over its run-time target (open)
    The sweep takes about 13 minutes of one core at ss and at ff, against a target of 2 minutes a corner. Every time point evaluates all of the line's 430 devices, most of them static decoder and select drivers, and one code needs about 4 s at 10 ps. Device bypass with a 1 mV node tolerance cut a 4 ns run from 3.2 to 2.3 CPU seconds at a 20 ps step. Larger steps cost too much accuracy (see above).
-
-Idle words sent after a numbered word
-   In ``normal_tt`` and ``normal_ff`` 125 words arrived as wrong and none as idle. The bench's source read the idle count as a global inside a function of a continuous assignment, which was not evaluated again when the case set the count, so the first word went out numbered. The idle count is now an argument, and words are numbered from 1 so that a one-lane case can tell word 0 from an idle zero.
-
-Hop never reached in the drift case
-   The first ``drift_track`` run at ss kept code 97, tracked 25 steps down to code 72 and never came within half a window of either end, so no hop was seen. The case now runs at tt on a lane whose delay steps are longer above code 50, which makes the least-delay window the widest, and starts it near code 27.

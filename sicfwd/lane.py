@@ -248,8 +248,8 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, saves, trim_even=0, trim
     return "\n".join(lines) + "\n"
 
 
-def transient(saves, step, t_stop, largest):
-    """A transient from the supply ramp, writing the saved vectors to waves.txt."""
+def transient(saves, step, t_stop, largest, uic=True):
+    """A transient, from the supply ramp with uic, writing the saved vectors to waves.txt."""
     names = " ".join(saves)
     return [
         "",
@@ -260,7 +260,7 @@ def transient(saves, step, t_stop, largest):
         "option method=gear",
         "option klu",
         f"save {names}",
-        f"tran {step:.3e} {t_stop:.5e} 0 {largest:.3e} uic",
+        f"tran {step:.3e} {t_stop:.5e} 0 {largest:.3e}" + (" uic" if uic else ""),
         f"wrdata waves.txt {names}",
         "quit",
         ".endc",

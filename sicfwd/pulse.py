@@ -50,22 +50,7 @@ def log(message):
 def control_lines(options):
     """ngspice control block that runs a transient from the operating point."""
     step, stop, largest, saves = options
-    names = " ".join(saves)
-    return [
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "option method=gear",
-        "option klu",
-        f"save {names}",
-        f"tran {step:.3e} {stop:.5e} 0 {largest:.3e}",
-        f"wrdata waves.txt {names}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    return lane.transient(saves, step, stop, largest, uic=False)
 
 
 def near_supply(name, node, vdd, step_at):

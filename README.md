@@ -24,9 +24,9 @@ RESULT_ROWS
 
 What is open stands in `signoff/pending`, which `make test` prints. The ss margin misses its row by a wide margin because the clock path is long and sensitive to supply (`doc/model.rst`). The skewed and crossed corners are run outside CI by `make corners` and recorded in `doc/corners.rst`, where the receiver front end fails at ss and -40 C and with passives against transistors.
 
-![Eye at the slicer input, long route, tt](doc/plots/eye_long_tt.png)
+![Eye at the slicer input, long route, ss](doc/plots/eye_long_ss.png)
 
-The eye above was written by `make lane` (schematic, long route with both aggressors, tt, 176 bits of PRBS7, codes from the logic's training on the model). The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`.
+The eye above was written by `python -m sicfwd.lane --route long --corner ss --plot doc/plots/eye_long_ss.png` on the schematic of this revision (long route with both aggressors, ss, 176 bits of PRBS7, codes from the logic's training on the model: deskew code 24, trim codes 1 and 1). That run gave 0 errors, an eye of 0.781 UI and 272 mV, a model eye of 0.896 UI and 309 mV for the same bits, and a sampling point 17.5 ps (0.63 steps) from the transistor eye's centre. `make lane` writes the same plot at tt to `doc/plots/eye_long_tt.png`, whose committed copy is still the first lane's, from the circuits before this revision. The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`.
 
 ## Set-up
 
