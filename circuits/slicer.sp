@@ -80,9 +80,9 @@ xcentre_path middle centre vss sky130_fd_pr__res_high_po w=0.69 l=43
 xhold_centre centre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtrim_ref_switch selected trim_ref_gate always_high always_low vdd vss slicer_switch
 xtrim_ref_dummy selected trim_ref_gate always_low always_high vdd vss slicer_switch
-* 10 um square mim, about 200 fF, holds the selected tap against the kick. It settles within
-* 0.4 mV 60 ns after a full-scale code change, inside the logic's default settle time, where 1 pF
-* was still 18 mV off.
+* 10 um square mim, about 200 fF, holds the selected tap against the kick. With the ladder hung
+* from vref it settled within 0.4 mV 60 ns after a full-scale code change, inside the logic's
+* default settle time, where 1 pF was still 18 mV off. It was not measured again on this ladder.
 xhold_selected selected vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * trim ladder, 31 steps of about 3.3 mV each way about a middle at 0.45 vdd

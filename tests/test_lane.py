@@ -1,4 +1,4 @@
-"""Lane bench helpers: code choice, edges, streams and sources."""
+"""Lane bench helpers: codes, edges, streams, sources and the launch search."""
 
 import numpy as np
 import pytest
