@@ -106,13 +106,13 @@ The figures below come from ``python -m sicfwd.corners --benches zin dcoc clock_
      - 0, 352
      - 0, 362
      - 0, 358
-   * - Deserializer errors with 5 mV and 350 mV inputs
-     - DESERIALIZER_SF
-     - DESERIALIZER_FS
-     - DESERIALIZER_SS_COLD
-     - DESERIALIZER_FF_HOT_LOW
-     - DESERIALIZER_SS_PASSIVES_LOW
-     - DESERIALIZER_FF_PASSIVES_HIGH
+   * - Deserializer errors with 5 mV and 350 mV inputs, least retiming margin (0, at least 250 ps)
+     - 0 / 0, 363 ps
+     - 0 / 0, 389 ps
+     - 0 / 0, 355 ps
+     - 0 / 0, 388 ps
+     - 0 / 0, 349 ps
+     - 0 / 0, 393 ps
 
 What failed
 -----------
@@ -121,4 +121,4 @@ The receiver front end does not hold its operating point over the crossings. At 
 
 These cases are not mended in this revision and stand in ``signoff/pending`` (``crossed_corners``). The likely fixes are a feedback resistor that tracks the transistors (for example a metal or diffusion resistor in series with the poly one), an offset loop with more output range at low temperature, and a fast-mode tail that does not depend on the passives.
 
-The skewed corners (sf and fs) pass every figure that was run.
+The skewed corners (sf and fs) pass every figure that was run, and the deserializer behind real slicers makes no error at any of the six corners.

@@ -134,7 +134,7 @@ Block figures
      - 1090
      - deskew
    * - Largest deskew step (ps)
-     - 15.1
+     - 15.3
      - 21.2
      - 11.3
      - deskew
@@ -163,15 +163,15 @@ Block figures
      - 327 / 435
      - not run
      - slicer
-   * - Residual slicer offset after trim, worse slicer, worst of 2 mismatch samples (mV)
-     - 7.3
-     - 8.8
+   * - Residual slicer offset after trim, worse slicer, worst of 16 mismatch samples (mV)
+     - 7.4
+     - 12.4
      - 11.4
      - offset
 
 The impedance and offset-loop benches drive the TIA from the far driver's midpoint through the driver's 350 ohm and the route's DC resistance, 437 ohm for the long route in high gain and 356 ohm for the short route in low gain. The trim step misses its 2.5 to 4 mV window at tt and ss and is an open item.
 
-The offset figures come from ``signoff sim signoff/sicfwd.toml offset --corner C --samples 2``, two of the sixteen mismatch samples that sign-off runs at each corner. The deskew figures at ss and ff come from ``signoff sim`` of the deskew bench, and those at tt from an earlier version of the same bench that took the delays at the first edges after the operating point. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
+The offset and deskew figures come from the clean-clone run of ``make test`` (``signoff run signoff/sicfwd.toml``), with the sixteen mismatch samples that sign-off runs at each corner. At ss one sample of sixteen (sample 8) leaves 12.4 mV, over the specification's 12 mV. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
 
 Registers
 ---------

@@ -16,27 +16,26 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 ## Results
 
-The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye. Every figure below comes from the schematic, because no block is drawn yet. The notes under the table name the run of each figure. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the TIA's simulated output noise (0.72 to 0.98 mV rms).
+The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye. Every figure below comes from the schematic, because no block is drawn yet. The figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (73 minutes on 8 cores, signoff 4037 s wall and 23,686 CPU s). That run ended in SIGNOFF FAIL on one item: the planted Miller fault cannot turn margin_early from pass to fail while that row already fails at ss, so the fault now stands in `signoff/pending`, and CI was not run whole again after that change. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the TIA's simulated output noise (0.72 to 0.98 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) [a] | 0 (176) [b] | 0 (176) [a] |
-| PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) [a] | | |
-| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.820 UI [a] | 0.781 UI [b] | 0.831 UI [a] |
-| Eye height at the slicer input, long route | at least 60 mV | 293 mV [a] | 272 mV [b] | 345 mV [a] |
+| PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) |
+| PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | |
+| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.820 UI | 0.781 UI | 0.831 UI |
+| Eye height at the slicer input, long route | at least 60 mV | 295 mV | 272 mV | 344 mV |
 | Input impedance at 1 GHz, high gain | 35 to 90 ohm | 54.5 ohm | 73.3 ohm | 43.1 ohm |
 | Input impedance at 1 GHz, low gain | 35 to 90 ohm | 59.7 ohm | 81.3 ohm | 45.5 ohm |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.36 pJ/bit [a] | 6.99 pJ/bit [b] | 11.4 pJ/bit [a] |
-| Energy, short route | at most 28 pJ/bit at tt | 8.61 pJ/bit [a] | | |
-| Residual slicer offset after trim, worst of 16 mismatch samples [c] | at most 12 mV | 7.4 mV | 12.4 mV, missed | 11.4 mV |
-| Deskew range / largest step [d] | at least 520 ps / at most 32 ps | 1495 / 15.1 ps | 2066 / 21.2 ps | 1090 / 11.3 ps |
-| Timing margin before / after the sampling point at 1e-12, model [e] | at least 0.15 UI | 0.178 / 0.177 UI | 0.081 / 0.022 UI, missed | 0.226 / 0.229 UI |
-| Model against transistors, eye width / height difference | within 20 % | | 14.7 / 13.7 % [b] | |
-| Logic bench failed checks / unknown outputs after reset [f] | 0 / 0 | 0 / 0 | | |
+| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.59 pJ/bit | 6.99 pJ/bit | 11.7 pJ/bit |
+| Energy, short route | at most 28 pJ/bit at tt | 8.86 pJ/bit | | |
+| Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 7.4 mV | 12.4 mV, missed | 11.4 mV |
+| Deskew range / largest step | at least 520 ps / at most 32 ps | 1495 / 15.3 ps | 2066 / 21.2 ps | 1090 / 11.3 ps |
+| Timing margin before / after the sampling point at 1e-12, model | at least 0.15 UI | 0.178 / 0.177 UI | 0.081 / 0.022 UI, missed | 0.226 / 0.229 UI |
+| Model against transistors, eye width / height difference | within 20 % | 10.9 / 0.6 % | 14.7 / 13.7 % | 9.2 / 9.1 % |
+| Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 of 376 / 0 | | |
 | Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not built | | |
 
-[a] `python -m sicfwd.lane --code C`, the lane script before it took the logic's codes, run during this revision's front-end work at deskew codes 7 (tt), 12 (ff) and 7 (short route) with both trims at zero. The slicer and deskew line were still changing then, so these figures wait for the clean-clone run of `make test` to confirm them. [b] `python -m sicfwd.lane --route long --corner ss` on the schematic of this revision, with the codes that the logic found on the model (deskew 24, trim codes 1 and 1): the sampling point was 17.5 ps (0.63 steps) from the transistor eye's centre. [c] `signoff sim signoff/sicfwd.toml offset --corner C --samples 16`, both slicers behind the TIA, dcoc and vref_gen with mismatch. [d] The deskew bench, at tt in an earlier version of the same bench. [e] `python -m sicfwd.model` at each corner, margins at the code that the logic trained on the model (50, 24 and 70). [f] `python -m sicfwd.logic_bench --jobs 4` on the model's link files of this revision, and the two cases changed after it (`drift_track` and `ber_1e4`) run again alone.
-
+The trained codes were deskew 50, 24 and 70 on the long route at tt, ss and ff and 53 on the short route, with trim codes 33 (tt, ff, short route) and 1 (ss) on both slicers. The sampling point lay 0.32, 0.63 and 0.56 steps from the transistor eye's centre on the long route and 0.91 steps on the short route. A lane bench took 1395 to 1687 CPU seconds and a model bench 299 to 326.
 
 What is open stands in `signoff/pending`, which `make test` prints. The ss margin misses its row by a wide margin because the clock path is long and sensitive to supply (`doc/model.rst`). The skewed and crossed corners are run outside CI by `make corners` and recorded in `doc/corners.rst`, where the receiver front end fails at ss and -40 C and with passives against transistors.
 
