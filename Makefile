@@ -33,7 +33,7 @@ test: pytest signoff pending
 pytest: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m pytest -v tests
 
-# CPU time: the whole run, then each lane bench by its own log
+# CPU time: the whole run, each command bench by its own log, and each deck run's wall time
 signoff: $(PYTHON_VENV)
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -42,6 +42,10 @@ signoff: $(PYTHON_VENV)
 		time signoff run $$config || exit 1; \
 		for log in build/signoff/$$name/spec/*/*/command.log; do \
 			if [ -f "$$log" ]; then echo "$$log: $$(grep -h 'CPU seconds' $$log | tr '\n' ' ')"; fi; \
+		done; \
+		for deck in build/signoff/$$name/spec/*/*/run.sp; do \
+			log=$${deck%run.sp}run.log; \
+			if [ -f "$$log" ]; then echo "$$deck: $$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$deck) )) s wall on one ngspice thread"; fi; \
 		done; \
 	done
 

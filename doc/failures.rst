@@ -238,6 +238,8 @@ Ladder hung from vref
 Residual offset between the calibration and data paths (open)
    In the offset bench the search ends within a step or two of the calibration-path threshold, and the nominal residual is under 0.3 mV, but in the first mismatch sample the even slicer's threshold on the data path sits 7.3, 8.8 and 11.4 mV above the eye centre at tt, ss and ff. Both slicers load the offset loop's filtered node during calibration, so a likely cause is the other slicer's kick left on that slow node, which the data path never sees. Only 2 of the 16 samples a corner were run.
 
+   The first whole run of the row (16 samples a corner) gave 7.4, 12.4 and 11.4 mV at tt, ss and ff, with one sample at ss over the 12 mV limit. A second attempt gave each slicer its own path from the filtered node, 20 kohm and a 200 fF hold, so that the other slicer's kick could not reach its calibration input. At ss the worst of 16 samples grew to 17.4 mV, with 6 samples over the limit (``signoff sim signoff/sicfwd.toml offset --corner ss --samples 16``), so the other slicer's kick is not the cause, and the change was taken out. The slicer's own kick, held on the new 200 fF for about 4 ns, is the likely reason it got worse.
+
 Deskew line
 -----------
 

@@ -29,10 +29,13 @@ SLICER_APERTURE = lane.SLICER_APERTURE
 # Slicer and deserializer clock pins with wire, the lane's estimate
 SLICER_CLOCK_LOAD = lane.SLICER_CLOCK_LOAD
 
-# Deskew codes simulated: each fine bit alone, and one and fifteen thermometer cells alone.
-# The fine loads add and the cells are identical, so the codes between are sums and interpolations.
-FINE_CODES = (0, 1, 2, 4)
-CELL_COUNTS = (1, 15)
+# Deskew codes simulated: every fine code, and one, two and fifteen thermometer cells alone.
+# The codes between are sums, with the cell counts interpolated. The fine loads do not add
+# exactly (code 127 came out 6.8 ps above the sum of its groups at ss), and the carries into the
+# cells set the largest step. Cells after the first are alike: every count simulated alone
+# at ss added 131.4 to 131.7 ps a cell.
+FINE_CODES = tuple(range(8))
+CELL_COUNTS = (1, 2, 15)
 CELL_CODES = tuple(8 * cells for cells in CELL_COUNTS)
 CHECK_CODE = 127
 LINE_CODES = FINE_CODES + CELL_CODES + (CHECK_CODE,)
@@ -711,7 +714,11 @@ def simulate_with_stops(setup, name, deck_text, timeout):
 
 
 def every_code(delays):
-    """Delay at all 128 codes from the fine bits alone plus the thermometer cells alone."""
+    """Delay at all 128 codes from the fine codes alone plus the thermometer cells alone.
+
+    A fine code or a cell count that was not simulated comes from the single bits, or from the
+    counts on either side.
+    """
     base = delays[0]
     fine = [delays[f] if f in delays else base + sum(delays[1 << bit] - base for bit in range(3) if f >> bit & 1)
             for f in range(8)]
