@@ -279,9 +279,11 @@ Every waiting state is bounded by a time-out register. A lane that fails its ste
 Logic bench
 ~~~~~~~~~~~
 
-``benches/logic/`` holds a cocotb testbench on Icarus with two ``sicfwd_top`` instances, one for each die, joined by their sidebands and by the link model. The channel module (``logic_channel.sv``, testbench only) records the far die's transmitted bits and decides every bit of the near die's deserializer. For each decision it takes the sampling instant from the deskew code through the link file's ``clock_delay_s``, plus the case's drift and lane skew, and the odd slicer's ``odd_offset_s``. It picks the bit whose main cursor is nearest and flips it with the error probability that ``link_tables.py`` computed from the pulse, both aggressors and the noise, in 1 ps bins of phase and 4 mV bins of residual offset, averaged over 2048 random patterns and over 4.24 ps rms of random jitter (3 ps on data and 3 ps on clock). With ``cal_en`` high it decides one with the probability that the offset and signed trim give against the noise. Each word reaches the die after the lane's analog latency, on a word clock that follows the deskewed clock, with a random divider phase. The random source is seeded per channel, and cocotb runs with seed 1.
+``benches/logic/`` holds a cocotb testbench on Icarus with two ``sicfwd_top`` instances, one for each die, joined by their sidebands and by the link model. The channel module (``logic_channel.sv``, testbench only) records the far die's transmitted words and decides every bit of the near die's deserializer. For each decision it takes the sampling instant from the deskew code through the link file's ``clock_delay_s``, plus the case's drift and lane skew, and the odd slicer's ``odd_offset_s``. It picks the bit whose main cursor is nearest and flips it with the error probability that ``link_tables.py`` computed from the pulse, both aggressors and the noise, in 1 ps bins of phase and 4 mV bins of residual offset, averaged over 2048 random patterns and over 4.24 ps rms of random jitter (3 ps on data and 3 ps on clock). With ``cal_en`` high it decides one with the probability that the offset and signed trim give against the noise. Each word reaches the die after the lane's analog latency, on a word clock that follows the deskewed clock, with a random divider phase. The random source is seeded per channel, and cocotb runs with seed 1.
 
-Run the bench with ``make logic`` or ``.venv/bin/python -m sicfwd.logic_bench`` (``--case NAME`` for one case). It prints each case's checks and CPU seconds, ``failures = N`` over all cases, and the reset test's ``unknown_outputs = N``. Cases with more than four lanes run on 16-lane dies, the others on 4-lane dies (``NumLanes = 4``), which simulate several times faster. The link parameters are the model's ``tests/cases/link_CORNER_long.json`` where it exists, else the synthetic stand-in ``tests/cases/link_synthetic_CORNER.json`` written by ``tests/cases/make_link_synthetic.py``.
+The channel decides a word at a time. The four decisions of each slicer in a word share a phase bin and thresholds, which are looked up again only when the deskew code, the drift or a trim moves. Every decision takes one draw of ``$random``, in decision order. Where all thresholds of a word are zero no draw can flip a bit, so the channel steps the seed by eight draws at once instead of drawing. The bits are therefore the same as with one draw per decision, and ``tests/logic/test_channel.py`` checks this against a copy of the channel that decides each bit on its own (parameter ``PerDecision``).
+
+Run the bench with ``make logic`` or ``.venv/bin/python -m sicfwd.logic_bench --jobs 3`` (``--case NAME`` for one case, ``--jobs N`` for N cases at once, each in its own process). It prints each case's checks and its simulator CPU seconds, ``failures = N`` over all cases, and the reset test's ``unknown_outputs = N``. Each case runs on the narrowest die of 2, 4 or 16 lanes (``NumLanes``) that carries its lanes, because a die's unused lanes still transmit and cost simulation time. Cases wait for a sequencer state by reading ``STATUS`` each time the state changes, not by polling. The link parameters are the model's ``tests/cases/link_CORNER_long.json`` where it exists, else the synthetic stand-in ``tests/cases/link_synthetic_CORNER.json`` written by ``tests/cases/make_link_synthetic.py``.
 
 The training entry for the lane benches, ``python -m sicfwd.train LINK.json --route long``, runs one lane into one die on a one-lane build and prints the gain, both trim codes, the deskew code, the window width and the error count at every code.
 
@@ -292,7 +294,7 @@ The trace above was drawn by ``python -m sicfwd.train tests/cases/link_synthetic
 Bench cases
 ~~~~~~~~~~~
 
-Every case checks its own outcome, and a failed check stays in the count. The figures below come from single runs of each case on the synthetic link parameters (``--synthetic``), with cocotb seed 1, one case at a time, not from one run of the whole bench. ``offset_range``, ``settle_latency``, ``eye_fraction`` and ``equal_eyes`` ran on an earlier revision of the RTL, before the confirmation count, the ``SWEEP_WORDS`` and ``PROBE_WORDS`` registers and the rewrite of the skew reference search. Where a case was changed after its run, the text below the table says so.
+Every case checks its own outcome, and a failed check stays in the count. The figures below come from one run of the whole bench, ``.venv/bin/python -m sicfwd.logic_bench --jobs 3``, on the model's link files of this revision with cocotb seed 1. CPU s is each case's simulator time (the compile and Icarus). That run took 716 CPU s in all, counting the Python that writes the link tables and runs cocotb, and 5.4 minutes on three cores. The previous testbench took 1681 CPU s for the same cases with ``--jobs 2``, 637 of them for ``normal_tt``. Both runs shared the machine with other jobs, which moved the CPU time of a case by up to 40 % between runs that simulated nearly the same time (``settle_latency`` 33 to 47 s). Much of the remaining time goes to the RTL's PRBS7 generator, PRBS7 checker and scrambler, whose 16-step loops Icarus runs bit by bit on every lane and cycle. A run of the bench on a copy of the RTL with those three written as vector expressions gave the same checks in 578 CPU s, with the four-lane cases about 45 % faster and ``normal_tt`` 310 s against 385 s when both ran side by side.
 
 .. list-table::
    :header-rows: 1
@@ -307,87 +309,87 @@ Every case checks its own outcome, and a failed check stays in the count. The fi
      - training at tt with random divider phases and up to two words of skew, trims within 1.5 steps, code at a window centre, width, 125 idle words then numbered words both ways
      - 16 / 16
      - 168
-     - 12
-     - 1345
+     - 0
+     - 315
    * - ``normal_ss``
      - the same at ss
      - 4 / 4
      - 48
      - 0
-     - 296
+     - 57
    * - ``normal_ff``
      - the same at ff
      - 4 / 4
      - 48
      - 0
-     - 280
+     - 57
    * - ``offset_range``
      - +150 mV on both slicers of one lane and -150 mV on one slicer of another fail as offset out of range
      - 2 / 1
      - 7
      - 0
-     - 5
+     - 1
    * - ``ber_1e4``
      - a lane whose best error rate is 1e-4 fails as no eye, its neighbour trains
      - 2 / 1
-     - 5
+     - 9
      - 0
-     - 160
+     - 26
    * - ``no_partner``
      - no partner reported, link-up once the partner leaves reset
      - 1 / 1
      - 2
      - 0
-     - 24
+     - 3
    * - ``staggered_reset``
-     - resets 0 to 80 cycles apart plus a fraction of a cycle, either die first, link up and no drop
+     - resets 0 to 80 cycles apart plus a fraction of a cycle, either die first, link up within 2000 cycles and no drop in the 2000 cycles after
      - 1 / 1
      - 22
      - 0
-     - 213
+     - 13
    * - ``reset_in_step``
      - a reset in acquire, trim, deskew, marker, skew, start, mission and track, alternately of die A and die B, then mission on both
      - 1 / 1
      - 9
      - 0
-     - 173
+     - 27
    * - ``settle_latency``
      - trims and codes with 0, 4 and 8 words of analog latency and a settle time of 16 words
      - 3 / 1
      - 16
      - 0
-     - 146
+     - 35
    * - ``eye_fraction``
      - eyes moved by quarter steps at ff, codes within one of the model's centre
      - 4 / 1
      - 21
      - 0
-     - 133
+     - 37
    * - ``equal_eyes``
      - a linear delay line, the least-delay window kept
      - 1 / 1
      - 7
      - 0
-     - 88
+     - 18
    * - ``noisy_edge``
      - 28 mV of noise, code at the centre of one of the widest windows
      - 1 / 1
      - 3
      - 0
-     - 135
+     - 17
    * - ``drift_track``
      - clock delay ramped by 400 ps after lock, track moves, a hop, numbered words unchanged
      - 1 / 1
      - 9
      - 0
-     - 412
+     - 55
    * - ``bursts``
      - numbered words across track bursts every 2000 cycles, then PRBS7 mission with no errors
      - 2 / 2
      - 7
      - 0
-     - 141
+     - 22
 
-In ``normal_tt``, 8 failed checks were deskew codes at the centre of a window other than the one the model's noise-free edges prefer. Each soft window edge can land one code either way, so near-equal windows are chosen by noise under the least-delay rule, and the check now accepts the centre of any whole window within four codes of the widest. The other 4 failed checks were the bench's own: the source read its idle count as a global, so the first word went out numbered before the idle words. ``normal_ff`` failed the same 4 data checks before that fix and none after it (the figures above). ``normal_ss`` failed one deskew check of the same kind before the check was widened, and none after it (the figures above). ``normal_tt`` was not run again after the two fixes. In its first run ``bursts`` asked for at least 10,000 numbered words, more than 12,000 cycles with bursts carry (8,549 arrived, none wrong, 13 in flight). The minimum is now 5,000, and the run above passed. Cases of the track loop (``drift_track``, ``bursts``) and of the handshake (``reset_in_step``) shorten the sweep and probe counts through ``SWEEP_WORDS`` and ``PROBE_WORDS``, where the counts are not what the case tests, because the bench simulates about 2 us of two dies a CPU second.
+The deskew check accepts the centre of any whole window within four codes of the widest. Each soft window edge can land one code either way, so near-equal windows are chosen by noise under the least-delay rule, and a check on the model's preferred window alone failed 8 times in an earlier run of ``normal_tt``. ``bursts`` asks for at least 5,000 numbered words, because 12,000 cycles with bursts carry fewer than 10,000 (8,549 in its first run). Cases of the track loop (``drift_track``, ``bursts``) and of the handshake (``reset_in_step``) shorten the sweep and probe counts through ``SWEEP_WORDS`` and ``PROBE_WORDS``, where the counts are not what the case tests, because every simulated word costs CPU time.
 
-The reset test (``tb_reset.sv``) holds one ``sicfwd_top`` in reset for 200 ns with every clock and word clock running, releases it, runs 2 us with no partner and counts every output bit that is x or z.
+The reset test (``tb_reset.sv``) holds one ``sicfwd_top`` in reset for 200 ns with every clock and word clock running, releases it, runs 2 us with no partner and counts every output bit that is x or z. In the run above it took 0.4 CPU s and found no unknown output.

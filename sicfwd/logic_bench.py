@@ -11,6 +11,11 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+# Keep numpy's BLAS on one thread in this process, the cases and the simulator. Its idle
+# threads spin on the link tables' small products and cost more CPU than they save.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic"
 BUILD = ROOT / "build" / "logic"
@@ -42,8 +47,9 @@ def build(build_dir, lanes):
 
 
 def die_lanes(case):
-    """Small cases run on four-lane dies, which simulate several times faster."""
-    return 16 if max(case["lanes_a"], case["lanes_b"]) > 4 else 4
+    """The narrowest die of 2, 4 or 16 lanes that carries the case's lanes, as narrow dies simulate faster."""
+    used = max(case["lanes_a"], case["lanes_b"])
+    return 2 if used <= 2 else 4 if used <= 4 else 16
 
 
 def run_case(runner, name, build_dir, table_cache, trace=None):

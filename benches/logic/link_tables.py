@@ -89,17 +89,14 @@ def normal_cdf(x):
     return ndtr(x)
 
 
-def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None):
-    """Error probability of a one and of a zero against phase and residual offset.
+def slicer_inputs(link, seed=1):
+    """Main cursor and ISI with crosstalk at every phase bin, over the random patterns.
 
     The slicer input is the sum over bits of (b - 0.5) times the pulse, plus each aggressor's
-    own bits through its crosstalk pulse, plus the residual offset and Gaussian noise. Random
-    data is drawn once for every phase, and random jitter is applied as a Gaussian average
-    over phase.
+    own bits through its crosstalk pulse. Random data is drawn once for every phase.
     """
     rng = np.random.default_rng(seed)
     ui = link["ui_s"]
-    sigma = link["noise_rms_v"] if noise_rms_v is None else noise_rms_v
     phases = (np.arange(PHASE_BINS) - PHASE_BINS // 2) * ui / PHASE_BINS
     span = int(math.ceil(len(link["pulse_v"]) * link["dt_s"] / ui)) + 1
 
@@ -112,6 +109,18 @@ def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None):
         if len(aggressor):
             weights = cursors(aggressor, link, phases, span, span)
             isi += weights @ (rng.integers(0, 2, size=(weights.shape[1], PATTERNS)) - 0.5)
+    return main, isi
+
+
+def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None, inputs=None):
+    """Error probability of a one and of a zero against phase and residual offset.
+
+    The residual offset and Gaussian noise are added to the slicer inputs, and random jitter
+    is applied as a Gaussian average over phase. Pass inputs from slicer_inputs to reuse them.
+    """
+    ui = link["ui_s"]
+    sigma = link["noise_rms_v"] if noise_rms_v is None else noise_rms_v
+    main, isi = slicer_inputs(link, seed) if inputs is None else inputs
 
     if residuals is None:
         residuals = RESIDUAL_LOW_V + RESIDUAL_STEP_V * np.arange(RESIDUAL_BINS)
@@ -142,18 +151,19 @@ def one_probabilities(offset_v, step_v, noise_rms_v):
 
 
 
-def best_error(link, noise_rms_v):
+def best_error(link, noise_rms_v, inputs=None):
     """Lowest error probability over phase at zero residual offset."""
-    one, zero = error_tables(link, noise_rms_v=noise_rms_v, residuals=[0.0])
+    one, zero = error_tables(link, noise_rms_v=noise_rms_v, residuals=[0.0], inputs=inputs)
     return float(np.min(0.5 * (one[:, 0] + zero[:, 0])))
 
 
 def noise_for_error(link, target):
     """Noise that closes the eye to a best error probability of target."""
+    inputs = slicer_inputs(link)
     low, high = 1e-4, 0.5
     for _ in range(24):
         middle = math.sqrt(low * high)
-        if best_error(link, middle) < target:
+        if best_error(link, middle, inputs) < target:
             low = middle
         else:
             high = middle

@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module logic_channel #(
-  parameter int Index = 0
+  parameter int Index = 0,
+  parameter bit PerDecision = 1'b0
 ) (
   input  logic       clk_tx,
   input  logic [7:0] tx_word,
@@ -18,13 +19,13 @@ module logic_channel #(
   localparam int Ui = 500;
   localparam int PhaseBins = 500;
   localparam int ResidualBins = 32;
-  localparam int BufferBits = 8192;
+  localparam int BufferWords = 1024;
   localparam int ConfigWords = 10 + 128 + 63 + 63;
 
   // Configuration written by the bench runner
   logic [31:0] config_words [ConfigWords];
   logic [31:0] table_words [2 * PhaseBins * ResidualBins];
-  logic        bits [BufferBits];
+  logic [7:0]  sent_words [BufferWords];
 
   int          enabled, latency_ps, start_decision, reference_ps, odd_offset_ps;
   int          offset_even_uv, offset_odd_uv, step_uv, seed, skew_ps;
@@ -56,16 +57,14 @@ module logic_channel #(
     skew_ps         = $signed(config_words[9]);
   end
 
-  // Record the far die's bits; a word is launched from the falling edge after it appears
+  // Record the far die's words; a word is launched from the falling edge after it appears
   always @(negedge clk_tx) begin
     if (enabled != 0) begin
       if (!started) begin
         first_edge_ps = $time;
         started = 1'b1;
       end
-      for (int i = 0; i < 8; i++) begin
-        bits[(captured * 8 + i) % BufferBits] = tx_word[i];
-      end
+      sent_words[captured[9:0]] = tx_word;
       captured = captured + 1;
     end
   end
@@ -83,7 +82,13 @@ module logic_channel #(
     return bin;
   endfunction
 
-  // One decision of word w: the bit whose main cursor is nearest, with its error probability
+  function automatic logic sent_bit(longint bit_index);
+    logic [7:0] sent;
+    sent = sent_words[bit_index[12:3]];
+    return sent[bit_index[2:0]];
+  endfunction
+
+  // One decision: the bit whose main cursor is nearest, with its error probability
   function automatic logic decide(longint decision, int delay_ps);
     longint relative, bit_index, launched;
     int phase_bin, residual, offset_uv;
@@ -104,35 +109,158 @@ module logic_channel #(
     if (phase_bin < 0) phase_bin = 0;
     if (phase_bin > PhaseBins - 1) phase_bin = PhaseBins - 1;
     launched = captured * 8;
-    sent = (bit_index >= 0 && bit_index < launched) ? bits[bit_index % BufferBits] : 1'b0;
+    sent = (bit_index >= 0 && bit_index < launched) ? sent_bit(bit_index) : 1'b0;
     residual = residual_bin(offset_uv, trim);
     return sent ^ (draw < table_words[(int'(sent) * PhaseBins + phase_bin) * ResidualBins + residual]);
   endfunction
 
-  // Decide each word after its last decision, and deliver it after the analog latency
+  // Eight steps of Icarus's $random generator (seed * 69069 + 1) at once. The channel test
+  // checks words made with it against words drawn one decision at a time.
+  localparam int JumpMultiplier = 32'h16c4_3621;
+  localparam int JumpIncrement  = 32'h6313_2a58;
+
+  // $random restarts a zero seed from 259341593, so a word whose seeds would reach zero
+  // draws one at a time. Zero and the seven seeds that lead to it are consecutive states of
+  // the generator, so their three low bits differ and index them.
+  int zero_path [8];
+
   initial begin
-    longint word, next_ps;
-    int delay_ps;
-    logic [7:0] value;
+    int inverse, path;
+
+    // Inverse of 69069 modulo 2^32, by Newton's iteration
+    inverse = 69069;
+    repeat (5) inverse = inverse * (2 - 69069 * inverse);
+
+    // Step back from zero
+    path = 0;
+    repeat (8) begin
+      zero_path[path[2:0]] = path;
+      path = (path - 1) * inverse;
+    end
+  end
+
+  // Decide each word after its last decision, and deliver it after the analog latency
+  // Decisions two apart share a slicer, a phase bin and thresholds and take consecutive bits, so
+  // positions and thresholds are found again only when the delay or a trim moves. A word with
+  // bits not recorded yet, and every word with PerDecision set, is decided one decision at a time.
+  initial begin
+    longint word, word_ps, decision_ps, first, sample_first, sample_second;
+    longint index_first, index_second, index_base;
+    int delay_ps, last_delay_ps, offset_first, offset_second, reach, shift;
+    int phase_first, phase_second, cycle_first, cycle_second, i;
+    logic [31:0] zero_first, one_first, zero_second, one_second, draw, window;
+    logic [5:0] trim_first, trim_second;
+    logic [7:0] sent, value;
+    logic [9:0] word_index;
+    bit odd, located, thresholds_valid, quiet;
     #1;
     if (enabled != 0) begin
       wait (started);
+      odd = start_decision[0];
+      cycle_first = (odd ? odd_offset_ps : 0) - reference_ps - skew_ps + Ui / 2;
+      cycle_second = Ui + (odd ? 0 : odd_offset_ps) - reference_ps - skew_ps + Ui / 2;
       word = 0;
+      decision_ps = longint'(start_decision) * Ui;
+      word_ps = first_edge_ps + decision_ps + 7 * Ui + 1;
+      located = 1'b0;
+      thresholds_valid = 1'b0;
       forever begin
         delay_ps = config_words[10 + deskew] + drift_ps;
-        next_ps = first_edge_ps + delay_ps + (word * 8 + start_decision + 7) * Ui + 1;
-        if (next_ps <= $time) begin
-          next_ps = $time + 1000;
+        if (word_ps + delay_ps <= $time) begin
+          #1000;
+        end else begin
+          #(word_ps + delay_ps - $time);
         end
-        #(next_ps - $time);
         delay_ps = config_words[10 + deskew] + drift_ps;
-        for (int i = 0; i < 8; i++) begin
-          value[i] = decide(word * 8 + start_decision + i, delay_ps);
+
+        // Calibration: ones with the probability of the signed trim
+        if (cal_en) begin
+          zero_first = config_words[(odd ? 201 : 138) + signed_trim(odd ? trim_odd : trim_even) + 31];
+          zero_second = config_words[(odd ? 138 : 201) + signed_trim(odd ? trim_even : trim_odd) + 31];
+          thresholds_valid = 1'b0;
+          i = 0;
+          repeat (4) begin
+            draw = $random(seed);
+            value[i] = draw < zero_first;
+            draw = $random(seed);
+            value[i + 1] = draw < zero_second;
+            i += 2;
+          end
+        end else begin
+          // Bit and phase bin of the first decision of each slicer
+          if (!located || delay_ps != last_delay_ps) begin
+            sample_first = longint'(delay_ps) + decision_ps + cycle_first;
+            sample_second = longint'(delay_ps) + decision_ps + cycle_second;
+            index_first = (sample_first >= 0) ? sample_first / Ui : (sample_first - Ui + 1) / Ui;
+            index_second = (sample_second >= 0) ? sample_second / Ui : (sample_second - Ui + 1) / Ui;
+            phase_first = int'(sample_first - index_first * Ui);
+            phase_second = int'(sample_second - index_second * Ui);
+            index_base = (index_first < index_second - 1) ? index_first : index_second - 1;
+            offset_first = int'(index_first - index_base);
+            offset_second = int'(index_second - 1 - index_base);
+            reach = (offset_first + 6 > offset_second + 7) ? offset_first + 6 : offset_second + 7;
+            last_delay_ps = delay_ps;
+            located = 1'b1;
+            thresholds_valid = 1'b0;
+          end
+
+          if (PerDecision || index_base < 0 || reach > 15 || ((index_base + reach) >> 3) >= captured) begin
+            first = word * 8 + start_decision;
+            i = 0;
+            repeat (8) begin
+              value[i] = decide(first + i, delay_ps);
+              i += 1;
+            end
+          end else begin
+            if (!thresholds_valid || trim_first != (odd ? trim_odd : trim_even) ||
+                trim_second != (odd ? trim_even : trim_odd)) begin
+              trim_first = odd ? trim_odd : trim_even;
+              trim_second = odd ? trim_even : trim_odd;
+              zero_first = table_words[phase_first * ResidualBins +
+                                       residual_bin(odd ? offset_odd_uv : offset_even_uv, trim_first)];
+              one_first = table_words[(PhaseBins + phase_first) * ResidualBins +
+                                      residual_bin(odd ? offset_odd_uv : offset_even_uv, trim_first)];
+              zero_second = table_words[phase_second * ResidualBins +
+                                        residual_bin(odd ? offset_even_uv : offset_odd_uv, trim_second)];
+              one_second = table_words[(PhaseBins + phase_second) * ResidualBins +
+                                       residual_bin(odd ? offset_even_uv : offset_odd_uv, trim_second)];
+              quiet = (zero_first | one_first | zero_second | one_second) == 32'd0;
+              thresholds_valid = 1'b1;
+            end
+
+            // Sent bits of both slicers
+            word_index = index_base[12:3];
+            shift = int'(index_base[2:0]);
+            window = {sent_words[word_index + 10'd3], sent_words[word_index + 10'd2],
+                      sent_words[word_index + 10'd1], sent_words[word_index]};
+            sent = (8'(window >> (shift + offset_first)) & 8'h55) | (8'(window >> (shift + offset_second)) & 8'haa);
+
+            // A zero threshold never flips a bit, whatever the draw
+            if (quiet && zero_path[seed[2:0]] != seed) begin
+              value = sent;
+              seed = seed * JumpMultiplier + JumpIncrement;
+            end else begin
+              i = 0;
+              repeat (4) begin
+                draw = $random(seed);
+                value[i] = sent[i] ^ (draw < (sent[i] ? one_first : zero_first));
+                draw = $random(seed);
+                value[i + 1] = sent[i + 1] ^ (draw < (sent[i + 1] ? one_second : zero_second));
+                i += 2;
+              end
+            end
+          end
         end
+
         rx_word  <= #(latency_ps) value;
         word_clk <= #(latency_ps + 200) 1'b1;
         word_clk <= #(latency_ps + 2200) 1'b0;
         word = word + 1;
+        word_ps = word_ps + 8 * Ui;
+        decision_ps = decision_ps + 8 * Ui;
+        if (located) begin
+          index_base = index_base + 8;
+        end
       end
     end
   end

@@ -170,19 +170,10 @@ module tb_logic #(
   // Numbered user words from 1, after idle_words of zeros
   longint sent_a = 0, sent_b = 0;
 
-  // The idle count is an argument, so the words follow it when a case sets it
-  function automatic logic [NumLanes-1:0][15:0] user_word(longint count, int idle);
-    logic [NumLanes-1:0][15:0] value;
-    longint number;
-    number = count - idle + 1;
-    for (int lane = 0; lane < NumLanes; lane++) begin
-      value[lane] = (count < idle) ? 16'h0000 : {number[11:0], 4'(lane)};
-    end
-    return value;
-  endfunction
-
-  assign tx_data_a = user_word(sent_a, idle_words);
-  assign tx_data_b = user_word(sent_b, idle_words);
+  for (genvar lane = 0; lane < NumLanes; lane++) begin : g_user
+    assign tx_data_a[lane] = (sent_a < idle_words) ? 16'h0000 : {12'(sent_a - idle_words + 1), 4'(lane)};
+    assign tx_data_b[lane] = (sent_b < idle_words) ? 16'h0000 : {12'(sent_b - idle_words + 1), 4'(lane)};
+  end
 
   always @(posedge clk_a) if (tx_ready_a) sent_a <= sent_a + 1;
   always @(posedge clk_b) if (tx_ready_b) sent_b <= sent_b + 1;
@@ -191,41 +182,45 @@ module tb_logic #(
   longint idle_at_a = 0, idle_at_b = 0, numbered_at_a = 0, numbered_at_b = 0;
   longint wrong_at_a = 0, wrong_at_b = 0;
 
-  task automatic receive(input logic [NumLanes-1:0][15:0] data, input logic [15:0] mask,
-                         inout longint idle, inout longint numbered, inout longint wrong);
-    logic zero, match;
-    logic [NumLanes-1:0][15:0] expected;
-    zero  = 1'b1;
-    match = 1'b1;
-    for (int lane = 0; lane < NumLanes; lane++) begin
-      expected[lane] = {12'(numbered + 1), 4'(lane)};
-      if (mask[lane]) begin
-        zero  = zero && (data[lane] == 16'h0000);
-        match = match && (data[lane] == expected[lane]);
-      end
-    end
-    if (zero && numbered == 0) begin
-      idle = idle + 1;
-    end else if (match) begin
-      numbered = numbered + 1;
-    end else begin
-      wrong = wrong + 1;
-      if (wrong <= 3) begin
-        $display("%0t: word %0d unexpected, lane 0 %h, expected %h", $time, idle + numbered + wrong,
-                 data[0], expected[0]);
-      end
-    end
-  endtask
+  // Expected word and sink mask of every lane, compared as whole words
+  logic [NumLanes-1:0][15:0] expected_at_a, expected_at_b, mask_at_a, mask_at_b;
+
+  for (genvar lane = 0; lane < NumLanes; lane++) begin : g_sink
+    assign expected_at_a[lane] = {12'(numbered_at_a + 1), 4'(lane)};
+    assign expected_at_b[lane] = {12'(numbered_at_b + 1), 4'(lane)};
+    assign mask_at_a[lane] = {16{sink_mask_a[lane]}};
+    assign mask_at_b[lane] = {16{sink_mask_b[lane]}};
+  end
 
   always @(posedge clk_a) begin
     if (rx_valid_a && sink_mask_a != 16'h0000) begin
-      receive(rx_data_a, sink_mask_a, idle_at_a, numbered_at_a, wrong_at_a);
+      if ((rx_data_a & mask_at_a) == '0 && numbered_at_a == 0) begin
+        idle_at_a = idle_at_a + 1;
+      end else if (((rx_data_a ^ expected_at_a) & mask_at_a) == '0) begin
+        numbered_at_a = numbered_at_a + 1;
+      end else begin
+        wrong_at_a = wrong_at_a + 1;
+        if (wrong_at_a <= 3) begin
+          $display("%0t: word %0d unexpected, lane 0 %h, expected %h", $time,
+                   idle_at_a + numbered_at_a + wrong_at_a, rx_data_a[0], expected_at_a[0]);
+        end
+      end
     end
   end
 
   always @(posedge clk_b) begin
     if (rx_valid_b && sink_mask_b != 16'h0000) begin
-      receive(rx_data_b, sink_mask_b, idle_at_b, numbered_at_b, wrong_at_b);
+      if ((rx_data_b & mask_at_b) == '0 && numbered_at_b == 0) begin
+        idle_at_b = idle_at_b + 1;
+      end else if (((rx_data_b ^ expected_at_b) & mask_at_b) == '0) begin
+        numbered_at_b = numbered_at_b + 1;
+      end else begin
+        wrong_at_b = wrong_at_b + 1;
+        if (wrong_at_b <= 3) begin
+          $display("%0t: word %0d unexpected, lane 0 %h, expected %h", $time,
+                   idle_at_b + numbered_at_b + wrong_at_b, rx_data_b[0], expected_at_b[0]);
+        end
+      end
     end
   end
 

@@ -6,7 +6,8 @@ import pathlib
 import re
 
 import cocotb
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import First, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
 
 import cases
 
@@ -19,6 +20,10 @@ SEQ_STATES = {"acquire": 2, "trim": 3, "deskew": 4, "marker": 5, "skew": 6, "sta
 STEP_TRIM, STEP_DESKEW = 2, 3
 FAIL_LANE = 4
 LANE_READY, LANE_OFFSET_RANGE, LANE_NO_EYE = 2, 3, 4
+
+# Clock edges of tb_logic: clk_a rises first at 1 ns, clk_b phase_b_ps later, both every 8 ns
+CLOCK_PS = 8000
+FIRST_EDGE_PS = 1000
 
 
 def register_map():
@@ -57,7 +62,15 @@ class Bench:
         return self.dut.clk_a if die == "a" else self.dut.clk_b
 
     async def cycles(self, count, die="a"):
-        await ClockCycles(self.clock(die), count)
+        """Wait for count rising edges of the die's clock, waking only at the last one."""
+        origin = FIRST_EDGE_PS + (0 if die == "a" else int(self.dut.phase_b_ps.value))
+        now = round(get_sim_time("ps"))
+        # Every caller reaches here after the edge of the current step, if there is one, has fired
+        following = origin if now < origin else origin + ((now - origin) // CLOCK_PS + 1) * CLOCK_PS
+        last = following + (count - 1) * CLOCK_PS
+        if last - now > CLOCK_PS:
+            await Timer(last - CLOCK_PS // 2 - now, unit="ps")
+        await RisingEdge(self.clock(die))
 
     async def write(self, die, name, value, lane=None):
         address = REGS[name] + (4 * lane if lane is not None else 0)
@@ -132,15 +145,31 @@ class Bench:
         await self.configure("a", settle, extra_a)
         await self.configure("b", settle, extra_b)
 
-    async def wait_state(self, die, states, limit, poll=1000):
-        """Poll the status register until the sequencer is in one of states."""
-        waited = 0
+    async def wait_state(self, die, states, limit):
+        """Read the status register until the sequencer is in one of states or limit cycles pass.
+
+        The register is read again only when the sequencer's state changes.
+        """
+        state = getattr(self.dut, f"u_die_{die}").u_sequencer.seq_state_o
+        start = round(get_sim_time("ps"))
+        deadline = start + limit * CLOCK_PS
         while True:
             status = await self.status(die)
-            if status["state"] in states or waited >= limit:
-                return status, waited
-            await self.cycles(poll, die)
-            waited += poll
+            remaining = deadline - round(get_sim_time("ps"))
+            if status["state"] in states or remaining <= 0:
+                return status, (round(get_sim_time("ps")) - start) // CLOCK_PS
+            await First(ValueChange(state), Timer(remaining, unit="ps"))
+
+    async def wait_link(self, limit):
+        """Wait until both dies show link-up or limit cycles pass; return both link-up bits."""
+        deadline = round(get_sim_time("ps")) + limit * CLOCK_PS
+        while not (self.dut.link_up_a.value == 1 and self.dut.link_up_b.value == 1):
+            remaining = deadline - round(get_sim_time("ps"))
+            if remaining <= 0:
+                break
+            await First(ValueChange(self.dut.link_up_a), ValueChange(self.dut.link_up_b),
+                        Timer(remaining, unit="ps"))
+        return [int(self.dut.link_up_a.value), int(self.dut.link_up_b.value)]
 
     async def check_lane(self, die, lane, tolerance=2):
         """Trims within a step and a half of the offset, code and width near the model's window."""
@@ -186,7 +215,7 @@ async def normal(dut):
     bench = Bench(dut)
     await bench.start()
     for die in ("a", "b"):
-        status, waited = await bench.wait_state(die, {SEQ_MISSION, SEQ_FAILED}, 200000, poll=2000)
+        status, waited = await bench.wait_state(die, {SEQ_MISSION, SEQ_FAILED}, 200000)
         bench.check(f"mission_{die}", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     for die in ("a", "b"):
         for lane in bench.lanes(die):
@@ -202,7 +231,7 @@ async def offset_range(dut):
     bench = Bench(dut)
     await bench.start()
     for die, lane in (("a", 1), ("b", 0)):
-        status, waited = await bench.wait_state(die, {SEQ_MISSION, SEQ_FAILED}, 40000, poll=500)
+        status, waited = await bench.wait_state(die, {SEQ_MISSION, SEQ_FAILED}, 40000)
         bench.check(f"failed_{die}", status["state"] == SEQ_FAILED and status["failed_step"] == STEP_TRIM
                     and status["reason"] == FAIL_LANE, f"{status} after {waited} cycles")
         bench.check(f"failed_lanes_{die}", status["failed_lanes"] == 1 << lane, f"{status['failed_lanes']:#x}")
@@ -217,14 +246,14 @@ async def ber_1e4(dut):
     """A lane whose best error rate is 1e-4 reports no eye; its neighbour trains."""
     bench = Bench(dut)
     await bench.start()
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("failed_a", status["state"] == SEQ_FAILED and status["failed_step"] == STEP_DESKEW
                 and status["reason"] == FAIL_LANE, f"{status} after {waited} cycles")
     bench.check("failed_lanes_a", status["failed_lanes"] == 2, f"{status['failed_lanes']:#x}")
     value = await bench.lane_status("a", 1)
     bench.check("lane_a1_no_eye", value == LANE_NO_EYE, f"status {value}")
     await bench.check_lane("a", 0)
-    status, waited = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 60000, poll=2000)
+    status, waited = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 60000)
     bench.check("mission_b", status["state"] == SEQ_MISSION, f"{status}")
 
 
@@ -252,7 +281,7 @@ async def no_partner(dut):
 
 @cocotb.test()
 async def staggered_reset(dut):
-    """Resets staggered across one sideband frame, either die first, always link once and stay up."""
+    """Resets staggered across one sideband frame, either die first, link within 2000 cycles and stay up."""
     bench = Bench(dut)
     for first in ("a", "b"):
         for offset in range(0, 88, 8):
@@ -268,8 +297,7 @@ async def staggered_reset(dut):
             await Timer(1 + offset * 97 % 8000, unit="ps")
             getattr(dut, f"rst_{other}_n").value = 1
             await bench.write(other, "RegControl", 0)
-            await bench.cycles(2000)
-            up = [int(dut.link_up_a.value), int(dut.link_up_b.value)]
+            up = await bench.wait_link(2000)
             drops = 0
             for _ in range(20):
                 await bench.cycles(100)
@@ -280,8 +308,8 @@ async def staggered_reset(dut):
 
 
 async def reach_state(bench, state, limit):
-    """Wait, polling often, until die A's sequencer shows state."""
-    status, waited = await bench.wait_state("a", {state, SEQ_FAILED}, limit, poll=16)
+    """Wait until die A's sequencer shows state."""
+    status, waited = await bench.wait_state("a", {state, SEQ_FAILED}, limit)
     return status["state"] == state
 
 
@@ -300,8 +328,8 @@ async def reset_in_step(dut):
         getattr(dut, f"rst_{die}_n").value = 1
         await bench.configure(die, None, interval)
         bench.check(f"reached_{step}", reached, f"then reset die {die}")
-    status_a, _ = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 80000, poll=1000)
-    status_b, _ = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 20000, poll=1000)
+    status_a, _ = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 80000)
+    status_b, _ = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 20000)
     bench.check("mission_after_resets", status_a["state"] == SEQ_MISSION and status_b["state"] == SEQ_MISSION,
                 f"a {status_a}, b {status_b}")
 
@@ -311,7 +339,7 @@ async def settle_latency(dut):
     """Trim and deskew land right with 0, 4 and 8 words of analog latency and a settle time to match."""
     bench = Bench(dut)
     await bench.start(settle=bench.case["settle"])
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("mission_a", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     for lane in bench.lanes("a"):
         await bench.check_lane("a", lane)
@@ -322,7 +350,7 @@ async def eye_fraction(dut):
     """Eyes moved by quarters of a deskew step give codes that follow the model's window."""
     bench = Bench(dut)
     await bench.start()
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("mission_a", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     for lane in bench.lanes("a"):
         await bench.check_lane("a", lane, tolerance=1)
@@ -333,7 +361,7 @@ async def equal_eyes(dut):
     """With a linear delay line every whole window is as wide, and the least delay is kept."""
     bench = Bench(dut)
     await bench.start()
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("mission_a", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     codes = await bench.check_lane("a", 0)
     failing = bench.expect["lanes"]["a"]["0"]["failing"]
@@ -348,7 +376,7 @@ async def noisy_edge(dut):
     """Soft window edges from large noise still give a centred code."""
     bench = Bench(dut)
     await bench.start()
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("mission_a", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     codes = await bench.codes("a", 0)
     status = await bench.lane_status("a", 0)
@@ -366,7 +394,7 @@ async def drift_track(dut):
     bench = Bench(dut)
     await bench.start(extra_a=(("RegTrackInterval", 200), ("RegProbeWords", 128)),
                       extra_b=(("RegSweepWords", 32),))
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("mission_a", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     start = await bench.codes("a", 0)
     # Ramp 1 ps every 250 cycles, within the loop's reach of one step per two bursts
@@ -391,7 +419,7 @@ async def bursts(dut):
     bench = Bench(dut)
     short = (("RegSweepWords", 32), ("RegProbeWords", 128))
     await bench.start(extra_a=(("RegTrackInterval", 2000),) + short, extra_b=short)
-    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("a", {SEQ_MISSION, SEQ_FAILED}, 120000)
     bench.check("mission_a", status["state"] == SEQ_MISSION, f"{status} after {waited} cycles")
     await bench.cycles(12000)
     count = await bench.read("a", "RegBursts")
@@ -401,7 +429,7 @@ async def bursts(dut):
     numbered = int(dut.numbered_at_a.value)
     bench.check("data_a_in_flight", 0 <= sent - numbered < 200, f"{sent} sent, {numbered} received")
     await bench.write("b", "RegControl", 0x107)
-    status, waited = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 120000, poll=2000)
+    status, waited = await bench.wait_state("b", {SEQ_MISSION, SEQ_FAILED}, 120000)
     await bench.cycles(5000)
     errors = [await bench.read("b", "RegLaneErrors", lane) for lane in bench.lanes("b")]
     bench.check("prbs_mission_b", status["state"] == SEQ_MISSION and errors == [0] * len(errors),
