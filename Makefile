@@ -9,6 +9,10 @@ JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+# Keep numpy's BLAS on one thread in every bench, because each bench has a core of its own
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
 .PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic clean

@@ -52,7 +52,7 @@ Sign-off judges the lane at the three corners of the specification (tt, ss and f
 Results
 -------
 
-The figures below come from ``python -m sicfwd.corners --benches zin dcoc clock_rx tx`` and ``python -m sicfwd.corners --benches deserializer``, on the schematic with the circuits of this revision. The slicer, deskew and lane benches have not run at these corners yet. A figure outside the range that the same row holds at tt, ss and ff is marked as a miss.
+The figures below come from ``python -m sicfwd.corners --benches zin dcoc clock_rx tx`` and ``python -m sicfwd.corners --benches deserializer``, on the schematic with the circuits of commit 58af655. A figure outside the range that the same row holds at tt, ss and ff is marked as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,82 @@ The figures below come from ``python -m sicfwd.corners --benches zin dcoc clock_
      - 0 / 0, 388 ps
      - 0 / 0, 349 ps
      - 0 / 0, 393 ps
+
+Long-route lane and slicer
+--------------------------
+
+The lane and slicer figures come from ``python -m sicfwd.corners --benches slicer lane_long --jobs 3`` on commit 58af655, the schematic, once. Each lane ran the model's blocks at its corner, trained on the model in Icarus, and carried 176 bits of PRBS7 on the trained codes. A lane took 795 to 997 s of wall time on one core. The agreement rows and the one-step limit on the sampling point hold at tt, ss and ff only, and are marked here where the same limit would fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - PRBS7 errors in 176 bits
+     - 0
+     - 0
+     - lane stopped, miss
+     - 0
+     - 0
+     - 0
+   * - Eye width (UI) and height (mV)
+     - 0.784, 272
+     - 0.843, 300
+     -
+     - 0.821, 205
+     - 0.390, 87, miss
+     - 0.549, 576
+   * - Model eye width (UI), width and height error (%, at most 20)
+     - 0.885, 12.9, 1.8
+     - 0.930, 10.3, 5.8
+     -
+     - 0.907, 10.5, 8.4
+     - 0.848, 118, 57, miss
+     - 0.666, 21.5, 10.4, miss
+   * - Sampling point from the eye centre (steps, within one)
+     - 1.38, miss
+     - 0.27
+     -
+     - 0.65
+     - 4.89, miss
+     - 6.37, miss
+   * - Deskew code, trim codes
+     - 52, 33 / 33
+     - 45, 34 / 34
+     -
+     - 62, 24 / 24
+     - 18, 1 / 1
+     - 71, 33 / 33
+   * - Energy (pJ/bit)
+     - 8.29
+     - 8.82
+     -
+     - 11.2
+     - 7.35
+     - 11.5
+   * - Slicer trim step, smallest and largest (mV, window 2.5 to 4)
+     - ten codes from -31 to -21 beyond the search, miss
+     - 1.11, 3.35, miss
+     - codes -31 to 5 beyond the search, miss
+     - -0.92, 5.93, miss
+     - 0.91, 3.30, miss
+     - 3.61, 5.47, then the delay test failed, miss
+   * - Slicer threshold at code 0 (mV)
+     - 1.96
+     - 0.28
+     - beyond the search
+     - 3.62
+     - 0.30
+     - 3.22
+
+At ss and -40 C the lane stopped after the model's noise runs with "the offset loop leaves -134 mV on a balanced input, it has saturated", and the long-route pulse at the TIA output peaked at 111 mV against 693 mV at ss. With low passives at ss the lane made no error, but its eye closed to 0.39 UI and the model, which assumes a settled offset loop, saw 0.85 UI. With high passives at ff the eye was 0.55 UI and the trained point sat 6.4 steps from the transistor eye's centre. Both follow the front end's operating point below.
+
+The slicer's trim step follows the distance between the ladder's middle, a fixed share of vdd, and vref. Where vref sits low (sf, 0.755 V) the trim pair has more overdrive than the input pair, so the steps near code -31 reach 5 to 10 mV and ten thresholds between codes -31 and -21 leave the bench's search window (each later code is searched from 2 mV below to 10 mV above its neighbour). Where the trim pair is weaker the steps shrink below 1 mV. At ss and -40 C every code up to +5 left the window, and the steps above it ran from -1.4 to 9.2 mV. At ff, -40 C and high passives the thresholds ran, but the slicer did not follow the 5 mV alternating input of the delay test at code 0, whose threshold was 3.2 mV. The lane trains the trims, so at sf and the ff crossings these are misses of the slicer bench, and the lane made no error there.
 
 What failed
 -----------
