@@ -27,18 +27,27 @@ vline vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* spine edge, 30 ps through 100 ohm
-vclock source 0 pulse(0 {vdd} 20p 30p 30p 470p 1n)
+* One code a window of 4.5 ns: the code changes at the start, while the line is low, and the spine
+* edge rises 0.45 ns later, as the select lines must settle within a clock low phase. The window
+* holds the slowest line at ss with more than 1 ns to spare.
+* The run starts from zero with 2 ns to settle, because the operating point at ss and ff can stop
+* on a half-level state of the splitter's keepers and the cell selects.
+.param window = 4.5n
+.param lead = 0.45n
+.param settle = 2n
+
+* spine edges, 30 ps through 100 ohm, high for 470 ps as in the 1 GHz clock
+vclock source 0 pulse(0 {vdd} {settle+lead} 30p 30p 470p {window})
 rclock source in 100
 
-* code bits through their driver resistance, set by the sweep below
-vcode0 drive0 0 0
-vcode1 drive1 0 0
-vcode2 drive2 0 0
-vcode3 drive3 0 0
-vcode4 drive4 0 0
-vcode5 drive5 0 0
-vcode6 drive6 0 0
+* code bits through their driver resistance, bit b counting every 2^b windows
+vcode0 drive0 0 pulse(0 {vdd} {settle+1*window} 30p 30p {1*window-30p} {2*window})
+vcode1 drive1 0 pulse(0 {vdd} {settle+2*window} 30p 30p {2*window-30p} {4*window})
+vcode2 drive2 0 pulse(0 {vdd} {settle+4*window} 30p 30p {4*window-30p} {8*window})
+vcode3 drive3 0 pulse(0 {vdd} {settle+8*window} 30p 30p {8*window-30p} {16*window})
+vcode4 drive4 0 pulse(0 {vdd} {settle+16*window} 30p 30p {16*window-30p} {32*window})
+vcode5 drive5 0 pulse(0 {vdd} {settle+32*window} 30p 30p {32*window-30p} {64*window})
+vcode6 drive6 0 pulse(0 {vdd} {settle+64*window} 30p 30p {64*window-30p} {128*window})
 rcode0 drive0 code0 1k
 rcode1 drive1 code1 1k
 rcode2 drive2 code2 1k
@@ -65,89 +74,72 @@ xslicer_odd clkb vdd_load 0 slicer_clock_input
 xdeserializer_clk clk vdd_load 0 deserializer_clock_input
 xdeserializer_clkb clkb vdd_load 0 deserializer_clock_input
 
-* Device bypass and a 1 mV node tolerance cut the run time by a quarter and move no delay by more than 0.5 ps.
-.option bypass=1 vntol=1e-3 abstol=1e-9
+* A transient tolerance of 1 puts enough points on each edge for steps of a few ps. The
+* default of 7 with a 1 mV node tolerance left up to 20 ps of noise on the steps.
+.option bypass=1 trtol=1 klu
 
 .control
-* sweep every code, one edge of each sense per run
-* Delays are taken one period in, because the first edges follow the operating point, which at ff
-* can leave the splitter's keepers in either state.
-op
-let level = v(vdd)
-set level_value = "$&level"
-setplot const
-let supply_voltage = $level_value
+* one transient over all 128 codes
+set window_value = 4.5e-9
+set lead_value = 0.45e-9
+set settle_value = 2e-9
+tran 5p 578n 0 50p uic
 let codes = 128
+let threshold = v(half)[0]
+let supply_voltage = v(vdd)[0]
+
 let rise = vector(codes)*0
 let fall = vector(codes)*0
 let skew = vector(codes)*0
 let energy = vector(codes)*0
 let failed = 0
+
+* edge count over the whole run, so that an extra edge anywhere fails the sweep
+* clk rises and falls once a window, and clkb does the opposite; a 129th crossing must not exist
+let s1 = -1
+let s2 = -1
+meas tran s1 when v(clk)=$&threshold rise=129 td=$settle_value
+meas tran s2 when v(clkb)=$&threshold fall=129 td=$settle_value
+if s1 > 0 | s2 > 0
+  let failed = failed + 1
+  echo "extra clock edge in the sweep"
+end
+
 let k = 0
-let stop = 5e-9
-let longest = 0
 while k < codes
-  let bits = k
-  let bit = 0
-  while bit < 7
-    let level = supply_voltage*(bits - 2*floor(bits/2))
-    alter vcode$&bit dc = $&level
-    let bits = floor(bits/2)
-    let bit = bit + 1
-  end
-
-  * the window covers the longest delay so far, and a miss is run again 4 ns longer
-  let attempt = 0
-  while attempt < 2
-    tran 10p $&stop
-    let threshold = v(half)[0]
-    let r = -1
-    let f = -1
-    let s1 = -1
-    let s2 = -1
-    let charge = 1
-    meas tran r trig v(in) val=$&threshold rise=2 targ v(clk) val=$&threshold rise=2
-    meas tran f trig v(in) val=$&threshold fall=2 targ v(clk) val=$&threshold fall=2
-    * skew against the clkb edge next to each clk edge, since clkb can start in either state
-    let near_rise = 1.035e-9 + r - 0.2e-9
-    let near_fall = 1.535e-9 + f - 0.2e-9
-    meas tran s1 trig v(clk) val=$&threshold rise=2 targ v(clkb) val=$&threshold fall=1 td=$&near_rise
-    meas tran s2 trig v(clk) val=$&threshold fall=2 targ v(clkb) val=$&threshold rise=1 td=$&near_fall
-    meas tran charge integ i(vline) from=1n to=$&stop
-    set rise_value = "$&r"
-    set fall_value = "$&f"
-    set skew_value = "$&s1"
-    set skew_other = "$&s2"
-    set charge_value = "$&charge"
-    destroy all
-    setplot const
-    let attempt = attempt + 1
-    if $rise_value > 0 & $fall_value > 0 & $skew_value ne -1 & $skew_other ne -1
-      let attempt = 2
-    else
-      let stop = stop + 4e-9
-    end
-  end
-
-  if $rise_value <= 0 | $fall_value <= 0 | $skew_value = -1 | $skew_other = -1 | $charge_value >= 0
+  let start = $settle_value + k*$window_value
+  let stop = start + $window_value
+  let edge_rise = start + $lead_value
+  let edge_fall = edge_rise + 0.5e-9
+  * each edge must come inside its own window
+  let r = -1
+  let f = -1
+  let s1 = -1
+  let s2 = -1
+  let charge = 1
+  meas tran r trig v(in) val=$&threshold rise=1 td=$&start targ v(clk) val=$&threshold rise=1 td=$&edge_rise
+  meas tran f trig v(in) val=$&threshold fall=1 td=$&start targ v(clk) val=$&threshold fall=1 td=$&edge_fall
+  * clk against clkb at each edge
+  meas tran s1 trig v(clk) val=$&threshold rise=1 td=$&start targ v(clkb) val=$&threshold fall=1 td=$&start
+  meas tran s2 trig v(clk) val=$&threshold fall=1 td=$&start targ v(clkb) val=$&threshold rise=1 td=$&start
+  meas tran charge integ i(vline) from=$&start to=$&stop
+  let end_rise = edge_rise + r
+  let end_fall = edge_fall + f
+  if r <= 0 | f <= 0 | end_rise >= stop | end_fall >= stop | s1 = -1 | s2 = -1 | charge >= 0
     let failed = failed + 1
-    echo "code $&k: measurement failed"
+    echo "code $&k: edge missing from its window"
   end
-  let rise[k] = $rise_value
-  let fall[k] = $fall_value
-  let skew[k] = abs($skew_value)
-  if abs($skew_other) > skew[k]
-    let skew[k] = abs($skew_other)
+  let rise[k] = r
+  let fall[k] = f
+  let skew[k] = abs(s1)
+  if abs(s2) > skew[k]
+    let skew[k] = abs(s2)
   end
-  * one rising and one falling edge through the line carry two bits
-  let energy[k] = -$charge_value*supply_voltage/2
-  if rise[k] > longest
-    let longest = rise[k]
-  end
-  if fall[k] > longest
-    let longest = fall[k]
-  end
-  let stop = 1.8e-9 + longest
+  * one rising and one falling edge carry two bits
+  let energy[k] = -charge*supply_voltage/2
+  let rise_ps = 1e12*r
+  let fall_ps = 1e12*f
+  echo "code $&k: rise $&rise_ps ps, fall $&fall_ps ps"
   let k = k + 1
 end
 

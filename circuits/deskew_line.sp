@@ -1,7 +1,7 @@
 * deskew line
 
 * input stage, also the spine load of each other lane
-* 0.84/2.52 for equal rise and fall, as in every chain inverter, so the cells hold the duty cycle
+* 0.84/2.52 for equal rise and fall, so the line holds the duty cycle
 .subckt deskew_line_input in head vdd vss
 xinput_up head in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xinput_down head in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -139,60 +139,17 @@ xoff15_up3 off15 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xoff15_up4 off15 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends deskew_line_decoder
 
-* two inverters with eight units of load on each node
-.subckt deskew_line_cell in out off vdd vss
-
-* chain
-xfirst_up middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xfirst_down middle in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsecond_up out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xsecond_down out middle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* select lines
-* Each node has its own pair, driven by 2.52/5.04 inverters. A pair shared by both nodes
-* carried the first edge into the second through the gate capacitance, and weaker drivers
-* let the lines remember the last edge. Both stretched the high time at ss.
-xmiddle_select_up middle_select off vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xmiddle_select_down middle_select off vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xmiddle_select_n_up middle_select_n middle_select vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xmiddle_select_n_down middle_select_n middle_select vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xouter_select_up outer_select off vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xouter_select_down outer_select off vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xouter_select_n_up outer_select_n outer_select vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xouter_select_n_down outer_select_n outer_select vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-
-* loads
-* A unit is one 0.42/0.25 pass gate, whose channel and plate junctions are the load.
-* Fingers keep their own diffusions, so a group is exactly eight units.
-xmiddle_pass_n middle middle_select middle_plate vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-xmiddle_pass_p middle middle_select_n middle_plate vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-xouter_pass_n out outer_select outer_plate vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-xouter_pass_p out outer_select_n outer_plate vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-
-* wire estimates, metal1 at about 0.12 fF/um
-* chain nodes, 8 um along each load group and on to the next inverter
-cmiddle middle vss 1f
-cout out vss 1f
-* select lines, 5 um across the group
-cmiddle_select middle_select vss 0.6f
-cmiddle_select_n middle_select_n vss 0.6f
-couter_select outer_select vss 0.6f
-couter_select_n outer_select_n vss 0.6f
-* plates, 5 um of local interconnect joining the fingers
-cmiddle_plate middle_plate vss 0.5f
-couter_plate outer_plate vss 0.5f
-.ends deskew_line_cell
-
 * two inverters with the binary units
 .subckt deskew_line_fine in out code0 code1 code2 vdd vss
 
-* chain
-xfirst_up middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xfirst_down middle in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsecond_up out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xsecond_down out middle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* chain, 1.26/3.78 so that the two loaded nodes add little to the code-0 delay
+xfirst_up middle in vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 nf=1 ad=1.096 as=1.096 pd=8.14 ps=8.14
+xfirst_down middle in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xsecond_up out middle vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 nf=1 ad=1.096 as=1.096 pd=8.14 ps=8.14
+xsecond_down out middle vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * 1 unit on code0
+* A unit is a 0.63/0.36 pass gate, sized so that eight units match one turnaround cell at tt, ss and ff.
 xmiddle0_select_n_up middle0_select_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xmiddle0_select_n_down middle0_select_n code0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xmiddle0_select_up middle0_select middle0_select_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
@@ -201,10 +158,10 @@ xouter0_select_n_up outer0_select_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04
 xouter0_select_n_down outer0_select_n code0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xouter0_select_up outer0_select outer0_select_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xouter0_select_down outer0_select outer0_select_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xmiddle0_pass_n middle middle0_select middle0_plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmiddle0_pass_p middle middle0_select_n middle0_plate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xouter0_pass_n out outer0_select outer0_plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xouter0_pass_p out outer0_select_n outer0_plate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiddle0_pass_n middle middle0_select middle0_plate vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.36 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmiddle0_pass_p middle middle0_select_n middle0_plate vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.36 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xouter0_pass_n out outer0_select outer0_plate vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.36 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xouter0_pass_p out outer0_select_n outer0_plate vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.36 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * 2 units on code1
 xmiddle1_select_n_up middle1_select_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
@@ -215,10 +172,10 @@ xouter1_select_n_up outer1_select_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04
 xouter1_select_n_down outer1_select_n code1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xouter1_select_up outer1_select outer1_select_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xouter1_select_down outer1_select outer1_select_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xmiddle1_pass_n middle middle1_select middle1_plate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-xmiddle1_pass_p middle middle1_select_n middle1_plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-xouter1_pass_n out outer1_select outer1_plate vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-xouter1_pass_p out outer1_select_n outer1_plate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xmiddle1_pass_n middle middle1_select middle1_plate vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.36 nf=2 ad=0.3654 as=0.3654 pd=3.68 ps=3.68
+xmiddle1_pass_p middle middle1_select_n middle1_plate vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.36 nf=2 ad=0.3654 as=0.3654 pd=3.68 ps=3.68
+xouter1_pass_n out outer1_select outer1_plate vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.36 nf=2 ad=0.3654 as=0.3654 pd=3.68 ps=3.68
+xouter1_pass_p out outer1_select_n outer1_plate vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.36 nf=2 ad=0.3654 as=0.3654 pd=3.68 ps=3.68
 
 * 4 units on code2
 xmiddle2_select_n_up middle2_select_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
@@ -229,10 +186,10 @@ xouter2_select_n_up outer2_select_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04
 xouter2_select_n_down outer2_select_n code2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xouter2_select_up outer2_select outer2_select_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xouter2_select_down outer2_select outer2_select_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xmiddle2_pass_n middle middle2_select middle2_plate vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
-xmiddle2_pass_p middle middle2_select_n middle2_plate vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
-xouter2_pass_n out outer2_select outer2_plate vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
-xouter2_pass_p out outer2_select_n outer2_plate vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+xmiddle2_pass_n middle middle2_select middle2_plate vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.36 nf=4 ad=0.7308 as=0.7308 pd=7.36 ps=7.36
+xmiddle2_pass_p middle middle2_select_n middle2_plate vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.36 nf=4 ad=0.7308 as=0.7308 pd=7.36 ps=7.36
+xouter2_pass_n out outer2_select outer2_plate vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.36 nf=4 ad=0.7308 as=0.7308 pd=7.36 ps=7.36
+xouter2_pass_p out outer2_select_n outer2_plate vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.36 nf=4 ad=0.7308 as=0.7308 pd=7.36 ps=7.36
 
 * wire estimates, metal1 at about 0.12 fF/um
 * chain nodes, 8 um past the three load groups
@@ -253,6 +210,73 @@ couter2_select outer2_select vss 0.4f
 couter2_select_n outer2_select_n vss 0.4f
 .ends deskew_line_fine
 
+* turnaround cell
+* Every gate is a NAND2 of 1.26/2.52. With the turn gate equal to the others, a cell adds the same
+* delay on both edges and at both polarities of its input, so the coarse steps do not alternate.
+.subckt deskew_line_cell forward next back_in back_out pass turn vdd vss
+
+* forward gate, passes the edge on while pass is high
+xforward_up_a next forward vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xforward_up_b next pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xforward_down_a next forward forward_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xforward_down_b forward_stack pass vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* turn gate, sends the edge back while turn is high
+xturn_up_a turned forward vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xturn_up_b turned turn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xturn_down_a turned forward turn_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xturn_down_b turn_stack turn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* back gate, back_in on the device next to the output because the edge passes it once a cell
+xback_up_a back_out back_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xback_up_b back_out turned vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xback_down_a back_out back_in back_stack vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xback_down_b back_stack turned vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* wire estimates, metal1 at about 0.12 fF/um
+* forward and back wires, 6 um to the next cell, and 2.5 um from the turn gate
+cnext next vss 0.7f
+cback_out back_out vss 0.7f
+cturned turned vss 0.3f
+.ends deskew_line_cell
+
+* cell select
+* Pass and turn are both high for a few gate delays whenever the code moves, pass rising before turn
+* falls and turn rising before pass falls. A move of one cell then leaves the back gate of the
+* turning cell held until the new path has settled, so no runt pulse reaches clk while the line is
+* steady high or low. Two minimum inverters set the overlap.
+.subckt deskew_line_select off pass turn vdd vss
+xon_up on off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xon_down on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cross-coupled gates, minimum sizes because the code is static
+xpass_up_a pass off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_up_b pass turn_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_down_a pass off pass_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_down_b pass_stack turn_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xturn_up_a turn on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xturn_up_b turn pass_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xturn_down_a turn on turn_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xturn_down_b turn_stack pass_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* overlap delays
+xpass_delay_up pass_delay pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_delay_down pass_delay pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_late_up pass_late pass_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_late_down pass_late pass_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xturn_delay_up turn_delay turn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xturn_delay_down turn_delay turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xturn_late_up turn_late turn_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xturn_late_down turn_late turn_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates, 3 um of metal1 to the cell
+cpass pass vss 0.4f
+cturn turn vss 0.4f
+.ends deskew_line_select
+
+* The edge runs forward through as many cells as the upper bits count and then turns back, so
+* code 0 passes the fine loads, one turn and the buffers, and no idle cell. A chain with a switched
+* load on every stage kept all its stages in the path at every code.
 .subckt deskew_line in code0 code1 code2 code3 code4 code5 code6 clk clkb vdd vss
 
 * input stage
@@ -261,36 +285,53 @@ xinput in head vdd vss deskew_line_input
 * upper bits
 xdecoder code3 code4 code5 code6 off1 off2 off3 off4 off5 off6 off7 off8 off9 off10 off11 off12 off13 off14 off15 vdd vss deskew_line_decoder
 
-* loaded chain, groups filled from the input end
-xfine head tap1 code0 code1 code2 vdd vss deskew_line_fine
-xcell1 tap1 tap2 off1 vdd vss deskew_line_cell
-xcell2 tap2 tap3 off2 vdd vss deskew_line_cell
-xcell3 tap3 tap4 off3 vdd vss deskew_line_cell
-xcell4 tap4 tap5 off4 vdd vss deskew_line_cell
-xcell5 tap5 tap6 off5 vdd vss deskew_line_cell
-xcell6 tap6 tap7 off6 vdd vss deskew_line_cell
-xcell7 tap7 tap8 off7 vdd vss deskew_line_cell
-xcell8 tap8 tap9 off8 vdd vss deskew_line_cell
-xcell9 tap9 tap10 off9 vdd vss deskew_line_cell
-xcell10 tap10 tap11 off10 vdd vss deskew_line_cell
-xcell11 tap11 tap12 off11 vdd vss deskew_line_cell
-xcell12 tap12 tap13 off12 vdd vss deskew_line_cell
-xcell13 tap13 tap14 off13 vdd vss deskew_line_cell
-xcell14 tap14 tap15 off14 vdd vss deskew_line_cell
-xcell15 tap15 tap16 off15 vdd vss deskew_line_cell
+* fine loads ahead of the cells
+xfine head forward0 code0 code1 code2 vdd vss deskew_line_fine
 
-* cell never selected, so that the last cell sees the same next stage as the others
-xdummy tap16 tail vdd vdd vss deskew_line_cell
+* cell selects, cell k passes the edge on while the upper bits are above k
+xselect0 off1 pass0 turn0 vdd vss deskew_line_select
+xselect1 off2 pass1 turn1 vdd vss deskew_line_select
+xselect2 off3 pass2 turn2 vdd vss deskew_line_select
+xselect3 off4 pass3 turn3 vdd vss deskew_line_select
+xselect4 off5 pass4 turn4 vdd vss deskew_line_select
+xselect5 off6 pass5 turn5 vdd vss deskew_line_select
+xselect6 off7 pass6 turn6 vdd vss deskew_line_select
+xselect7 off8 pass7 turn7 vdd vss deskew_line_select
+xselect8 off9 pass8 turn8 vdd vss deskew_line_select
+xselect9 off10 pass9 turn9 vdd vss deskew_line_select
+xselect10 off11 pass10 turn10 vdd vss deskew_line_select
+xselect11 off12 pass11 turn11 vdd vss deskew_line_select
+xselect12 off13 pass12 turn12 vdd vss deskew_line_select
+xselect13 off14 pass13 turn13 vdd vss deskew_line_select
+xselect14 off15 pass14 turn14 vdd vss deskew_line_select
 
-* predriver, a threefold step toward the splitter
-xlaunch_up launch tail vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=1 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
-xlaunch_down launch tail vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* cells filled from the input end, the last one always turns
+xcell0 forward0 forward1 back1 back0 pass0 turn0 vdd vss deskew_line_cell
+xcell1 forward1 forward2 back2 back1 pass1 turn1 vdd vss deskew_line_cell
+xcell2 forward2 forward3 back3 back2 pass2 turn2 vdd vss deskew_line_cell
+xcell3 forward3 forward4 back4 back3 pass3 turn3 vdd vss deskew_line_cell
+xcell4 forward4 forward5 back5 back4 pass4 turn4 vdd vss deskew_line_cell
+xcell5 forward5 forward6 back6 back5 pass5 turn5 vdd vss deskew_line_cell
+xcell6 forward6 forward7 back7 back6 pass6 turn6 vdd vss deskew_line_cell
+xcell7 forward7 forward8 back8 back7 pass7 turn7 vdd vss deskew_line_cell
+xcell8 forward8 forward9 back9 back8 pass8 turn8 vdd vss deskew_line_cell
+xcell9 forward9 forward10 back10 back9 pass9 turn9 vdd vss deskew_line_cell
+xcell10 forward10 forward11 back11 back10 pass10 turn10 vdd vss deskew_line_cell
+xcell11 forward11 forward12 back12 back11 pass11 turn11 vdd vss deskew_line_cell
+xcell12 forward12 forward13 back13 back12 pass12 turn12 vdd vss deskew_line_cell
+xcell13 forward13 forward14 back14 back13 pass13 turn13 vdd vss deskew_line_cell
+xcell14 forward14 forward15 back15 back14 pass14 turn14 vdd vss deskew_line_cell
+xcell15 forward15 forward16 vdd back15 vss vdd vdd vss deskew_line_cell
+
+* predriver, a twofold step from the back gate toward the splitter
+xlaunch_up launch back0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=1 ad=2.192 as=2.192 pd=15.7 ps=15.7
+xlaunch_down launch back0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * phase splitter
-* pfet of 4.2 um holds the high time of clk within 3.5 ps at tt over all codes
+* pfet of 4.2 um for equal rise and fall, rise and fall delays of clk within 7 ps at tt over all codes
 xearly_up early launch vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xearly_down early launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* pass gate sized to match the early inverter delay, clk and clkb cross within 3 ps at tt
+* pass gate sized to match the early inverter delay, clk and clkb cross within 7 ps at tt
 xpass_n launch vdd early_b vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xpass_p launch vss early_b vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * weak keepers pull early and early_b into step
@@ -317,22 +358,24 @@ ccode3 code3 vss 2.4f
 ccode4 code4 vss 2.4f
 ccode5 code5 vss 2.4f
 ccode6 code6 vss 2.4f
-* group selects, metal2 from the decoder at the input end to cells placed every 12 um
-coff1 off1 vss 1.4f
-coff2 off2 vss 2.9f
-coff3 off3 vss 4.3f
-coff4 off4 vss 5.8f
-coff5 off5 vss 7.2f
-coff6 off6 vss 8.6f
-coff7 off7 vss 10f
-coff8 off8 vss 11.5f
-coff9 off9 vss 13f
-coff10 off10 vss 14.4f
-coff11 off11 vss 15.8f
-coff12 off12 vss 17.3f
-coff13 off13 vss 18.7f
-coff14 off14 vss 20.2f
-coff15 off15 vss 21.6f
+* cell selects, metal2 from the decoder at the input end to cells placed every 8 um
+coff1 off1 vss 0.96f
+coff2 off2 vss 1.9f
+coff3 off3 vss 2.9f
+coff4 off4 vss 3.8f
+coff5 off5 vss 4.8f
+coff6 off6 vss 5.8f
+coff7 off7 vss 6.7f
+coff8 off8 vss 7.7f
+coff9 off9 vss 8.6f
+coff10 off10 vss 9.6f
+coff11 off11 vss 11f
+coff12 off12 vss 12f
+coff13 off13 vss 12f
+coff14 off14 vss 13f
+coff15 off15 vss 14f
+* unused forward output of the last cell, 6 um of metal1
+cforward16 forward16 vss 0.7f
 * buffer nets, 6 um of metal1 each, and 10 um from the splitter to the output drivers
 claunch launch vss 0.7f
 cearly early vss 1.2f
