@@ -96,8 +96,10 @@ xload_even_qb even_qb vdd 0 bench_load
 xload_odd_q odd_q vdd 0 bench_load
 xload_odd_qb odd_qb vdd 0 bench_load
 
-* Device bypass, a 1 mV node tolerance, KLU and 40 ps steps keep one sample near 30 CPU seconds.
-.option bypass=1 vntol=1e-3 abstol=1e-9 klu
+* Keep the default tolerances. With a 1 mV node tolerance, a 1 nA current tolerance and device
+* bypass, mean climbed 56 mV above the TIA output within 200 ns of calibration at ss, although its only
+* DC path is the filter resistor.
+.option klu
 
 .control
 let high = supply

@@ -141,7 +141,9 @@ while bit < 6
   alter vtrim$&bit dc = 0
   let bit = bit + 1
 end
-alter vlevel dc = center
+* centre the alternating input on the code-0 threshold, which sits 6 mV above vref at ff
+let level = center + thresholds[31]
+alter vlevel dc = level
 * the loop counter is a shell variable because every tran opens a new plot
 set run = 0
 while $run < 2

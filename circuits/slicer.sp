@@ -5,7 +5,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd
 .ends slicer_inverter
 
 * output latch gate
-* decide drives the lower nmos, so that its load is the same whichever state the latch holds
+* decide drives the lower nmos, where the held state changes its load least
 .subckt slicer_latch_gate hold decide y vdd vss
 * wide pmos for a fast rising output
 xph y hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -16,10 +16,12 @@ xnd middle decide vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=
 .ends slicer_latch_gate
 
 * transmission gate
-* about 800 ohm at mid-rail, so the pair gate recovers from kickback well inside a half period
+* The pair's gate dips with the tail through this switch, and the data and calibration paths use
+* different switches, so their mismatch stays in the data path after trim. 4 um (about 200 ohm at
+* mid-rail) cut the difference between the paths from 13 to 4 mV in the worst sample at ss.
 .subckt slicer_switch a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp a off b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp a off b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends slicer_switch
 
 * tap select, y follows a while select is high and b while it is low
@@ -32,9 +34,12 @@ xb b select_bar y vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.2
 .subckt slicer in mean vref clk cal_en trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
 * input select
+* Both switch controls come from local inverters, so that the kick coupled into the switch gates
+* meets the same drive in either mode.
 xcal_invert cal_en cal_bar vdd vss slicer_inverter
-xselect_in in gate_in cal_bar cal_en vdd vss slicer_switch
-xselect_mean mean gate_in cal_en cal_bar vdd vss slicer_switch
+xcal_buffer cal_bar cal_on vdd vss slicer_inverter
+xselect_in in gate_in cal_bar cal_on vdd vss slicer_switch
+xselect_mean mean gate_in cal_on cal_bar vdd vss slicer_switch
 * the reference side gets the same two switches, one held on and one held off, to match kickback
 xtie_high vss always_high vdd vss slicer_inverter
 xtie_low always_high always_low vdd vss slicer_inverter
@@ -65,10 +70,9 @@ xreset_sense_ref sense_ref clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 a
 * trim pair, a copy of the input pair with the same switches in front
 * Both trim gates sit on the middle of a resistor ladder at code 0, and at code k the reference
 * side's gate moves k ladder steps above or below it. The pair copies the input pair, so the
-* threshold moves by those k steps while the middle sits at vref. The ladder is a fixed share of
-* vdd and draws nothing from vref, which the offset loop and the other slicer share, but its
-* middle drifts below vref at ss, where the steps shrink to 0.8 to 3.3 mV. Trim gates held by a capacitor alone, without the switches, came out 1.6 times stronger
-* than the input pair, whose gates dip with the tail through their switches.
+* threshold moves by those k steps as long as the middle sits at the input pair's common mode.
+* Trim gates held by a capacitor alone, without the switches, came out 1.6 times stronger than
+* the input pair, whose gates dip with the tail through their switches.
 xtrim_in sense_in trim_in_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_ref sense_ref trim_ref_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim_in_switch centre trim_in_gate always_high always_low vdd vss slicer_switch
@@ -85,8 +89,21 @@ xtrim_ref_dummy selected trim_ref_gate always_low always_high vdd vss slicer_swi
 * default settle time, where 1 pF was still 18 mV off. It was not measured again on this ladder.
 xhold_selected selected vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* trim ladder, 31 steps of about 3.3 mV each way about a middle at 0.45 vdd
-* 750 ohm units between about 200 kohm to vdd and 160 kohm to ground, 4.4 uA from vdd.
+* ladder middle
+* vref moves from 0.76 V (sf) to 0.87 V (fs), and a middle fixed at 0.45 vdd left the trim pair
+* at another common mode than the input pair, with steps from 0.8 to 10 mV over the corners.
+* The middle is held by the slicer's own copy of the vref_gen inverter, so it follows vref
+* without loading it. The ladder alone already puts the middle near vref at tt, so the copy only
+* carries the corner-dependent imbalance, under 1 uA. The copy keeps vref_gen's 4 um fingers and
+* takes 210 uA at tt. Narrower fingers sit off vref by a different amount at each corner (2 um
+* fingers from 6 mV below to 18 mV above it), and 15 mV above vref at ss made the steps grow from
+* 3.6 to 4.2 mV toward code -31.
+xreplica_n middle middle vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_p middle middle vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* trim ladder, 31 steps each way about the middle
+* 750 ohm units between about 200 kohm to vdd and 160 kohm to ground, 4.4 uA. The step is a ratio
+* of like resistors times the voltage across each half, 2.9 to 3.5 mV over the corners.
 xladder_top vdd up31 vss sky130_fd_pr__res_high_po w=1.41 l=1177
 xladder_up31 up31 up30 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
 xladder_up30 up30 up29 vss sky130_fd_pr__res_high_po w=1.41 l=3.3
@@ -239,8 +256,15 @@ xdown_pick4_0 down_pick3_1 down_pick3_0 down_selected bit4 bit4_bar vss slicer_s
 xsign up_selected down_selected selected sign sign_bar vss slicer_select
 
 * set-reset latch
-xset qb decide_in q vdd vss slicer_latch_gate
-xreset q decide_ref qb vdd vss slicer_latch_gate
+* The latch's load on a decide node depended on the state it held and gave 1.8 mV of hysteresis
+* at tt, which split single trim codes by up to 2 mV. Two inverters a side in front of the
+* latch present the same load at every decision and left 0.1 mV.
+xbuffer_in decide_in set_bar_in vdd vss slicer_inverter
+xdrive_in set_bar_in set_in vdd vss slicer_inverter
+xbuffer_ref decide_ref set_bar_ref vdd vss slicer_inverter
+xdrive_ref set_bar_ref set_ref vdd vss slicer_inverter
+xset qb set_in q vdd vss slicer_latch_gate
+xreset q set_ref qb vdd vss slicer_latch_gate
 
 * wire estimates, metal1 at about 0.12 fF/um
 * input nets, 8 um from the select switches to each pair gate
@@ -249,9 +273,11 @@ cgate_ref gate_ref vss 1f
 * sense nodes, 12 um across the input and trim pairs
 csense_in sense_in vss 1.4f
 csense_ref sense_ref vss 1.4f
-* decide nodes, 8 um to the latch
+* decide nodes, 8 um to the latch buffers, and 8 um on from the buffers to the latch
 cdecide_in decide_in vss 1f
 cdecide_ref decide_ref vss 1f
+cset_in set_in vss 1f
+cset_ref set_ref vss 1f
 * tail, 12 um under the input and trim pairs
 ctail tail vss 1.4f
 * trim gates, 8 um from their switches to the trim pair, as the input nets
@@ -262,4 +288,6 @@ cup_selected up_selected vss 2.4f
 cdown_selected down_selected vss 2.4f
 cselected selected vss 2.4f
 ccentre centre vss 2.4f
+* ladder middle, 10 um from the replica
+cmiddle middle vss 1.2f
 .ends slicer
