@@ -190,11 +190,64 @@ At ss and -40 C the lane stopped after the model's noise runs with "the offset l
 
 The slicer's trim step follows the distance between the ladder's middle, a fixed share of vdd, and vref. Where vref sits low (sf, 0.755 V) the trim pair has more overdrive than the input pair, so the steps near code -31 reach 5 to 10 mV and ten thresholds between codes -31 and -21 leave the bench's search window (each later code is searched from 2 mV below to 10 mV above its neighbour). Where the trim pair is weaker the steps shrink below 1 mV. At ss and -40 C every code up to +5 left the window, and the steps above it ran from -1.4 to 9.2 mV. At ff, -40 C and high passives the thresholds ran, but the slicer did not follow the 5 mV alternating input of the delay test at code 0, whose threshold was 3.2 mV. The lane trains the trims, so at sf and the ff crossings these are misses of the slicer bench, and the lane made no error there.
 
+Deskew line
+-----------
+
+The deskew figures come from ``python -m sicfwd.corners --benches deskew --jobs 2`` on the turnaround line of commit 257f79a, once. The kit's runner stops at the per-code measure that the sweep expects to fail at its end (signoff lists it in the bench's ``may_fail``), so each figure was read from the run's own log, where the bench had printed all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row at its corners)
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - Range (at least 520 ps)
+     - 1492
+     - 1487
+     - 1834
+     - 1466
+     - 2006
+     - 1114
+   * - Largest step (at most 32 ps)
+     - 17.2
+     - 14.5
+     - 22.3
+     - 17.2
+     - 20.5
+     - 12.7
+   * - Smallest step (ps)
+     - 0.43
+     - 5.2
+     - 2.2
+     - 7.8
+     - 7.3
+     - -0.05
+   * - Delay at code 0 (ps)
+     - 360
+     - 369
+     - 443
+     - 357
+     - 482
+     - 276
+   * - Energy (pJ/bit)
+     - 1.19
+     - 1.21
+     - 1.05
+     - 1.17
+     - 1.12
+     - 1.29
+
+The line meets both of its rows at every corner. At ff with high passives, as at ff, one step (code 15 to 16) is flat within 0.05 ps, so the line is not strictly monotonic there.
+
 What failed
 -----------
 
-The receiver front end does not hold its operating point over the crossings. At ss and -40 C the offset loop cannot pull the TIA's output up to vref (0.599 V against 0.733 V), so the input sits at 0.486 V, the first inverter's lvt NMOS is nearly off, the loop gain falls and the input impedance rises to 195 ohm. The offset-loop bench then finds no closed-loop corner at all, and the clock squarer's duty error grows to 25 ps. Slow transistors with low passives give too little loop gain for the feedback resistor, so the impedance rises to 126 ohm and the fast corner falls to 24 MHz. Fast transistors with high passives give 33 ohm, below the 35 ohm limit. Fast and hot at low supply leave the fast corner at 25 MHz in low gain.
+The receiver front end does not hold its operating point over the crossings. At ss and -40 C the TIA stops inverting at DC: the inverters have about 0.13 V of overdrive at the trip point, the second inverter's transconductance times its 140 ohm local resistor falls to about 0.8, and the feed-forward through that resistor wins. The offset loop's feedback then turns positive and its integrator runs to the rail, with the TIA output at 0.599 V against vref 0.733 V and the input at 0.486 V. The input impedance rises to 195 ohm, the offset-loop bench finds no closed-loop corner, the clock squarer's duty error grows to 25 ps, and the lane stops. The same product of transconductance and poly resistance sets the other misses: 126 ohm and a 24 MHz fast corner at ss with low passives, 33 ohm at ff with high passives. At ff, 105 C and 1.71 V the fast corner is 25 MHz in low gain, and the off output switch of the offset loop leaks about 7.5 nA against its 12 nA tracking pair, so the loop balances about 55 mV below vref.
 
-These cases are not mended in this revision and stand in ``signoff/pending`` (``crossed_corners``). The likely fixes are a feedback resistor that tracks the transistors (for example a metal or diffusion resistor in series with the poly one), an offset loop with more output range at low temperature, and a fast-mode tail that does not depend on the passives.
+A candidate front end with lvt PMOS inverters and a transmission gate in the local feedback held its operating point at all nine corners in the block benches, but it raised the short route's overshoot, lowered the low-gain fast corner at tt and ss, and needs the clock squarer to follow it, so it did not go in. Its figures are in Design failures, under Receiver front end. These cases stand in ``signoff/pending`` (``crossed_corners``).
 
-The skewed corners (sf and fs) pass every figure that was run, and the deserializer behind real slicers makes no error at any of the six corners.
+The slicer of commit 58af655 missed its trim step window at every skewed and crossed corner that ran, and its bench failed at sf, ss and -40 C, and ff with high passives (see above). The slicer that followed, whose ladder middle sits on its own copy of the reference inverter, keeps every step inside 2.5 to 4 mV at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but at ss and -40 C its steps run from -1.04 to 5.21 mV and its output did not follow the delay test's input (``python -m sicfwd.kit benches/slicer.sp``). It was not run at the other crossed corners, and the lane has not run on it at any of the six. The skewed corners (sf and fs) pass every other figure that was run, with the sampling point 1.38 steps from the transistor eye's centre at sf, and the deserializer behind real slicers makes no error at any of the six corners.

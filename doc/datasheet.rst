@@ -69,7 +69,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - Replica of the TIA's first inverter with a 1.8 pF kit capacitor.
    * - slicer
      - in mean vref clk cal_en trim0..trim5 q qb
-     - StrongARM latch and SR latch. Evaluates while clk is high. cal_en high compares ``mean`` instead of ``in``. Sign-magnitude trim: the threshold moves up by trim[4:0] steps while trim5 is high and down by trim[4:0] steps while it is low. A step is one step of a resistor ladder about vref, about 3.3 mV.
+     - StrongARM latch and SR latch. Evaluates while clk is high. cal_en high compares ``mean`` instead of ``in``. Sign-magnitude trim: the threshold moves up by trim[4:0] steps while trim5 is high and down by trim[4:0] steps while it is low. A step is one step of a resistor ladder whose middle a copy of the reference inverter holds at vref, about 3.2 mV.
    * - deserializer
      - even odd clk clkb q0..q7 word_clk
      - Retimes each slicer on the opposite phase, then two 1:4 trees. q0 is the earliest bit. Read q0..q7 at the falling edge of word_clk.
@@ -78,7 +78,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - Squarer after the clock TIA, once a module, driving the spine.
    * - deskew_line
      - in code0..code6 clk clkb
-     - Inverter chain with switched capacitor loads. code0..code2 binary, code3..code6 decoded to 15 groups of 8 unit loads.
+     - Binary fine loads (code0..code2, one to four units) ahead of 16 turnaround cells of NAND2 gates. The edge runs forward through as many cells as code3..code6 count, turns back in the next one and returns, so a code of 0 passes no idle cell. Eight fine units match one cell.
 
 The slicer carries a ``mean`` port beyond the plan's list, because cal_en must connect the slicer to the offset loop's filtered node.
 
@@ -129,14 +129,19 @@ Block figures
      - 311
      - tx
    * - Deskew range (ps)
-     - 1495
-     - 2066
-     - 1090
+     - 1480
+     - 2006
+     - 1114
      - deskew
    * - Largest deskew step (ps)
-     - 15.3
-     - 21.2
-     - 11.3
+     - 14.5
+     - 20.4
+     - 12.7
+     - deskew
+   * - Deskew delay at code 0, input to clk (ps)
+     - 363
+     - 482
+     - 276
      - deskew
    * - Deserializer errors with 5 mV and 350 mV slicer inputs (of 104 bits)
      - 0 / 0
@@ -154,22 +159,31 @@ Block figures
      - 0.9
      - clock_rx
    * - Slicer trim step, smallest to largest over all 62 steps (mV)
-     - 1.4 to 5.2
-     - 0.8 to 3.3
-     - not run
+     - 2.96 to 3.37
+     - 2.94 to 3.29
+     - 3.19 to 3.70
      - slicer
    * - Slicer clock to q at 5 mV, rise / fall (ps)
-     - 231 / 292
-     - 327 / 435
-     - not run
+     - 273 / 323
+     - 356 / 458
+     - 182 / 233
+     - slicer
+   * - Slicer input capacitance, precharge / evaluate (fF)
+     - 23.0 / 25.7
+     - 24.5 / 26.8
+     - 21.2 / 24.1
      - slicer
    * - Residual slicer offset after trim, worse slicer, worst of 16 mismatch samples (mV)
-     - 7.4
-     - 12.4
-     - 11.4
+     - 6.4
+     - 4.7
+     - 4.6
      - offset
 
-The impedance and offset-loop benches drive the TIA from the far driver's midpoint through the driver's 350 ohm and the route's DC resistance, 437 ohm for the long route in high gain and 356 ohm for the short route in low gain. The trim step misses its 2.5 to 4 mV window at tt and ss and is an open item.
+The deskew figures come from ``signoff sim signoff/sicfwd.toml deskew`` at each corner on the turnaround line, before the whole CI run. The bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 4 to 5.5 CPU minutes a corner.
+
+The slicer figures come from ``python -m sicfwd.kit benches/slicer.sp`` and the offset figures from ``signoff sim signoff/sicfwd.toml offset --samples 16`` at each corner, on the slicer whose ladder middle is held by its own copy of the reference inverter, before the whole CI run. The trim step is inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV). At ss and -40 C it is not (see Skewed and crossed corners).
+
+The impedance and offset-loop benches drive the TIA from the far driver's midpoint through the driver's 350 ohm and the route's DC resistance, 437 ohm for the long route in high gain and 356 ohm for the short route in low gain.
 
 The offset and deskew figures come from the clean-clone run of ``make test`` (``signoff run signoff/sicfwd.toml``), with the sixteen mismatch samples that sign-off runs at each corner. At ss one sample of sixteen (sample 8) leaves 12.4 mV, over the specification's 12 mV. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
 

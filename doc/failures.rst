@@ -69,6 +69,11 @@ Switch in series with the low-gain capacitor
 Offset left by fast mode
    In fast mode the filter switch tied the mean node to the TIA output, so the fast pair saw the 1 GHz preamble at full swing and, saturated, balanced the time spent above and below vref instead of the mean. In ``benches/dcoc_handover.sp`` the loop left 45 mV on the preamble and 36 mV on the first PRBS7 period at ss, the mean node held 43 mV of preamble when the switch opened, and the output's mean then moved 2.5 mV in 2 us at ss and 3.7 mV at tt. In a front-end run at ss a 40 mV offset let crosstalk cross the threshold in mid-bit and cut the eye from 0.87 to 0.56 UI at the worst aggressor phase. A 5 kohm resistor in the fast path brought the fast corner at ss down to 28 MHz (21 MHz in low gain), below its 30 MHz row. 1 kohm with 1.6 times the tail current left 13 mV at tt, and 1 kohm with twice the tail 17 mV. 2 kohm, a pole near 150 MHz with the filter and pair gates, and twice the tail leave 5 mV at tt and 14 mV at ss on the first period, move the mean by 0.5 and 1.0 mV in 2 us, and keep the fast corners at 57 and 38 MHz at ss.
 
+TIA that stops inverting at ss and -40 C (open)
+   At ss, -40 C and 1.71 V the lvt NMOS and standard PMOS thresholds leave about 0.13 V of overdrive at the trip point, and a replica-sized inverter carries 29 uA against 211 uA at tt. The second inverter's transconductance times its 140 ohm local resistor then falls to about 0.8, so the feed-forward through the resistor outweighs the inverter, the TIA stops inverting at DC, the offset loop's feedback turns positive and its integrator runs to the rail (output 0.599 V against vref 0.733 V, injector sinking 1.51 mA). The same product sets the input impedance at the other crossings, from 126 ohm at ss with low passives to 33 ohm at ff with high passives, because the poly resistor does not follow the transistors.
+
+   A candidate front end was built and run at nine corners with ``sicfwd.kit`` and at tt, ss and ff with ``signoff sim`` (zin, dcoc, dcoc_handover): inverter units of 4 um lvt NMOS and 6/0.35 um lvt PMOS (4, 8 and 13 units), the replica on the same unit, about 110 ohm of poly in series with an always-on transmission gate as local feedback in both gains, 90 fF and 1.4 pF of Miller capacitance and a 103 ohm shorted segment. The loop then held at ss and -40 C (output 1 mV from vref, 53/63 ohm, corners 9.1/6.4 kHz and 64/40 MHz), every input impedance but one (90.4 ohm in low gain at ss with low passives) met 35 to 90 ohm at all nine corners, and the ss pulse improved (first post-cursor 3.8 % against 6.1 %). It did not go in, because it also raised the short route's low-gain overshoot to 7.2 % at tt and 17.4 % at ss, lowered the low-gain fast corner to 40 MHz at tt and 32.5 MHz at ss, cut the long-route pulse cursor at tt from 590 to 435 mV, and moved vref off the clock squarer's trip point, which gave a 27 ps duty error at ss in ``benches/clock_path.sp`` until clock_rx follows. Neither the lane, the model nor the TIA's noise ran on it. Lvt PMOS swapped unit for unit, a longer poly local resistor, a gate alone, and a stronger second inverter on standard PMOS each failed on the way (latched outputs, 23 to 278 ohm, or a DC jump at sf). At ff, 105 C and 1.71 V the off PMOS output switch of the offset loop leaks 7.5 nA against the 12 nA tracking pair, so the loop balances 55 mV below vref, and the two switch sizes tried for it cut the fast corner below 30 MHz at tt or with low passives.
+
 Transmitter
 -----------
 
@@ -235,10 +240,18 @@ Selected tap too slow
 Ladder hung from vref
    With the ladder's middle on vref, each slicer drew up to 0.7 uA from vref where vref sat at mid-supply. The deserializer testbench feeds vref through 1 kohm, and with 5 mV inputs at ss it then saw 1, and with a further change 5, errors in 104 bits. The ladder is now a share of vdd whose middle sits within 1 mV of vref at tt and connects to nothing outside the slicer, and the same bench shows no errors at ss. At ss the middle then sits below vref and the trim pair works at a lower common mode than the input pair, so the steps shrink to 0.8 to 3.3 mV there (open, with the trim step below).
 
-Residual offset between the calibration and data paths (open)
+Residual offset between the calibration and data paths
    In the offset bench the search ends within a step or two of the calibration-path threshold, and the nominal residual is under 0.3 mV, but in the first mismatch sample the even slicer's threshold on the data path sits 7.3, 8.8 and 11.4 mV above the eye centre at tt, ss and ff. Both slicers load the offset loop's filtered node during calibration, so a likely cause is the other slicer's kick left on that slow node, which the data path never sees. Only 2 of the 16 samples a corner were run.
 
    The first whole run of the row (16 samples a corner) gave 7.4, 12.4 and 11.4 mV at tt, ss and ff, with one sample at ss over the 12 mV limit. A second attempt gave each slicer its own path from the filtered node, 20 kohm and a 200 fF hold, so that the other slicer's kick could not reach its calibration input. At ss the worst of 16 samples grew to 17.4 mV, with 6 samples over the limit (``signoff sim signoff/sicfwd.toml offset --corner ss --samples 16``), so the other slicer's kick is not the cause, and the change was taken out. The slicer's own kick, held on the new 200 fF for about 4 ns, is the likely reason it got worse.
+
+   A third attempt found the causes on ss sample 8 by driving both paths from ideal 1 ohm sources at the same code: the even slicer's threshold was 3.96 mV on the calibration path and 16.96 mV on the data path. The input pair's gate dips with the tail through whichever select switch is on, and calibration uses a different switch from the data path, so that switch's mismatch stayed in the data path after trim. 4 um switches, both driven from local inverters, cut the gap to 4.0 mV. The offset bench's loose tolerances (1 mV node tolerance, 1 nA current tolerance, device bypass) also let ``mean`` climb 56 mV above the TIA output within 200 ns of calibration, although its only DC path is the filter resistor, so the bench now runs at the default tolerances, about 1.5 times slower. The worst of 16 samples is now 6.4, 4.7 and 4.6 mV at tt, ss and ff (``signoff sim signoff/sicfwd.toml offset --samples 16``).
+
+Trim ladder middle fixed to vdd
+   The ladder's middle sat at 0.45 of vdd while vref moves from 0.76 V (sf) to 0.87 V (fs), so the trim pair worked at another common mode than the input pair, and the steps ran from 0.8 mV at ss to about 10 mV at sf. The middle is now held by the slicer's own full-size copy of the reference inverter. The ladder alone puts the middle near vref at tt, so the copy supplies under 1 uA and vref carries no load. A copy with 2 um fingers sat 6 mV below to 18 mV above vref over the corners, and at ss its steps grew to 4.2 mV toward code -31. Every step is now inside 2.5 to 4 mV at tt, ss, ff, sf and fs. The copy draws about 210 uA a slicer.
+
+Latch hysteresis splitting trim codes
+   The SR latch's load on each decide node depended on the state it held, which gave 1.8 mV of hysteresis at tt (thresholds of 1.35 and 3.18 mV after 20 ns at +30 and -30 mV) and split single trim codes by about 2 mV. Two inverters on each side in front of the latch leave 0.09 mV. They add 30 to 40 ps of clock to q, and the input switches raise the slicer's input capacitance from about 11 to 26 fF.
 
 Deskew line
 -----------
@@ -256,4 +269,13 @@ Delays taken at the first edges
    To shorten each run, the sweep first took the delays at the first edges after the operating point. At ff the operating point often needed more than gmin stepping and left the splitter's keepers in either state, and the rising delay then stepped by -15 to +37 ps while the falling delay stepped by 6 to 11 ps. The delays are taken one period in, as before.
 
 Sweep over its run-time target (open)
-   The sweep takes about 13 minutes of one core at ss and at ff, against a target of 2 minutes a corner. Every time point evaluates all of the line's 430 devices, most of them static decoder and select drivers, and one code needs about 4 s at 10 ps. Device bypass with a 1 mV node tolerance cut a 4 ns run from 3.2 to 2.3 CPU seconds at a 20 ps step. Larger steps cost too much accuracy (see above).
+   One run a code took about 13 minutes of one core at ss and at ff, against a target of 2 minutes a corner. The sweep now runs all 128 codes in one transient, one 4.5 ns window a code, with the code changed while the line's input is low. With the default transient tolerance and a 1 mV node tolerance the steps came out from -12 to 38.7 ps at tt, so the sweep runs with ``trtol=1`` and a 50 ps largest step (without a largest step ngspice took the 5 ps print step and ran over 10 minutes). It takes about 4 to 5.5 CPU minutes a corner, still over the target. About half of the line's 590 devices are static decoder and select gates.
+
+Every stage in the path at every code
+   The chain with a switched load on every stage kept all 17 of its stages in the clock path at every code, so code 0 was 2.6 ns at ss. With a 1% supply step the clock path moves about 1.7 % of its delay, and the model's budget at ss charged 58 ps (0.116 UI) for it against 6 ps in the architecture's budget. Loads on fewer stages either left nodes that never swung (0.8 um pass gates on 0.84 um inverters, code 0 at 1.2 ns at tt) or did not settle within the 500 ps high phase (the high time moved 38 to 45 ps at code 127). The line now turns the edge back after the cells that the code counts, so code 0 passes the fine loads, one turn and the buffers (482 ps at ss).
+
+Uneven turnaround cells
+   Cells that alternated NOR and NAND gates stepped by 64 and 121 ps at tt, and rise and fall drifted about 20 ps a cell apart, because the NOR's stacked PMOS is much weaker. A tristate return path cost about 125 ps a cell, and a turn gate smaller than the others made steps of 104 and 62 ps. Every gate of a cell is now the same NAND2 of 1.26/2.52, and the cells step within about 1 ps of each other at ss.
+
+Operating point of the turnaround line
+   At ss and ff the operating point stopped in a half-level state, with about 170 mA through the line, and every delay measured from it was meaningless. The sweep starts from zero and lets the line settle for 2 ns. Select overlap inverters 0.8 um long had not settled 0.45 ns after a code change at tt, so code 16 measured like code 8, and they are of minimum length now.

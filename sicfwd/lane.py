@@ -40,7 +40,7 @@ WORD_SAMPLE = 2.0e-9        # q0..q7 are read this long after word_clk rises
 CODES = 128
 TRIM_CODES = 64
 SLICER_CLOCK_LOAD = 75e-15
-FIRST_CELL_LOAD = 10e-15  # two slicer clock inputs and the deserializer's, with wire
+FIRST_CELL_LOAD = 10e-15  # the fine stage's 1.26/3.78 inverter behind each other lane's input stage, with wire
 SLICER_APERTURE = 20e-12    # decision instant after the slicer clock's mid-rail crossing
 
 # Aggressor phases within PRBS7, far from the victim's own

@@ -29,16 +29,15 @@ SLICER_APERTURE = lane.SLICER_APERTURE
 # Slicer and deserializer clock pins with wire, the lane's estimate
 SLICER_CLOCK_LOAD = lane.SLICER_CLOCK_LOAD
 
-# Deskew codes simulated: every fine code, and one, two and fifteen thermometer cells alone.
-# The codes between are sums, with the cell counts interpolated. The fine loads do not add
-# exactly (code 127 came out 6.8 ps above the sum of its groups at ss), and the carries into the
-# cells set the largest step. Cells after the first are alike: every count simulated alone
-# at ss added 131.4 to 131.7 ps a cell.
+# Deskew codes simulated: every fine code with no cell passed and with one, and every count of
+# cells. The fine loads sit ahead of the cells, and the first cell's gate loads them differently
+# while it turns the edge than while it passes it on, so the fine steps are taken at both. The
+# cells alternate by a few ps, so each count is simulated rather than interpolated.
 FINE_CODES = tuple(range(8))
-CELL_COUNTS = (1, 2, 15)
-CELL_CODES = tuple(8 * cells for cells in CELL_COUNTS)
+FINE_AFTER_CELL = tuple(range(9, 16))
+CELL_CODES = tuple(8 * cells for cells in range(1, 16))
 CHECK_CODE = 127
-LINE_CODES = FINE_CODES + CELL_CODES + (CHECK_CODE,)
+LINE_CODES = FINE_CODES + FINE_AFTER_CELL + CELL_CODES + (CHECK_CODE,)
 
 # Trim search
 TRIM_EXTREME = 31
@@ -600,57 +599,58 @@ def simulate_clock(setup):
 
 # Deskew lines alone, driven with the spine's own edge and duty cycle
 
-LINE_EDGE = 0.3e-9
-LINE_CEILING = 12e-9        # the run stops once the slowest line's clkb has risen
+# One line a supply steps through its codes, one window a code. The code moves at the start of
+# a window while the input is low, and the input rises LINE_LEAD later. The line starts from zero
+# and settles first, because its operating point at ss and ff can stop in a half-level state
+# that draws about 170 mA. A line for each code in one deck ran out of memory.
+LINE_SETTLE = 2e-9
+LINE_WINDOW = 4.5e-9
+LINE_LEAD = 0.45e-9
 LINE_SOURCE_OHM = 25
 # The line's delay scales as one with supply, so codes 0 and 127 at the stepped supply give every code's change.
 LINE_GROUPS = (("nominal", 1.0, LINE_CODES), ("stepped", 1 + SUPPLY_STEP, (0, CHECK_CODE)))
 
 
-def lines_deck(setup, clock):
-    vdd = setup.vdd
+def window_start(index):
+    return LINE_SETTLE + index * LINE_WINDOW
+
+
+def lines_deck(setup, clock, group, scale, codes):
+    level = setup.vdd * scale
     rise = clock["before"]["rise"] / 0.6
     high = clock["before"]["high"]
-    lines = [f"sicfwd model deskew lines, {setup.corner}", setup.header, setup.netlist]
-    saves = []
-    edge = [(0.0, 0.0), (LINE_EDGE, 0.0), (LINE_EDGE + rise, 1.0),
-            (LINE_EDGE + high, 1.0), (LINE_EDGE + high + rise, 0.0)]
-    for group, scale, codes in LINE_GROUPS:
-        level = vdd * scale
-        lines.append(f"v{group} vdd_{group} 0 {level}")
-        lines.append(lane.pwl_line(f"spine_{group}", f"spine_{group}",
-                                   [(time, value * level) for time, value in edge]))
-        for code in codes:
-            name = f"{group}{code}"
-            pins = " ".join(f"vdd_{group}" if bit else "0" for bit in lane.code_bits(code))
-            lines.append(f"rspine_{name} spine_{group} in_{name} {LINE_SOURCE_OHM}")
-            lines.append(f"xline_{name} in_{name} {pins} clk_{name} clkb_{name} vdd_{group} 0 deskew_line")
-            lines.append(f"cclk_{name} clk_{name} 0 {SLICER_CLOCK_LOAD}")
-            lines.append(f"cclkb_{name} clkb_{name} 0 {SLICER_CLOCK_LOAD}")
-            saves += [f"clk_{name}", f"clkb_{name}"]
-    # stop when the slowest line's clk has risen, plus its high time and a margin
-    names = " ".join(saves)
+    lines = [f"sicfwd model deskew line, {group} supply, {setup.corner}", setup.header, setup.netlist,
+             f"v{group} vdd_{group} 0 {level}"]
+
+    # input pulse in every window
+    edge = [(0.0, 0.0)]
+    for index in range(len(codes)):
+        start = window_start(index) + LINE_LEAD
+        edge += [(start, 0.0), (start + rise, level), (start + high, level), (start + high + rise, 0.0)]
+    lines.append(lane.pwl_line(f"spine_{group}", f"spine_{group}", edge))
+
+    # code bits, each moving at a window start
+    pins = []
+    for bit in range(7):
+        points = []
+        for index, code in enumerate(codes):
+            value = level * (code >> bit & 1)
+            if index:
+                points.append((window_start(index), points[-1][1]))
+                points.append((window_start(index) + 20e-12, value))
+            else:
+                points.append((0.0, value))
+        lines.append(lane.pwl_line(f"code{bit}_{group}", f"code{bit}_{group}", points))
+        pins.append(f"code{bit}_{group}")
+
     lines += [
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "option method=gear",
-        "option klu",
-        f"save {names}",
-        f"stop when v(clk_nominal{CHECK_CODE}) > {vdd / 2}",
-        f"tran {DT:.3e} {LINE_CEILING:.3e} 0 {MAX_STEP:.3e}",
-        "let last = length(time) - 1",
-        f"let limit = time[last] + {high + 0.4e-9:.4e}",
-        "delete all",
-        "stop when time > $&limit",
-        "resume",
-        f"wrdata waves.txt {names}",
-        "quit",
-        ".endc",
-        ".end",
+        f"rspine_{group} spine_{group} in_{group} {LINE_SOURCE_OHM}",
+        f"xline_{group} in_{group} {' '.join(pins)} clk_{group} clkb_{group} vdd_{group} 0 deskew_line",
+        f"cclk_{group} clk_{group} 0 {SLICER_CLOCK_LOAD}",
+        f"cclkb_{group} clkb_{group} 0 {SLICER_CLOCK_LOAD}",
     ]
+    saves = [f"spine_{group}", f"clk_{group}", f"clkb_{group}"]
+    lines += lane.transient(saves, DT, window_start(len(codes)), MAX_STEP, uic=True)
     return "\n".join(lines) + "\n", saves
 
 
@@ -659,24 +659,31 @@ def simulate_lines(setup, clock):
 
     The input is a bench source with the spine's 20 to 80% rise time and high time, from the
     clock-path run, so clkb against clk carries the spine's duty error and the line's own.
+    Every window must hold exactly one clk and one clkb rising edge after its input edge.
     """
-    deck, saves = lines_deck(setup, clock)
-    data = waves.read_wrdata(simulate_with_stops(setup, "lines", deck, timeout=3000), saves)
-    t = data["time"]
     result = {}
     for group, scale, codes in LINE_GROUPS:
+        deck, saves = lines_deck(setup, clock, group, scale, codes)
+        data = waves.read_wrdata(lane.simulate(setup, f"lines_{group}", deck, timeout=3000), saves)
+        t = data["time"]
         level = setup.vdd * scale / 2
+        inputs = lane.rising_edges(t, data[f"spine_{group}"], level)
+        ups = lane.rising_edges(t, data[f"clk_{group}"], level)
+        ups_b = lane.rising_edges(t, data[f"clkb_{group}"], level)
         clk, clkb = {}, {}
-        for code in codes:
-            up = lane.rising_edges(t, data[f"clk_{group}{code}"], level)
-            up_b = lane.rising_edges(t, data[f"clkb_{group}{code}"], level)
-            up = up[up > LINE_EDGE]
-            up_b = up_b[up_b > LINE_EDGE]
-            if len(up) != 1 or len(up_b) != 1:
+        for index, code in enumerate(codes):
+            start, stop = window_start(index), window_start(index + 1)
+            edge = inputs[(inputs > start) & (inputs < stop)]
+            up = ups[(ups > start) & (ups < stop)]
+            up_b = ups_b[(ups_b > start) & (ups_b < stop)]
+            if len(edge) != 1 or len(up) != 1 or len(up_b) != 1:
                 raise kit.SimulationError(
-                    f"deskew line at code {code}: {len(up)} clk and {len(up_b)} clkb rising edges, not one each")
-            clk[code] = float(up[0]) - LINE_EDGE
-            clkb[code] = float(up_b[0]) - LINE_EDGE
+                    f"deskew line at code {code}: {len(edge)} input, {len(up)} clk and {len(up_b)} clkb "
+                    f"rising edges in its window, not one each")
+            if not (edge[0] < up[0] and edge[0] < up_b[0]):
+                raise kit.SimulationError(f"deskew line at code {code}: an output edge before the input edge")
+            clk[code] = float(up[0] - edge[0])
+            clkb[code] = float(up_b[0] - edge[0])
         result[group] = {"clk": clk, "clkb": clkb}
     nominal = result["nominal"]["clk"]
     log("lines: code " + ", ".join(f"{code} {nominal[code] * 1e12:.1f}" for code in sorted(nominal)) + " ps")
@@ -687,12 +694,12 @@ def simulate_lines(setup, clock):
 FATAL = re.compile(r"^\s*(Error|ERROR)\b.*$|simulation\(s\) aborted|doAnalyses: .*|Timestep too small", re.M)
 
 
-def simulate_with_stops(setup, name, deck_text, timeout):
+def simulate_with_stops(setup, name, deck_text, timeout, stops=2):
     """Run a deck that ends its transient by stop conditions.
 
     ngspice ends each stopped analysis with a doAnalyses line, a requested pause or the last
     message that it recovered from, which the kit's runner takes for a failure. The run passes
-    only when both conditions were met and no other fatal line shows.
+    only when every one of its stop conditions was met and no other fatal line shows.
     """
     path = setup.workdir / f"{name}.sp"
     path.write_text(deck_text)
@@ -704,7 +711,7 @@ def simulate_with_stops(setup, name, deck_text, timeout):
         output = (setup.workdir / "run.log").read_text().splitlines()
         rest = [line for before, line in zip([""] + output, output)
                 if not ("condition met" in before and line.startswith("doAnalyses:"))]
-        if FATAL.search("\n".join(rest)) or sum("condition met" in line for line in output) != 2:
+        if FATAL.search("\n".join(rest)) or sum("condition met" in line for line in output) != stops:
             raise
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     target = setup.workdir / f"{name}.txt"
@@ -714,15 +721,22 @@ def simulate_with_stops(setup, name, deck_text, timeout):
 
 
 def every_code(delays):
-    """Delay at all 128 codes from the fine codes alone plus the thermometer cells alone.
+    """Delay at all 128 codes from the fine codes and the cell counts simulated alone.
 
-    A fine code or a cell count that was not simulated comes from the single bits, or from the
-    counts on either side.
+    Code 8k + f adds to code 8k what fine code f adds with no cell passed (k = 0) or with one
+    (k > 0). A fine code or cell count that was not simulated comes from the single bits, or
+    from the counts on either side.
     """
-    base = delays[0]
-    fine = [delays[f] if f in delays else base + sum(delays[1 << bit] - base for bit in range(3) if f >> bit & 1)
-            for f in range(8)]
+    def fine_steps(base):
+        start = delays[base]
+        return [delays[base + f] - start if base + f in delays
+                else sum(delays[base + (1 << bit)] - start for bit in range(3) if f >> bit & 1)
+                for f in range(8)]
+
+    first = fine_steps(0)
+    later = fine_steps(8) if all(8 + (1 << bit) in delays for bit in range(3)) else first
     counts = [0] + [code // 8 for code in sorted(delays) if code % 8 == 0 and code > 0]
-    added = [0.0] + [delays[8 * count] - base for count in counts[1:]]
+    added = [0.0] + [delays[8 * count] - delays[0] for count in counts[1:]]
     cells = np.interp(np.arange(16), counts, added)
-    return np.array([fine[code & 7] + cells[code >> 3] for code in range(lane.CODES)])
+    return np.array([delays[0] + cells[code >> 3] + (first if code < 8 else later)[code & 7]
+                     for code in range(lane.CODES)])

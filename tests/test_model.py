@@ -144,6 +144,18 @@ def test_every_code_adds_fine_and_cells():
     assert table[127] == pytest.approx(100.0 + 9.0 * 15 + 7.0)
 
 
+def test_every_code_takes_fine_steps_after_a_cell():
+    print("fine steps of 1 ps with no cell passed and 1.5 ps after one, cells of 20 ps")
+    delays = {code: 100.0 + code for code in range(8)}
+    delays.update({8 * cells: 100.0 + 20.0 * cells for cells in range(1, 16)})
+    delays.update({8 + f: 120.0 + 1.5 * f for f in range(1, 8)})
+    table = pulse.every_code(delays)
+    assert table[5] == pytest.approx(105.0)
+    assert table[8 + 5] == pytest.approx(127.5)
+    assert table[40 + 3] == pytest.approx(204.5)
+    assert table[127] == pytest.approx(100.0 + 300.0 + 10.5)
+
+
 def test_every_code_interpolates_cell_counts():
     print("cells simulated at 1, 2, 4, 8 and 15: three cells lie halfway between two and four")
     delays = {code: 100.0 + code for code in range(8)}
