@@ -1,7 +1,7 @@
 sicfwd datasheet
 ================
 
-sicfwd carries one data bit at 2 Gb/s and a 1 GHz forwarded clock between two dies on an organic package, on SKY130 at 1.8 V. The far die serializes eight 250 Mb/s bits and drives them through a push-pull driver of about 350 ohm into a 50 ohm route. The near die terminates the route in a three-inverter shunt-feedback TIA, slices its output on both clock edges and deserializes the bits back to 250 Mb/s. The clock takes the same kind of driver, a shielded route and a TIA, is squared once for the module and is delayed for each lane by a switched-load line.
+sicfwd carries one data bit at 2 Gb/s and a 1 GHz forwarded clock between two dies on an organic package, on SKY130 at 1.8 V. The far die serializes eight 250 Mb/s bits and drives them through a push-pull driver of about 350 ohm into a 50 ohm route. The near die terminates the route in a three-inverter shunt-feedback TIA, slices its output on both clock edges and deserializes the bits back to 250 Mb/s. The clock takes the same kind of driver, a shielded route and a TIA, is squared once for the module and is delayed for each lane by a turnaround line of NAND cells.
 
 Every figure below comes from the schematic (no layout is drawn yet) and names the bench that printed it. The lane figures come from ``sicfwd/lane.py``, the others from the decks in ``benches/`` run with ``make bench BENCH=NAME CORNER=C``.
 

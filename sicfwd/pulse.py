@@ -655,11 +655,12 @@ def lines_deck(setup, clock, group, scale, codes):
 
 
 def simulate_lines(setup, clock):
-    """Delay from the input's rising edge to clk and to the next clkb rising edge, at each simulated code.
+    """Delay from the start of the input's rising ramp to clk and to the next clkb rising edge, at each simulated code.
 
     The input is a bench source with the spine's 20 to 80% rise time and high time, from the
-    clock-path run, so clkb against clk carries the spine's duty error and the line's own.
-    Every window must hold exactly one clk and one clkb rising edge after its input edge.
+    clock-path run, so clkb against clk carries the spine's duty error and the line's own. The
+    clock table takes half the ramp off. Every window must hold exactly one input, one clk and
+    one clkb rising edge, the outputs after the input.
     """
     result = {}
     for group, scale, codes in LINE_GROUPS:
@@ -682,8 +683,9 @@ def simulate_lines(setup, clock):
                     f"rising edges in its window, not one each")
             if not (edge[0] < up[0] and edge[0] < up_b[0]):
                 raise kit.SimulationError(f"deskew line at code {code}: an output edge before the input edge")
-            clk[code] = float(up[0] - edge[0])
-            clkb[code] = float(up_b[0] - edge[0])
+            launch = window_start(index) + LINE_LEAD
+            clk[code] = float(up[0] - launch)
+            clkb[code] = float(up_b[0] - launch)
         result[group] = {"clk": clk, "clkb": clkb}
     nominal = result["nominal"]["clk"]
     log("lines: code " + ", ".join(f"{code} {nominal[code] * 1e12:.1f}" for code in sorted(nominal)) + " ps")

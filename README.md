@@ -1,6 +1,6 @@
 # sicfwd
 
-sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s single-ended lane with a 1 GHz forwarded clock, on SKY130 at 1.8 V. A weak push-pull driver launches each bit into a 50 ohm package route. At the far end a three-inverter shunt-feedback TIA terminates the route and turns its current into a voltage for two StrongARM slicers, one on each clock edge. The clock travels on a matching driver, a shielded route and a TIA, is squared once for the module and is delayed per lane by a switched-load line.
+sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s single-ended lane with a 1 GHz forwarded clock, on SKY130 at 1.8 V. A weak push-pull driver launches each bit into a 50 ohm package route. At the far end a three-inverter shunt-feedback TIA terminates the route and turns its current into a voltage for two StrongARM slicers, one on each clock edge. The clock travels on a matching driver, a shielded route and a TIA, is squared once for the module and is delayed per lane by a line that turns the edge back after as many cells as its code counts.
 
 ```
  far die (vdd_far)                                         near die (vdd)
