@@ -219,6 +219,9 @@ Supply step inside a crosstalk pulse
 Crosstalk at its worst phase
    Taking each aggressor at its worst phase as well as its worst pattern closed the peak-distortion eye at tt to 0.57 UI and the early margin to -0.13 UI, because a crosstalk pulse of 82 mV followed by -63 mV adds up to 155 mV on some phase. Lanes launched by one clock keep their aggressors on the victim's grid, so the model now takes the aggressors' bits on that grid, referred to the victim's own launch-to-pad delay, with their worst pattern.
 
+Half the input ramp taken off twice
+   When the model's line runs moved to one line stepping through its codes, the delays were first taken from the input's mid-rail crossing, while the clock table still took half the input ramp off them, so every code's delay came out about 72 ps short at ss. In the model's own world training only shifts its code, but the lane then put that code into the transistors, and at ss the sampling point sat 81 ps (4.6 steps) from the transistor eye's centre, with a 0.73 UI eye and a 21.7 % width error against the model (``signoff sim signoff/sicfwd.toml lane_long --corner ss``). The line runs now give delays from the start of the ramp, as before.
+
 Slicer
 ------
 
