@@ -63,13 +63,13 @@ Serious findings
    * - 10
      - Binary deskew weights left a third of an LSB for DNL at the code 31 to 32 transition.
      - serious
-     - The upper bits are thermometer coded, so no step switches more than 8 unit loads.
-     - Built in ``circuits/deskew_line.sp``. The deskew bench prints the largest step over all 127 transitions at every corner (row ``deskew_step``).
+     - The upper bits are thermometer coded, so a carry moves the edge's turning point by one cell, which matches eight fine units.
+     - Built in ``circuits/deskew_line.sp``. The deskew bench prints the largest step over all 127 transitions at every corner (row ``deskew_step``), and the model simulates every fine code before and after the first cell and every cell count.
    * - 11
      - Faults aimed at lane rows would rerun six lanes each and push CI past 30 minutes.
      - serious
      - Every fault names one row of a short bench, and the preamble is at most 32 bits.
-     - The lane runs 32 bits of preamble, and the three planted faults name rows of the model, deskew and logic benches. CI still takes about an hour, because the lane, deskew and logic benches take longer than planned (``signoff/pending``).
+     - The lane runs 32 bits of preamble, and the three planted faults name rows of the model, deskew and logic benches. The logic bench decides a word at a time and the deskew bench sweeps every code in one transient, but the deskew bench still takes 4 to 5.5 CPU minutes a corner against 2 (``signoff/pending``).
    * - 12
      - The route targets contradicted each other (30 ohm DC against 0.24 dB/mm at 1 GHz).
      - serious
@@ -88,7 +88,7 @@ Minor findings
      - Covered by
    * - Trim window too narrow
      - Trim step between 2.5 and 4 mV at every corner.
-     - The slicer bench prints every step, and the offset bench holds the residual offset (row ``slicer_offset``). The step still misses its window (``signoff/pending``).
+     - The slicer bench prints every step, and the offset bench holds the residual offset (row ``slicer_offset``). With the ladder's middle on the slicer's own copy of the reference inverter every step is inside the window at tt, ss, ff, sf and fs, but not at ss and -40 C (``signoff/pending``).
    * - Offset-loop fast corner a third lower in low gain
      - At least 30 MHz in both gains.
      - The dcoc bench in each gain (rows ``dcoc_fast_high``, ``dcoc_fast_low``).

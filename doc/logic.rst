@@ -281,7 +281,7 @@ Logic bench
 
 ``benches/logic/`` holds a cocotb testbench on Icarus with two ``sicfwd_top`` instances, one for each die, joined by their sidebands and by the link model. The channel module (``logic_channel.sv``, testbench only) records the far die's transmitted words and decides every bit of the near die's deserializer. For each decision it takes the sampling instant from the deskew code through the link file's ``clock_delay_s``, plus the case's drift and lane skew, and the odd slicer's ``odd_offset_s``. It picks the bit whose main cursor is nearest and flips it with the error probability that ``link_tables.py`` computed from the pulse, both aggressors and the noise, in 1 ps bins of phase and 4 mV bins of residual offset, averaged over 2048 random patterns and over 4.24 ps rms of random jitter (3 ps on data and 3 ps on clock). With ``cal_en`` high it decides one with the probability that the offset and signed trim give against the noise. Each word reaches the die after the lane's analog latency, on a word clock that follows the deskewed clock, with a random divider phase. The random source is seeded per channel, and cocotb runs with seed 1.
 
-The channel decides a word at a time. The four decisions of each slicer in a word share a phase bin and thresholds, which are looked up again only when the deskew code, the drift or a trim moves. Every decision takes one draw of ``$random``, in decision order. Where all thresholds of a word are zero no draw can flip a bit, so the channel steps the seed by eight draws at once instead of drawing. The bits are therefore the same as with one draw per decision, and ``tests/logic/test_channel.py`` checks this against a copy of the channel that decides each bit on its own (parameter ``PerDecision``).
+The channel decides a word at a time. The four decisions of each slicer in a word share a phase bin and thresholds, which are looked up again only when the deskew code, the drift or a trim moves. Every decision takes one draw of ``$random``, in decision order. Where all thresholds of a word are zero no draw can flip a bit, so the channel steps the seed by eight draws at once instead of drawing. The bits are therefore the same as with one draw per decision, and ``tests/logic/test_logic_channel.py`` checks this against a copy of the channel that decides each bit on its own (parameter ``PerDecision``).
 
 Run the bench with ``make logic`` or ``.venv/bin/python -m sicfwd.logic_bench --jobs 3`` (``--case NAME`` for one case, ``--jobs N`` for N cases at once, each in its own process). It prints each case's checks and its simulator CPU seconds, ``failures = N`` over all cases, and the reset test's ``unknown_outputs = N``. Each case runs on the narrowest die of 2, 4 or 16 lanes (``NumLanes``) that carries its lanes, because a die's unused lanes still transmit and cost simulation time. Cases wait for a sequencer state by reading ``STATUS`` each time the state changes, not by polling. The link parameters are the model's ``tests/cases/link_CORNER_long.json`` where it exists, else the synthetic stand-in ``tests/cases/link_synthetic_CORNER.json`` written by ``tests/cases/make_link_synthetic.py``.
 
