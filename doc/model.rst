@@ -207,28 +207,29 @@ specification's 12 mV limit, not a measured figure, until the offset bench gives
 Results
 -------
 
-The figures below come from ``python -m sicfwd.model --corner C --route long`` on the
-schematic of this revision, long route with both aggressors, whose link files are
-``tests/cases/link_C_long.json``, and from ``python -m sicfwd.model --link`` on those files, which
-trains on them and takes the margins at the trained code. Margins are model estimates at 1e-12
-with 3 ps rms random jitter on data and on the clock and the noise in the table.
+The figures below come from the model bench in ``signoff run signoff/sicfwd.toml`` as ``make test``
+ran it on a clean clone, on the schematic with the turnaround deskew line and the slicer whose
+ladder sits on its own reference copy, long route with both aggressors. The committed link files
+``tests/cases/link_C_long.json`` come from ``python -m sicfwd.model --corner C --route long`` on
+the same circuits and give the same figures. Margins are model estimates at 1e-12 with 3 ps rms
+random jitter on data and on the clock and the noise in the table.
 
 ================================== =========== =========== ===========
 Figure                             tt          ss          ff
 ================================== =========== =========== ===========
-Margin before the sampling point   0.178 UI    0.081 UI    0.226 UI
-Margin after the sampling point    0.177 UI    0.022 UI    0.229 UI
-Peak-distortion eye width          0.847 UI    0.797 UI    0.845 UI
-Peak-distortion eye height         373 mV      371 mV      389 mV
-Pulse peak                         635 mV      693 mV      578 mV
-TIA output noise, rms              0.83 mV     0.98 mV     0.72 mV
-Baseline wander, rms               1.93 mV     2.08 mV     1.78 mV
-Duty-cycle error at the code       0.4 ps      7.9 ps      -4.6 ps
-Deskew step at the code            11.2 ps     28.0 ps     7.9 ps
-Supply step, clock against data    46.0 ps     58.2 ps     31.2 ps
-Clock delay at code 0              2835 ps     3631 ps     2263 ps
-Trim step on the model's input     -2.28 mV    -1.88 mV    -2.90 mV
-Trained sampling code              50          24          70
+Margin before the sampling point   0.233 UI    0.176 UI    0.239 UI
+Margin after the sampling point    0.211 UI    0.154 UI    0.248 UI
+Peak-distortion eye width          0.846 UI    0.793 UI    0.847 UI
+Peak-distortion eye height         379 mV      363 mV      388 mV
+Pulse peak                         635 mV      694 mV      579 mV
+TIA output noise, rms              0.80 mV     0.94 mV     0.69 mV
+Baseline wander, rms               1.93 mV     2.07 mV     1.78 mV
+Duty-cycle error at the code       6.6 ps      7.9 ps      -4.1 ps
+Deskew step at the code            11.6 ps     16.1 ps     9.7 ps
+Supply step, clock against data    23.0 ps     24.8 ps     19.9 ps
+Clock delay at code 0              1358 ps     1635 ps     1150 ps
+Trim step on the model's input     -2.28 mV    -2.44 mV    -2.52 mV
+Trained sampling code              48          24          79
 ================================== =========== =========== ===========
 
 Each side's budget at the three corners, in UI, for the slicer that sets it:
@@ -236,31 +237,34 @@ Each side's budget at the three corners, in UI, for the slicer that sets it:
 ================================== ================= ================= =================
 Term                               tt                ss                ff
 ================================== ================= ================= =================
-Half eye                           0.424             0.420 / 0.399     0.422
-Placement                          +0.011 / -0.011   +0.030 / -0.045   +0.005 / -0.005
-Offset and wander                  -0.032 / -0.012   -0.051 / -0.015   -0.022 / -0.008
+Half eye                           0.423             0.418 / 0.397     0.423
+Placement                          +0.021 / -0.021   +0.010 / -0.026   +0.002 / -0.002
+Offset and wander                  -0.031 / -0.012   -0.048 / -0.015   -0.021 / -0.008
 Random                             -0.060            -0.061 / -0.060   -0.060
-Deskew quantization                -0.022            -0.056            -0.016
-Track dead band                    -0.022            -0.056            -0.016
-Supply step                        -0.092            -0.116            -0.062
+Deskew quantization                -0.023            -0.032            -0.019
+Track dead band                    -0.023            -0.032            -0.019
+Supply step                        -0.046            -0.050            -0.040
 Clock drift                        -0.001            -0.002            -0.001
 Slicer aperture                    -0.020            -0.020            -0.020
 Clock crosstalk                    -0.006            -0.006            -0.006
-Margin                             0.178 / 0.177     0.081 / 0.022     0.226 / 0.229
+Margin                             0.233 / 0.211     0.176 / 0.154     0.239 / 0.248
 ================================== ================= ================= =================
 
 Where two figures are given, the first is before the sampling point and the second after it.
 
 The short route in low gain at tt (``python -m sicfwd.model --route short --corner tt``) wrote
-``tests/cases/link_tt_short.json``. Its margins were taken at the eye centre before the circuits of
-this revision and are not repeated here.
+``tests/cases/link_tt_short.json`` on the same circuits, with margins of 0.322 UI before and
+0.241 UI after the sampling point at its trained code 51.
 
-The margin row of the specification (0.15 UI a side) is met at tt and ff and missed at ss. The
-supply step and the deskew step take most of the ss budget. The clock path is about 3.6 ns long
-at ss, of which the deskew line at code 0 is 2.6 ns, and it moves by about 1.8% of its delay for
-1% of supply, so a 1% step costs 58 ps against the data path. At the trained code 24 the line
-carries from its fine group into a thermometer cell, and that step is 28 ps, which enters twice
-(quantization and dead band).
+The margin row of the specification (0.15 UI a side) is met at every corner, with 0.004 UI to
+spare after the sampling point at ss, and the stretch rows (0.2 UI) are missed at ss. On the
+switched-load deskew line the clock path was 3.6 ns long at ss, of which the line at code 0 was
+2.6 ns, and a 1% supply step cost 58 ps with a 28 ps carry step charged twice, which left
+0.081 and 0.022 UI at ss. The turnaround line passes no idle cell at code 0 (536 ps at ss with
+the spine's edge), so the supply step now costs 25 ps, and its carries match eight fine steps.
+After the sampling point at ss the budget still loses 0.026 UI to placement, because training
+keeps the centre of the error-free window, which at 256 words a code lies later than the centre
+of the peak-distortion eye.
 
 Bathtub
 -------
@@ -280,11 +284,10 @@ Planted fault
 -------------
 
 The fault ``tests/faults/miller.patch`` enters the TIA's Miller capacitor a thousand times too
-large. Run by hand on a patched copy of the circuits at tt, the model gave a pulse peak of
-436 mV, a peak-distortion eye of 0.776 UI and 206 mV, and margins of 0.118 UI before and
-0.154 UI after the sampling point, so the margin before the sampling point fails the
-specification's 0.15 UI where the product gives 0.158 UI. Note that this leaves little room: a
-change that takes the product's tt margin under 0.15 UI also hides the fault at tt.
+large. In the faults check of the clean-clone CI run, signoff applied it to a copy and ran the
+model bench at every corner. The pulse peak fell to 437, 480 and 403 mV at tt, ss and ff, and the
+margin before the sampling point to 0.138 UI at tt and 0.096 UI at ss (0.205 UI at ff), so
+``margin_early`` failed and the fault was caught. The product gives 0.233 and 0.176 UI there.
 
 Limits of the model
 -------------------

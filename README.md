@@ -16,32 +16,32 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 ## Results
 
-The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye. Every figure below comes from the schematic, because no block is drawn yet. The figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (73 minutes on 8 cores, signoff 4037 s wall and 23,686 CPU s). That run ended in SIGNOFF FAIL on one item: the planted Miller fault cannot turn margin_early from pass to fail while that row already fails at ss, so the fault now stands in `signoff/pending`, and CI was not run whole again after that change. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the TIA's simulated output noise (0.72 to 0.98 mV rms).
+The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye. Every figure below comes from the schematic, because no block is drawn yet. The figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (26 minutes on 8 cores, signoff 1467 s wall and 9857 CPU s). It ended in SIGNOFF OPEN with the lock passing, every failing item in `signoff/pending`, and all three planted faults caught (margin_early by the Miller fault, deskew_step by the reversed code bits, logic_bench by the search that keeps the first passing code). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the TIA's simulated output noise (0.69 to 0.94 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) |
 | PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | |
-| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.820 UI | 0.781 UI | 0.831 UI |
-| Eye height at the slicer input, long route | at least 60 mV | 295 mV | 272 mV | 344 mV |
+| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.820 UI | 0.747 UI | 0.831 UI |
+| Eye height at the slicer input, long route | at least 60 mV | 291 mV | 293 mV | 342 mV |
 | Input impedance at 1 GHz, high gain | 35 to 90 ohm | 54.5 ohm | 73.3 ohm | 43.1 ohm |
 | Input impedance at 1 GHz, low gain | 35 to 90 ohm | 59.7 ohm | 81.3 ohm | 45.5 ohm |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.59 pJ/bit | 6.99 pJ/bit | 11.7 pJ/bit |
-| Energy, short route | at most 28 pJ/bit at tt | 8.86 pJ/bit | | |
-| Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 7.4 mV | 12.4 mV, missed | 11.4 mV |
-| Deskew range / largest step | at least 520 ps / at most 32 ps | 1495 / 15.3 ps | 2066 / 21.2 ps | 1090 / 11.3 ps |
-| Timing margin before / after the sampling point at 1e-12, model | at least 0.15 UI | 0.178 / 0.177 UI | 0.081 / 0.022 UI, missed | 0.226 / 0.229 UI |
-| Model against transistors, eye width / height difference | within 20 % | 10.9 / 0.6 % | 14.7 / 13.7 % | 9.2 / 9.1 % |
+| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.37 pJ/bit | 6.71 pJ/bit | 11.7 pJ/bit |
+| Energy, short route | at most 28 pJ/bit at tt | 8.65 pJ/bit | | |
+| Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.4 mV | 4.7 mV | 4.6 mV |
+| Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps |
+| Timing margin before / after the sampling point at 1e-12, model | at least 0.15 UI | 0.233 / 0.211 UI | 0.176 / 0.154 UI | 0.239 / 0.248 UI |
+| Model against transistors, eye width / height difference | within 20 % | 10.6 / 1.6 % | 19.3 / 7.6 % | 9.3 / 10.1 % |
 | Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 of 376 / 0 | | |
 | Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not built | | |
 
-The trained codes were deskew 50, 24 and 70 on the long route at tt, ss and ff and 53 on the short route, with trim codes 33 (tt, ff, short route) and 1 (ss) on both slicers. The sampling point lay 0.32, 0.63 and 0.56 steps from the transistor eye's centre on the long route and 0.91 steps on the short route. A lane bench took 1395 to 1687 CPU seconds and a model bench 299 to 326.
+The trained codes were deskew 48, 24 and 79 on the long route at tt, ss and ff and 51 on the short route, with trim codes 0 (tt, short route) and 1 (ss, ff) on both slicers. The sampling point lay 0.26, 0.13 and 0.47 steps from the transistor eye's centre on the long route and 0.88 steps on the short route. A lane bench took 871 to 1010 CPU seconds and a model bench 219 to 222. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.3 %) sits close to its limit.
 
-What is open stands in `signoff/pending`, which `make test` prints. The ss margin misses its row by a wide margin because the clock path is long and sensitive to supply (`doc/model.rst`). The skewed and crossed corners are run outside CI by `make corners` and recorded in `doc/corners.rst`, where the receiver front end fails at ss and -40 C and with passives against transistors.
+What is open stands in `signoff/pending`, which `make test` prints. The skewed and crossed corners are run outside CI by `make corners` and recorded in Skewed and crossed corners, where the receiver front end stops working at ss and -40 C and misses its impedance with passives against transistors.
 
 ![Eye at the slicer input, long route, ss](doc/plots/eye_long_ss.png)
 
-The eye above was written by `python -m sicfwd.lane --route long --corner ss --plot doc/plots/eye_long_ss.png` on the schematic of this revision (long route with both aggressors, ss, 176 bits of PRBS7, codes from the logic's training on the model: deskew code 24, trim codes 1 and 1). That run gave 0 errors, an eye of 0.781 UI and 272 mV, a model eye of 0.896 UI and 309 mV for the same bits, and a sampling point 17.5 ps (0.63 steps) from the transistor eye's centre. `make lane` writes the same plot at tt to `doc/plots/eye_long_tt.png`, whose committed copy is still the first lane's, from the circuits before this revision. The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`.
+The eye above was written by `python -m sicfwd.lane --route long --corner ss --plot doc/plots/eye_long_ss.png` on the schematic of commit 58af655, before the turnaround deskew line and the slicer repair (long route with both aggressors, ss, 176 bits of PRBS7, deskew code 24, trim codes 1 and 1). That run gave 0 errors, an eye of 0.781 UI and 272 mV, against 0.747 UI and 293 mV in the CI run above. `make lane` writes the same plot at tt to `doc/plots/eye_long_tt.png`, whose committed copy is still the first lane's. The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`, both on the circuits of this revision.
 
 ## Set-up
 
