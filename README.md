@@ -41,7 +41,7 @@ What is open stands in `signoff/pending`, which `make test` prints. The skewed a
 
 ![Eye at the slicer input, long route, ss](doc/plots/eye_long_ss.png)
 
-The eye above was written by `python -m sicfwd.lane --route long --corner ss --plot doc/plots/eye_long_ss.png` on the schematic of commit 58af655, before the turnaround deskew line and the slicer repair (long route with both aggressors, ss, 176 bits of PRBS7, deskew code 24, trim codes 1 and 1). That run gave 0 errors, an eye of 0.781 UI and 272 mV, against 0.747 UI and 293 mV in the CI run above. `make lane` writes the same plot at tt to `doc/plots/eye_long_tt.png`, whose committed copy is still the first lane's. The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`, both on the circuits of this revision.
+The eye above was written by `python -m sicfwd.lane --route long --corner ss --plot doc/plots/eye_long_ss.png` on the schematic of this revision after the CI run (long route with both aggressors, ss, 176 bits of PRBS7, deskew code 24, trim codes 1 and 1). It gave the same figures as the CI run: 0 errors, an eye of 0.747 UI and 293 mV, and a model eye of 0.891 UI for the same bits. `make lane` writes the same plot at tt to `doc/plots/eye_long_tt.png`, whose committed copy came from the same circuits (0 errors, 0.820 UI, 291 mV, deskew code 48). The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`, both on the circuits of this revision.
 
 ## Set-up
 
