@@ -190,6 +190,80 @@ At ss and -40 C the lane stopped after the model's noise runs with "the offset l
 
 The slicer's trim step follows the distance between the ladder's middle, a fixed share of vdd, and vref. Where vref sits low (sf, 0.755 V) the trim pair has more overdrive than the input pair, so the steps near code -31 reach 5 to 10 mV and ten thresholds between codes -31 and -21 leave the bench's search window (each later code is searched from 2 mV below to 10 mV above its neighbour). Where the trim pair is weaker the steps shrink below 1 mV. At ss and -40 C every code up to +5 left the window, and the steps above it ran from -1.4 to 9.2 mV. At ff, -40 C and high passives the thresholds ran, but the slicer did not follow the 5 mV alternating input of the delay test at code 0, whose threshold was 3.2 mV. The lane trains the trims, so at sf and the ff crossings these are misses of the slicer bench, and the lane made no error there.
 
+Lane and slicer on the final circuits
+-------------------------------------
+
+``python -m sicfwd.corners --benches lane_long slicer --jobs 6`` ran once more on the circuits of the clean-clone CI run (turnaround deskew line, slicer with its own reference copy), the schematic, 176 bits of PRBS7 a lane on its trained codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf
+     - fs
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - PRBS7 errors in 176 bits
+     - 0
+     - 0
+     - lane stopped, miss
+     - 0
+     - 0
+     - 0
+   * - Eye width (UI) and height (mV)
+     - 0.784, 270
+     - 0.843, 296
+     -
+     - 0.820, 204
+     - 0.391, 88, miss
+     - 0.550, 586
+   * - Width and height error against the model (%, at most 20)
+     - 12.7, 0.7
+     - 10.1, 8.0
+     -
+     - 10.3, 9.3
+     - 116, 55, miss
+     - 21.4, 7.8, miss
+   * - Sampling point from the eye centre (steps, within one)
+     - 0.72
+     - 0.53
+     -
+     - 1.13, miss
+     - 4.62, miss
+     - 8.03, miss
+   * - Deskew code, trim codes
+     - 46, 1 / 1
+     - 48, 33 / 33
+     -
+     - 51, 19 / 19
+     - 18, 1 / 1
+     - 25, 1 / 1
+   * - Energy (pJ/bit)
+     - 8.07
+     - 8.62
+     -
+     - 11.2
+     - 7.08
+     - 11.2
+   * - Slicer trim step, smallest and largest (mV, window 2.5 to 4)
+     - 2.80, 3.57
+     - 3.07, 3.53
+     - bench failed, miss
+     - 2.81, 3.46
+     - 2.94, 3.29
+     - 3.19, 3.69
+   * - Slicer threshold at code 0 (mV)
+     - 3.73
+     - 1.06
+     -
+     - 2.86
+     - 0.73
+     - 5.98
+
+The slicer's trim step is now inside its window at every corner but ss and -40 C, where the slicer bench fails as before. The lane stops at ss and -40 C with the same message as on commit 58af655, and the misses with passives against transistors are those of the receiver front end below.
+
 Deskew line
 -----------
 
@@ -250,4 +324,4 @@ The receiver front end does not hold its operating point over the crossings. At 
 
 A candidate front end with lvt PMOS inverters and a transmission gate in the local feedback held its operating point at all nine corners in the block benches, but it raised the short route's overshoot, lowered the low-gain fast corner at tt and ss, and needs the clock squarer to follow it, so it did not go in. Its figures are in Design failures, under Receiver front end. These cases stand in ``signoff/pending`` (``crossed_corners``).
 
-The slicer of commit 58af655 missed its trim step window at every skewed and crossed corner that ran, and its bench failed at sf, ss and -40 C, and ff with high passives (see above). The slicer that followed, whose ladder middle sits on its own copy of the reference inverter, keeps every step inside 2.5 to 4 mV at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but at ss and -40 C its steps run from -1.04 to 5.21 mV and its output did not follow the delay test's input (``python -m sicfwd.kit benches/slicer.sp``). It was not run at the other crossed corners, and the lane has not run on it at any of the six. The skewed corners (sf and fs) pass every other figure that was run, with the sampling point 1.38 steps from the transistor eye's centre at sf, and the deserializer behind real slicers makes no error at any of the six corners.
+The slicer of commit 58af655 missed its trim step window at every skewed and crossed corner that ran, and its bench failed at sf, ss and -40 C, and ff with high passives (see above). The slicer that followed, whose ladder middle sits on its own copy of the reference inverter, keeps every step inside 2.5 to 4 mV at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but at ss and -40 C its steps run from -1.04 to 5.21 mV and its output did not follow the delay test's input (``python -m sicfwd.kit benches/slicer.sp``). On the final circuits its step is inside the window at every corner but ss and -40 C (see Lane and slicer on the final circuits). On the final circuits the skewed corners (sf and fs) pass every figure that was run (on commit 58af655 the sampling point sat 1.38 steps from the transistor eye's centre at sf, 0.72 steps now), and the deserializer behind real slicers makes no error at any of the six corners.
