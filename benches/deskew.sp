@@ -150,9 +150,10 @@ let range_ps = 1e12*(rise[127] - rise[0])
 if fall[127] - fall[0] < rise[127] - rise[0]
   let range_ps = 1e12*(fall[127] - fall[0])
 end
-let step_ps = 1e12*vecmax(rise_step)
-if vecmax(fall_step) > vecmax(rise_step)
-  let step_ps = 1e12*vecmax(fall_step)
+* the largest step by size, so that a step backwards counts as much as one forwards
+let step_ps = 1e12*vecmax(abs(rise_step))
+if vecmax(abs(fall_step)) > vecmax(abs(rise_step))
+  let step_ps = 1e12*vecmax(abs(fall_step))
 end
 let step_min_ps = 1e12*vecmin(rise_step)
 if vecmin(fall_step) < vecmin(rise_step)

@@ -282,3 +282,6 @@ Uneven turnaround cells
 
 Operating point of the turnaround line
    At ss and ff the operating point stopped in a half-level state, with about 170 mA through the line, and every delay measured from it was meaningless. The sweep starts from zero and lets the line settle for 2 ns. Select overlap inverters 0.8 um long had not settled 0.45 ns after a code change at tt, so code 16 measured like code 8, and they are of minimum length now.
+
+Largest step taken forwards only
+   The sweep first took the largest step as the largest increase from one code to the next, so a step backwards of any size would have passed ``deskew_step``. It now takes the largest step by size. At ss the figure stayed 20.45 ps (``signoff sim signoff/sicfwd.toml deskew --corner ss``), because no step there runs backwards by more than the largest forward one.
