@@ -13,6 +13,9 @@ BENCH = ROOT / "benches" / "logic"
 BUILD = ROOT / "build" / "logic" / "train"
 LANE_STATUS = {0: "idle", 1: "busy", 2: "ready", 3: "offset out of range", 4: "no eye",
                5: "no marker", 6: "time-out", 7: "end of range"}
+STATES = {0: "idle", 1: "link-up", 2: "acquire", 3: "trim", 4: "deskew", 5: "marker", 6: "skew",
+          7: "start", 8: "mission", 9: "track burst", 10: "failed"}
+CLK_PERIOD = 8e-9
 RESULT_KEYS = ("state", "lane_status", "gain_high", "trim_even", "trim_odd", "deskew", "width", "cycles")
 
 
@@ -33,6 +36,23 @@ def parse_results(text):
     if missing:
         raise ValueError(f"training printed no {missing}")
     return found
+
+
+def parse_steps(text):
+    """Time in each sequencer state from 'state S cycle C' lines, in the order entered."""
+    entries = [(int(state), int(cycle)) for state, cycle in
+               re.findall(r"^state (\d+) cycle (\d+)$", text, re.MULTILINE)]
+    if not entries:
+        raise ValueError("training printed no state changes")
+    for (_, before), (_, after) in zip(entries, entries[1:]):
+        if after < before:
+            raise ValueError(f"state change at cycle {after} after one at cycle {before}")
+    steps = []
+    for (state, start), (_, stop) in zip(entries, entries[1:]):
+        if state not in STATES:
+            raise ValueError(f"unknown sequencer state {state}")
+        steps.append((STATES[state], start, stop - start))
+    return steps
 
 
 def parse_trace(text):
@@ -89,6 +109,7 @@ def train(link_json_path, route, seed=1, workdir=None):
         "deskew": results["deskew"],
         "width": results["width"],
         "errors": parse_trace(trace.read_text()),
+        "steps": parse_steps(run.stdout),
         "link": str(link_json_path),
         "route": route,
     }
@@ -126,6 +147,8 @@ def main(argv=None):
     for key in ("gain_high", "trim_even", "trim_odd", "deskew", "width"):
         print(f"{key} = {result[key]}")
     print("errors = " + " ".join(str(count) for count in result["errors"]))
+    for name, start, cycles in result["steps"]:
+        print(f"step {name}: from cycle {start}, {cycles} cycles, {cycles * CLK_PERIOD * 1e6:.2f} us")
     if args.plot:
         plot(result, args.plot)
     if args.json:

@@ -121,3 +121,16 @@ def test_train_parsers():
         train.parse_trace(trace.replace("7 1", "7 x 1"))
     with pytest.raises(ValueError):
         train.parse_trace("\n".join(trace.splitlines()[:-1]))
+
+
+def test_train_steps():
+    print("time in each training step")
+    text = "result state 8\nstate 1 cycle 0\nstate 2 cycle 40\nstate 3 cycle 1040\nstate 8 cycle 1100\n"
+    steps = train.parse_steps(text)
+    assert steps == [("link-up", 0, 40), ("acquire", 40, 1000), ("trim", 1040, 60)]
+    with pytest.raises(ValueError):
+        train.parse_steps("result state 8\n")
+    with pytest.raises(ValueError):
+        train.parse_steps("state 2 cycle 500\nstate 3 cycle 100\n")
+    with pytest.raises(ValueError):
+        train.parse_steps("state 12 cycle 0\nstate 8 cycle 10\n")

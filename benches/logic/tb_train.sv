@@ -8,6 +8,16 @@ module tb_train;
 
   int gain_high;
   int limit_cycles;
+  int cycle = 0;
+
+  // Time stamp of every sequencer state, in clk cycles after reset
+  always @(posedge u_bench.clk_a) begin
+    if (u_bench.rst_a_n) cycle <= cycle + 1;
+  end
+
+  always @(u_bench.u_die_a.u_sequencer.seq_state_o) begin
+    if (u_bench.rst_a_n) $display("state %0d cycle %0d", u_bench.u_die_a.u_sequencer.seq_state_o, cycle);
+  end
 
   // APB write to die A
   task automatic write_a(input logic [11:0] address, input logic [31:0] value);
@@ -37,6 +47,7 @@ module tb_train;
     #50000;
     u_bench.rst_a_n = 1'b1;
     u_bench.rst_b_n = 1'b1;
+    $display("state %0d cycle 0", u_bench.u_die_a.u_sequencer.seq_state_o);
     write_a(RegGainHigh, {31'd0, gain_high[0]});
     force u_bench.u_die_b.u_regs.lane_enable_q = 32'd0;
 
