@@ -187,6 +187,142 @@ The impedance and offset-loop benches drive the TIA from the far driver's midpoi
 
 The offset and deskew figures were run again in the clean-clone run of ``make test`` (``signoff run signoff/sicfwd.toml``), with the sixteen mismatch samples that sign-off runs at each corner, and gave the same figures. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
 
+Logic ports
+-----------
+
+The logic (``rtl/sicfwd_top.sv``) serves 16 lanes each way and is the same on both dies. Its registers follow in the next section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - clk
+     - in
+     - 1
+     -
+     - Word clock, 125 MHz
+   * - clk_tx
+     - in
+     - 1
+     -
+     - Outer serializer clock, 250 MHz, every clk rising edge on a clk_tx rising edge
+   * - rst_ni
+     - in
+     - 1
+     -
+     - Asynchronous reset, low active
+   * - psel_i, penable_i, pwrite_i, paddr_i, pwdata_i
+     - in
+     - 1, 1, 1, 12, 32
+     - clk
+     - APB requests
+   * - prdata_o, pready_o, pslverr_o
+     - out
+     - 32, 1, 1
+     - clk
+     - APB answers, always ready, never an error
+   * - sb_i, sb_o
+     - in, out
+     - 1, 1
+     - clk
+     - Sideband frames between the dies (HELLO, REQ, ACK, DONE)
+   * - tx_word_o
+     - out
+     - 16 x 8
+     - clk_tx
+     - Byte to each lane's serializer (d0..d7), two a word
+   * - word_clk
+     - in
+     - 16
+     -
+     - Each receive lane's word clock from its deserializer
+   * - rx_word_i
+     - in
+     - 16 x 8
+     - word_clk
+     - Each deserializer's byte (q0..q7)
+   * - gain_high_o, dcoc_fast_o, cal_en_o
+     - out
+     - 16 each
+     - clk
+     - TIA gain, offset loop fast mode, slicer calibration
+   * - trim_even_o, trim_odd_o
+     - out
+     - 16 x 6 each
+     - clk
+     - Slicer trims, sign in bit 5
+   * - deskew_o
+     - out
+     - 16 x 7
+     - clk
+     - Deskew code of each lane
+   * - tx_data_i, tx_ready_o
+     - in, out
+     - 16 x 16, 1
+     - clk
+     - User words to send, taken while tx_ready_o is high
+   * - rx_data_o, rx_valid_o
+     - out
+     - 16 x 16, 1
+     - clk
+     - Received user words, aligned across the lanes
+   * - link_up_o
+     - out
+     - 1
+     - clk
+     - Sideband link up
+
+Training
+--------
+
+After reset each die links up on the sideband, then leads the training of its own receive lanes step by step, while the other die sends the pattern of each step. The times below come from ``python -m sicfwd.train tests/cases/link_tt_long.json --route long``, one lane of the logic in Icarus on the typical corner's link model (long route), with the default registers. They count ``clk`` cycles (8 ns) from the release of reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What it does
+     - Cycles
+     - Time (us)
+   * - link-up
+     - HELLO both ways on the sideband
+     - 241
+     - 1.93
+   * - acquire
+     - offset loop in fast mode for 64 words on the 1010 pattern
+     - 235
+     - 1.88
+   * - trim
+     - both slicers compare the offset loop's mean, and a successive approximation finds each trim from 64 decisions a trial
+     - 369
+     - 2.95
+   * - deskew
+     - PRBS7 errors counted over 256 words at each of the 128 codes, the centre of the chosen window kept and confirmed over 4096 words
+     - 38366
+     - 306.9
+   * - marker
+     - the FIFO rotation that shows the marker ``0x00FF`` in 8 words running
+     - 260
+     - 2.08
+   * - skew
+     - arrival of ``0xFF00`` in each lane, taken out by the FIFO read delays
+     - 285
+     - 2.28
+   * - start
+     - descrambler seeded on ``0xFF00``, then mission
+     - 171
+     - 1.37
+   * - whole training
+     - reset to mission
+     - 39928
+     - 319.4
+
+The sweep takes nearly all of the time. Each code costs the settle time (8 words) and the sweep count (256 words, register ``SWEEP_WORDS``) plus the sideband messages. In mission the track bursts take about 3,000 cycles (24 us) every 10 ms.
+
 Registers
 ---------
 
