@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic extract clean
 
 all: lane
 
@@ -24,11 +24,16 @@ $(PYTHON_VENV): requirements.txt
 	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
+# TIA extraction for the benches that run outside signoff
+extract:
+	$(MAKE) layout
+	signoff extract signoff/tia.toml tia
+
 # Main job: long route at the typical corner, with its eye plot
-lane: $(PYTHON_VENV)
+lane: $(PYTHON_VENV) extract
 	$(PYTHON_VENV) -m sicfwd.lane --route long --corner tt --plot doc/plots/eye_long_tt.png
 
-lane-short: $(PYTHON_VENV)
+lane-short: $(PYTHON_VENV) extract
 	$(PYTHON_VENV) -m sicfwd.lane --route short --corner tt
 
 # Tests, then every signoff configuration, then the open items
@@ -39,6 +44,7 @@ pytest: $(PYTHON_VENV)
 
 # CPU time: the whole run, each command bench by its own log, and each deck run's wall time
 signoff: $(PYTHON_VENV)
+	$(MAKE) layout
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
@@ -63,15 +69,15 @@ channel: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m sicfwd.channel --plot doc/plots/channel_loss.png
 
 # One bench deck at one corner, outside signoff
-bench: $(PYTHON_VENV)
+bench: $(PYTHON_VENV) extract
 	$(PYTHON_VENV) -m sicfwd.kit benches/$(BENCH).sp --corner $(CORNER)
 
 # Skewed and crossed corners, outside CI, recorded in doc/corners.rst
-corners: $(PYTHON_VENV)
+corners: $(PYTHON_VENV) extract
 	$(PYTHON_VENV) -m sicfwd.corners --jobs $(JOBS)
 
 # Link model at one corner: its link file for the logic bench and its bathtub
-model: $(PYTHON_VENV)
+model: $(PYTHON_VENV) extract
 	$(PYTHON_VENV) -m sicfwd.model --route long --corner $(CORNER) --write tests/cases/link_$(CORNER)_long.json
 	$(PYTHON_VENV) -m sicfwd.bathtub tests/cases/link_$(CORNER)_long.json --plot doc/plots/bathtub_long_$(CORNER).png
 

@@ -35,8 +35,28 @@ set ngbehavior=hsa
 """
 
 
+# Drawn cells, simulated from their extraction (make extract writes it)
+EXTRACTED = {"tia": ROOT / "build" / "extracted" / "tia.spice"}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def cell_file(path):
+    """A cell's netlist to simulate: its extraction if it is drawn, else its schematic."""
+    path = Path(path).resolve()
+    if path.parent != ROOT / "circuits" or path.stem not in EXTRACTED:
+        return path
+    extracted = EXTRACTED[path.stem]
+    if not extracted.exists():
+        raise SimulationError(f"{extracted} is missing: the {path.stem} is drawn, run 'make extract' first")
+    return extracted
+
+
+def cells_netlist():
+    """Every cell of circuits/, the drawn ones from their extraction."""
+    return "\n".join(cell_file(path).read_text() for path in sorted((ROOT / "circuits").glob("*.sp")))
 
 
 def corner(name):
@@ -84,7 +104,7 @@ def localise(deck_text, deck_dir):
     for line in deck_text.splitlines():
         m = re.match(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)(['\"]?)(.*)$", line, re.I)
         if m and not os.path.isabs(m.group(3)):
-            path = (Path(deck_dir) / m.group(3)).resolve()
+            path = cell_file((Path(deck_dir) / m.group(3)).resolve())
             line = f"{m.group(1)}{path}{m.group(5)}"
         out.append(line)
     return "\n".join(out) + "\n"

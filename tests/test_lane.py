@@ -104,3 +104,17 @@ def test_pwl_bits_edges_on_boundaries():
 def test_word_sources_reject_partial_words():
     with pytest.raises(ValueError):
         lane.word_sources([1, 0, 1], 1.8)
+
+
+def test_drawn_cell_takes_its_extraction(tmp_path, monkeypatch):
+    print("cells: the drawn TIA comes from its extraction, a missing extraction fails, others stay schematic")
+    from sicfwd import kit
+    extracted = tmp_path / "tia.spice"
+    monkeypatch.setitem(kit.EXTRACTED, "tia", extracted)
+    with pytest.raises(kit.SimulationError):
+        kit.cell_file(kit.ROOT / "circuits" / "tia.sp")
+    extracted.write_text(".subckt tia in out gain_high vdd vss\n.ends tia\n")
+    assert kit.cell_file(kit.ROOT / "circuits" / "tia.sp") == extracted
+    assert kit.cell_file(kit.ROOT / "circuits" / "slicer.sp") == kit.ROOT / "circuits" / "slicer.sp"
+    deck = kit.localise(".include ../circuits/tia.sp\n.include ../circuits/dcoc.sp\n", kit.ROOT / "benches")
+    assert str(extracted) in deck and str(kit.ROOT / "circuits" / "dcoc.sp") in deck
