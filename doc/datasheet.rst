@@ -466,3 +466,14 @@ The logic's register block is an APB slave with a 12-bit byte address and 32-bit
      - 10
 
 The failure reasons are no partner (1), no ACK (2), time-out (3), lane (4, the lanes are in STATUS[31:16] and their codes in the lane status registers) and skew (5). The steps are numbered as in the sideband messages (acquire 1, trim 2, deskew 3, marker 4, skew 5, start 6 and 7, track 8).
+
+What is not claimed
+-------------------
+
+sicfwd claims no compliance with any standard. It borrows the style of a parallel die-to-die interface (a forwarded clock, single-ended lanes, a sideband and per-lane training), but its routes are the project's own RLGC models and no text or channel file of a standard was used.
+
+A PRBS7 row shows that the lane carried the bits it was given without an error. A transistor run carries 176 bits after its preamble, which says nothing about an error rate of 1e-12. ngspice's devices add no noise in a transient, so the transistor eye has no random noise and no random jitter in it.
+
+The timing margins at 1e-12 are estimates of the link model. They assume 3 ps rms of random jitter on the data and 3 ps on the clock, and the TIA's output noise from the ``.noise`` run at the corner, with Gaussian tails. The model's eye is compared with the transistor eye on the same bits at every corner, and that agreement is the evidence for the model.
+
+The logic's training and tracking were simulated in Icarus around the link model, not around the transistor lane. The lane bench puts the codes that the logic found into the transistor lane.
