@@ -44,9 +44,17 @@ class SimulationError(RuntimeError):
 
 
 def cell_file(path):
-    """A cell's netlist to simulate: its extraction if it is drawn, else its schematic."""
+    """A cell's netlist to simulate: its extraction if it is drawn, else its schematic.
+
+    SICFWD_CELLS=schematic in the environment keeps every cell's schematic, for design work.
+    """
     path = Path(path).resolve()
     if path.parent != ROOT / "circuits" or path.stem not in EXTRACTED:
+        return path
+    cells = os.environ.get("SICFWD_CELLS", "extracted")
+    if cells not in ("extracted", "schematic"):
+        raise ValueError(f"SICFWD_CELLS is {cells!r}, neither extracted nor schematic")
+    if cells == "schematic":
         return path
     extracted = EXTRACTED[path.stem]
     if not extracted.exists():

@@ -118,3 +118,14 @@ def test_drawn_cell_takes_its_extraction(tmp_path, monkeypatch):
     assert kit.cell_file(kit.ROOT / "circuits" / "slicer.sp") == kit.ROOT / "circuits" / "slicer.sp"
     deck = kit.localise(".include ../circuits/tia.sp\n.include ../circuits/dcoc.sp\n", kit.ROOT / "benches")
     assert str(extracted) in deck and str(kit.ROOT / "circuits" / "dcoc.sp") in deck
+
+
+def test_schematic_cells_on_request(tmp_path, monkeypatch):
+    print("cells: SICFWD_CELLS=schematic keeps the TIA's schematic, any other value fails")
+    from sicfwd import kit
+    monkeypatch.setitem(kit.EXTRACTED, "tia", tmp_path / "tia.spice")
+    monkeypatch.setenv("SICFWD_CELLS", "schematic")
+    assert kit.cell_file(kit.ROOT / "circuits" / "tia.sp") == kit.ROOT / "circuits" / "tia.sp"
+    monkeypatch.setenv("SICFWD_CELLS", "schematics")
+    with pytest.raises(ValueError):
+        kit.cell_file(kit.ROOT / "circuits" / "tia.sp")
