@@ -62,6 +62,15 @@ def cell_file(path):
     return extracted
 
 
+def netlist_source(netlist):
+    """'extracted TIA' where the netlist's TIA is Magic's extraction, else 'schematic'."""
+    if not re.search(r"^\.subckt\s+tia\s", netlist, re.M | re.I):
+        raise SimulationError("the netlist holds no tia subcircuit")
+    if re.search(r"^\*\s*tia, extracted by Magic", netlist, re.M):
+        return "extracted TIA"
+    return "schematic"
+
+
 def cells_netlist():
     """Every cell of circuits/, the drawn ones from their extraction."""
     return "\n".join(cell_file(path).read_text() for path in sorted((ROOT / "circuits").glob("*.sp")))

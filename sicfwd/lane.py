@@ -61,6 +61,7 @@ class Setup:
     workdir: Path
     vdd: float
     vdd_far: float
+    source: str = "schematic"
     notes: list = field(default_factory=list)
 
 
@@ -89,7 +90,7 @@ def setup_from_environment(route, corner, workdir):
         netlist = kit.cells_netlist()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or workdir or ROOT / "build" / "lane" / f"{route}_{corner}")
     workdir.mkdir(parents=True, exist_ok=True)
-    return Setup(corner, route, header, netlist, workdir, vdd, vdd_far)
+    return Setup(corner, route, header, netlist, workdir, vdd, vdd_far, kit.netlist_source(netlist))
 
 
 # Bench sources
@@ -400,7 +401,7 @@ def run_lane(setup, codes, timeout, link=None, plot=None):
     log(f"eye: {width:.3f} UI wide, centred {centre * 1e12:.0f} ps into the UI, {height * 1e3:.1f} mV high")
     if plot:
         eye.plot_eye(plot, t, signal, UI, t_start, t_end, centre=centre,
-                     title=f"{setup.route} route, {setup.corner}, slicer input (schematic)")
+                     title=f"{setup.route} route, {setup.corner}, slicer input ({setup.source})")
         log(f"eye plot written to {plot}")
 
     # sampling point against the eye centre
@@ -496,7 +497,7 @@ def main(argv=None):
 
     started = time.process_time()
     setup = setup_from_environment(args.route, args.corner, args.dir)
-    log(f"lane: {args.route} route at {setup.corner}, vdd {setup.vdd} V, vdd_far {setup.vdd_far} V, in {setup.workdir}")
+    log(f"lane: {args.route} route at {setup.corner}, vdd {setup.vdd} V, vdd_far {setup.vdd_far} V, {setup.source}, in {setup.workdir}")
     try:
         if args.code is not None:
             codes = {"gain_high": int(ROUTES[args.route]["gain_high"]), "trim_even": 0, "trim_odd": 0,

@@ -240,7 +240,7 @@ def build_link(setup, gain_high):
     predicted = pulse.every_code(simulated)[pulse.CHECK_CODE] - simulated[0]
     pulse.log(f"lines: code 127 adds {measured * 1e12:.1f} ps, the sum of its groups {predicted * 1e12:.1f} ps")
     link = Link(
-        corner=setup.corner, route=setup.route, source="schematic",
+        corner=setup.corner, route=setup.route, source=setup.source,
         ui=pulse.UI, dt=pulse.DT, t0=0.0,
         pulse=pulses["pulse"], odd_pulse=pulses["odd_pulse"], aggressors=pulses["aggressors"],
         noise_rms=noise, offset=threshold - residual, trim_step=step,
@@ -304,7 +304,7 @@ def main(argv=None):
     setup = lane.setup_from_environment(args.route, args.corner, workdir)
     gain_high = lane.ROUTES[args.route]["gain_high"]
     pulse.log(f"model: {args.route} route at {setup.corner}, vdd {setup.vdd} V, vdd_far {setup.vdd_far} V, "
-              f"in {setup.workdir}")
+              f"{setup.source}, in {setup.workdir}")
     try:
         if args.link:
             link = load(args.link)

@@ -129,3 +129,14 @@ def test_schematic_cells_on_request(tmp_path, monkeypatch):
     monkeypatch.setenv("SICFWD_CELLS", "schematics")
     with pytest.raises(ValueError):
         kit.cell_file(kit.ROOT / "circuits" / "tia.sp")
+
+
+def test_netlist_source():
+    print("source: Magic's extraction of the TIA is named so, the schematic too, no TIA fails")
+    from sicfwd import kit
+    extracted = "* tia, extracted by Magic\n.subckt tia in out gain_high vdd vss\n.ends tia\n"
+    schematic = "* shunt feedback tia\n\n.subckt tia in out gain_high vdd vss\n.ends tia\n"
+    assert kit.netlist_source("* slicer\n" + extracted) == "extracted TIA"
+    assert kit.netlist_source(schematic) == "schematic"
+    with pytest.raises(kit.SimulationError):
+        kit.netlist_source("* slicer\n.subckt slicer in out vdd vss\n.ends slicer\n")
