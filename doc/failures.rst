@@ -74,6 +74,10 @@ TIA that stops inverting at ss and -40 C (open)
 
    A candidate front end was built and run at nine corners with ``sicfwd.kit`` and at tt, ss and ff with ``signoff sim`` (zin, dcoc, dcoc_handover): inverter units of 4 um lvt NMOS and 6/0.35 um lvt PMOS (4, 8 and 13 units), the replica on the same unit, about 110 ohm of poly in series with an always-on transmission gate as local feedback in both gains, 90 fF and 1.4 pF of Miller capacitance and a 103 ohm shorted segment. The loop then held at ss and -40 C (output 1 mV from vref, 53/63 ohm, corners 9.1/6.4 kHz and 64/40 MHz), every input impedance but one (90.4 ohm in low gain at ss with low passives) met 35 to 90 ohm at all nine corners, and the ss pulse improved (first post-cursor 3.8 % against 6.1 %). It did not go in, because it also raised the short route's low-gain overshoot to 7.2 % at tt and 17.4 % at ss, lowered the low-gain fast corner to 40 MHz at tt and 32.5 MHz at ss, cut the long-route pulse cursor at tt from 590 to 435 mV, and moved vref off the clock squarer's trip point, which gave a 27 ps duty error at ss in ``benches/clock_path.sp`` until clock_rx follows. Neither the lane, the model nor the TIA's noise ran on it. Lvt PMOS swapped unit for unit, a longer poly local resistor, a gate alone, and a stronger second inverter on standard PMOS each failed on the way (latched outputs, 23 to 278 ohm, or a DC jump at sf). At ff, 105 C and 1.71 V the off PMOS output switch of the offset loop leaks 7.5 nA against the 12 nA tracking pair, so the loop balances 55 mV below vref, and the two switch sizes tried for it cut the fast corner below 30 MHz at tt or with low passives.
 
+   A second attempt kept that candidate's inverter units and always-on gate, with the gate in series with today's 140 ohm local resistor, and today's Miller capacitors, resistors and 82.5 ohm segment. It held the operating point at all nine corners (1 mV from vref at ss and -40 C, 57/75 ohm there), but the short route overshot by 12.5 % at tt and 37 % at ff with high passives in ``benches/rx_tia.sp``, a full driver step latched the TIA at ss and -40 C and in low gain at ss with low passives, the offset loop's transient rang at ff with high passives (444 mV left), low-gain impedance was 104 ohm at ss and the squarer's duty error was -12 ps at tt. Without the candidate's larger Miller capacitors the lvt PMOS TIA is less damped at the same loop gain, and the gate's capacitance on the first drains slows the node that the local loop must hold.
+
+   A third attempt moved the gate to the second-drain end of the local resistors, split the inverters into 5, 6 and 12 units and retuned the squarer's taper PMOS to 20.5 um. The latch at ss and -40 C and the offset loop's ringing went away, ``signoff sim`` of zin, dcoc and dcoc_handover met every row at tt, ss and ff (89.2 ohm in low gain at ss), and the TIA drew 4.43 pJ/bit at tt against 4.75 today. It still missed: the short route overshot by 17 % at tt, 9.8 % at ss and 33 % at ff with high passives (3.8, 0.9 and 27 % today), the long-route cursor at tt fell from 590 to 467 mV, low-gain impedance was 106 ohm at ss with low passives where a full step still latched, the cursor at ss and -40 C was 128 mV, and the low-gain fast corner was 23 and 24 MHz at ff, 105 C, 1.71 V and at ss with low passives. Over 16 sizings the low-gain overshoot at tt fell only as the low-gain impedance rose (10 % at 82 ohm, 5.6 % at 91 ohm), so with today's Miller capacitors the overshoot cannot come back to today's level by transistor sizes alone. The slicer's trim step at ss and -40 C went from -0.17 to 3.33 mV, outside its 2.5 to 4 mV window, and the slicer's own copy of the reference inverter would have to follow the new replica. Neither attempt ran in the lane, the model or the mismatch bench, and neither went in. Both ran as the block benches of ``sicfwd.kit`` (zin, dcoc, rx_tia, rx_pulse, clock_rx and clock_path) at all nine corners on the schematic.
+
 Transmitter
 -----------
 
