@@ -83,6 +83,10 @@ xdeserializer_clkb clkb vdd_load 0 deserializer_clock_input
 set window_value = 4.5e-9
 set lead_value = 0.45e-9
 set settle_value = 2e-9
+
+* keep only what the measures read
+save in clk clkb half vdd vline#branch
+
 tran 5p 578n 0 50p uic
 let codes = 128
 let threshold = v(half)[0]
