@@ -267,7 +267,7 @@ Whole next stages in the bench
    With both slicers and the deserializer as whole cells on the line's outputs, 4 ns of the sweep took 13.6 CPU seconds at tt against 3.0 s for the line alone, because the deserializer's dividers and the slicers' decisions add time points. The bench now carries copies of the devices that hang on the clock nets: each slicer's tail and precharge devices, with drains on nodes that fall while the clock is high, and the deserializer's first two clock buffer stages.
 
 Coarse time steps in the code sweep
-   With a largest time step of 50 ps, neighbouring codes differed by -10 to +32 ps at tt. At 20 ps the largest step read 19.4 ps against 15.1 ps at 10 ps, with a smallest step of 6.1 ps against 10.3 ps. The sweep runs at 10 ps.
+   With a largest time step of 50 ps, neighbouring codes differed by -10 to +32 ps at tt. At 20 ps the largest step read 19.4 ps against 15.1 ps at 10 ps, with a smallest step of 6.1 ps against 10.3 ps. The runs of one code each that followed used 10 ps. The single sweep that replaced them (below) uses 50 ps with a tighter transient tolerance.
 
 Neighbouring codes on one time grid
    Eight lines at neighbouring codes in one run, so that each step would be taken on a shared grid, gave steps from 0.7 to 48 ps at tt on a 50 ps grid, because every crossing snapped to the shared time points. The sweep keeps one line a run.
@@ -277,6 +277,8 @@ Delays taken at the first edges
 
 Sweep over its run-time target (open)
    One run a code took about 13 minutes of one core at ss and at ff, against a target of 2 minutes a corner. The sweep now runs all 128 codes in one transient, one 4.5 ns window a code, with the code changed while the line's input is low. With the default transient tolerance and a 1 mV node tolerance the steps came out from -12 to 38.7 ps at tt, so the sweep runs with ``trtol=1`` and a 50 ps largest step (without a largest step ngspice took the 5 ps print step and ran over 10 minutes). It takes about 4 to 5.5 CPU minutes a corner, still over the target. About half of the line's 590 devices are static decoder and select gates.
+
+   Three more attempts ran with ``signoff sim signoff/sicfwd.toml deskew`` at tt, ss and ff, each to be kept only if the range moved by less than 1 % and the largest step by less than 0.5 ps. In the tt run, 218 CPU s went to the analysis, 146 s of it to device evaluation, over 27,298 accepted and 7,125 rejected time points, and the 640 measures took under 1 s. A largest step of 500 ps in place of 50 ps cut the Newton iterations by 12 % and moved the largest step at ss from 20.45 to 19.03 ps, out of bounds. The same with a 4.0 ns window cut them by 12.3 % and gave 18.93 ps at ss. Saving only the vectors that the measures read left every delay as before and halved the memory to 0.54 GB, and the bench keeps it, but it saves no CPU time that a shared machine can show (177 to 275 s a corner). ``itl4=40`` and ``bypass=0`` changed nothing, and ``method=gear`` took 26 % more iterations. A run at ``trtol=0.2`` with a 10 ps largest step on codes 0 to 15 at ss differed from the bench by up to 1.43 ps on single steps, so the bench's own integration error at ss is about 1.5 ps, and any change of the time grid moves the ss step by about that much. Reaching 2 CPU minutes would take a looser transient tolerance, which was not tried because it weakens the bench.
 
 Every stage in the path at every code
    The chain with a switched load on every stage kept all 17 of its stages in the clock path at every code, so code 0 was 2.6 ns at ss. With a 1% supply step the clock path moves about 1.7 % of its delay, and the model's budget at ss charged 58 ps (0.116 UI) for it against 6 ps in the architecture's budget. Loads on fewer stages either left nodes that never swung (0.8 um pass gates on 0.84 um inverters, code 0 at 1.2 ns at tt) or did not settle within the 500 ps high phase (the high time moved 38 to 45 ps at code 127). The line now turns the edge back after the cells that the code counts, so code 0 passes the fine loads, one turn and the buffers (482 ps at ss).
