@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic layout layout-plot clean
 
 all: lane
 
@@ -79,6 +79,16 @@ model: $(PYTHON_VENV)
 logic: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m sicfwd.logic_bench --jobs 4
 	$(PYTHON_VENV) -m sicfwd.train $(LOGIC_LINK) --route long --plot doc/plots/training_trace.png
+
+# TIA layout from the kit's device generators, and its plot
+# Magic stops at a script error without writing the GDS, so the old one is removed first.
+layout:
+	rm -f build/layout/tia.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia.tcl < /dev/null
+	test -s build/layout/tia.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tia.gds doc/plots/tia_layout.png
 
 clean:
 	rm -rf build
