@@ -56,11 +56,14 @@ proc device {name generator x y args} {
 }
 
 # MOS device of 4 um fingers unless w is given
+# Metal1 covers the half of each finger where its bus runs, drains toward the channel and sources
+# toward the rail, so drain and source metal1 never face each other. With full strips the input
+# impedance at ss read 2 ohm higher.
 proc mos {name type nf x y {w 4}} {
     if {$type eq "n"} {
-        device $name sky130_fd_pr__nfet_01v8_lvt $x $y w $w l 0.15 nf $nf viagb 100
+        device $name sky130_fd_pr__nfet_01v8_lvt $x $y w $w l 0.15 nf $nf viagb 100 viasrc -50 viadrn +50
     } else {
-        device $name sky130_fd_pr__pfet_01v8 $x $y w $w l 0.15 nf $nf viagt 100
+        device $name sky130_fd_pr__pfet_01v8 $x $y w $w l 0.15 nf $nf viagt 100 viasrc +50 viadrn -50
     }
     dict set ::devices $name type $type
 }
@@ -140,9 +143,9 @@ proc guard_tap {name} {
     rect via1 [expr {$x - $span}] [expr {$centre - 0.13}] [expr {$x + $span}] [expr {$centre + 0.13}]
 }
 
-# Bus rows: lower and upper halves of a 4 um finger
-set lower {-1.8 -0.3}
-set upper {0.3 1.8}
+# Bus rows, near the finger ends to keep metal2 off most of the gates
+set lower {-1.8 -1.0}
+set upper {1.0 1.8}
 
 proc lower_bus {name parity args} {
     bus $name $parity {*}$::lower {*}$args
