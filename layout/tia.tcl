@@ -2,31 +2,34 @@
 
 drc off
 
-set output [expr {[info exists env(TIA_GDS)] ? $env(TIA_GDS) : "build/layout/tia.gds"}]
+set output build/layout/tia.gds
 
-# Row and rail heights
+# Set the row and rail heights
 set nrow 0.0
 set prow 18.0
 set pitch 0.48
 set vss_rail {-4.6 -2.6}
 set vdd_rail {20.6 22.6}
 
-# Channel tracks on metal3
+# Reserve the channel tracks on metal3
 set track_gain_low {4.0 4.6}
 set track_first {5.3 6.3}
 set track_second {7.0 8.0}
 set track_out {8.7 10.7}
 set track_gain_high {13.4 14.0}
 
+# Snap to the 5 nm grid
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
+# Paint one rectangle, in um
 proc rect {layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
+# Return the middle of a range
 proc middle {range} {
     return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
 }
@@ -55,7 +58,7 @@ proc device {name generator x y args} {
     dict set devices $name [dict create x $x y $y {*}$args]
 }
 
-# MOS device of 4 um fingers unless w is given
+# Draw a MOS device of 4 um fingers unless w is given
 # Metal1 covers the half of each finger where its bus runs, drains toward the channel and sources
 # toward the rail, so drain and source metal1 never face each other. With full strips the input
 # impedance at ss read 2 ohm higher.
@@ -68,25 +71,28 @@ proc mos {name type nf x y {w 4}} {
     dict set ::devices $name type $type
 }
 
+# Look up a device parameter
 proc param {name key} {
     return [dict get $::devices $name $key]
 }
 
+# Return the x of a source or drain strip
 proc strip_x {name index} {
     return [expr {[param $name x] + ($index - [param $name nf] / 2.0) * $::pitch}]
 }
 
-# Half height of the device's fixed box; its guard ring runs along it
+# Return the half height of the device's fixed box, along which its guard ring runs
 proc half_height {name} {
     set offset [expr {[param $name type] eq "n" ? 0.785 : 0.83}]
     return [expr {[param $name w] / 2.0 + $offset}]
 }
 
+# Return the half width of the device's fixed box
 proc half_width {name} {
     return [expr {[param $name nf] * $::pitch / 2.0 + 0.57}]
 }
 
-# Gate head rows: top and bottom, relative to the device centre
+# Return the top or bottom row of gate heads
 proc head_range {name side} {
     set start [expr {[param $name type] eq "n" ? 0.16 : 0.205}]
     set low [expr {[param $name w] / 2.0 + $start}]
@@ -98,14 +104,14 @@ proc head_range {name side} {
     return [list [expr {$y - $high}] [expr {$y - $low}]]
 }
 
-# Gate bar over the heads on one side, run out to x_from
+# Join the gate heads of one side with a bar that runs out to x_from
 proc gate_bar {name side x_from} {
     set range [head_range $name $side]
     set last [expr {[strip_x $name [param $name nf]] - $::pitch / 2.0 + 0.145}]
     rect metal1 $x_from [lindex $range 0] $last [lindex $range 1]
 }
 
-# Source and drain bus on metal2, vias on the even or odd strips
+# Run a source or drain bus on metal2, with vias on the even or odd strips
 proc bus {name parity y1 y2 {x_left ""} {x_right ""}} {
     set y [param $name y]
     set nf [param $name nf]
@@ -113,7 +119,7 @@ proc bus {name parity y1 y2 {x_left ""} {x_right ""}} {
     set right [expr {$x_right eq "" ? [strip_x $name $nf] + 0.2 : $x_right}]
     rect metal2 $left [expr {$y + $y1}] $right [expr {$y + $y2}]
 
-    # vias stay on the finger, even where the bus runs on to a rail
+    # keep the vias on the finger, even where the bus runs on to a rail
     set edge [expr {[param $name w] / 2.0 - 0.1}]
     set bottom [expr {$y + max($y1, -$edge)}]
     set top [expr {$y + min($y2, $edge)}]
@@ -125,7 +131,7 @@ proc bus {name parity y1 y2 {x_left ""} {x_right ""}} {
     }
 }
 
-# Guard ring to its rail through via1 along the ring's metal1
+# Tie the guard ring to its rail through via1 along the ring's metal1
 proc guard_tap {name} {
     set x [param $name x]
     set y [param $name y]
@@ -143,10 +149,11 @@ proc guard_tap {name} {
     rect via1 [expr {$x - $span}] [expr {$centre - 0.13}] [expr {$x + $span}] [expr {$centre + 0.13}]
 }
 
-# Bus rows, near the finger ends to keep metal2 off most of the gates
+# Keep the bus rows near the finger ends, and metal2 off most of the gates
 set lower {-1.8 -1.0}
 set upper {1.0 1.8}
 
+# Run a bus on the lower or upper row
 proc lower_bus {name parity args} {
     bus $name $parity {*}$::lower {*}$args
 }
@@ -155,7 +162,7 @@ proc upper_bus {name parity args} {
     bus $name $parity {*}$::upper {*}$args
 }
 
-# Inverter: NMOS below, PMOS above, gates tied by one strap at x_strap
+# Draw an inverter, NMOS below and PMOS above, gates tied by one strap
 proc inverter {prefix nf_n nf_p x} {
     global nrow prow
     mos n$prefix n $nf_n $x $nrow
@@ -167,7 +174,7 @@ proc inverter {prefix nf_n nf_p x} {
     gate_bar p$prefix bottom [expr {$strap - 0.15}]
     rect metal1 [expr {$strap - 0.15}] [lindex [head_range n$prefix bottom] 0] [expr {$strap + 0.15}] [lindex [head_range p$prefix top] 1]
 
-    # sources to the rails, drains on the buses facing the channel
+    # take the sources to the rails and the drains to the buses facing the channel
     bus n$prefix 0 [expr {[lindex $::vss_rail 0] - $nrow}] [lindex $::lower 1]
     upper_bus n$prefix 1
     bus p$prefix 0 [lindex $::upper 0] [expr {[lindex $::vdd_rail 1] - $prow}]
@@ -177,7 +184,7 @@ proc inverter {prefix nf_n nf_p x} {
     return $strap
 }
 
-# Transmission gate: NMOS gate at x_n strap, PMOS gate at x_p strap
+# Draw a transmission gate, each gate on its own strap and track
 proc switch_pair {prefix nf_n nf_p x} {
     global nrow prow
     mos n$prefix n $nf_n $x $nrow
@@ -193,7 +200,7 @@ proc switch_pair {prefix nf_n nf_p x} {
     stack $strap_n [middle $::track_gain_low] 1 3
     stack $strap_p [middle $::track_gain_high] 1 3
 
-    # odd strips face the channel, even strips face the rails
+    # put the odd strips on the channel side and the even strips on the rail side
     upper_bus n$prefix 1
     lower_bus n$prefix 0
     lower_bus p$prefix 1
@@ -202,7 +209,7 @@ proc switch_pair {prefix nf_n nf_p x} {
     guard_tap p$prefix
 }
 
-# Vertical wire between two heights
+# Draw a vertical or a horizontal wire
 proc riser {layer x width y1 y2} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
@@ -212,11 +219,12 @@ proc hwire {layer y_range x1 x2} {
     rect $layer [expr {min($x1, $x2)}] [lindex $y_range 0] [expr {max($x1, $x2)}] [lindex $y_range 1]
 }
 
+# Start the top cell
 cellname create tia
 load tia
 set devices [dict create]
 
-# Columns, left to right along the row
+# Place the columns left to right along the row
 set x_switch 7.77
 set x_gain 18.35
 set x_first 26.05
@@ -227,15 +235,15 @@ set x_third 79.41
 set row_left -2.5
 set row_right 92.0
 
-# Rails and the PMOS well
+# Draw the rails and the PMOS well
 rect metal2 $row_left [lindex $vss_rail 0] $row_right [lindex $vss_rail 1]
 rect metal2 $row_left [lindex $vdd_rail 0] $row_right [lindex $vdd_rail 1]
 rect nwell -1.5 [expr {$prow - 3.2}] [expr {$row_right - 0.5}] [expr {$prow + 3.2}]
 
-# Gain switch across the feedback segment
+# Draw the gain switch across the feedback segment
 switch_pair switch 15 30 $x_switch
 
-# Gain control inverter, single fingers
+# Draw the gain control inverter, single fingers
 mos ngain n 1 $x_gain $nrow 1
 mos pgain p 1 $x_gain $prow 2
 set gain_strap [expr {$x_gain - 1.2}]
@@ -268,22 +276,26 @@ stack [expr {$drain + 0.07}] [middle $track_gain_low] 2 3 0.28
 guard_tap ngain
 guard_tap pgain
 
-# First inverter
+puts "tia: gain switch and gain inverter placed"
+
+# Draw the first inverter
 set first_strap [inverter first 6 18 $x_first]
 
-# Miller switch
+# Draw the Miller switch
 switch_pair millerlow 16 32 $x_miller
 
-# Second inverter
+# Draw the second inverter
 set second_strap [inverter second 5 15 $x_second]
 
-# Local feedback switch
+# Draw the local feedback switch
 switch_pair local 4 8 $x_local
 
-# Third inverter
+# Draw the third inverter
 set third_strap [inverter third 14 42 $x_third]
 
-# Drain links across the channel, metal2
+puts "tia: inverters and switches placed"
+
+# Link the drains across the channel on metal2
 riser metal2 $x_switch 2.0 [expr {$nrow + 1.0}] [expr {$prow - 1.0}]
 riser metal2 $x_first 1.0 [expr {$nrow + 1.0}] [expr {$prow - 1.0}]
 riser metal2 $x_miller 1.0 [expr {$nrow + 1.0}] [expr {$prow - 1.0}]
@@ -291,14 +303,14 @@ riser metal2 $x_second 1.0 [expr {$nrow + 1.0}] [expr {$prow - 1.0}]
 riser metal2 [expr {$x_local + 0.7}] 0.45 [expr {$nrow + 1.0}] [expr {$prow - 1.0}]
 riser metal2 $x_third 2.0 [expr {$nrow + 1.0}] [expr {$prow - 1.0}]
 
-# Channel tracks
+# Run the channel tracks
 hwire metal3 $track_gain_low [expr {[param nswitch x] - [half_width nswitch] - 0.65}] [expr {[param nlocal x] - [half_width nlocal] - 0.15}]
 hwire metal3 $track_gain_high $row_left [expr {[param plocal x] - [half_width plocal] - 0.15}]
 hwire metal3 $track_first [expr {$x_first - 0.5}] 54.8
 hwire metal3 $track_second [expr {$x_second - 0.5}] [expr {$third_strap + 0.25}]
 hwire metal3 $track_out [expr {$x_switch - 1.0}] [expr {$x_third + 1.0}]
 
-# Track taps onto drains and gate straps
+# Tap the tracks onto the drains and gate straps
 stack $x_first [middle $track_first] 2 3
 stack $second_strap [middle $track_first] 1 3
 stack $x_second [middle $track_second] 2 3
@@ -307,43 +319,43 @@ stack $third_strap [middle $track_second] 1 3
 stack $x_third [middle $track_out] 2 3 1.4
 stack $x_switch [middle $track_out] 2 3 1.4
 
-# Feedback resistor, two segments with their feedback ends facing
+# Place the feedback resistor, two segments with their feedback ends facing
 device rfeedbackinput sky130_fd_pr__res_generic_po 3.0 -14.505 w 4 l 11.578
 device rfeedbackoutput sky130_fd_pr__res_generic_po 9.5 -12.09 w 4 l 6.751
 rect metal1 4.5 -8.3 8.0 -7.0
 
-# Feedback node up to both switch buses, metal4
+# Take the feedback node up to both switch buses on metal4
 set x_feedback 6.4
 stack $x_feedback -7.65 1 4 0.9
 riser metal4 $x_feedback 1.2 -7.65 [expr {$prow + [middle $upper]}]
 stack $x_feedback [expr {$nrow + [middle $lower]}] 2 4 0.9
 stack $x_feedback [expr {$prow + [middle $upper]}] 2 4 0.9
 
-# Output end of the feedback resistor up to the output track
+# Take the output end of the feedback resistor up to the output track
 set x_out 10.6
 stack $x_out -16.5 1 4 0.9
 riser metal4 $x_out 1.2 -16.5 [middle $track_out]
 stack $x_out [middle $track_out] 3 4 0.9
 
-# Input end of the feedback resistor onto the input trunk
+# Drop the input end of the feedback resistor onto the input trunk
 set trunk_in {-24.5 -23.3}
 stack 3.0 -21.4 1 4 0.9
 riser metal4 3.0 1.2 -21.4 [lindex $trunk_in 0]
 hwire metal4 $trunk_in 1.0 42.0
 
-# Miller capacitors, top plates on metal4 to the input trunk
+# Place the Miller capacitors, top plates on metal4 to the input trunk
 device cmiller sky130_fd_pr__cap_mim_m3_1 25.5 -9.45 w 5.5 l 5.5
 device cmillerlow sky130_fd_pr__cap_mim_m3_1 43.0 -14.2 w 15 l 15
 riser metal4 23.75 1.5 [lindex $trunk_in 0] -10.0
 riser metal4 41.0 2.0 [lindex $trunk_in 0] -18.0
 
-# Input trunk up to the first inverter gates
+# Take the input trunk up to the first inverter gates
 set x_in 20.0
 riser metal4 $x_in 1.2 [lindex $trunk_in 0] 12.3
 hwire metal4 {11.7 12.3} $x_in [expr {$first_strap + 0.3}]
 stack $first_strap 12.0 1 4 0.4
 
-# Miller resistor, first node at the top, Miller node at the bottom
+# Place the Miller resistor, first node at the top and Miller node at the bottom
 device rmiller sky130_fd_pr__res_generic_po 31.0 -13.13 w 1 l 7.834
 stack 31.0 -8.1 1 4 0.5
 riser metal4 31.0 0.6 -8.1 [middle $track_first]
@@ -352,19 +364,19 @@ stack 31.0 -18.1 1 3 0.5
 riser metal3 31.0 0.8 -18.1 -12.0
 hwire metal3 {-12.8 -12.0} 28.9 33.4
 
-# Miller node up to the Miller switch bus, extended left
+# Take the Miller node up to the Miller switch bus, extended left
 riser metal3 33.0 0.8 -12.8 [expr {$nrow + [middle $upper]}]
 rect metal2 32.6 [expr {$nrow + [lindex $upper 0]}] [expr {[strip_x nmillerlow 0] - 0.2}] [expr {$nrow + [lindex $upper 1]}]
 stack 33.0 [expr {$nrow + [middle $upper]}] 2 3 0.5
 
-# Low-gain capacitor plate up to the other switch buses
+# Take the low-gain capacitor plate up to the other switch buses
 set x_miller_low 44.4
 riser metal3 $x_miller_low 0.8 -6.7 [expr {$nrow + [middle $lower]}]
 stack $x_miller_low [expr {$nrow + [middle $lower]}] 2 4 0.5
 riser metal4 $x_miller_low 0.6 [expr {$nrow + [middle $lower]}] [expr {$prow + [middle $upper]}]
 stack $x_miller_low [expr {$prow + [middle $upper]}] 2 4 0.5
 
-# Local feedback resistor, both segments joined at the bottom
+# Place the local feedback resistor, both segments joined at the bottom
 device rlocalupper sky130_fd_pr__res_generic_po 54.5 -11.23 w 2 l 4.033
 device rlocallower sky130_fd_pr__res_generic_po 58.5 -10.02 w 2 l 1.613
 rect metal1 54.0 -14.0 59.0 -13.3
@@ -375,7 +387,7 @@ riser metal4 [expr {$x_local - 0.3}] 0.6 -14.0 [expr {$prow + [middle $upper]}]
 stack [expr {$x_local - 0.3}] [expr {$nrow + [middle $lower]}] 2 4 0.5
 stack [expr {$x_local - 0.3}] [expr {$prow + [middle $upper]}] 2 4 0.5
 
-# Local resistor tops to the first and second tracks
+# Take the local resistor tops to the first and second tracks
 stack 54.5 -8.1 1 4 0.5
 riser metal4 54.5 0.6 -8.1 [middle $track_first]
 stack 54.5 [middle $track_first] 3 4 0.5
@@ -383,7 +395,7 @@ stack 58.5 -8.1 1 4 0.5
 riser metal4 58.5 0.6 -8.1 [middle $track_second]
 stack 58.5 [middle $track_second] 3 4 0.5
 
-# Ports
+# Label the ports on metal
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name c $layer
