@@ -1,4 +1,6 @@
 * drawn tia input impedance
+* signoff drops this copy of the tia for its extraction, and reads the cells that the
+* configuration does not list from the project's root.
 .include ../circuits/tia.sp
 .include $ROOT/circuits/pad_esd.sp
 .include $ROOT/circuits/dcoc.sp
@@ -56,6 +58,7 @@ vclock_high clock_high_source 0 {vdd}
 rclock_high clock_high_source clock_high 50
 
 * high gain receiver, long route: 350 ohm driver and 87 ohm of route at DC
+* The lane's pad and ESD diodes stand for the 200 fF at the input (200 fF at tt).
 xpadhigh in_high vdd 0 pad_esd
 xtiahigh in_high out_high gain_high vdd 0 tia
 xloadhigh out_high in_high fast_high iref_high clock_low clock_high cal_en trim vdd 0 tia_load
