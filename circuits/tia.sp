@@ -40,11 +40,12 @@ xpthird out second vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.15 nf=42 ad=24.36 a
 
 * feedback resistor
 * 224 ohm in high gain, 4 um wide for the 1.9 mA signal current
-xrfeedbackinput in feedback sky130_fd_pr__res_generic_po w=4 l=11.578
-xrfeedbackoutput feedback out sky130_fd_pr__res_generic_po w=4 l=6.751
+xrfeedbackinput in feedback sky130_fd_pr__res_generic_po w=4 l=10.147
+xrfeedbackoutput feedback out sky130_fd_pr__res_generic_po w=4 l=8.183
 
 * gain switch
-* The switch is about 40 ohm at the 0.8 V bias, so the shorted segment is 82.5 ohm, not 56 ohm, to reach 168 ohm in low gain.
+* The switch is about 40 ohm at the 0.8 V bias, and the shorted segment of 100 ohm leaves about 153 ohm in
+* low gain. 168 ohm put the extracted TIA's low-gain input impedance at 91.4 ohm at ss.
 xnswitch feedback gain_low out vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
 xpswitch feedback gain_high out vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3
 

@@ -320,8 +320,8 @@ stack $x_third [middle $track_out] 2 3 1.4
 stack $x_switch [middle $track_out] 2 3 1.4
 
 # Place the feedback resistor, two segments with their feedback ends facing
-device rfeedbackinput sky130_fd_pr__res_generic_po 3.0 -14.505 w 4 l 11.578
-device rfeedbackoutput sky130_fd_pr__res_generic_po 9.5 -12.09 w 4 l 6.751
+device rfeedbackinput sky130_fd_pr__res_generic_po 3.0 -13.79 w 4 l 10.147
+device rfeedbackoutput sky130_fd_pr__res_generic_po 9.5 -12.805 w 4 l 8.183
 rect metal1 4.5 -8.3 8.0 -7.0
 
 # Take the feedback node up to both switch buses on metal4
@@ -333,14 +333,14 @@ stack $x_feedback [expr {$prow + [middle $upper]}] 2 4 0.9
 
 # Take the output end of the feedback resistor up to the output track
 set x_out 10.6
-stack $x_out -16.5 1 4 0.9
-riser metal4 $x_out 1.2 -16.5 [middle $track_out]
+stack $x_out -17.93 1 4 0.9
+riser metal4 $x_out 1.2 -17.93 [middle $track_out]
 stack $x_out [middle $track_out] 3 4 0.9
 
 # Drop the input end of the feedback resistor onto the input trunk
 set trunk_in {-24.5 -23.3}
-stack 3.0 -21.4 1 4 0.9
-riser metal4 3.0 1.2 -21.4 [lindex $trunk_in 0]
+stack 3.0 -19.97 1 4 0.9
+riser metal4 3.0 1.2 -19.97 [lindex $trunk_in 0]
 hwire metal4 $trunk_in 1.0 42.0
 
 # Place the Miller capacitors, top plates on metal4 to the input trunk
