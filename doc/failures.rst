@@ -78,6 +78,9 @@ TIA that stops inverting at ss and -40 C (open)
 
    A third attempt moved the gate to the second-drain end of the local resistors, split the inverters into 5, 6 and 12 units and retuned the squarer's taper PMOS to 20.5 um. The latch at ss and -40 C and the offset loop's ringing went away, ``signoff sim`` of zin, dcoc and dcoc_handover met every row at tt, ss and ff (89.2 ohm in low gain at ss), and the TIA drew 4.43 pJ/bit at tt against 4.75 today. It still missed: the short route overshot by 17 % at tt, 9.8 % at ss and 33 % at ff with high passives (3.8, 0.9 and 27 % today), the long-route cursor at tt fell from 590 to 467 mV, low-gain impedance was 106 ohm at ss with low passives where a full step still latched, the cursor at ss and -40 C was 128 mV, and the low-gain fast corner was 23 and 24 MHz at ff, 105 C, 1.71 V and at ss with low passives. Over 16 sizings the low-gain overshoot at tt fell only as the low-gain impedance rose (10 % at 82 ohm, 5.6 % at 91 ohm), so with today's Miller capacitors the overshoot cannot come back to today's level by transistor sizes alone. The slicer's trim step at ss and -40 C went from -0.17 to 3.33 mV, outside its 2.5 to 4 mV window, and the slicer's own copy of the reference inverter would have to follow the new replica. Neither attempt ran in the lane, the model or the mismatch bench, and neither went in. Both ran as the block benches of ``sicfwd.kit`` (zin, dcoc, rx_tia, rx_pulse, clock_rx and clock_path) at all nine corners on the schematic.
 
+Input impedance of the drawn TIA
+   The first extraction of the layout raised the input impedance at ss from 74.2 to 85.5 ohm in high gain and from 81.8 to 91.4 ohm in low gain in ``signoff sim signoff/tia.toml tia_zin`` (schematic without wire loads against the extraction), over the 90 ohm limit. With every extracted wiring capacitor taken out of the netlist the low gain still read 83.8 ohm, so about 2 ohm comes from the drawn devices themselves (the coupling between the 4 um fingers and their metal1) and about 6 ohm from the ``out`` and ``second`` nets, whose capacitance slows the loop at 1 GHz. Metal1 over half of each finger and shorter source and drain buses took off about 2 ohm. Shorter metal1, separate source fingers and a narrower output track changed nothing useful. The feedback resistor is now split 124 ohm and 100 ohm in place of 141.5 and 82.5 ohm, with the same total length, so the low gain falls from 168 to about 153 ohm, and the extraction gives 85.2 and 87.1 ohm at ss. The low-gain step overshoot in ``benches/rx_tia.sp`` on the extraction went from 5.9, 1.6 and 7.8 % to 6.1, 1.9 and 8.4 % at tt, ss and ff, and the low-gain transimpedance at 100 MHz from 116 to 102 ohm at tt.
+
 Transmitter
 -----------
 
