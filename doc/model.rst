@@ -283,11 +283,7 @@ holds that side's random terms.
 Planted fault
 -------------
 
-The fault ``tests/faults/miller.patch`` enters the TIA's Miller capacitor a thousand times too
-large. In the faults check of the clean-clone CI run, signoff applied it to a copy and ran the
-model bench at every corner. The pulse peak fell to 437, 480 and 403 mV at tt, ss and ff, and the
-margin before the sampling point to 0.138 UI at tt and 0.096 UI at ss (0.205 UI at ff), so
-``margin_early`` failed and the fault was caught. The product gives 0.233 and 0.176 UI there.
+The fault ``tests/faults/miller.patch`` enters the TIA's Miller capacitor nine times too large, as ``m=9`` in the schematic and a 3 x 3 array of the same unit in the layout, so the extraction carries it too. On a patched copy, ``signoff sim signoff/sicfwd.toml model`` on the extracted TIA gave a margin before the sampling point of 0.143 UI at tt and -0.001 UI at ss, so ``margin_early`` fails. A thousandfold capacitor, as first planned, was drawn as a 40 x 25 array with 3.6 pF of wiring of its own. On the extraction the clock TIA then passed only two whole high phases in the model's window, so the model bench stopped in its clock stage at tt, and a bench that stops is no catch.
 
 Limits of the model
 -------------------
