@@ -60,7 +60,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - Kit ESD diodes to both rails and the pad's metal, 200 fF at 0.9 V at tt.
    * - tia
      - in out gain_high
-     - Inverting shunt-feedback TIA. gain_high high selects 224 ohm feedback and 60 fF of Miller capacitance (long route), low selects 168 ohm and 520 fF (short route).
+     - Inverting shunt-feedback TIA. gain_high high selects 224 ohm feedback and 60 fF of Miller capacitance (long route), low selects about 153 ohm and 520 fF (short route).
    * - dcoc
      - sense vref inject mean fast iref
      - Offset loop: holds the TIA's mean output on vref by current into the TIA input. fast high for acquisition. iref takes 20 uA from vdd.
