@@ -24,10 +24,11 @@ $(PYTHON_VENV): requirements.txt
 	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# TIA extraction for the benches that run outside signoff
-extract:
+# TIA extraction, with its parallel fingers merged so the lane simulates 14 devices, not 207
+extract: $(PYTHON_VENV)
 	$(MAKE) layout
 	signoff extract signoff/tia.toml tia
+	$(PYTHON_VENV) layout/merge.py build/extracted/tia.spice build/extracted/tia_merged.spice
 
 # Main job: long route at the typical corner, with its eye plot
 lane: $(PYTHON_VENV) extract
@@ -44,7 +45,7 @@ pytest: $(PYTHON_VENV)
 
 # CPU time: the whole run, each command bench by its own log, and each deck run's wall time
 signoff: $(PYTHON_VENV)
-	$(MAKE) layout
+	$(MAKE) extract
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \

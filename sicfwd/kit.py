@@ -35,8 +35,8 @@ set ngbehavior=hsa
 """
 
 
-# Drawn cells, simulated from their extraction (make extract writes it)
-EXTRACTED = {"tia": ROOT / "build" / "extracted" / "tia.spice"}
+# Drawn cells, simulated from their extraction with parallel fingers merged (make extract writes it)
+EXTRACTED = {"tia": ROOT / "build" / "extracted" / "tia_merged.spice"}
 
 
 class SimulationError(RuntimeError):
@@ -63,10 +63,14 @@ def cell_file(path):
 
 
 def netlist_source(netlist):
-    """'extracted TIA' where the netlist's TIA is Magic's extraction, else 'schematic'."""
+    """'extracted TIA' where the netlist's TIA is an extraction, else 'schematic'.
+
+    Magic heads its extraction '* tia, extracted by Magic', and signoff heads the project's
+    own (the merged one) '* tia, extracted by the project'.
+    """
     if not re.search(r"^\.subckt\s+tia\s", netlist, re.M | re.I):
         raise SimulationError("the netlist holds no tia subcircuit")
-    if re.search(r"^\*\s*tia, extracted by Magic", netlist, re.M):
+    if re.search(r"^\*\s*tia, extracted by (Magic|the project)$", netlist, re.M):
         return "extracted TIA"
     return "schematic"
 

@@ -137,6 +137,8 @@ def test_netlist_source():
     extracted = "* tia, extracted by Magic\n.subckt tia in out gain_high vdd vss\n.ends tia\n"
     schematic = "* shunt feedback tia\n\n.subckt tia in out gain_high vdd vss\n.ends tia\n"
     assert kit.netlist_source("* slicer\n" + extracted) == "extracted TIA"
+    assert kit.netlist_source(extracted.replace("by Magic", "by the project")) == "extracted TIA"
+    assert kit.netlist_source(extracted.replace("by Magic", "by hand")) == "schematic"
     assert kit.netlist_source(schematic) == "schematic"
     with pytest.raises(kit.SimulationError):
         kit.netlist_source("* slicer\n.subckt slicer in out vdd vss\n.ends slicer\n")
