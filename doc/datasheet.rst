@@ -3,7 +3,7 @@ sicfwd datasheet
 
 sicfwd carries one data bit at 2 Gb/s and a 1 GHz forwarded clock between two dies on an organic package, on SKY130 at 1.8 V. The far die serializes eight 250 Mb/s bits and drives them through a push-pull driver of about 350 ohm into a 50 ohm route. The near die terminates the route in a three-inverter shunt-feedback TIA, slices its output on both clock edges and deserializes the bits back to 250 Mb/s. The clock takes the same kind of driver, a shielded route and a TIA, is squared once for the module and is delayed for each lane by a turnaround line of NAND cells.
 
-Every figure below comes from the schematic (no layout is drawn yet) and names the bench that printed it. The lane figures come from ``sicfwd/lane.py``, the others from the decks in ``benches/`` run with ``make bench BENCH=NAME CORNER=C``.
+Every figure below names the bench that printed it and says whether the TIA in it was the schematic or its extraction. Every other block is simulated from its schematic with estimated wire loads. The lane figures come from ``sicfwd/lane.py``, the others from the decks in ``benches/`` run with ``make bench BENCH=NAME CORNER=C``.
 
 Operating conditions
 --------------------
@@ -81,6 +81,64 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - Binary fine loads (code0..code2, one to four units) ahead of 16 turnaround cells of NAND2 gates. The edge runs forward through as many cells as code3..code6 count, turns back in the next one and returns, so a code of 0 passes no idle cell. Eight fine units match one cell.
 
 The slicer carries a ``mean`` port beyond the plan's list, because cal_en must connect the slicer to the offset loop's filtered node.
+
+TIA layout
+----------
+
+The TIA is the one drawn block. ``layout/tia.tcl`` draws it in Magic from the kit's own device generators and writes ``build/layout/tia.gds`` (``make layout``). The signal runs left to right along one row of NMOS under one row of PMOS: the gain switch, the gain control inverter, the first inverter, the low-gain Miller switch, the second inverter with its local feedback switch, and the third inverter. The feedback resistor's two segments sit below the row at the left, beside the input, and away from the third inverter, whose output reaches them on a metal3 track. The Miller capacitors and their 400 ohm resistor sit below the first inverter. Every MOSFET has its own guard ring tied to its rail. The ports (in, out, gain_high, vdd, vss) are labelled on metal in the top cell.
+
+.. figure:: plots/tia_layout.png
+
+   The drawn TIA, from ``make layout-plot`` on the GDS of this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Size
+     - 94.5 x 47.1 um, 4451 um2
+     - ``signoff run signoff/tia.toml`` (tia.area_um2)
+   * - Wiring capacitance, capacitance-only extraction
+     - 391 fF, of which about 80 fF lies between vdd and vss
+     - ``signoff run signoff/tia.toml`` (tia.wiring_fF)
+   * - DRC (KLayout deck and Magic's full rules)
+     - 0 errors
+     - ``signoff run signoff/tia.toml``
+   * - LVS against ``circuits/tia.sp``
+     - match, 21 devices
+     - ``signoff run signoff/tia.toml``
+
+Magic extracts each 4 um finger as a device of its own, 207 MOSFETs in all. ``make extract`` writes that netlist (``signoff extract``) and ``layout/merge.py`` merges parallel fingers into the schematic's 14 multi-finger MOSFETs with their summed areas and perimeters, keeping every wiring capacitor. The lane and the other benches of ``signoff/sicfwd.toml`` simulate the merged netlist (its ``extracted`` key), because a lane on 207 devices in each of its four TIAs ran more than twice as long. The TIA's own configuration simulates Magic's netlist as it is. The two read the same within 2 % (input impedance at ss 81.8 and 84.5 ohm merged against 83.4 and 86.0 ohm as extracted, ``signoff sim signoff/sicfwd.toml zin --corner ss``).
+
+The input impedance of the TIA alone comes from ``benches/tia_zin.sp``: the TIA behind the pad and ESD cell (200 fF), driven through 437 ohm (high gain) or 356 ohm (low gain) from the far driver's midpoint, loaded by both slicers, the offset loop with its reference and the wire estimate of the receive lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input impedance at 1 GHz (ohm)
+     - tt
+     - ss
+     - ff
+   * - High gain, extracted
+     - 58.4
+     - 85.2
+     - 44.2
+   * - Low gain, extracted
+     - 60.3
+     - 87.1
+     - 44.3
+   * - High gain, schematic without wire loads
+     - 54.7
+     - 74.0
+     - 43.1
+   * - Low gain, schematic without wire loads
+     - 57.4
+     - 78.4
+     - 43.4
+
+The extracted rows come from ``signoff sim signoff/tia.toml tia_zin --corner C`` and the schematic rows from the same with ``--schematic``, both on this revision. The extraction adds 15 % at ss in high gain and 11 % in low gain, from the capacitance of the output and second-stage nets and of the drawn fingers themselves (see Design failures, Input impedance of the drawn TIA).
 
 Block figures
 -------------
