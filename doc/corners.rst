@@ -3,6 +3,8 @@ Skewed and crossed corners
 
 Sign-off judges the lane at the three corners of the specification (tt, ss and ff). The corners below lie inside the specification's ranges too, but no row is held there in CI. You run them with ``make corners`` (``sicfwd/corners.py``), which runs each block's shortest bench and the long-route lane at every corner below, one simulation a core, and writes every figure to ``build/corners/results.csv``.
 
+Every run recorded below simulated the TIA's schematic with its estimated wire loads and the earlier feedback split (141.5 and 82.5 ohm), before the TIA was drawn. ``make corners`` now simulates the TIA's merged extraction, and these corners have not been run again on it.
+
 .. list-table::
    :header-rows: 1
 
