@@ -1,0 +1,11 @@
+# Worst paths at each corner
+
+foreach corner $::env(CORNERS) {
+  set report $::env(REPORTS_DIR)/6_finish_$corner.rpt
+  puts "Worst setup and hold paths at corner $corner: $report"
+  set file [open $report w]
+  puts $file "corner $corner"
+  close $file
+  report_checks -corner $corner -path_delay max -format end >> $report
+  report_checks -corner $corner -path_delay min -format end >> $report
+}
