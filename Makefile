@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic flow clean
 
 all: lane
 
@@ -79,6 +79,11 @@ model: $(PYTHON_VENV)
 logic: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m sicfwd.logic_bench --jobs 4
 	$(PYTHON_VENV) -m sicfwd.train $(LOGIC_LINK) --route long --plot doc/plots/training_trace.png
+
+# Logic through the stock ORFS flow on sky130hd, then its figures
+flow: $(PYTHON_VENV)
+	flow/run.sh
+	$(PYTHON_VENV) -m sicfwd.flow_report
 
 clean:
 	rm -rf build
