@@ -26,9 +26,11 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 
 # Timing repair after the tree, with port delays counted from the built tree
+# Setup repair takes the worst 5% of failing endpoints. With all 7029 of them at the slow
+# corner it had made 330 passes in two minutes, with the worst slack still at -5.7 ns.
 export SETUP_SLACK_MARGIN     = 0.05
 export HOLD_SLACK_MARGIN      = 0.05
-export TNS_END_PERCENT        = 100
+export TNS_END_PERCENT        = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SICFWD_ROOT)/flow/post_cts.tcl
 export SICFWD_SDC             = $(SICFWD_ROOT)/flow/constraint.sdc
