@@ -70,7 +70,7 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     -from [get_cells "$fifo.memory_q*"] -to [get_clocks clk]
 
   # Reset release into the word clock domain goes through the FIFO's own synchroniser
-  set_max_delay $fast_period -from [get_ports rst_ni] -to $word_clock
+  set_max_delay $fast_period -ignore_clock_latency -from [get_ports rst_ni] -to $word_clock
 
   set_false_path -hold -from $word_clock -to [get_clocks clk]
   set_false_path -hold -from [get_clocks clk] -to $word_clock
