@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic extract layout layout-plot clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic extract layout layout-plot flow clean
 
 all: lane
 
@@ -96,6 +96,11 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tia.gds doc/plots/tia_layout.png
+
+# Logic through the stock ORFS flow on sky130hd, then its figures (over two hours, outside CI)
+flow: $(PYTHON_VENV)
+	flow/run.sh
+	$(PYTHON_VENV) -m sicfwd.flow_report
 
 clean:
 	rm -rf build
