@@ -294,3 +294,9 @@ Operating point of the turnaround line
 
 Largest step taken forwards only
    The sweep first took the largest step as the largest increase from one code to the next, so a step backwards of any size would have passed ``deskew_step``. It now takes the largest step by size. At ss the figure stayed 20.45 ps (``signoff sim signoff/sicfwd.toml deskew --corner ss``), because no step there runs backwards by more than the largest forward one.
+
+Logic flow
+----------
+
+Flow run time and timing (open)
+   The stock ORFS flow on sky130_fd_sc_hd (``make flow``, ``flow/run.sh`` on 3 cores) synthesised the 16-lane logic to 71,974 cells and 12.6k flip-flops (695,585 um2), grew it to 111,026 cells at 51 % utilisation by repair, and took 62 minutes to the end of global routing (placement 21.9, clock tree 10.8 and global routing 23.4 minutes). With the platform's adder map the PRBS7 error counters became ripple chains of full-adder cells, and the worst setup slack at the slow corner was -15.9 ns after global placement. Leaving adders to ABC gave -7.4 ns, and setup repair after the tree over all 7,029 failing endpoints was still at -5.7 ns after 330 passes in two minutes. Repair over the worst 5 % of endpoints reached -5.5 ns in 7 minutes, and after global routing the worst setup slack was -6.11 ns and the worst hold slack +0.060 ns. The failing paths run from the sixteen-bit mismatch count of each lane's PRBS7 checker into its saturating error counter in the same cycle, and through the track loop's compare chain to its hop and code registers, which allow a clk period of 14.1 ns at the slow corner against 8 ns. Registering the mismatch count and the probe comparisons in the receive lane is the fix still to be made. Detailed routing's first iteration took 13.5 minutes and left 46,144 violations, mostly metal1 shorts with nearly all wire on metal1 and metal2, and the run was stopped in the second iteration with 35,079 left. Synthesis also merged the sixteen read-side reset synchronisers into one register with a fanout of 2,400. The flow runs outside CI until it closes in a time that CI can carry.
