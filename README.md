@@ -45,11 +45,11 @@ The eye above was written by `python -m sicfwd.lane --route long --corner ss --p
 
 ## Set-up
 
-On a fresh machine with the SKY130 kit under `$PDK_ROOT`, ngspice and `signoff` installed, two commands do all the set-up and work:
+On a fresh machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen and `signoff` installed, two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: the long-route lane at the typical corner, on transistors. It makes the Python environment in `.venv`, prints the PRBS7 errors, eye and energy, and writes `doc/plots/eye_long_tt.png`. |
+| `make lane` | The main job: the long-route lane at the typical corner, on transistors with the extracted TIA. It makes the Python environment in `.venv`, draws and extracts the TIA, prints the PRBS7 errors, eye and energy (also by block), and writes `doc/plots/eye_long_tt.png`. |
 | `make test` | The tests: the project's own tests (`pytest`), then `signoff run` whole on each configuration in `signoff/`, then the open items of `signoff/pending`. |
 
 `signoff` is a tool that the project needs. It judges what the project has built at the typical, slow and fast corners. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -66,12 +66,16 @@ Other targets:
 | `make corners` | Each block's shortest bench and the long-route lane at the skewed and crossed corners |
 | `make channel` | Rewrites the route models and their plot |
 | `make bench BENCH=zin CORNER=ss` | One bench deck at one corner, outside signoff |
+| `make layout` | Draws the TIA into `build/layout/tia.gds` |
+| `make extract` | Draws and extracts the TIA, and merges its parallel fingers into `build/extracted/tia_merged.spice`, which every bench outside signoff simulates (`SICFWD_CELLS=schematic` keeps the schematic) |
+| `make layout-plot` | Draws `doc/plots/tia_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners (over two hours, outside CI), then its figures |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | Operating conditions, blocks and ports, block figures, registers |
+| `doc/datasheet.rst` | Operating conditions, blocks and ports, the TIA layout, block figures, energy by block, the logic's ports, training and registers, what is not claimed |
 | `doc/channel.rst` | The route models and their cross-sections |
 | `doc/design_review.rst` | The plan review, each finding with its fix and the run that covers it |
 | `doc/model.rst` | The link model: its equations, block simulations, budget and results |
@@ -84,6 +88,8 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | `circuits/` | Leaf blocks, one `.subckt` a file |
+| `layout/` | The TIA's Magic script, the finger merge of its extraction and its plot |
+| `flow/` | The logic's flow script, its ORFS configuration and constraints |
 | `lane/` | Levels above the leaves: transmit lane, receive lane, clock path, spine |
 | `channel/` | Route models written by `python3 -m sicfwd.channel` |
 | `benches/` | Plain ngspice decks, and the logic's two-die bench in `benches/logic/` |
