@@ -25,10 +25,10 @@ $(PYTHON_VENV): requirements.txt
 	touch $@
 
 # TIA extraction, with its parallel fingers merged so the lane simulates 14 devices, not 207
-extract: $(PYTHON_VENV)
+extract:
 	$(MAKE) layout
 	signoff extract signoff/tia.toml tia
-	$(PYTHON_VENV) layout/merge.py build/extracted/tia.spice build/extracted/tia_merged.spice
+	python3 layout/merge.py build/extracted/tia.spice build/extracted/tia_merged.spice
 
 # Main job: long route at the typical corner, with its eye plot
 lane: $(PYTHON_VENV) extract
