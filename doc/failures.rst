@@ -153,6 +153,9 @@ Squarer trip point off the reference
 Lane bench
 ----------
 
+Supply taps in the lane levels
+   To split the lane's energy by block, every block of the transmit and receive lanes was fed through a 0 V source of its own from the lane's supply. The first 60 ns of the typical long-route lane then took more than 16 CPU minutes against 87 s without the taps (``ngspice -b lane.sp`` on the same deck, cut to 60 ns), and a whole lane ran for over 35 CPU minutes unfinished. The taps were taken out, and the lane's energy is split only by its four supplies.
+
 Operating point of the whole lane
    The DC operating point of the whole lane took 3.5 minutes of gmin stepping, because the dividers and latches have no reset and several solutions. The lane now starts from a supply ramp with ``uic``, as a chip powers up.
 

@@ -5,30 +5,22 @@
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 trim_odd4 trim_odd5
 + q0 q1 q2 q3 q4 q5 q6 q7 word_clk tia_out vref vdd vss
 
-* supply taps, one a block, for the energy by block
-vtap_tia vdd vdd_tia 0
-vtap_dcoc vdd vdd_dcoc 0
-vtap_vref vdd vdd_vref 0
-vtap_slicers vdd vdd_slicers 0
-vtap_deskew vdd vdd_deskew 0
-vtap_deserializer vdd vdd_deserializer 0
-
 * front end
 xpad pad vdd vss pad_esd
-xtia pad tia_out gain_high vdd_tia vss tia
-xdcoc tia_out vref pad mean fast iref vdd_dcoc vss dcoc
-xvref vref vdd_vref vss vref_gen
+xtia pad tia_out gain_high vdd vss tia
+xdcoc tia_out vref pad mean fast iref vdd vss dcoc
+xvref vref vdd vss vref_gen
 
 * slicers on both clock edges
 * The TIA inverts, so the deserializer takes each slicer's qb and q carries an equal dummy load.
 xslicer_even tia_out mean vref clk cal_en trim_even0 trim_even1 trim_even2 trim_even3 trim_even4 trim_even5
-+ even_q even_qb vdd_slicers vss slicer
++ even_q even_qb vdd vss slicer
 xslicer_odd tia_out mean vref clkb cal_en trim_odd0 trim_odd1 trim_odd2 trim_odd3 trim_odd4 trim_odd5
-+ odd_q odd_qb vdd_slicers vss slicer
++ odd_q odd_qb vdd vss slicer
 
 * deskew and deserializer
-xdeskew spine code0 code1 code2 code3 code4 code5 code6 clk clkb vdd_deskew vss deskew_line
-xdeserializer even_qb odd_qb clk clkb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd_deserializer vss deserializer
+xdeskew spine code0 code1 code2 code3 code4 code5 code6 clk clkb vdd vss deskew_line
+xdeserializer even_qb odd_qb clk clkb q0 q1 q2 q3 q4 q5 q6 q7 word_clk vdd vss deserializer
 
 * wire estimates
 * 30 um from TIA output to the slicers, 10 um to the dcoc, 15 um pad to TIA input

@@ -71,18 +71,3 @@ def energy_per_bit(supplies, t_start, t_stop, bit_rate):
 
     return EnergyPerBit(float(sum(breakdown.values())), breakdown, float(bits))
 
-
-def block_energy(taps, t_start, t_stop, bit_rate):
-    """Energy per bit of each block from the current into its supply tap.
-
-    taps holds (name, time, current, volts, weight), the current being ngspice's branch
-    current of a 0 V source from the rail to the block, which is positive while the block
-    draws power.
-    """
-    taps = list(taps)
-    for tap in taps:
-        if len(tap) != 5:
-            raise WaveformError(f"tap {tap[0]!r}: need (name, time, current, volts, weight)")
-    supplies = [(name, time, -np.asarray(current, dtype=float), volts, weight)
-                for name, time, current, volts, weight in taps]
-    return energy_per_bit(supplies, t_start, t_stop, bit_rate).breakdown

@@ -352,16 +352,6 @@ def received_bits(t, data, t_from):
 SUPPLIES = (("vtx_data", "vdd_far", 1.0), ("vrx_data", "vdd", 1.0),
             ("vtx_clock", "vdd_far", 1 / 16), ("vrx_clock", "vdd", 1 / 16))
 
-# Supply taps inside the lane levels, current into the block
-BLOCK_TAPS = (("serializer", "v.xtx.vtap_serializer#branch", "vdd_far"),
-              ("tx_driver", "v.xtx.vtap_driver#branch", "vdd_far"),
-              ("tia", "v.xrx.vtap_tia#branch", "vdd"),
-              ("dcoc", "v.xrx.vtap_dcoc#branch", "vdd"),
-              ("vref_gen", "v.xrx.vtap_vref#branch", "vdd"),
-              ("slicers", "v.xrx.vtap_slicers#branch", "vdd"),
-              ("deskew_line", "v.xrx.vtap_deskew#branch", "vdd"),
-              ("deserializer", "v.xrx.vtap_deserializer#branch", "vdd"))
-
 
 def run_lane(setup, codes, timeout, link=None, plot=None):
     """PRBS7 through the transistor lane with the given codes; the model's eye for the same bits if link is given."""
@@ -370,7 +360,6 @@ def run_lane(setup, codes, timeout, link=None, plot=None):
     t_stop = t_sent + FLUSH_WORDS * WORD + 4e-9
     saves = ["tia_out", "vref", "word_clk", "xtx.serial", "xrx.clk"] + [f"q{b}" for b in range(8)]
     saves += [f"{name}#branch" for name, _, _ in SUPPLIES]
-    saves += [tap for _, tap, _ in BLOCK_TAPS]
     deck = lane_deck(setup, bits, PREAMBLE_BITS, codes["deskew"], t_stop, saves,
                      trim_even=codes["trim_even"], trim_odd=codes["trim_odd"])
     data = waves.read_wrdata(simulate(setup, "lane", deck, timeout), saves)
@@ -418,12 +407,6 @@ def run_lane(setup, codes, timeout, link=None, plot=None):
     total, parts, _ = energy.energy_per_bit(supplies, e_start, e_stop, BIT_RATE)
     for name, value in parts.items():
         log(f"energy: {name} {value * 1e12:.2f} pJ/bit")
-    taps = [(name, t, data[tap], volts[rail], 1.0) for name, tap, rail in BLOCK_TAPS]
-    blocks = energy.block_energy(taps, e_start, e_stop, BIT_RATE)
-    for name, value in blocks.items():
-        log(f"energy by block: {name} {value * 1e12:.2f} pJ/bit")
-    log(f"energy by block: pads and wires of the data path "
-        f"{(parts['vtx_data'] + parts['vrx_data'] - sum(blocks.values())) * 1e12:.2f} pJ/bit")
 
     figures = {
         "prbs_bits": result.compared,

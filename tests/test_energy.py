@@ -88,15 +88,3 @@ def test_garbled_supplies_raise():
     with pytest.raises(WaveformError):
         energy_per_bit([good], 0.0, 10e-9, 0.0)
 
-
-def test_block_taps():
-    print("energy by block: 1 mA into a tap at 1.8 V is 0.9 pJ/bit, 3 mA is 2.7, a tap that returns energy fails")
-    from sicfwd.energy import block_energy
-    taps = [("tia", TIME, -constant(1.0), 1.8, 1.0), ("slicers", TIME, -constant(3.0), 1.8, 1.0)]
-    blocks = block_energy(taps, 0.0, 10e-9, RATE)
-    assert blocks["tia"] * 1e12 == pytest.approx(0.9, rel=1e-9, abs=0)
-    assert blocks["slicers"] * 1e12 == pytest.approx(2.7, rel=1e-9, abs=0)
-    with pytest.raises(WaveformError):
-        block_energy([("tia", TIME, constant(1.0), 1.8, 1.0)], 0.0, 10e-9, RATE)
-    with pytest.raises(WaveformError):
-        block_energy([("tia", TIME, -constant(1.0), 1.8)], 0.0, 10e-9, RATE)

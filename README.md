@@ -49,7 +49,7 @@ On a fresh machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: the long-route lane at the typical corner, on transistors with the extracted TIA. It makes the Python environment in `.venv`, draws and extracts the TIA, prints the PRBS7 errors, eye and energy (also by block), and writes `doc/plots/eye_long_tt.png`. |
+| `make lane` | The main job: the long-route lane at the typical corner, on transistors with the extracted TIA. It makes the Python environment in `.venv`, draws and extracts the TIA, prints the PRBS7 errors, eye and energy, and writes `doc/plots/eye_long_tt.png`. |
 | `make test` | The tests: the project's own tests (`pytest`), then `signoff run` whole on each configuration in `signoff/`, then the open items of `signoff/pending`. |
 
 `signoff` is a tool that the project needs. It judges what the project has built at the typical, slow and fast corners. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -75,7 +75,7 @@ Other targets:
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | Operating conditions, blocks and ports, the TIA layout, block figures, energy by block, the logic's ports, training and registers, what is not claimed |
+| `doc/datasheet.rst` | Operating conditions, blocks and ports, the TIA layout, block figures, energy, the logic's ports, training and registers, what is not claimed |
 | `doc/channel.rst` | The route models and their cross-sections |
 | `doc/design_review.rst` | The plan review, each finding with its fix and the run that covers it |
 | `doc/model.rst` | The link model: its equations, block simulations, budget and results |
