@@ -140,6 +140,76 @@ The input impedance of the TIA alone comes from ``benches/tia_zin.sp``: the TIA 
 
 The extracted rows come from ``signoff sim signoff/tia.toml tia_zin --corner C`` and the schematic rows from the same with ``--schematic``, both on this revision. The extraction adds 15 % at ss in high gain and 11 % in low gain, from the capacitance of the output and second-stage nets and of the drawn fingers themselves (see Design failures, Input impedance of the drawn TIA).
 
+Schematic against extracted
+---------------------------
+
+The schematic column comes from the clean-clone CI run of the earlier revision, on the TIA's schematic with its estimated wire loads and the earlier feedback split (141.5 and 82.5 ohm). The extracted column comes from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), on the merged extraction of the drawn TIA. Both are the lane's own benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Change
+   * - Input impedance, high gain, tt / ss / ff (ohm)
+     - 54.5 / 73.3 / 43.1
+     - 57.9 / 81.8 / 44.5
+     - +6 / +12 / +3 %
+   * - Input impedance, low gain, tt / ss / ff (ohm)
+     - 59.7 / 81.3 / 45.5
+     - 60.0 / 84.5 / 44.5
+     - +1 / +4 / -2 %
+   * - Eye on the long route at ss, width / height
+     - 0.747 UI / 293 mV
+     - 0.734 UI / 294 mV
+     - -2 / 0 %
+   * - Energy on the long route at tt (pJ/bit)
+     - 8.37
+     - 8.37
+     - 0 %
+   * - Model margin after the sampling point at ss (UI)
+     - 0.154
+     - 0.138
+     - -10 %
+
+The input impedance at ss in high gain moved by more than 10 %, and the low gain's move is smaller only because the feedback split changed with the layout (see Design failures, Input impedance of the drawn TIA). The margin after the sampling point at ss now misses its row (see Design failures, Margin after the sampling point on the extracted TIA).
+
+Energy
+------
+
+The lane bench integrates each of its four supplies over whole words of PRBS7 on the long route. The clock path serves 16 lanes, so a sixteenth of it is counted. The figures come from the clean-clone CI run of this revision, on the merged extraction of the drawn TIA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (pJ/bit)
+     - tt
+     - ss
+     - ff
+   * - Far die, data: serializer, driver and pad
+     - 1.24
+     - 1.31
+     - 1.14
+   * - Near die, data: pad, TIA, offset loop, reference, slicers, deskew line and deserializer
+     - 6.53
+     - 4.91
+     - 9.83
+   * - Far die, clock, one sixteenth
+     - 0.08
+     - 0.08
+     - 0.07
+   * - Near die, clock (pad, TIA, offset loop and squarer), one sixteenth
+     - 0.52
+     - 0.42
+     - 0.71
+   * - Total
+     - 8.37
+     - 6.72
+     - 11.75
+
+The lane's supplies are not split further by block. Feeding each block through a 0 V source of its own slowed the lane's transient more than tenfold (see Design failures, Supply taps in the lane levels).
+
 Block figures
 -------------
 
@@ -152,14 +222,14 @@ Block figures
      - ff
      - Bench
    * - Input impedance at 1 GHz, high gain (ohm)
-     - 54.5
-     - 73.3
-     - 43.1
+     - 57.9
+     - 81.8
+     - 44.5
      - zin
    * - Input impedance at 1 GHz, low gain (ohm)
-     - 59.7
-     - 81.3
-     - 45.5
+     - 60.0
+     - 84.5
+     - 44.5
      - zin
    * - Single bit on the long route, peak as a share of the step / first post-cursor (%)
      - 96.0 / 3.9
@@ -167,19 +237,19 @@ Block figures
      - 98.0 / 2.3
      - rx_pulse
    * - Offset loop track corner, high / low gain (kHz)
-     - 8.6 / 5.7
-     - 5.6 / 4.0
-     - 15.4 / 9.6
+     - 8.6 / 5.0
+     - 5.6 / 3.6
+     - 15.4 / 8.4
      - dcoc
    * - Offset loop fast corner, high / low gain (MHz)
-     - 84 / 49
-     - 57 / 38
-     - 119 / 65
+     - 83 / 42
+     - 57 / 33
+     - 119 / 55
      - dcoc
-   * - Offset after fast mode, first PRBS7 period / drift of the mean over 2 us (mV)
-     - 5.0 / 0.52
-     - 14.4 / 1.00
-     - 0.7 / 0.49
+   * - Drift of the mean over 2 us of PRBS7 after fast mode (mV)
+     - 0.58
+     - 1.15
+     - 0.52
      - dcoc_handover
    * - Driver output resistance (ohm)
      - 357
@@ -232,18 +302,16 @@ Block figures
      - 21.2 / 24.1
      - slicer
    * - Residual slicer offset after trim, worse slicer, worst of 16 mismatch samples (mV)
-     - 6.4
-     - 4.7
-     - 4.6
+     - 6.1
+     - 5.8
+     - 4.9
      - offset
 
-The deskew figures come from ``signoff sim signoff/sicfwd.toml deskew`` at each corner on the turnaround line, before the whole CI run. The bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 4 to 5.5 CPU minutes a corner.
+The input impedance, offset loop, hand-over, deserializer, deskew and offset figures come from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), the benches with a TIA on its merged extraction, and the offset with the sixteen mismatch samples that sign-off runs at each corner. The single-bit pulse, driver, clock path and squarer figures and the slicer's own figures come from ``python -m sicfwd.kit`` on the schematic of the earlier revision, before the TIA was drawn, and have not been run again. The slicer's trim step was inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but not at ss and -40 C (see Skewed and crossed corners).
 
-The slicer figures come from ``python -m sicfwd.kit benches/slicer.sp`` and the offset figures from ``signoff sim signoff/sicfwd.toml offset --samples 16`` at each corner, on the slicer whose ladder middle is held by its own copy of the reference inverter, before the whole CI run. The trim step is inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV). At ss and -40 C it is not (see Skewed and crossed corners).
+The deskew bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 3 to 5 CPU minutes a corner.
 
-The impedance and offset-loop benches drive the TIA from the far driver's midpoint through the driver's 350 ohm and the route's DC resistance, 437 ohm for the long route in high gain and 356 ohm for the short route in low gain.
-
-The offset and deskew figures were run again in the clean-clone run of ``make test`` (``signoff run signoff/sicfwd.toml``), with the sixteen mismatch samples that sign-off runs at each corner, and gave the same figures. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
+The impedance and offset-loop benches drive the TIA from the far driver's midpoint through the driver's 350 ohm and the route's DC resistance, 437 ohm for the long route in high gain and 356 ohm for the short route in low gain. The lane's own figures (PRBS7 errors, eye, energy) are in the README's table of results.
 
 Logic ports
 -----------

@@ -211,6 +211,9 @@ A neighbour lane held to one window
 Link model
 ----------
 
+Margin after the sampling point on the extracted TIA (open)
+   On the schematic with estimated wire loads the model gave 0.176 UI before and 0.154 UI after the sampling point at ss. In the clean-clone CI run on the merged extraction of the drawn TIA it gave 0.189 and 0.138 UI, so ``margin_late`` misses its 0.15 UI limit at ss and CI fails. The sum of both margins barely moved (0.330 against 0.327 UI). The logic still trains to code 24 at ss, but the extraction moved the model's eye centre about 13 ps earlier against that code's clock delay, so the trained point now sits 0.037 UI (1.2 deskew steps) after the model's centre, against 0.36 steps after the transistor eye's centre in the same run. The training keeps the centre of its error-free window at the error rate that 256 words resolve, and the eye at 1e-12 is not symmetric about that centre. At tt the same placement is 0.032 UI, with margins of 0.244 and 0.197 UI. No change has been tried yet.
+
 Deskew lines simulated all at once
    Two supplies of 24 full deskew lines in one deck took 5.5 GB and more than 100 CPU seconds at tt, because every line carries its static decoder and select drivers through the whole transient. The model now simulates codes 0, 1, 2, 4, 8, 120 and 127 (0 and 127 again at the stepped supply), sums the fine bits, interpolates the identical thermometer cells and checks the sum at code 127, to within 4 ps at tt. The run stops once the slowest line has switched.
 

@@ -16,32 +16,38 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 ## Results
 
-The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye. Every figure below comes from the schematic, because no block is drawn yet. The figures come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (26 minutes on 8 cores, signoff 1467 s wall and 9857 CPU s). It ended in SIGNOFF OPEN with the lock passing, every failing item in `signoff/pending`, and all three planted faults caught (margin_early by the Miller fault, deskew_step by the reversed code bits, logic_bench by the search that keeps the first passing code). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the TIA's simulated output noise (0.69 to 0.94 mV rms).
+The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-| Row of the specification | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) |
-| PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | |
-| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.820 UI | 0.747 UI | 0.831 UI |
-| Eye height at the slicer input, long route | at least 60 mV | 291 mV | 293 mV | 342 mV |
-| Input impedance at 1 GHz, high gain | 35 to 90 ohm | 54.5 ohm | 73.3 ohm | 43.1 ohm |
-| Input impedance at 1 GHz, low gain | 35 to 90 ohm | 59.7 ohm | 81.3 ohm | 45.5 ohm |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.37 pJ/bit | 6.71 pJ/bit | 11.7 pJ/bit |
-| Energy, short route | at most 28 pJ/bit at tt | 8.65 pJ/bit | | |
-| Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.4 mV | 4.7 mV | 4.6 mV |
-| Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps |
-| Timing margin before / after the sampling point at 1e-12, model | at least 0.15 UI | 0.233 / 0.211 UI | 0.176 / 0.154 UI | 0.239 / 0.248 UI |
-| Model against transistors, eye width / height difference | within 20 % | 10.6 / 1.6 % | 19.3 / 7.6 % | 9.3 / 10.1 % |
-| Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 of 376 / 0 | | |
-| Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not built | | |
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (signoff 1557 s wall and 10296 CPU s on 8 cores). That run ended in **SIGNOFF FAIL**: the margin after the sampling point at ss came out at 0.138 UI against 0.15 UI, a row that the schematic met (0.154 UI), so CI is red (see Design failures, Margin after the sampling point on the extracted TIA). The six flow rows failed as listed in `signoff/pending`. All three planted faults of the lane were caught (margin_early by the Miller capacitor entered nine times too large in the schematic and the layout, deskew_step by the reversed code bits, logic_bench by the search that keeps the first passing code). Because the run stopped at that verdict, `make test` did not go on to `signoff/tia.toml`, whose own run is given below. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
-The trained codes were deskew 48, 24 and 79 on the long route at tt, ss and ff and 51 on the short route, with trim codes 0 (tt, short route) and 1 (ss, ff) on both slicers. The sampling point lay 0.26, 0.13 and 0.47 steps from the transistor eye's centre on the long route and 0.88 steps on the short route. A lane bench took 871 to 1010 CPU seconds and a model bench 219 to 222. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.3 %) sits close to its limit.
+| Row of the specification | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) | transistors, extracted TIA |
+| PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | | transistors, extracted TIA |
+| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.819 UI | 0.734 UI | 0.827 UI | transistors, extracted TIA |
+| Eye height at the slicer input, long route | at least 60 mV | 273 mV | 294 mV | 311 mV | transistors, extracted TIA |
+| Input impedance at 1 GHz, high gain | 35 to 90 ohm | 57.9 ohm | 81.8 ohm | 44.5 ohm | extracted TIA |
+| Input impedance at 1 GHz, low gain | 35 to 90 ohm | 60.0 ohm | 84.5 ohm | 44.5 ohm | extracted TIA |
+| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.37 pJ/bit | 6.72 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
+| Energy, short route | at most 28 pJ/bit at tt | 8.65 pJ/bit | | | transistors, extracted TIA |
+| Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.1 mV | 5.8 mV | 4.9 mV | transistors, extracted TIA |
+| Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps | transistors, schematic |
+| Timing margin before / after the sampling point at 1e-12 | at least 0.15 UI | 0.244 / 0.197 UI | 0.189 / **0.138 UI (missed)** | 0.244 / 0.245 UI | model, extracted TIA |
+| Model against transistors, eye width / height difference | within 20 % | 10.3 / 8.1 % | 18.7 / 10.8 % | 9.5 / 8.3 % | model and transistors |
+| Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus |
+| Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not run in CI | | | |
 
-What is open stands in `signoff/pending`, which `make test` prints. The skewed and crossed corners are run outside CI by `make corners` and recorded in Skewed and crossed corners, where the receiver front end stops working at ss and -40 C and misses its impedance with passives against transistors.
+The trained codes were deskew 48, 24 and 79 on the long route at tt, ss and ff and 50 on the short route, with trim codes 0 (tt, short route) and 1 (ss, ff) on both slicers. The sampling point lay 0.06, 0.36 and 0.55 steps from the transistor eye's centre on the long route and 1.82 steps on the short route. A lane bench took 898 to 1075 CPU seconds and a model bench 183 to 244. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (18.7 %) sits close to its limit.
+
+The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run, because its run without `--release` already fails.
+
+The logic's flow (`make flow`) is built but has not finished a whole run. It takes over two hours on 3 cores, and after global routing the worst setup slack at the slow corner was -6.11 ns. It runs outside CI, and its rows stand in `signoff/pending` with their best figures (see Design failures, Logic flow).
+
+What is open stands in `signoff/pending`, which `make test` prints. The skewed and crossed corners are run outside CI by `make corners` and recorded in Skewed and crossed corners, on the schematic of the earlier revision, where the receiver front end stops working at ss and -40 C and misses its impedance with passives against transistors.
 
 ![Eye at the slicer input, long route, ss](doc/plots/eye_long_ss.png)
 
-The eye above was written by `python -m sicfwd.lane --route long --corner ss --plot doc/plots/eye_long_ss.png` on the schematic of this revision after the CI run (long route with both aggressors, ss, 176 bits of PRBS7, deskew code 24, trim codes 1 and 1). It gave the same figures as the CI run: 0 errors, an eye of 0.747 UI and 293 mV, and a model eye of 0.891 UI for the same bits. `make lane` writes the same plot at tt to `doc/plots/eye_long_tt.png`, whose committed copy came from the same circuits (0 errors, 0.820 UI, 291 mV, deskew code 48). The model's bathtub at ss is in `doc/plots/bathtub_long_ss.png`, and one lane's errors against deskew code during training on the typical link in `doc/plots/training_trace.png`, both on the circuits of this revision.
+EYE_PARAGRAPH
 
 ## Set-up
 
