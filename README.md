@@ -54,7 +54,7 @@ The eye above and its copies at tt and ff were written after the CI run by `pyth
 | `doc/plots/channel_loss.png` | Loss and crosstalk of the route models | `make channel` (`python -m sicfwd.channel --plot`) |
 | `doc/plots/eye_long_tt.png`, `eye_long_ss.png`, `eye_long_ff.png` | The transistor eye at the slicer input, long route, extracted TIA | `python -m sicfwd.lane --route long --corner C --plot PNG` (`make lane` writes the tt one) |
 | `doc/plots/bathtub_long_ss.png` | The model's error rate against sampling phase at ss, from the link file of the ss lane run above | `python -m sicfwd.bathtub LINK --plot PNG` (`make model CORNER=ss`) |
-| `doc/plots/training_trace.png` | One lane's PRBS7 errors at each deskew code during training, on the link file of the tt lane run above | `python -m sicfwd.train LINK --route long --plot PNG` (`make logic`) |
+| `doc/plots/training_trace.png` | One lane's PRBS7 errors at each deskew code during training, on the link file of the tt lane run above | `python -m sicfwd.train LINK --route long --plot PNG` |
 | `doc/plots/tia_layout.png` | The drawn TIA with its main devices named | `make layout-plot` (`layout/plot.py`) |
 
 ## Set-up
