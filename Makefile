@@ -44,13 +44,15 @@ pytest: $(PYTHON_VENV)
 	$(PYTHON_VENV) -m pytest -v tests
 
 # CPU time: the whole run, each command bench by its own log, and each deck run's wall time
+# Every configuration runs even when an earlier one fails, so that each verdict is printed.
 signoff: $(PYTHON_VENV)
 	$(MAKE) extract
-	@for config in $(CONFIGS); do \
+	@failed=0; \
+	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
 		TIMEFORMAT="CPU time of signoff run $$config: %U s user, %S s system, %R s wall"; \
-		time signoff run $$config || exit 1; \
+		time signoff run $$config || failed=1; \
 		for log in build/signoff/$$name/spec/*/*/command.log; do \
 			if [ -f "$$log" ]; then echo "$$log: $$(grep -h 'CPU seconds' $$log | tr '\n' ' ')"; fi; \
 		done; \
@@ -58,7 +60,8 @@ signoff: $(PYTHON_VENV)
 			log=$${deck%run.sp}run.log; \
 			if [ -f "$$log" ]; then echo "$$deck: $$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$deck) )) s wall on one ngspice thread"; fi; \
 		done; \
-	done
+	done; \
+	exit $$failed
 
 pending:
 	@echo "Open items (signoff/pending):"
