@@ -18,7 +18,7 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (signoff 1557 s wall and 10296 CPU s on 8 cores). That run ended in **SIGNOFF FAIL**: the margin after the sampling point at ss came out at 0.138 UI against 0.15 UI, a row that the schematic met (0.154 UI), so CI is red (see Design failures, Margin after the sampling point on the extracted TIA). The six flow rows failed as listed in `signoff/pending`. All three planted faults of the lane were caught (margin_early by the Miller capacitor entered nine times too large in the schematic and the layout, deskew_step by the reversed code bits, logic_bench by the search that keeps the first passing code). Because the run stopped at that verdict, `make test` did not go on to `signoff/tia.toml`, whose own run is given below. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (signoff 1557 s wall and 10296 CPU s on 8 cores). A second clean-clone run on the final Makefile, which runs every configuration before it reports a failure, gave the same figures (1637 s wall). That run ended in **SIGNOFF FAIL**: the margin after the sampling point at ss came out at 0.138 UI against 0.15 UI, a row that the schematic met (0.154 UI), so CI is red (see Design failures, Margin after the sampling point on the extracted TIA). The six flow rows failed as listed in `signoff/pending`. All three planted faults of the lane were caught (margin_early by the Miller capacitor entered nine times too large in the schematic and the layout, deskew_step by the reversed code bits, logic_bench by the search that keeps the first passing code). In the second run `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 14 s. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
