@@ -74,6 +74,8 @@ def merge(text):
         else:
             raise NetlistError(f"unknown element {line!r}")
 
+    if not order:
+        raise NetlistError("the subcircuit holds no MOSFET finger")
     merged = []
     for key in order:
         g = groups[key]

@@ -39,12 +39,14 @@ def test_other_gate_or_length_stays_apart():
 
 
 def test_garbled_or_missing_input_fails():
-    print("merge: a finger without its areas, an unknown element or no subcircuit fails")
+    print("merge: a finger without its areas, an unknown element, no subcircuit or no finger fails")
     with pytest.raises(merge.NetlistError):
         merge.merge(CASE.replace(" ad=0.7 pd=4.5", ""))
     with pytest.raises(merge.NetlistError):
         merge.merge(CASE.replace("Cw0", "Lw0"))
     with pytest.raises(merge.NetlistError):
         merge.merge(CASE.replace(".ends tia\n", ""))
+    with pytest.raises(merge.NetlistError):
+        merge.merge("* tia\n.subckt tia in out vdd vss\nCw0 in vss 2.5e-15\n.ends tia\n")
     with pytest.raises(merge.NetlistError):
         merge.merge(CASE.replace("w=4 l=0.15\nX2", "w=four l=0.15\nX2"))
