@@ -208,11 +208,14 @@ A neighbour lane held to one window
    In ``ber_1e4`` the neighbour lane's check took only the least-delay window, while training may keep any window within a code of the widest. On the model's typical link the lane kept code 93 of two windows of 36 and 37 codes. The check now uses the same rule as every other lane check, and the case passed its 9 checks.
 
 
+Soft code at the end of the line
+   On the model's ff link of the extracted TIA, with the launch-edge tables, lane 1 of ``eye_fraction`` kept code 23 where its check expected the window centred at 78. Its code 0 shows an error over 256 words with a probability of 0.17, so the expected sweep, which takes a code as failing above 0.5, had the window from code 0 open at its lower end. In the run code 0 failed, the window from 1 to 45 became whole and came within a code of the widest (46), and the lane kept the least delay, as the rule says. The expected windows are now also taken with every code failing whose error probability is above 0.01, and a kept code is checked against the centres of both sets.
+
 Link model
 ----------
 
-Margin after the sampling point on the extracted TIA (open)
-   On the schematic with estimated wire loads the model gave 0.176 UI before and 0.154 UI after the sampling point at ss. In the clean-clone CI run on the merged extraction of the drawn TIA it gave 0.189 and 0.138 UI, so ``margin_late`` misses its 0.15 UI limit at ss and CI fails. The sum of both margins barely moved (0.330 against 0.327 UI). The logic still trains to code 24 at ss, but the extraction moved the model's eye centre about 13 ps earlier against that code's clock delay, so the trained point now sits 0.037 UI (1.2 deskew steps) after the model's centre, against 0.36 steps after the transistor eye's centre in the same run. The training keeps the centre of its error-free window at the error rate that 256 words resolve, and the eye at 1e-12 is not symmetric about that centre. At tt the same placement is 0.032 UI, with margins of 0.244 and 0.197 UI. No change has been tried yet.
+Margin after the sampling point on the extracted TIA
+   On the schematic with estimated wire loads the model gave 0.176 UI before and 0.154 UI after the sampling point at ss. In the clean-clone CI run on the merged extraction of the drawn TIA it gave 0.189 and 0.138 UI, so ``margin_late`` missed its 0.15 UI limit at ss and CI failed. The sum of both margins barely moved (0.330 against 0.327 UI). The logic trained to code 24, whose sampling point sat 0.037 UI (1.2 deskew steps) after the centre of the peak-distortion eye. The cause was in the training's channel, not in the circuit. The model's eye takes a bit launched on the transmit clock's falling edge with its own pulse (``odd_pulse_v``), but the error tables of the logic bench's channel took the rising-edge pulse for every bit. At ss, without noise and over its 2048 random patterns, the channel's eye opened from -180 to +223 ps about its reference time, where the model's peak-distortion eye opens from -206 to +210 ps, so the error-free window (codes 13 to 36) lay late. The tables now come in two sets, one for each launch edge, built from the pulse of each bit's own edge, and the channel looks up the decided bit's set. The channel's eye at ss then opens from -206 to +210 ps for a rising-edge bit and from -196 to +199 ps for a falling-edge one, as the model's two eyes do. On the link files of that CI run the training then keeps codes 46, 23 and 77 at tt, ss and ff, and the budget gives 0.186/0.244, 0.165/0.155 and 0.208/0.282 UI before and after the sampling point (``python -m sicfwd.model --link LINK --code C``). After the sampling point at ss only 0.005 UI is left.
 
 Deskew lines simulated all at once
    Two supplies of 24 full deskew lines in one deck took 5.5 GB and more than 100 CPU seconds at tt, because every line carries its static decoder and select drivers through the whole transient. The model now simulates codes 0, 1, 2, 4, 8, 120 and 127 (0 and 127 again at the stepped supply), sums the fine bits, interpolates the identical thermometer cells and checks the sum at code 127, to within 4 ps at tt. The run stops once the slowest line has switched.

@@ -279,7 +279,7 @@ Every waiting state is bounded by a time-out register. A lane that fails its ste
 Logic bench
 ~~~~~~~~~~~
 
-``benches/logic/`` holds a cocotb testbench on Icarus with two ``sicfwd_top`` instances, one for each die, joined by their sidebands and by the link model. The channel module (``logic_channel.sv``, testbench only) records the far die's transmitted words and decides every bit of the near die's deserializer. For each decision it takes the sampling instant from the deskew code through the link file's ``clock_delay_s``, plus the case's drift and lane skew, and the odd slicer's ``odd_offset_s``. It picks the bit whose main cursor is nearest and flips it with the error probability that ``link_tables.py`` computed from the pulse, both aggressors and the noise, in 1 ps bins of phase and 4 mV bins of residual offset, averaged over 2048 random patterns and over 4.24 ps rms of random jitter (3 ps on data and 3 ps on clock). With ``cal_en`` high it decides one with the probability that the offset and signed trim give against the noise. Each word reaches the die after the lane's analog latency, on a word clock that follows the deskewed clock, with a random divider phase. The random source is seeded per channel, and cocotb runs with seed 1.
+``benches/logic/`` holds a cocotb testbench on Icarus with two ``sicfwd_top`` instances, one for each die, joined by their sidebands and by the link model. The channel module (``logic_channel.sv``, testbench only) records the far die's transmitted words and decides every bit of the near die's deserializer. For each decision it takes the sampling instant from the deskew code through the link file's ``clock_delay_s``, plus the case's drift and lane skew, and the odd slicer's ``odd_offset_s``. It picks the bit whose main cursor is nearest and flips it with the error probability that ``link_tables.py`` computed from the pulses, both aggressors and the noise. A bit of even index leaves on the transmit clock's rising edge and an odd one on its falling edge, and each edge has its own table, built with the pulse of each bit's own launch edge (``pulse_v`` and ``odd_pulse_v``). The tables are in 1 ps bins of phase and 4 mV bins of residual offset, averaged over 2048 random patterns and over 4.24 ps rms of random jitter (3 ps on data and 3 ps on clock). With ``cal_en`` high it decides one with the probability that the offset and signed trim give against the noise. Each word reaches the die after the lane's analog latency, on a word clock that follows the deskewed clock, with a random divider phase. The random source is seeded per channel, and cocotb runs with seed 1.
 
 The channel decides a word at a time. The four decisions of each slicer in a word share a phase bin and thresholds, which are looked up again only when the deskew code, the drift or a trim moves. Every decision takes one draw of ``$random``, in decision order. Where all thresholds of a word are zero no draw can flip a bit, so the channel steps the seed by eight draws at once instead of drawing. The bits are therefore the same as with one draw per decision, and ``tests/logic/test_logic_channel.py`` checks this against a copy of the channel that decides each bit on its own (parameter ``PerDecision``).
 
@@ -289,7 +289,7 @@ The training entry for the lane benches, ``python -m sicfwd.train LINK.json --ro
 
 .. image:: plots/training_trace.png
 
-The trace above was drawn by ``python -m sicfwd.train tests/cases/link_tt_long.json --route long --plot doc/plots/training_trace.png``, on the model's link parameters for the long route at tt, simulated on the turnaround deskew line. It kept code 48, the centre of the first of two whole windows (35 and 36 codes), because among windows within one code of the widest the one with the least delay is kept.
+The trace above was drawn by ``python -m sicfwd.train tests/cases/link_tt_long.json --route long --plot doc/plots/training_trace.png``, on the model's link parameters for the long route at tt with the extracted TIA, from the model bench of a clean-clone CI run. It kept code 46, the centre of the first of two whole windows of 35 codes (29 to 63 and 72 to 106), because among windows within one code of the widest the one with the least delay is kept.
 
 Bench cases
 ~~~~~~~~~~~

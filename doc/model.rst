@@ -271,12 +271,11 @@ Bathtub
 
 .. image:: plots/bathtub_long_ss.png
 
-The bathtub above was drawn by ``python -m sicfwd.bathtub tests/cases/link_ss_long.json --code 24
---plot doc/plots/bathtub_long_ss.png`` from the committed ss link file, which
-``python -m sicfwd.model --corner ss --route long --write tests/cases/link_ss_long.json`` made on
-the turnaround deskew line and the slicer with its own reference copy, at its trained code 24
-(0.176 UI before and 0.154 UI after the sampling point). It is a model estimate on the long route
-at ss. The red lines are the deterministic eye edges, which
+The bathtub above was drawn by ``python -m sicfwd.bathtub tests/cases/link_ss_long.json --code 23
+--plot doc/plots/bathtub_long_ss.png`` from the committed ss link file, which the model bench
+(``python -m sicfwd.model --corner ss --route long``) wrote on the extracted TIA in a clean-clone CI
+run, at its trained code 23 (0.165 UI before and 0.155 UI after the sampling point). It is a
+model estimate on the long route at ss. The red lines are the deterministic eye edges, which
 hold the peak-distortion eye and every bounded term of the budget, and each side's Gaussian tail
 holds that side's random terms.
 

@@ -54,7 +54,7 @@ def main(argv=None):
     except (model.LinkError, budget.BudgetError, ValueError) as exc:
         print(f"bathtub failed: {exc}", file=sys.stderr)
         return 1
-    title = f"{link.route} route, {link.corner}, model estimate from the {link.source}"
+    title = f"{link.route} route, {link.corner}, model estimate\n{link.source}"
     plot(args.plot, link, result, title)
     print(f"margins {result['early']['margin'] / link.ui:.3f} UI early and "
           f"{result['late']['margin'] / link.ui:.3f} UI late at 1e-12; bathtub written to {args.plot}")

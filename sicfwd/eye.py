@@ -153,7 +153,7 @@ def plot_eye(path, t, v, ui, t_start, t_stop, centre=None, title=None, points=20
     axes.set_xlabel("phase (ps)")
     axes.set_ylabel("slicer input - vref (mV)")
     if title:
-        axes.set_title(title)
+        axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     return path

@@ -81,8 +81,7 @@ def train(link_json_path, route, seed=1, workdir=None):
         text + route.encode() + str(seed).encode()).hexdigest()[:12]
     folder.mkdir(parents=True, exist_ok=True)
     print(f"training on {link_json_path} ({route} route) in {folder}")
-    one, zero = link_tables.error_tables(link, seed=seed)
-    link_tables.write_table(folder / "table.mem", one, zero)
+    link_tables.write_table(folder / "table.mem", link_tables.parity_tables(link, seed=seed))
     (folder / "unused.mem").write_text("00000000\n")
     for index in range(32):
         lane = {"seed": seed + index} if index == 0 else {"enabled": False}

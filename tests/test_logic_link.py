@@ -51,6 +51,37 @@ def test_error_at_centre_known_answer():
     assert one[0, 0] > 0.2
 
 
+def test_launch_edge_tables_known_answer():
+    print("each launch edge's table takes its own pulse, for the decided bit and its neighbours")
+    link = rectangle_link()
+    link["odd_pulse_v"] = list(0.5 * np.asarray(link["pulse_v"]))
+    rising, falling = link_tables.parity_tables(link)
+    centre = link_tables.PHASE_BINS // 2
+    column = int(round(-link_tables.RESIDUAL_LOW_V / link_tables.RESIDUAL_STEP_V))
+    assert rising[0][centre, column] == pytest.approx(0.5 * math.erfc(2.0 / math.sqrt(2.0)), rel=0.05)
+    assert falling[0][centre, column] == pytest.approx(0.5 * math.erfc(1.0 / math.sqrt(2.0)), rel=0.05)
+
+    # A falling-edge pulse two UI long reaches the next bit's decision, a rising-edge one does not
+    link["odd_pulse_v"] = [0.0] * 200 + [0.01] * 1000 + [0.0] * 300
+    for parity, (main_v, isi_v) in enumerate([(0.02, 0.005), (0.01, 0.0)]):
+        main, isi = link_tables.slicer_inputs(link, parity=parity)
+        print(f"launch edge {parity}: main {main[centre]:.3f} V, ISI up to {np.max(np.abs(isi[centre])):.4f} V")
+        assert main[centre] == pytest.approx(main_v)
+        assert np.max(np.abs(isi[centre])) == pytest.approx(isi_v)
+
+
+def test_launch_edge_tables_without_odd_pulse():
+    print("a link with one pulse gives the same table for both edges, and a short odd pulse fails")
+    rising, falling = link_tables.parity_tables(rectangle_link())
+    assert np.array_equal(rising[0], falling[0]) and np.array_equal(rising[1], falling[1])
+    link = rectangle_link()
+    link["odd_pulse_v"] = link["pulse_v"][:-1]
+    with pytest.raises(ValueError):
+        link_tables.slicer_inputs(link, parity=1)
+    with pytest.raises(ValueError):
+        link_tables.write_table("unused.mem", [rising])
+
+
 def test_residual_sign():
     print("a positive residual decides one more often")
     one, zero = link_tables.error_tables(rectangle_link(), residuals=[0.004, -0.004])

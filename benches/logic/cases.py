@@ -14,6 +14,9 @@ LANES = 16
 UI_PS = 500
 WORD_PS = 8000
 
+# A code that shows an error over its 256 words with at least this probability may fail in a run
+SOFT_ERROR = 0.01
+
 
 def link_path(corner):
     """The link model's own file for the long route, or the synthetic one when asked for."""
@@ -112,20 +115,22 @@ def prepare(name, folder, table_cache):
                 values["noise_rms_v"] = noise
             key = (str(path), round(noise, 9))
             if key not in table_cache:
-                one, zero = link_tables.error_tables(link, noise_rms_v=noise)
+                tables = link_tables.parity_tables(link, noise_rms_v=noise)
                 table_file = folder.parent / f"table_{case['corner']}_{len(table_cache)}.mem"
-                link_tables.write_table(table_file, one, zero)
-                table_cache[key] = (table_file.resolve(), one, zero)
-            table_file, one, zero = table_cache[key]
+                link_tables.write_table(table_file, tables)
+                table_cache[key] = (table_file.resolve(), tables)
+            table_file, tables = table_cache[key]
             link_tables.write_lane(folder, index, lane_link, values, table_file)
 
-            failing = link_tables.code_errors(lane_link, one, zero, values) > 0.5
+            errors = link_tables.code_errors(lane_link, tables, values)
+            failing = errors > 0.5
             window = link_tables.expected_window(failing)
             offset_even = values.get("offset_even_v", link["offset_v"])
             offset_odd = values.get("offset_odd_v", link["offset_v"])
             expect["lanes"][die][lane] = {
                 "window": window,
                 "windows": link_tables.windows_of(failing),
+                "windows_soft_failing": link_tables.windows_of(errors > SOFT_ERROR),
                 "offset_even_v": offset_even,
                 "offset_odd_v": offset_odd,
                 "failing": "".join("x" if fail else "." for fail in failing),

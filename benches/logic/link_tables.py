@@ -89,18 +89,31 @@ def normal_cdf(x):
     return ndtr(x)
 
 
-def slicer_inputs(link, seed=1):
+def launch_pulses(link):
+    """Pulse of a bit launched on the transmit clock's rising edge and on its falling edge."""
+    odd = link.get("odd_pulse_v") or link["pulse_v"]
+    if len(odd) != len(link["pulse_v"]):
+        raise ValueError(f"odd_pulse_v has {len(odd)} samples, pulse_v has {len(link['pulse_v'])}")
+    return link["pulse_v"], odd
+
+
+def slicer_inputs(link, seed=1, parity=0):
     """Main cursor and ISI with crosstalk at every phase bin, over the random patterns.
 
     The slicer input is the sum over bits of (b - 0.5) times the pulse, plus each aggressor's
-    own bits through its crosstalk pulse. Random data is drawn once for every phase.
+    own bits through its crosstalk pulse. A bit of even index is launched on the rising edge and
+    an odd one on the falling edge, each with its own pulse, and parity is the decided bit's.
+    Random data is drawn once for every phase.
     """
     rng = np.random.default_rng(seed)
     ui = link["ui_s"]
     phases = (np.arange(PHASE_BINS) - PHASE_BINS // 2) * ui / PHASE_BINS
     span = int(math.ceil(len(link["pulse_v"]) * link["dt_s"] / ui)) + 1
 
-    victim = cursors(link["pulse_v"], link, phases, span, span)
+    # Bit k UI after the decided one takes the pulse of its own launch edge
+    weights = [cursors(pulse, link, phases, span, span) for pulse in launch_pulses(link)]
+    launch = (parity + np.arange(-span, span + 1)) % 2
+    victim = np.where(launch[None, :] == 0, weights[0], weights[1])
     main = victim[:, span].copy()
     victim[:, span] = 0.0
     bits = rng.integers(0, 2, size=(victim.shape[1], PATTERNS)) - 0.5
@@ -112,7 +125,7 @@ def slicer_inputs(link, seed=1):
     return main, isi
 
 
-def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None, inputs=None):
+def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None, inputs=None, parity=0):
     """Error probability of a one and of a zero against phase and residual offset.
 
     The residual offset and Gaussian noise are added to the slicer inputs, and random jitter
@@ -120,7 +133,7 @@ def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None, inpu
     """
     ui = link["ui_s"]
     sigma = link["noise_rms_v"] if noise_rms_v is None else noise_rms_v
-    main, isi = slicer_inputs(link, seed) if inputs is None else inputs
+    main, isi = slicer_inputs(link, seed, parity) if inputs is None else inputs
 
     if residuals is None:
         residuals = RESIDUAL_LOW_V + RESIDUAL_STEP_V * np.arange(RESIDUAL_BINS)
@@ -144,6 +157,14 @@ def error_tables(link, seed=1, noise_rms_v=None, floor=0.0, residuals=None, inpu
     return np.maximum(one, floor), np.maximum(zero, floor)
 
 
+def parity_tables(link, seed=1, noise_rms_v=None):
+    """Error tables of a bit launched on the rising edge and of one launched on the falling edge."""
+    even = error_tables(link, seed, noise_rms_v, parity=0)
+    if not link.get("odd_pulse_v"):
+        return [even, even]
+    return [even, error_tables(link, seed, noise_rms_v, parity=1)]
+
+
 def one_probabilities(offset_v, step_v, noise_rms_v):
     """Probability that a slicer with its input on the offset loop's mean decides one, per signed trim."""
     levels = np.arange(-31, 32)
@@ -152,14 +173,18 @@ def one_probabilities(offset_v, step_v, noise_rms_v):
 
 
 def best_error(link, noise_rms_v, inputs=None):
-    """Lowest error probability over phase at zero residual offset."""
-    one, zero = error_tables(link, noise_rms_v=noise_rms_v, residuals=[0.0], inputs=inputs)
-    return float(np.min(0.5 * (one[:, 0] + zero[:, 0])))
+    """Lowest error probability over phase at zero residual offset, of the worse launch edge."""
+    inputs = inputs or [slicer_inputs(link, parity=parity) for parity in (0, 1)]
+    errors = []
+    for parity_inputs in inputs:
+        one, zero = error_tables(link, noise_rms_v=noise_rms_v, residuals=[0.0], inputs=parity_inputs)
+        errors.append(0.5 * (one[:, 0] + zero[:, 0]))
+    return float(np.min(np.max(errors, axis=0)))
 
 
 def noise_for_error(link, target):
     """Noise that closes the eye to a best error probability of target."""
-    inputs = slicer_inputs(link)
+    inputs = [slicer_inputs(link, parity=parity) for parity in (0, 1)]
     low, high = 1e-4, 0.5
     for _ in range(24):
         middle = math.sqrt(low * high)
@@ -204,16 +229,18 @@ def write_lane(folder, index, link, lane, tables):
     (folder / table_name).symlink_to(tables)
 
 
-def write_table(path, one, zero):
-    """Flatten [bit][phase][residual] thresholds, a zero's table first."""
-    values = np.concatenate([threshold(zero).ravel(), threshold(one).ravel()])
+def write_table(path, tables):
+    """Flatten [launch edge][bit][phase][residual] thresholds, the rising edge and a zero first."""
+    if len(tables) != 2:
+        raise ValueError(f"{len(tables)} tables, expected one for each launch edge")
+    values = np.concatenate([threshold(table).ravel() for one, zero in tables for table in (zero, one)])
     pathlib.Path(path).write_text("".join(f"{int(v):08x}\n" for v in values))
 
 
-def code_errors(link, one, zero, lane, words=256):
+def code_errors(link, tables, lane, words=256):
     """Probability that a deskew code shows an error over a count of words, per code."""
     column = int(round(-RESIDUAL_LOW_V / RESIDUAL_STEP_V))
-    error = 0.5 * (one[:, column] + zero[:, column])
+    errors = [0.5 * (one[:, column] + zero[:, column]) for one, zero in tables]
     reference = reference_time_s(link) * 1e12 + lane.get("skew_ps", 0)
     result = []
     for code in range(128):
@@ -222,7 +249,8 @@ def code_errors(link, one, zero, lane, words=256):
         for extra in (0.0, 500.0 + link["odd_offset_s"] * 1e12):
             relative = round(delay + extra - reference)
             phase = int((relative + 250) % 500)
-            passing *= (1.0 - error[phase]) ** (8 * words)
+            launch = ((relative + 250) // 500) % 2
+            passing *= (1.0 - errors[launch][phase]) ** (8 * words)
         result.append(1.0 - passing)
     return np.array(result)
 

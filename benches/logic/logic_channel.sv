@@ -24,7 +24,8 @@ module logic_channel #(
 
   // Configuration written by the bench runner
   logic [31:0] config_words [ConfigWords];
-  logic [31:0] table_words [2 * PhaseBins * ResidualBins];
+  // Thresholds by launch edge (rising first), sent bit, phase and residual
+  logic [31:0] table_words [4 * PhaseBins * ResidualBins];
   logic [7:0]  sent_words [BufferWords];
 
   int          enabled, latency_ps, start_decision, reference_ps, odd_offset_ps;
@@ -82,6 +83,11 @@ module logic_channel #(
     return bin;
   endfunction
 
+  // Bits of even index leave on the transmit clock's rising edge, odd ones on its falling edge
+  function automatic int table_index(logic launch, logic sent, int phase_bin, int residual);
+    return ((int'(launch) * 2 + int'(sent)) * PhaseBins + phase_bin) * ResidualBins + residual;
+  endfunction
+
   function automatic logic sent_bit(longint bit_index);
     logic [7:0] sent;
     sent = sent_words[bit_index[12:3]];
@@ -111,7 +117,7 @@ module logic_channel #(
     launched = captured * 8;
     sent = (bit_index >= 0 && bit_index < launched) ? sent_bit(bit_index) : 1'b0;
     residual = residual_bin(offset_uv, trim);
-    return sent ^ (draw < table_words[(int'(sent) * PhaseBins + phase_bin) * ResidualBins + residual]);
+    return sent ^ (draw < table_words[table_index(bit_index[0], sent, phase_bin, residual)]);
   endfunction
 
   // Eight steps of Icarus's $random generator (seed * 69069 + 1) at once. The channel test
@@ -152,7 +158,7 @@ module logic_channel #(
     logic [5:0] trim_first, trim_second;
     logic [7:0] sent, value;
     logic [9:0] word_index;
-    bit odd, located, thresholds_valid, quiet;
+    bit odd, located, thresholds_valid, quiet, launch_first, launch_second;
     #1;
     if (enabled != 0) begin
       wait (started);
@@ -196,6 +202,8 @@ module logic_channel #(
             phase_first = int'(sample_first - index_first * Ui);
             phase_second = int'(sample_second - index_second * Ui);
             index_base = (index_first < index_second - 1) ? index_first : index_second - 1;
+            launch_first = index_first[0];
+            launch_second = index_second[0];
             offset_first = int'(index_first - index_base);
             offset_second = int'(index_second - 1 - index_base);
             reach = (offset_first + 6 > offset_second + 7) ? offset_first + 6 : offset_second + 7;
@@ -216,14 +224,14 @@ module logic_channel #(
                 trim_second != (odd ? trim_even : trim_odd)) begin
               trim_first = odd ? trim_odd : trim_even;
               trim_second = odd ? trim_even : trim_odd;
-              zero_first = table_words[phase_first * ResidualBins +
-                                       residual_bin(odd ? offset_odd_uv : offset_even_uv, trim_first)];
-              one_first = table_words[(PhaseBins + phase_first) * ResidualBins +
-                                      residual_bin(odd ? offset_odd_uv : offset_even_uv, trim_first)];
-              zero_second = table_words[phase_second * ResidualBins +
-                                        residual_bin(odd ? offset_even_uv : offset_odd_uv, trim_second)];
-              one_second = table_words[(PhaseBins + phase_second) * ResidualBins +
-                                       residual_bin(odd ? offset_even_uv : offset_odd_uv, trim_second)];
+              zero_first = table_words[table_index(launch_first, 1'b0, phase_first,
+                                       residual_bin(odd ? offset_odd_uv : offset_even_uv, trim_first))];
+              one_first = table_words[table_index(launch_first, 1'b1, phase_first,
+                                      residual_bin(odd ? offset_odd_uv : offset_even_uv, trim_first))];
+              zero_second = table_words[table_index(launch_second, 1'b0, phase_second,
+                                        residual_bin(odd ? offset_even_uv : offset_odd_uv, trim_second))];
+              one_second = table_words[table_index(launch_second, 1'b1, phase_second,
+                                       residual_bin(odd ? offset_even_uv : offset_odd_uv, trim_second))];
               quiet = (zero_first | one_first | zero_second | one_second) == 32'd0;
               thresholds_valid = 1'b1;
             end

@@ -188,10 +188,14 @@ class Bench:
             self.check(f"lane_{tag}_window", False, "the model shows no window")
             return codes
         # Each soft window edge can land one code either way, so any whole window within four
-        # codes of the widest may measure widest and be kept
-        windows = expected["windows"]
-        widest = max(width for _, width in windows)
-        centres = [start + (width - 1) // 2 for start, width in windows if width >= widest - 4]
+        # codes of the widest may measure widest and be kept. A soft code at an end of the line
+        # can also close a window that is otherwise open there, so the windows with every soft
+        # code failing count too.
+        centres = []
+        for windows in (expected["windows"], expected["windows_soft_failing"]):
+            if windows:
+                widest = max(width for _, width in windows)
+                centres += [start + (width - 1) // 2 for start, width in windows if width >= widest - 4]
         nearest = min(centres, key=lambda centre: abs(codes["deskew"] - centre))
         self.check(f"lane_{tag}_deskew", abs(codes["deskew"] - nearest) <= tolerance,
                    f"code {codes['deskew']}, model centres {centres}, least delay {window[0]}")

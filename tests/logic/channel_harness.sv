@@ -5,6 +5,7 @@ module channel_harness;
 
   localparam int Pairs = 4;
   localparam int Clean = 4;
+  localparam int Rising = 5;
 
   logic        clk_tx = 1'b0;
   logic [7:0]  tx_word = 8'h00;
@@ -16,11 +17,12 @@ module channel_harness;
 
   logic [Pairs-1:0]      word_clk, reference_clk;
   logic [Pairs-1:0][7:0] rx_word, reference_word;
-  logic                  clean_clk;
-  logic [7:0]            clean_word;
+  logic                  clean_clk, rising_clk;
+  logic [7:0]            clean_word, rising_word, rising_mask;
 
   int pass_code, fail_code, cal_trim, phase_words;
   int words, mismatches, cal_decisions, cal_ones, pass_words, pass_differ, fail_words, fail_differ;
+  int rising_words, rising_same;
   int phase;
 
   // Far-end bits: PRBS7, eight a word on the falling edge's word
@@ -67,6 +69,20 @@ module channel_harness;
     .clk_tx(clk_tx), .tx_word(tx_word), .cal_en(cal_en), .trim_even(trim_even), .trim_odd(trim_odd),
     .deskew(deskew), .drift_ps(drift_ps), .word_clk(clean_clk), .rx_word(clean_word)
   );
+
+  // Noise-free copy whose table flips every bit launched on a rising edge
+  logic_channel #(.Index(Rising)) u_rising (
+    .clk_tx(clk_tx), .tx_word(tx_word), .cal_en(cal_en), .trim_even(trim_even), .trim_odd(trim_odd),
+    .deskew(deskew), .drift_ps(drift_ps), .word_clk(rising_clk), .rx_word(rising_word)
+  );
+
+  always @(posedge clean_clk) begin
+    if (phase == 2) begin
+      if (rising_words == 0) rising_mask = rising_word ^ clean_word;
+      if ((rising_word ^ clean_word) == rising_mask) rising_same++;
+      rising_words++;
+    end
+  end
 
   // Ones of pair 1 in calibration, and words of pair 0 that noise changed at a passing and a failing code
   always @(posedge word_clk[1]) begin
@@ -149,6 +165,7 @@ module channel_harness;
     $display("calibration ones: %0d of %0d", cal_ones, cal_decisions);
     $display("passing code words changed: %0d of %0d", pass_differ, pass_words);
     $display("failing code words changed: %0d of %0d", fail_differ, fail_words);
+    $display("rising-edge flips: %02h in %0d of %0d words", rising_mask, rising_same, rising_words);
     $finish;
   end
 

@@ -19,17 +19,30 @@ LINK = ROOT / "tests" / "cases" / "link_synthetic_tt.json"
 PHASE_WORDS = 256
 
 
-def bit_errors(link, one, zero, code):
+def bit_errors(link, tables, code):
     """Error probability of the first and second slicer's decisions at one deskew code."""
     column = int(round(-link_tables.RESIDUAL_LOW_V / link_tables.RESIDUAL_STEP_V))
-    error = 0.5 * (one[:, column] + zero[:, column])
+    errors = [0.5 * (one[:, column] + zero[:, column]) for one, zero in tables]
     reference = link_tables.reference_time_s(link) * 1e12
     delay = link["clock_delay_s"][code] * 1e12
     result = []
     for extra in (0.0, 500.0 + link["odd_offset_s"] * 1e12):
         relative = round(delay + extra - reference)
-        result.append(error[int((relative + 250) % 500)])
+        result.append(errors[((relative + 250) // 500) % 2][int((relative + 250) % 500)])
     return result
+
+
+def rising_edge_mask(link, code):
+    """Bits of a word decided from rising-edge launches, for a lane starting at decision 0."""
+    reference = round(link_tables.reference_time_s(link) * 1e12)
+    delay = round(link["clock_delay_s"][code] * 1e12)
+    odd_offset = round(link["odd_offset_s"] * 1e12)
+    mask = 0
+    for bit in range(8):
+        index = (delay + bit * 500 + (odd_offset if bit % 2 else 0) - reference + 250) // 500
+        if index % 2 == 0:
+            mask |= 1 << bit
+    return mask
 
 
 def trim_code(signed):
@@ -45,13 +58,19 @@ def channel_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("channel")
     link = link_tables.load_link(LINK)
 
-    # Tables: the link's own, a noisy one and a noise-free one
+    # A falling-edge pulse unlike the rising one, so that both paths must pick the launch edge
+    pulse = np.asarray(link["pulse_v"])
+    link["odd_pulse_v"] = list(0.7 * np.roll(pulse, 30))
+
+    # Tables: the link's own, a noisy one, a noise-free one and one that flips every rising-edge bit
     print("computing the decision tables", flush=True)
-    one, zero = link_tables.error_tables(link)
-    noisy_one, noisy_zero = link_tables.error_tables(link, noise_rms_v=0.028)
-    link_tables.write_table(folder / "table_link.mem", one, zero)
-    link_tables.write_table(folder / "table_noisy.mem", noisy_one, noisy_zero)
-    link_tables.write_table(folder / "table_clean.mem", np.zeros_like(one), np.zeros_like(zero))
+    tables = link_tables.parity_tables(link)
+    link_tables.write_table(folder / "table_link.mem", tables)
+    link_tables.write_table(folder / "table_noisy.mem", link_tables.parity_tables(link, noise_rms_v=0.028))
+    one, zero = tables[0]
+    clean = (np.zeros_like(one), np.zeros_like(zero))
+    link_tables.write_table(folder / "table_clean.mem", [clean, clean])
+    link_tables.write_table(folder / "table_rising.mem", [(np.ones_like(one), np.ones_like(zero)), clean])
 
     # A calibration offset at which a signed trim of 3 decides one a quarter of the time
     from scipy.stats import norm
@@ -69,12 +88,13 @@ def channel_run(tmp_path_factory):
          "table_link.mem"),
         ({"noise_rms_v": 0.028}, "table_noisy.mem"),
         ({"seed": 1}, "table_clean.mem"),
+        ({"seed": 1}, "table_rising.mem"),
     ]
     for index, (lane, table) in enumerate(lanes):
         link_tables.write_lane(folder, index, link, lane, (folder / table).resolve())
 
     # Codes where both slicers see no error and where both see the most
-    errors = [bit_errors(link, one, zero, code) for code in range(128)]
+    errors = [bit_errors(link, tables, code) for code in range(128)]
     pass_code = int(np.argmin([max(pair) for pair in errors]))
     fail_code = int(np.argmax([min(pair) for pair in errors]))
     assert max(errors[pass_code]) < 1e-12, f"no error-free code, best {errors[pass_code]}"
@@ -96,10 +116,13 @@ def channel_run(tmp_path_factory):
     for name, pattern in (("words", r"^words compared: (\d+)$"), ("mismatches", r"^word mismatches: (\d+)$"),
                           ("ones", r"^calibration ones: (\d+) of (\d+)$"),
                           ("passing", r"^passing code words changed: (\d+) of (\d+)$"),
-                          ("failing", r"^failing code words changed: (\d+) of (\d+)$")):
+                          ("failing", r"^failing code words changed: (\d+) of (\d+)$"),
+                          ("rising", r"^rising-edge flips: ([0-9a-f]{2}) in (\d+) of (\d+) words$")):
         found = re.findall(pattern, result.stdout, re.MULTILINE)
         assert len(found) == 1, f"the harness printed no single line for {name}"
-        counts[name] = tuple(int(value) for value in np.atleast_1d(found[0]))
+        counts[name] = tuple(int(value, 16 if name == "rising" and index == 0 else 10)
+                             for index, value in enumerate(np.atleast_1d(found[0])))
+    counts["rising_expected"] = rising_edge_mask(link, pass_code)
     return counts, expected_ones
 
 
@@ -140,3 +163,13 @@ def test_missing_channel_folder_fails(tmp_path):
                              "+phase_words=8"], capture_output=True, text=True, cwd=tmp_path)
     print(result.stdout, flush=True)
     assert result.returncode != 0 and "no +channel_dir" in result.stdout + result.stderr
+
+
+def test_launch_edge_tables(channel_run):
+    """A table that flips every rising-edge bit flips exactly those bits of each word."""
+    counts, _ = channel_run
+    mask, same, words = counts["rising"]
+    expected = counts["rising_expected"]
+    assert words == PHASE_WORDS and same == words, f"the flipped bits changed in {words - same} of {words} words"
+    assert mask == expected, f"flipped bits {mask:02x}, rising-edge bits {expected:02x}"
+    assert mask not in (0x00, 0xff)
