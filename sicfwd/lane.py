@@ -474,7 +474,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default build/lane/ROUTE_CORNER)")
     parser.add_argument("--code", type=int,
                         help="design runs only: this deskew code with trims at zero, and no model or training")
-    parser.add_argument("--plot", help="write the eye at the slicer input to this PNG")
+    parser.add_argument("--plot", help="write the eye at the slicer input to this PNG (default eye.png in the run folder)")
     parser.add_argument("--timeout", type=int, default=3000, help="seconds allowed for each ngspice run")
     args = parser.parse_args(argv)
 
@@ -490,7 +490,7 @@ def main(argv=None):
             codes, link = train_codes(setup, args.route, args.timeout)
         if codes["gain_high"] != int(ROUTES[args.route]["gain_high"]):
             raise ValueError(f"training set gain_high {codes['gain_high']} on the {args.route} route")
-        figures = run_lane(setup, codes, args.timeout, link, args.plot)
+        figures = run_lane(setup, codes, args.timeout, link, args.plot or Path(setup.workdir) / "eye.png")
     except (kit.SimulationError, ValueError, KeyError, OSError, RuntimeError, subprocess.CalledProcessError) as exc:
         print(f"lane failed: {exc}", file=sys.stderr)
         return 1
