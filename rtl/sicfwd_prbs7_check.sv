@@ -8,12 +8,13 @@ module sicfwd_prbs7_check (
   input  logic        valid_i = 1'b1,
   input  logic [15:0] word_i,
   output logic [15:0] errors_o,
+  output logic [4:0]  pending_o,
   output logic        locked_o
 );
 
   logic [6:0] history_q, history_next;
   logic       history_valid_q, locked_q;
-  logic [4:0] mismatches;
+  logic [4:0] mismatches, pending_q;
 
   // Predict every bit from the seven received before it. Seven equal zeros never
   // occur in PRBS7, so an all-zero history counts as a mismatch to keep a dead
@@ -46,6 +47,19 @@ module sicfwd_prbs7_check (
     end
   end
 
+  // Hold the word's mismatches for one cycle before the count adds them
+  // The popcount and the 16-bit saturating add do not fit one clk period at the slow corner.
+  // A clear empties this stage too, so the count covers exactly the words it did without it.
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      pending_q <= 5'd0;
+    end else if (clear_i || !(enable_i && valid_i && locked_q)) begin
+      pending_q <= 5'd0;
+    end else begin
+      pending_q <= mismatches;
+    end
+  end
+
   // Count after lock
   sicfwd_counter_sat #(
     .Width   (16),
@@ -55,10 +69,11 @@ module sicfwd_prbs7_check (
     .rst_ni     (rst_ni),
     .clear_i    (clear_i),
     .increment_i(1'b0),
-    .add_i      ((enable_i && valid_i && locked_q) ? mismatches : 5'd0),
+    .add_i      (pending_q),
     .count_o    (errors_o)
   );
 
-  assign locked_o = locked_q;
+  assign pending_o = pending_q;
+  assign locked_o  = locked_q;
 
 endmodule

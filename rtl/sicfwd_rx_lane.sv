@@ -14,11 +14,10 @@ module sicfwd_rx_lane
   input  logic         start_i,
   input  logic         abort_i,
   input  logic [7:0]   settle_i,
-  input  logic [10:0]  sweep_words_i,
-  input  logic [10:0]  probe_words_i,
+  input  logic [12:0]  sweep_last_i,
+  input  logic [12:0]  probe_last_i,
   input  logic [2:0]   read_delay_i,
-  input  logic         seed_i,
-  input  logic         valid_i,
+  input  logic [15:0]  keystream_i,
   input  logic         check_i,
   input  logic         clear_errors_i,
   input  logic         dcoc_fast_i,
@@ -52,11 +51,13 @@ module sicfwd_rx_lane
     StSettle,
     StTrimCount,
     StSweepCount,
+    StSweepEnd,
     StConfirmCount,
     StRotation,
     StSkew,
     StProbeCount,
-    StProbeDecide
+    StProbeDecide,
+    StProbeHop
   } state_e;
 
   localparam logic [6:0]  LastCode = 7'd127;
@@ -111,7 +112,9 @@ module sicfwd_rx_lane
   logic         rotation_used_d, rotation_used_q;
 
   // Datapath
-  logic [15:0]  word, raw_word, checker_errors, align_input, checker_input;
+  logic [15:0]  word, raw_word, checker_errors, align_input, checker_input, word_q;
+  logic [4:0]   checker_pending;
+  logic [16:0]  checker_total;
   logic         word_valid, raw_valid, checker_locked, checker_enable, checker_clear;
   logic         found;
   logic [3:0]   found_rotation;
@@ -123,12 +126,11 @@ module sicfwd_rx_lane
   logic [8:0]   probe_low, probe_high;
   logic [15:0]  marker;
   logic [3:0]   rotation_applied;
-  logic         searching;
+  logic         searching_q, busy_q;
 
   // Connect ports by plain signals; Icarus mishandles package constants in port expressions
   assign marker           = WordMarker;
   assign rotation_applied = rotation_used_q ? rotation_q : 4'd0;
-  assign searching        = (state_q == StRotation);
 
   sicfwd_rx_fifo u_fifo (
     .word_clk    (word_clk),
@@ -146,7 +148,7 @@ module sicfwd_rx_lane
   sicfwd_word_align u_align (
     .clk       (clk),
     .rst_ni    (rst_ni),
-    .enable_i  (searching),
+    .enable_i  (searching_q),
     .word_i    (align_input),
     .marker_i  (marker),
     .rotation_o(found_rotation),
@@ -156,8 +158,11 @@ module sicfwd_rx_lane
   assign checker_enable = ((op_i == OpDeskew || op_i == OpProbe) && (state_q != StIdle)) || check_i;
 
   // Hold the inputs of idle search and check logic still; the simulator then skips them
-  assign align_input   = (state_q == StRotation) ? raw_word : 16'h0000;
-  assign checker_input = checker_enable ? word : 16'h0000;
+  // Both gates come straight from registers to keep the sequencer's step decode off the
+  // checker's path. busy_q is high whenever checker_enable is, and the checker ignores its
+  // word while disabled.
+  assign align_input   = searching_q ? raw_word : 16'h0000;
+  assign checker_input = (busy_q || check_i) ? word : 16'h0000;
   assign checker_clear  = (state_q == StSettle) || clear_errors_i;
 
   sicfwd_prbs7_check u_check (
@@ -166,24 +171,30 @@ module sicfwd_rx_lane
     .enable_i(checker_enable),
     .clear_i (checker_clear),
     .word_i  (checker_input),
-    .errors_o(checker_errors),
-    .locked_o(checker_locked)
+    .errors_o (checker_errors),
+    .pending_o(checker_pending),
+    .locked_o (checker_locked)
   );
 
-  sicfwd_scrambler u_descrambler (
-    .clk      (clk),
-    .rst_ni   (rst_ni),
-    .seed_i   (seed_i),
-    .advance_i(valid_i),
-    .data_i   (word),
-    .data_o   (data_o)
-  );
+  // Descramble with the keystream shared by all lanes
+  // keystream_i is registered like the word, and is zero while the descrambler is seeded or held.
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_q <= 16'h0000;
+    end else begin
+      word_q <= word;
+    end
+  end
+
+  assign data_o = word_q ^ keystream_i;
 
   // Registers move only while an operation runs, which keeps idle lanes cheap to simulate
   assign update = (state_q != StIdle) || start_i || abort_i || done_q || sweep_done_q;
 
   // A count with no lock is a count with errors
-  assign window_error = (checker_errors != 16'd0) || !checker_locked;
+  // The checker's last word still waits in checker_pending, so both parts are looked at.
+  assign window_error  = (checker_errors != 16'd0) || (checker_pending != 5'd0) || !checker_locked;
+  assign checker_total = 17'(checker_errors) + 17'(checker_pending);
 
   // Even decisions sit on even bits while the rotation is zero
   assign level_even = sar_even_q | (verify_q ? 6'd0 : (6'd1 << sar_bit_q));
@@ -212,8 +223,8 @@ module sicfwd_rx_lane
   // Window that closes on this count
   assign closed_length = run_length_q;
   assign closed_centre = run_start_q + 7'((run_length_q - 8'd1) >> 1);
-  assign last_sweep_word = (words_q == 13'(sweep_words_i) - 13'd1);
-  assign last_probe_word = (words_q == 13'(probe_words_i) - 13'd1);
+  assign last_sweep_word = (words_q == sweep_last_i);
+  assign last_probe_word = (words_q == probe_last_i);
   assign close_window  = (state_q == StSweepCount) && last_sweep_word && window_error &&
                          open_q && (run_length_q >= 8'd4);
   assign half_width    = width_q >> 1;
@@ -330,7 +341,8 @@ module sicfwd_rx_lane
         if (last_sweep_word) begin
           sweep_done_d   = 1'b1;
           sweep_code_d   = code_q;
-          sweep_errors_d = checker_locked ? checker_errors : 16'hffff;
+          sweep_errors_d = !checker_locked ? 16'hffff :
+                           checker_total[16] ? 16'hffff : checker_total[15:0];
           if (window_error) begin
             if (close_window) begin
               // Period of the eyes from the last two windows seen
@@ -361,26 +373,31 @@ module sicfwd_rx_lane
             run_length_d = run_length_q + 8'd1;
           end
           if (code_q == LastCode) begin
-            if (widest_d >= 8'd4) begin
-              // Confirm the kept code over 4096 words, so that a lane near 1e-4 fails
-              code_d    = kept_start_d + 7'((kept_length_d - 8'd1) >> 1);
-              width_d   = kept_length_d;
-              below_d   = code_d - kept_start_d;
-              above_d   = kept_start_d + 7'(kept_length_d - 8'd1) - code_d;
-              confirm_d = 1'b1;
-              settle_d  = 8'd0;
-              state_d   = StSettle;
-            end else begin
-              code_d   = 7'd0;
-              status_d = LaneNoEye;
-              state_d  = StIdle;
-              done_d   = 1'b1;
-            end
+            state_d = StSweepEnd;
           end else begin
             code_d   = code_q + 7'd1;
             settle_d = 8'd0;
             state_d  = StSettle;
           end
+        end
+      end
+
+      // Centre of the kept window, one cycle after the last count
+      StSweepEnd: begin
+        if (widest_q >= 8'd4) begin
+          // Confirm the kept code over 4096 words, so that a lane near 1e-4 fails
+          below_d   = 7'((kept_length_q - 8'd1) >> 1);
+          above_d   = 7'(kept_length_q - 8'd1) - below_d;
+          code_d    = kept_start_q + below_d;
+          width_d   = kept_length_q;
+          confirm_d = 1'b1;
+          settle_d  = 8'd0;
+          state_d   = StSettle;
+        end else begin
+          code_d   = 7'd0;
+          status_d = LaneNoEye;
+          state_d  = StIdle;
+          done_d   = 1'b1;
         end
       end
 
@@ -430,11 +447,9 @@ module sicfwd_rx_lane
         end
       end
 
-      // Move one step after two bursts that agree, hop one UI near either end
+      // Move one step after two bursts that agree
       StProbeDecide: begin
-        state_d  = StIdle;
-        done_d   = 1'b1;
-        status_d = LaneReady;
+        state_d = StProbeHop;
         if (error_low_q != window_error) begin
           if (last_move_q == {error_low_q, window_error}) begin
             last_move_d = 2'b00;
@@ -450,16 +465,23 @@ module sicfwd_rx_lane
         end else begin
           last_move_d = 2'b00;
         end
-        if ({1'b0, code_d} < half_width) begin
-          if (period_q != 7'd0 && ({1'b0, code_d} + {1'b0, period_q} <= 8'd127)) begin
-            code_d = code_d + period_q;
+      end
+
+      // Hop one UI near either end, from the registered code
+      StProbeHop: begin
+        state_d  = StIdle;
+        done_d   = 1'b1;
+        status_d = LaneReady;
+        if ({1'b0, code_q} < half_width) begin
+          if (period_q != 7'd0 && ({1'b0, code_q} + {1'b0, period_q} <= 8'd127)) begin
+            code_d = code_q + period_q;
             hops_d = (hops_q == 8'hff) ? hops_q : hops_q + 8'd1;
           end else begin
             status_d = LaneEndOfRange;
           end
-        end else if ({1'b0, code_d} > 8'd127 - half_width) begin
-          if (period_q != 7'd0 && (code_d >= period_q)) begin
-            code_d = code_d - period_q;
+        end else if ({1'b0, code_q} > 8'd127 - half_width) begin
+          if (period_q != 7'd0 && (code_q >= period_q)) begin
+            code_d = code_q - period_q;
             hops_d = (hops_q == 8'hff) ? hops_q : hops_q + 8'd1;
           end else begin
             status_d = LaneEndOfRange;
@@ -567,6 +589,8 @@ module sicfwd_rx_lane
       hops_q              <= 8'd0;
       rotation_q          <= 4'd0;
       rotation_used_q     <= 1'b0;
+      searching_q         <= 1'b0;
+      busy_q              <= 1'b0;
     end else if (update) begin
       state_q             <= state_d;
       status_q            <= status_d;
@@ -608,6 +632,8 @@ module sicfwd_rx_lane
       hops_q              <= hops_d;
       rotation_q          <= rotation_d;
       rotation_used_q     <= rotation_used_d;
+      searching_q         <= (state_d == StRotation);
+      busy_q              <= (state_d != StIdle);
     end
   end
 
