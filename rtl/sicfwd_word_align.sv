@@ -16,36 +16,49 @@ module sicfwd_word_align #(
   logic [15:0] previous_q;
   logic        previous_valid_q;
   logic [31:0] window;
-  logic [15:0] match;
-  logic [3:0]  run_q [16];
-  logic [3:0]  run_d [16];
+  logic        match;
+  logic [3:0]  match_rotation;
+  logic [3:0]  run_q, run_d;
+  logic [3:0]  run_rotation_q, run_rotation_d;
   logic        hit;
-  logic [3:0]  hit_rotation;
   logic [3:0]  rotation_q;
   logic        found_q;
 
   // Compare every rotation of the last two words, bit 0 of the earlier word first
+  // A marker such as 0x00FF matches at one rotation of a window at most, so one run count
+  // with its rotation stands for a count per rotation. Where two rotations match, the lower wins.
   assign window = {word_i, previous_q};
 
   always_comb begin
-    hit          = 1'b0;
-    hit_rotation = 4'd0;
+    match          = 1'b0;
+    match_rotation = 4'd0;
     for (int r = 15; r >= 0; r--) begin
-      match[r] = previous_valid_q && (window[r +: 16] == marker_i);
-      run_d[r] = run_q[r];
-      if (valid_i) begin
-        if (!match[r]) begin
-          run_d[r] = 4'd0;
-        end else if (run_q[r] != 4'(RunLength)) begin
-          run_d[r] = run_q[r] + 4'd1;
-        end
-      end
-      if (run_d[r] == 4'(RunLength)) begin
-        hit          = 1'b1;
-        hit_rotation = 4'(r);
+      if (previous_valid_q && (window[r +: 16] == marker_i)) begin
+        match          = 1'b1;
+        match_rotation = 4'(r);
       end
     end
   end
+
+  // Extend the run of the same rotation, start a new one, or drop it
+  always_comb begin
+    run_d          = run_q;
+    run_rotation_d = run_rotation_q;
+    if (valid_i) begin
+      if (!match) begin
+        run_d = 4'd0;
+      end else if ((run_q != 4'd0) && (match_rotation == run_rotation_q)) begin
+        if (run_q != 4'(RunLength)) begin
+          run_d = run_q + 4'd1;
+        end
+      end else begin
+        run_d          = 4'd1;
+        run_rotation_d = match_rotation;
+      end
+    end
+  end
+
+  assign hit = (run_d == 4'(RunLength));
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -53,27 +66,23 @@ module sicfwd_word_align #(
       previous_valid_q <= 1'b0;
       rotation_q       <= 4'd0;
       found_q          <= 1'b0;
-      for (int r = 0; r < 16; r++) begin
-        run_q[r] <= 4'd0;
-      end
+      run_q            <= 4'd0;
+      run_rotation_q   <= 4'd0;
     end else if (!enable_i) begin
       previous_valid_q <= 1'b0;
       found_q          <= 1'b0;
-      for (int r = 0; r < 16; r++) begin
-        run_q[r] <= 4'd0;
-      end
+      run_q            <= 4'd0;
     end else begin
       if (valid_i) begin
         previous_q       <= word_i;
         previous_valid_q <= 1'b1;
       end
-      for (int r = 0; r < 16; r++) begin
-        run_q[r] <= run_d[r];
-      end
+      run_q          <= run_d;
+      run_rotation_q <= run_rotation_d;
       // Keep the first rotation found until enable_i falls
       if (hit && !found_q) begin
         found_q    <= 1'b1;
-        rotation_q <= hit_rotation;
+        rotation_q <= run_rotation_d;
       end
     end
   end
