@@ -216,16 +216,63 @@ module sicfwd_top
     .bursts_o        (bursts)
   );
 
+  // Last word of a sweep count and of a probe count, for every lane
+  // They are registered here so that no lane subtracts on its count path. The registers
+  // lag a write by one cycle, far inside the settle time that precedes every count.
+  logic [12:0] sweep_last_q, probe_last_q;
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sweep_last_q <= 13'(DefaultSweepWords) - 13'd1;
+      probe_last_q <= 13'(DefaultProbeWords) - 13'd1;
+    end else begin
+      sweep_last_q <= 13'(sweep_words) - 13'd1;
+      probe_last_q <= 13'(probe_words) - 13'd1;
+    end
+  end
+
+  // One PRBS7 generator and one keystream for each direction
+  // Every lane ran its own copies on the same controls, so their states were equal.
+  logic [15:0] tx_prbs, tx_keystream, rx_keystream;
+  logic        prbs_enable;
+
+  assign prbs_enable = (pattern == PatPrbs);
+
+  sicfwd_prbs7_gen u_prbs (
+    .clk     (clk),
+    .rst_ni  (rst_ni),
+    .enable_i(prbs_enable),
+    .word_o  (tx_prbs)
+  );
+
+  sicfwd_scrambler u_scrambler (
+    .clk      (clk),
+    .rst_ni   (rst_ni),
+    .seed_i   (tx_seed),
+    .advance_i(tx_advance),
+    .data_i   (16'h0000),
+    .data_o   (tx_keystream)
+  );
+
+  sicfwd_scrambler u_descrambler (
+    .clk      (clk),
+    .rst_ni   (rst_ni),
+    .seed_i   (rx_seed),
+    .advance_i(rx_advance),
+    .data_i   (16'h0000),
+    .data_o   (rx_keystream)
+  );
+
   for (genvar lane = 0; lane < NumLanes; lane++) begin : g_lane
     sicfwd_tx_lane u_tx_lane (
-      .clk      (clk),
-      .clk_tx   (clk_tx),
-      .rst_ni   (rst_ni),
-      .pattern_i(pattern),
-      .seed_i   (tx_seed),
-      .advance_i(tx_advance),
-      .data_i   (tx_data_i[lane]),
-      .word_o   (tx_word_o[lane])
+      .clk        (clk),
+      .clk_tx     (clk_tx),
+      .rst_ni     (rst_ni),
+      .pattern_i  (pattern),
+      .prbs_i     (tx_prbs),
+      .keystream_i(tx_keystream),
+      .data_i     (tx_data_i[lane]),
+      .word_o     (tx_word_o[lane])
     );
 
     sicfwd_rx_lane u_rx_lane (
@@ -238,11 +285,10 @@ module sicfwd_top
       .start_i       (lane_start),
       .abort_i       (lane_abort),
       .settle_i      (settle),
-      .sweep_words_i (sweep_words),
-      .probe_words_i (probe_words),
+      .sweep_last_i  (sweep_last_q),
+      .probe_last_i  (probe_last_q),
       .read_delay_i  (read_delay[lane]),
-      .seed_i        (rx_seed),
-      .valid_i       (rx_advance),
+      .keystream_i   (rx_keystream),
       .check_i       (check),
       .clear_errors_i(clear_errors),
       .dcoc_fast_i   (dcoc_fast),

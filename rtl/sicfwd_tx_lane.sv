@@ -8,41 +8,33 @@ module sicfwd_tx_lane
   input  logic        rst_ni,
 
   input  pattern_e    pattern_i,
-  input  logic        seed_i,
-  input  logic        advance_i,
+  input  logic [15:0] prbs_i,
+  input  logic [15:0] keystream_i,
   input  logic [15:0] data_i,
 
   output logic [7:0]  word_o
 );
 
-  logic [15:0] prbs_word, scrambled, word_d, word_q;
+  logic [15:0] data_q, scrambled, word_d, word_q;
   pattern_e    pattern_q;
-  logic        prbs_enable;
 
-  // Connect ports by plain signals; Icarus mishandles package constants in port expressions
-  assign prbs_enable = (pattern_i == PatPrbs);
+  // Scramble with the keystream shared by all lanes
+  // keystream_i is registered like the data, and is zero while the scrambler is seeded or held.
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      data_q <= 16'h0000;
+    end else begin
+      data_q <= data_i;
+    end
+  end
 
-  sicfwd_prbs7_gen u_prbs (
-    .clk     (clk),
-    .rst_ni  (rst_ni),
-    .enable_i(prbs_enable),
-    .word_o  (prbs_word)
-  );
-
-  sicfwd_scrambler u_scrambler (
-    .clk      (clk),
-    .rst_ni   (rst_ni),
-    .seed_i   (seed_i),
-    .advance_i(advance_i),
-    .data_i   (data_i),
-    .data_o   (scrambled)
-  );
+  assign scrambled = data_q ^ keystream_i;
 
   // Select the word one cycle after the pattern, as the scrambler output is registered
   always_comb begin
     unique case (pattern_q)
       PatIdle:   word_d = WordIdle;
-      PatPrbs:   word_d = prbs_word;
+      PatPrbs:   word_d = prbs_i;
       PatMarker: word_d = WordMarker;
       PatAlign:  word_d = WordAlign;
       PatData:   word_d = scrambled;
