@@ -14,20 +14,35 @@ module sicfwd_prbs7_check (
 
   logic [6:0] history_q, history_next;
   logic       history_valid_q, locked_q;
-  logic [4:0] mismatches, pending_q;
+  logic [15:0] mismatch;
+  logic [1:0]  pairs [8];
+  logic [2:0]  quads [4];
+  logic [3:0]  octets [2];
+  logic [4:0]  mismatches, pending_q;
 
   // Predict every bit from the seven received before it. Seven equal zeros never
   // occur in PRBS7, so an all-zero history counts as a mismatch to keep a dead
   // lane from passing.
   always_comb begin
     history_next = history_q;
-    mismatches   = 5'd0;
     for (int i = 0; i < 16; i++) begin
-      if ((word_i[i] != (history_next[5] ^ history_next[6])) || (history_next == 7'h00)) begin
-        mismatches = mismatches + 5'd1;
-      end
+      mismatch[i]  = (word_i[i] != (history_next[5] ^ history_next[6])) || (history_next == 7'h00);
       history_next = {history_next[5:0], word_i[i]};
     end
+  end
+
+  // Add the mismatches in a tree
+  always_comb begin
+    for (int i = 0; i < 8; i++) begin
+      pairs[i] = {1'b0, mismatch[2*i]} + {1'b0, mismatch[2*i+1]};
+    end
+    for (int i = 0; i < 4; i++) begin
+      quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+    end
+    for (int i = 0; i < 2; i++) begin
+      octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
+    end
+    mismatches = {1'b0, octets[0]} + {1'b0, octets[1]};
   end
 
   always_ff @(posedge clk or negedge rst_ni) begin
@@ -41,7 +56,7 @@ module sicfwd_prbs7_check (
     end else if (valid_i) begin
       history_q       <= history_next;
       history_valid_q <= 1'b1;
-      if (history_valid_q && (mismatches == 5'd0)) begin
+      if (history_valid_q && (mismatch == 16'h0000)) begin
         locked_q <= 1'b1;
       end
     end

@@ -127,11 +127,13 @@ module sicfwd_rx_lane
   logic [15:0]  marker;
   logic [3:0]   rotation_applied;
   logic         searching_q, busy_q;
+  logic         lane_rst_n;
 
   // Connect ports by plain signals; Icarus mishandles package constants in port expressions
   assign marker           = WordMarker;
   assign rotation_applied = rotation_used_q ? rotation_q : 4'd0;
 
+  // The lane leaves reset with the FIFO's read side, through that side's own synchroniser
   sicfwd_rx_fifo u_fifo (
     .word_clk    (word_clk),
     .clk         (clk),
@@ -142,12 +144,13 @@ module sicfwd_rx_lane
     .word_o      (word),
     .valid_o     (word_valid),
     .raw_o       (raw_word),
-    .raw_valid_o (raw_valid)
+    .raw_valid_o (raw_valid),
+    .read_rst_no (lane_rst_n)
   );
 
   sicfwd_word_align u_align (
     .clk       (clk),
-    .rst_ni    (rst_ni),
+    .rst_ni    (lane_rst_n),
     .enable_i  (searching_q),
     .word_i    (align_input),
     .marker_i  (marker),
@@ -167,7 +170,7 @@ module sicfwd_rx_lane
 
   sicfwd_prbs7_check u_check (
     .clk     (clk),
-    .rst_ni  (rst_ni),
+    .rst_ni  (lane_rst_n),
     .enable_i(checker_enable),
     .clear_i (checker_clear),
     .word_i  (checker_input),
@@ -178,8 +181,8 @@ module sicfwd_rx_lane
 
   // Descramble with the keystream shared by all lanes
   // keystream_i is registered like the word, and is zero while the descrambler is seeded or held.
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk or negedge lane_rst_n) begin
+    if (!lane_rst_n) begin
       word_q <= 16'h0000;
     end else begin
       word_q <= word;
@@ -215,9 +218,12 @@ module sicfwd_rx_lane
     return {1'b1, magnitude[4:0]};
   endfunction
 
+  // Ones in a byte, added in a tree
   function automatic logic [3:0] count_ones(logic [7:0] bits);
-    return 4'(bits[0]) + 4'(bits[1]) + 4'(bits[2]) + 4'(bits[3]) +
-           4'(bits[4]) + 4'(bits[5]) + 4'(bits[6]) + 4'(bits[7]);
+    logic [2:0] low, high;
+    low  = (3'(bits[0]) + 3'(bits[1])) + (3'(bits[2]) + 3'(bits[3]));
+    high = (3'(bits[4]) + 3'(bits[5])) + (3'(bits[6]) + 3'(bits[7]));
+    return 4'(low) + 4'(high);
   endfunction
 
   // Window that closes on this count
@@ -547,8 +553,8 @@ module sicfwd_rx_lane
     end
   end
 
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk or negedge lane_rst_n) begin
+    if (!lane_rst_n) begin
       state_q             <= StIdle;
       status_q            <= LaneIdle;
       done_q              <= 1'b0;
