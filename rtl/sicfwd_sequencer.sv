@@ -92,9 +92,9 @@ module sicfwd_sequencer
   logic                   all_done, all_align, any_align, all_stop, watching_stop;
   logic [NumLanes-1:0]       lane_bad;
   logic [31:0]            step_timeout;
-  logic                   skew_ok;
+  logic                   skew_ok, skew_ok_q, timed_out_q, expired;
   logic [NumLanes-1:0]    reference_ok;
-  logic [NumLanes-1:0][2:0]  skew_delay;
+  logic [NumLanes-1:0][2:0]  skew_delay, skew_delay_q;
 
   // Lanes that take part
   always_comb begin
@@ -159,6 +159,12 @@ module sicfwd_sequencer
       default: step_timeout = (step_q == StepTrack) ? timeout_track_i : timeout_align_i;
     endcase
   end
+
+  // Time-out flag, one cycle late
+  // The 32-bit compare and the next-state logic together do not fit one clk period at the slow
+  // corner. timer_q is zero in the first cycle of every state, which masks the flag that the
+  // state before left behind.
+  assign expired = timed_out_q && (timer_q != 32'd0);
 
   // Operation each step asks of the lanes
   always_comb begin
@@ -238,7 +244,7 @@ module sicfwd_sequencer
         if (ack_seen_q && !watching_stop) begin
           state_d  = StSettle;
           settle_d = 8'd0;
-        end else if (timer_q >= step_timeout) begin
+        end else if (expired) begin
           state_d       = StFailed;
           failed_step_d = step_q;
           fail_reason_d = fail_e'(watching_stop ? FailTimeout : FailNoAck);
@@ -278,7 +284,7 @@ module sicfwd_sequencer
           end else begin
             state_d = StDone;
           end
-        end else if (timer_q >= step_timeout) begin
+        end else if (expired) begin
           lane_abort     = 1'b1;
           state_d        = StFailed;
           failed_step_d  = step_q;
@@ -288,16 +294,18 @@ module sicfwd_sequencer
       end
 
       // Delay the early lanes, then check that the align word arrives everywhere at once
+      // The delays are taken from registers one cycle into the state, after the last arrival
+      // has reached them, and the check waits one cycle more to keep its settle time.
       StSkewSet: begin
-        if (timer_q == 32'd0) begin
-          if (skew_ok) begin
-            delay_d = skew_delay;
+        if (timer_q == 32'd1) begin
+          if (skew_ok_q) begin
+            delay_d = skew_delay_q;
           end else begin
             state_d       = StFailed;
             failed_step_d = step_q;
             fail_reason_d = FailSkew;
           end
-        end else if (timer_q >= {24'd0, settle_i} + 32'd16) begin
+        end else if (timer_q >= {24'd0, settle_i} + 32'd17) begin
           state_d = StSkewCheck;
         end
       end
@@ -305,7 +313,7 @@ module sicfwd_sequencer
       StSkewCheck: begin
         if (all_align) begin
           state_d = StDone;
-        end else if (any_align || (timer_q >= step_timeout)) begin
+        end else if (any_align || (expired)) begin
           state_d        = StFailed;
           failed_step_d  = step_q;
           fail_reason_d  = FailSkew;
@@ -342,7 +350,7 @@ module sicfwd_sequencer
           flowing_d  = 1'b1;
           prbs_d     = (step_q == StepStartPrbs);
           interval_d = 32'd0;
-        end else if (timer_q >= step_timeout) begin
+        end else if (expired) begin
           state_d       = StFailed;
           failed_step_d = step_q;
           fail_reason_d = FailTimeout;
@@ -382,6 +390,9 @@ module sicfwd_sequencer
       step_q         <= StepNone;
       ack_seen_q     <= 1'b0;
       timer_q        <= 32'd0;
+      timed_out_q    <= 1'b0;
+      skew_ok_q      <= 1'b0;
+      skew_delay_q   <= '0;
       interval_q     <= 32'd0;
       settle_q       <= 8'd0;
       done_q         <= '0;
@@ -400,6 +411,9 @@ module sicfwd_sequencer
       step_q         <= step_d;
       ack_seen_q     <= ack_seen_d;
       timer_q        <= timer_d;
+      timed_out_q    <= (timer_q >= step_timeout);
+      skew_ok_q      <= skew_ok;
+      skew_delay_q   <= skew_delay;
       interval_q     <= interval_d;
       settle_q       <= settle_d;
       done_q         <= done_d;
