@@ -12,8 +12,7 @@ module sicfwd_rx_fifo #(
   output logic [15:0] word_o,
   output logic        valid_o,
   output logic [15:0] raw_o,
-  output logic        raw_valid_o,
-  output logic        read_rst_no
+  output logic        raw_valid_o
 );
 
   localparam int unsigned Depth    = 8;
@@ -187,6 +186,5 @@ module sicfwd_rx_fifo #(
   assign valid_o     = out_q[16];
   assign raw_o       = raw_q;
   assign raw_valid_o = raw_valid_q;
-  assign read_rst_no = read_rst_n;
 
 endmodule

@@ -82,19 +82,6 @@ module sicfwd_top
   logic [NumLanes-1:0]       failed_lanes;
   logic [15:0]            bursts;
 
-  // Release the control logic's reset on clk through its own synchroniser
-  // Only the register block, the synchronisers and the FIFOs' write sides see rst_ni itself,
-  // which keeps the port's fanout small. The register block leaves reset with rst_ni, so a
-  // write right after the release is kept.
-  logic core_rst_n;
-
-  sicfwd_sync #(.Width(1)) u_reset (
-    .clk   (clk),
-    .rst_ni(rst_ni),
-    .d_i   (1'b1),
-    .q_o   (core_rst_n)
-  );
-
   sicfwd_regs #(
     .NumLanes(NumLanes)
   ) u_regs (
@@ -148,7 +135,7 @@ module sicfwd_top
 
   sicfwd_sideband u_sideband (
     .clk              (clk),
-    .rst_ni           (core_rst_n),
+    .rst_ni           (rst_ni),
     .sb_i             (sb_i),
     .sb_o             (sb_o),
     .timeout_link_up_i(timeout_link_up),
@@ -170,7 +157,7 @@ module sicfwd_top
 
   sicfwd_responder u_responder (
     .clk           (clk),
-    .rst_ni        (core_rst_n),
+    .rst_ni        (rst_ni),
     .link_up_i     (link_up),
     .timeout_hold_i(timeout_hold),
     .req_valid_i   (req_valid),
@@ -189,7 +176,7 @@ module sicfwd_top
     .NumLanes(NumLanes)
   ) u_sequencer (
     .clk             (clk),
-    .rst_ni          (core_rst_n),
+    .rst_ni          (rst_ni),
     .train_enable_i  (train_enable),
     .track_enable_i  (track_enable),
     .prbs_mode_i     (prbs_mode),
@@ -234,8 +221,8 @@ module sicfwd_top
   // lag a write by one cycle, far inside the settle time that precedes every count.
   logic [12:0] sweep_last_q, probe_last_q;
 
-  always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       sweep_last_q <= 13'(DefaultSweepWords) - 13'd1;
       probe_last_q <= 13'(DefaultProbeWords) - 13'd1;
     end else begin
@@ -253,14 +240,14 @@ module sicfwd_top
 
   sicfwd_prbs7_gen u_prbs (
     .clk     (clk),
-    .rst_ni  (core_rst_n),
+    .rst_ni  (rst_ni),
     .enable_i(prbs_enable),
     .word_o  (tx_prbs)
   );
 
   sicfwd_scrambler u_scrambler (
     .clk      (clk),
-    .rst_ni   (core_rst_n),
+    .rst_ni   (rst_ni),
     .seed_i   (tx_seed),
     .advance_i(tx_advance),
     .data_i   (16'h0000),
@@ -269,7 +256,7 @@ module sicfwd_top
 
   sicfwd_scrambler u_descrambler (
     .clk      (clk),
-    .rst_ni   (core_rst_n),
+    .rst_ni   (rst_ni),
     .seed_i   (rx_seed),
     .advance_i(rx_advance),
     .data_i   (16'h0000),

@@ -17,22 +17,11 @@ module sicfwd_tx_lane
 
   logic [15:0] data_q, scrambled, word_d, word_q;
   pattern_e    pattern_q;
-  logic        lane_rst_n;
-
-  // Release the lane's reset on clk, near its own registers
-  // rst_ni is timed as a clk input, and reaches few registers directly. The gearbox's clk_tx
-  // registers leave reset on a clk_tx edge that is also a clk edge.
-  sicfwd_sync #(.Width(1)) u_reset (
-    .clk   (clk),
-    .rst_ni(rst_ni),
-    .d_i   (1'b1),
-    .q_o   (lane_rst_n)
-  );
 
   // Scramble with the keystream shared by all lanes
   // keystream_i is registered like the data, and is zero while the scrambler is seeded or held.
-  always_ff @(posedge clk or negedge lane_rst_n) begin
-    if (!lane_rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       data_q <= 16'h0000;
     end else begin
       data_q <= data_i;
@@ -53,8 +42,8 @@ module sicfwd_tx_lane
     endcase
   end
 
-  always_ff @(posedge clk or negedge lane_rst_n) begin
-    if (!lane_rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       pattern_q <= PatIdle;
       word_q    <= WordIdle;
     end else begin
@@ -66,7 +55,7 @@ module sicfwd_tx_lane
   sicfwd_tx_gearbox u_gearbox (
     .clk   (clk),
     .clk_tx(clk_tx),
-    .rst_ni(lane_rst_n),
+    .rst_ni(rst_ni),
     .word_i(word_q),
     .word_o(word_o)
   );
