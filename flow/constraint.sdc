@@ -25,6 +25,11 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
+# Fanout bound for buffering
+# rst_ni reaches nearly every register. Without a bound, repair buffered it as a chain along
+# its route, which took 10 ns at the slow corner against recovery checks of 2 to 6 ns.
+set_max_fanout 20 [current_design]
+
 # Ports on clk
 set clk_inputs [get_ports {rst_ni psel_i penable_i pwrite_i paddr_i[*] pwdata_i[*] sb_i tx_data_i[*]}]
 set clk_outputs [get_ports {prdata_o[*] pready_o pslverr_o sb_o gain_high_o[*] dcoc_fast_o[*]

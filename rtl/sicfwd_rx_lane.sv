@@ -127,13 +127,11 @@ module sicfwd_rx_lane
   logic [15:0]  marker;
   logic [3:0]   rotation_applied;
   logic         searching_q, busy_q;
-  logic         lane_rst_n;
 
   // Connect ports by plain signals; Icarus mishandles package constants in port expressions
   assign marker           = WordMarker;
   assign rotation_applied = rotation_used_q ? rotation_q : 4'd0;
 
-  // The lane leaves reset with the FIFO's read side, through that side's own synchroniser
   sicfwd_rx_fifo u_fifo (
     .word_clk    (word_clk),
     .clk         (clk),
@@ -144,13 +142,12 @@ module sicfwd_rx_lane
     .word_o      (word),
     .valid_o     (word_valid),
     .raw_o       (raw_word),
-    .raw_valid_o (raw_valid),
-    .read_rst_no (lane_rst_n)
+    .raw_valid_o (raw_valid)
   );
 
   sicfwd_word_align u_align (
     .clk       (clk),
-    .rst_ni    (lane_rst_n),
+    .rst_ni    (rst_ni),
     .enable_i  (searching_q),
     .word_i    (align_input),
     .marker_i  (marker),
@@ -170,7 +167,7 @@ module sicfwd_rx_lane
 
   sicfwd_prbs7_check u_check (
     .clk     (clk),
-    .rst_ni  (lane_rst_n),
+    .rst_ni  (rst_ni),
     .enable_i(checker_enable),
     .clear_i (checker_clear),
     .word_i  (checker_input),
@@ -181,8 +178,8 @@ module sicfwd_rx_lane
 
   // Descramble with the keystream shared by all lanes
   // keystream_i is registered like the word, and is zero while the descrambler is seeded or held.
-  always_ff @(posedge clk or negedge lane_rst_n) begin
-    if (!lane_rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       word_q <= 16'h0000;
     end else begin
       word_q <= word;
@@ -553,8 +550,8 @@ module sicfwd_rx_lane
     end
   end
 
-  always_ff @(posedge clk or negedge lane_rst_n) begin
-    if (!lane_rst_n) begin
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       state_q             <= StIdle;
       status_q            <= LaneIdle;
       done_q              <= 1'b0;
