@@ -57,7 +57,8 @@ module sicfwd_rx_lane
     StSkew,
     StProbeCount,
     StProbeDecide,
-    StProbeHop
+    StProbeHop,
+    StProbeMove
   } state_e;
 
   localparam logic [6:0]  LastCode = 7'd127;
@@ -127,6 +128,9 @@ module sicfwd_rx_lane
   logic [15:0]  marker;
   logic [3:0]   rotation_applied;
   logic         searching_q, busy_q;
+  logic         longer_q, one_longer_q;
+  logic         settle_passed_q, settled;
+  logic         hop_up_d, hop_up_q, hop_down_d, hop_down_q;
 
   // Connect ports by plain signals; Icarus mishandles package constants in port expressions
   assign marker           = WordMarker;
@@ -277,6 +281,8 @@ module sicfwd_rx_lane
     hops_d              = hops_q;
     rotation_d          = rotation_q;
     rotation_used_d     = rotation_used_q;
+    hop_up_d            = 1'b0;
+    hop_down_d          = 1'b0;
 
     unique case (state_q)
       StIdle: ;
@@ -286,7 +292,7 @@ module sicfwd_rx_lane
         words_d = 13'd0;
         ones_even_d = 7'd0;
         ones_odd_d  = 7'd0;
-        if (settle_q >= settle_i) begin
+        if (settled) begin
           unique case (op_i)
             OpTrim:   state_d = StTrimCount;
             OpDeskew: state_d = state_e'(confirm_q ? StConfirmCount : StSweepCount);
@@ -355,13 +361,13 @@ module sicfwd_rx_lane
               last_centre_d       = closed_centre;
               last_centre_valid_d = 1'b1;
               // Keep the least delay among windows within one code of the widest
-              if (closed_length > widest_q + 8'd1) begin
+              if (longer_q) begin
                 widest_d       = closed_length;
                 first_start_d  = run_start_q;
                 first_length_d = closed_length;
                 kept_start_d   = run_start_q;
                 kept_length_d  = closed_length;
-              end else if (closed_length == widest_q + 8'd1) begin
+              end else if (one_longer_q) begin
                 widest_d       = closed_length;
                 kept_start_d   = first_start_q;
                 kept_length_d  = first_length_q;
@@ -470,25 +476,36 @@ module sicfwd_rx_lane
         end
       end
 
-      // Hop one UI near either end, from the registered code
+      // Decide a hop of one UI near either end, from the registered code
       StProbeHop: begin
-        state_d  = StIdle;
-        done_d   = 1'b1;
+        state_d  = StProbeMove;
         status_d = LaneReady;
         if ({1'b0, code_q} < half_width) begin
           if (period_q != 7'd0 && ({1'b0, code_q} + {1'b0, period_q} <= 8'd127)) begin
-            code_d = code_q + period_q;
-            hops_d = (hops_q == 8'hff) ? hops_q : hops_q + 8'd1;
+            hop_up_d = 1'b1;
           end else begin
             status_d = LaneEndOfRange;
           end
         end else if ({1'b0, code_q} > 8'd127 - half_width) begin
           if (period_q != 7'd0 && (code_q >= period_q)) begin
-            code_d = code_q - period_q;
-            hops_d = (hops_q == 8'hff) ? hops_q : hops_q + 8'd1;
+            hop_down_d = 1'b1;
           end else begin
             status_d = LaneEndOfRange;
           end
+        end
+      end
+
+      // Make the hop decided in the cycle before
+      StProbeMove: begin
+        state_d = StIdle;
+        done_d  = 1'b1;
+        if (hop_up_q) begin
+          code_d = code_q + period_q;
+        end else if (hop_down_q) begin
+          code_d = code_q - period_q;
+        end
+        if ((hop_up_q || hop_down_q) && (hops_q != 8'hff)) begin
+          hops_d = hops_q + 8'd1;
         end
       end
 
@@ -594,6 +611,8 @@ module sicfwd_rx_lane
       rotation_used_q     <= 1'b0;
       searching_q         <= 1'b0;
       busy_q              <= 1'b0;
+      hop_up_q            <= 1'b0;
+      hop_down_q          <= 1'b0;
     end else if (update) begin
       state_q             <= state_d;
       status_q            <= status_d;
@@ -637,6 +656,34 @@ module sicfwd_rx_lane
       rotation_used_q     <= rotation_used_d;
       searching_q         <= (state_d == StRotation);
       busy_q              <= (state_d != StIdle);
+      hop_up_q            <= hop_up_d;
+      hop_down_q          <= hop_down_d;
+    end
+  end
+
+  // Settle count done
+  // The count rises by one from zero, so it meets settle_i exactly. The registered flag
+  // catches a count already past a lowered SETTLE one cycle late, and a zero count ignores it.
+  assign settled = (settle_q == settle_i) || (settle_passed_q && (settle_q != 8'd0));
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      settle_passed_q <= 1'b0;
+    end else begin
+      settle_passed_q <= (settle_q > settle_i);
+    end
+  end
+
+  // Length of the open run against the widest window, from registers
+  // A count ends at least one cycle after the run and the widest window last changed, so the
+  // compare can be registered ahead of the decision that uses it.
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      longer_q     <= 1'b0;
+      one_longer_q <= 1'b0;
+    end else begin
+      longer_q     <= (run_length_q > widest_q + 8'd1);
+      one_longer_q <= (run_length_q == widest_q + 8'd1);
     end
   end
 
