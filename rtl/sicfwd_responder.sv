@@ -38,11 +38,16 @@ module sicfwd_responder
   pattern_e    hold_pattern_d, hold_pattern_q;
   logic        prbs_mission_d, prbs_mission_q;
   logic [31:0] timer_d, timer_q;
-  logic        hold_over_q;
+  logic        hold_high_over_q, hold_high_equal_q, hold_low_over_q, hold_over;
   logic [3:0]  slot_d, slot_q;
   logic [1:0]  stop_words_d, stop_words_q;
   logic        ack_pending_d, ack_pending_q;
   step_e       ack_step_d, ack_step_q;
+
+  // Hold time-out, flagged one cycle late
+  // The 32-bit compare is split into registered halves to keep it off the state path. The
+  // timer is zero in the cycle after a request, which masks an older flag.
+  assign hold_over = hold_high_over_q || (hold_high_equal_q && hold_low_over_q);
 
   always_comb begin
     state_d        = state_q;
@@ -62,10 +67,8 @@ module sicfwd_responder
     unique case (state_q)
       StIdle: ;
 
-      // The hold time-out is flagged one cycle late to keep its 32-bit compare off the state
-      // path. The timer is zero in the cycle after a request, which masks an older flag.
       StHold, StSkew: begin
-        if (hold_over_q && (timer_q != 32'd0)) begin
+        if (hold_over && (timer_q != 32'd0)) begin
           state_d = StIdle;
         end
       end
@@ -143,7 +146,9 @@ module sicfwd_responder
       hold_pattern_q <= PatIdle;
       prbs_mission_q <= 1'b0;
       timer_q        <= 32'd0;
-      hold_over_q    <= 1'b0;
+      hold_high_over_q  <= 1'b0;
+      hold_high_equal_q <= 1'b0;
+      hold_low_over_q   <= 1'b0;
       slot_q         <= 4'd0;
       stop_words_q   <= 2'd0;
       ack_pending_q  <= 1'b0;
@@ -154,7 +159,9 @@ module sicfwd_responder
       hold_pattern_q <= hold_pattern_d;
       prbs_mission_q <= prbs_mission_d;
       timer_q        <= timer_d;
-      hold_over_q    <= (timer_q >= timeout_hold_i);
+      hold_high_over_q  <= (timer_q[31:16] > timeout_hold_i[31:16]);
+      hold_high_equal_q <= (timer_q[31:16] == timeout_hold_i[31:16]);
+      hold_low_over_q   <= (timer_q[15:0] >= timeout_hold_i[15:0]);
       slot_q         <= slot_d;
       stop_words_q   <= stop_words_d;
       ack_pending_q  <= ack_pending_d;

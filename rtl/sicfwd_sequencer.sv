@@ -92,8 +92,10 @@ module sicfwd_sequencer
   logic                   all_done, all_align, any_align, all_stop, watching_stop;
   logic [NumLanes-1:0]       lane_bad;
   logic [31:0]            step_timeout;
-  logic                   skew_ok, skew_ok_q, timed_out_q, expired;
-  logic [NumLanes-1:0]    reference_ok;
+  logic                   skew_ok, skew_ok_q, expired;
+  logic                   timeout_high_over_q, timeout_high_equal_q, timeout_low_over_q;
+  logic                   settle_passed_q, settled;
+  logic [NumLanes-1:0]    reference_ok, reference_ok_q;
   logic [NumLanes-1:0][2:0]  skew_delay, skew_delay_q;
 
   // Lanes that take part
@@ -123,7 +125,7 @@ module sicfwd_sequencer
     skew_ok    = 1'b0;
     skew_delay = '0;
     for (int reference = int'(NumLanes) - 1; reference >= 0; reference--) begin
-      if (lane_enable_i[reference] && reference_ok[reference]) begin
+      if (lane_enable_i[reference] && reference_ok_q[reference]) begin
         skew_ok = 1'b1;
         for (int i = 0; i < NumLanes; i++) begin
           skew_delay[i] = lane_enable_i[i] ? 3'(arrival_q[reference] - arrival_q[i]) : 3'd0;
@@ -164,7 +166,14 @@ module sicfwd_sequencer
   // The 32-bit compare and the next-state logic together do not fit one clk period at the slow
   // corner. timer_q is zero in the first cycle of every state, which masks the flag that the
   // state before left behind.
-  assign expired = timed_out_q && (timer_q != 32'd0);
+  // The compare is split into halves, whose registered parts combine into the same flag.
+  assign expired = (timeout_high_over_q || (timeout_high_equal_q && timeout_low_over_q)) &&
+                   (timer_q != 32'd0);
+
+  // Settle count done
+  // The count rises by one from zero, so it meets settle_i exactly. The registered flag
+  // catches a count already past a lowered SETTLE one cycle late, and a zero count ignores it.
+  assign settled = (settle_q == settle_i) || (settle_passed_q && (settle_q != 8'd0));
 
   // Operation each step asks of the lanes
   always_comb begin
@@ -254,7 +263,7 @@ module sicfwd_sequencer
       // Wait for the far end's new pattern to reach the counters
       StSettle: begin
         settle_d = settle_q + 8'd1;
-        if (settle_q >= settle_i) begin
+        if (settled) begin
           done_d = '0;
           if (step_q == StepAcquire) begin
             state_d = StAcquire;
@@ -294,10 +303,11 @@ module sicfwd_sequencer
       end
 
       // Delay the early lanes, then check that the align word arrives everywhere at once
-      // The delays are taken from registers one cycle into the state, after the last arrival
-      // has reached them, and the check waits one cycle more to keep its settle time.
+      // The delays are taken from registers two cycles into the state, after the last arrival
+      // has passed the reference search and the delay registers, and the check waits two cycles
+      // more to keep its settle time.
       StSkewSet: begin
-        if (timer_q == 32'd1) begin
+        if (timer_q == 32'd2) begin
           if (skew_ok_q) begin
             delay_d = skew_delay_q;
           end else begin
@@ -305,7 +315,7 @@ module sicfwd_sequencer
             failed_step_d = step_q;
             fail_reason_d = FailSkew;
           end
-        end else if (timer_q >= {24'd0, settle_i} + 32'd17) begin
+        end else if (timer_q >= {24'd0, settle_i} + 32'd18) begin
           state_d = StSkewCheck;
         end
       end
@@ -390,8 +400,12 @@ module sicfwd_sequencer
       step_q         <= StepNone;
       ack_seen_q     <= 1'b0;
       timer_q        <= 32'd0;
-      timed_out_q    <= 1'b0;
+      timeout_high_over_q  <= 1'b0;
+      timeout_high_equal_q <= 1'b0;
+      timeout_low_over_q   <= 1'b0;
+      settle_passed_q      <= 1'b0;
       skew_ok_q      <= 1'b0;
+      reference_ok_q <= '0;
       skew_delay_q   <= '0;
       interval_q     <= 32'd0;
       settle_q       <= 8'd0;
@@ -411,8 +425,12 @@ module sicfwd_sequencer
       step_q         <= step_d;
       ack_seen_q     <= ack_seen_d;
       timer_q        <= timer_d;
-      timed_out_q    <= (timer_q >= step_timeout);
+      timeout_high_over_q  <= (timer_q[31:16] > step_timeout[31:16]);
+      timeout_high_equal_q <= (timer_q[31:16] == step_timeout[31:16]);
+      timeout_low_over_q   <= (timer_q[15:0] >= step_timeout[15:0]);
+      settle_passed_q      <= (settle_q > settle_i);
       skew_ok_q      <= skew_ok;
+      reference_ok_q <= reference_ok;
       skew_delay_q   <= skew_delay;
       interval_q     <= interval_d;
       settle_q       <= settle_d;
