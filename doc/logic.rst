@@ -35,7 +35,7 @@ Every lane moves one 16-bit word per ``clk`` cycle (125 MHz). Bit 0 of a word is
      - rotation search for the marker
    * - ``sicfwd_prbs7_check``
      - clk
-     - 1 clk
+     - 2 clk to ``errors_o``, 1 clk to ``pending_o``
      - self-synchronising PRBS7 checker, saturating error count
    * - ``sicfwd_sb_tx``, ``sicfwd_sb_rx``
      - clk
@@ -52,6 +52,8 @@ Transmit
 The PRBS7 generator computes each bit from the two bits sent six and seven places before it, b[n] = b[n-6] xor b[n-7]. It leaves reset with seven ones behind it, so its first word is 0x3040 (bits 0000001000001100 in time order). The state and the output hold while ``enable_i`` is low.
 
 The scrambler XORs each word with a keystream k[n] = k[n-18] xor k[n-23]. Asserting ``seed_i`` loads the fixed seed (parameter ``Seed``, 0x5A5A5A, bit 22 the oldest keystream bit), and the first word after the seed is scrambled with 0x4444. The state advances by 16 bits only in cycles where ``advance_i`` is high. In every other cycle, including the seed cycle, the word passes unchanged, so you can send the marker and PRBS7 through the same path. Both ends must seed on the same word and advance on the same words.
+
+Every lane of one die runs the same patterns on the same controls, so ``sicfwd_top`` holds one PRBS7 generator and one scrambler for all transmit lanes, and one scrambler for all receive lanes. The shared scramblers get a zero data word, so their registered output is the keystream in cycles that advance and zero in every other cycle. Each lane registers its own word in the same cycle and XORs it with that output, which gives exactly the words that a scrambler per lane gave.
 
 The gearbox registers the word on ``clk`` and sends bits [7:0] on the first ``clk_tx`` edge after that ``clk`` edge and bits [15:8] on the next. It finds the first of the two edges from a toggle flop in the ``clk`` domain, so it needs no reset alignment between the clocks. It relies on every ``clk`` rising edge falling on a ``clk_tx`` rising edge.
 
@@ -76,16 +78,18 @@ The FIFO pairs the bytes of the deserializer in the ``word_clk`` domain, the ear
    * - Full
      - a word that finds the FIFO full is dropped
 
+Every synchroniser (``sicfwd_sync``) carries a keep attribute, so synthesis cannot merge the sixteen read-side reset synchronisers, whose inputs are equal, into one register that drives every lane.
+
 With equal average rates the read side sees 2 words and the write side, whose view of the read pointer is older, 4 to 5 (measured once on the FIFO testbench with 300 ps of jitter, outside the unit tests). This leaves about 2 words (16 ns) of phase movement each way. A faster ``clk`` empties the FIFO now and then, which shows as a cycle with ``valid_o`` low and never as a repeated word. A faster ``word_clk`` fills it after about 3 words of drift (a test with ``word_clk`` 1% fast), and words are then lost without a flag. The FIFO therefore relies on both dies running from one reference clock.
 
 The read side registers each word on ``raw_o`` with ``raw_valid_o``. The rotated word is taken from the last two raw words, with bit 0 of the earlier word first: ``word_o[i]`` is bit ``rotation_i + i`` of ``{later, earlier}``. It appears on ``word_o`` 2 cycles after the later word shows on ``raw_o``, plus ``read_delay_i`` cycles (0 to 4, and 5 to 7 act as 4). ``valid_o`` follows the same delay. You can change ``rotation_i`` and ``read_delay_i`` at any time, and the words already inside the delay keep the settings they were taken with.
 
-``sicfwd_word_align`` takes the raw words and compares all 16 rotations of every pair of consecutive words with ``marker_i``. When one rotation has shown the marker in 8 windows running, ``found_o`` rises on the clock edge that takes the eighth window's later word, and ``rotation_o`` holds that rotation in the FIFO's own convention, so you can connect it straight to ``rotation_i``. The result holds until ``enable_i`` falls, which also restarts the search. Cycles with ``valid_i`` low (tied high by default) neither break nor extend a run. The marker 0x00FF has 16 distinct rotations, so a repeated marker matches at exactly one rotation.
+``sicfwd_word_align`` takes the raw words and compares all 16 rotations of every pair of consecutive words with ``marker_i``. When one rotation has shown the marker in 8 windows running, ``found_o`` rises on the clock edge that takes the eighth window's later word, and ``rotation_o`` holds that rotation in the FIFO's own convention, so you can connect it straight to ``rotation_i``. The result holds until ``enable_i`` falls, which also restarts the search. Cycles with ``valid_i`` low (tied high by default) neither break nor extend a run. The marker 0x00FF has 16 distinct rotations, so a repeated marker matches at exactly one rotation. A window of two words can match 0x00FF or 0xFF00 at one rotation at most, so the search keeps one run count together with the rotation that it belongs to. A marker that matched at two rotations of one window would count only the lower one.
 
 PRBS7 checker
 ~~~~~~~~~~~~~
 
-The checker predicts every received bit from the seven before it, so it needs no seed and no alignment with the generator. It locks on the first word without a mismatch once it holds a full history. While locked it adds the word's mismatches to ``errors_o``, which saturates at 65535. Note that one wrong bit gives three mismatches (its own and the two bits that it predicts). A history of seven zeros counts as a mismatch, because PRBS7 never holds seven equal zeros, and this keeps a lane stuck at zero from reporting a clean count.
+The checker predicts every received bit from the seven before it, so it needs no seed and no alignment with the generator. It locks on the first word without a mismatch once it holds a full history. While locked it registers the word's mismatches on ``pending_o`` and adds them to ``errors_o`` one cycle later, and ``errors_o`` saturates at 65535. A count of the words up to a given cycle is therefore ``errors_o`` plus ``pending_o``, and the receive lane looks at both when it decides whether a count was clean. ``clear_i`` empties both. Note that one wrong bit gives three mismatches (its own and the two bits that it predicts). A history of seven zeros counts as a mismatch, because PRBS7 never holds seven equal zeros, and this keeps a lane stuck at zero from reporting a clean count.
 
 Cycles with ``valid_i`` low (tied high by default) are skipped, so you can connect the FIFO's ``valid_o`` to it. ``clear_i`` zeroes the count and keeps the lock. ``enable_i`` low drops the lock and the history, and holds the count. A checker that never locks counts nothing, so always read ``locked_o`` together with ``errors_o``.
 
@@ -224,12 +228,14 @@ The trim search works on the level u = s + 32 of the signed trim s, from the top
 
 The deskew sweep counts PRBS7 errors at each of the 128 codes, over 256 words after the settle time. A count with the checker unlocked counts as errors. An error-free run of codes is a window only if codes with errors lie on both sides of it and it holds at least 4 codes. The widest window is found, and among the windows within one code of it the one with the least delay is kept, because the clock path's supply and temperature sensitivity grows with its delay. Its centre (the lower middle code for an even width) becomes the code, and its width is reported. The distance between the centres of the last two windows seen is kept as the lane's period, one UI in codes. The kept code is then counted once more over 4096 words, and any error fails the lane as no eye. The confirmation is needed because a lane at an error rate of 1e-4 passes 256 words at a code with probability 0.66, so a flat-topped eye closed by noise leaves runs of 4 clean codes by chance, while it passes 4096 words with probability 0.0014.
 
-Every code write is followed by the settle time (register ``SETTLE``, default 8 words) before counting starts. The settle time must cover the analog latency from the slicers to the FIFO output plus the FIFO's own latency of about 5 words.
+The sweep takes one more cycle after the count at the last code to find the centre of the kept window. A track burst takes three cycles after its last probe count: one to step the code, one to decide a hop from the stepped code, and one to make the hop. None of these cycles moves a count window.
+
+Every code write is followed by the settle time (register ``SETTLE``, default 8 words) before counting starts. The settle count rises from zero and ends when it equals ``SETTLE``. A value written below a count already running ends that settle time one cycle after the write. The settle time must cover the analog latency from the slicers to the FIFO output plus the FIFO's own latency of about 5 words. ``sicfwd_top`` registers the last word of a sweep count and of a probe count for all lanes, so a write to ``SWEEP_WORDS`` or ``PROBE_WORDS`` takes effect one cycle later.
 
 Alignment and mission
 ~~~~~~~~~~~~~~~~~~~~~
 
-The word search runs on the FIFO's unrotated words and the rotation it finds is then applied in the FIFO. Skew is measured with every read delay at zero: each lane reports the first ``0xFF00`` it sees, and the sequencer notes the word count (mod 16) of each report. The lane that arrives last sets the reference, and every other lane is delayed by its distance from it, up to 4 words. After the settle time and 16 words, every lane must show the next ``0xFF00`` in the same cycle.
+The word search runs on the FIFO's unrotated words and the rotation it finds is then applied in the FIFO. Skew is measured with every read delay at zero: each lane reports the first ``0xFF00`` it sees, and the sequencer notes the word count (mod 16) of each report. The lane that arrives last sets the reference, and every other lane is delayed by its distance from it, up to 4 words. The delays are set in the second cycle after the last lane reports, from registers that hold the result of the search. After the settle time and 16 words, every lane must show the next ``0xFF00`` in the same cycle.
 
 For the start, the far end sends ``0xFF00`` on every lane in one word and seeds its scrambler, which scrambles the user word taken on the next cycle. The near end seeds its descrambler on the first cycle in which every lane shows ``0xFF00``. ``rx_valid`` rises one cycle after the descrambler starts advancing, because the descrambler's output is registered, and from then on every word taken by the far end while ``tx_ready`` was high is delivered once, in order. In PRBS7 mode the far end sends PRBS7 instead, and the near end's checkers count errors into the ``LANE_ERRORS`` registers.
 
@@ -243,7 +249,7 @@ With the default counts a burst takes about 3,000 clk cycles (24 us), counted fr
 Failures and status
 ~~~~~~~~~~~~~~~~~~~
 
-Every waiting state is bounded by a time-out register. A lane that fails its step stops the sequencer in the failed state, which shows the step, the reason and the failing lanes in ``STATUS``, and each lane's own result is in ``LANE_STATUS_LOW`` and ``LANE_STATUS_HIGH``. Writing the retrain bit of ``CONTROL`` restarts training at acquire. A link drop (a reset of the other die) also restarts it once the link is up again.
+Every waiting state is bounded by a time-out register. A time-out is taken one cycle after the state's timer reaches the register's value, which keeps the 32-bit compare out of the next-state logic. A lane that fails its step stops the sequencer in the failed state, which shows the step, the reason and the failing lanes in ``STATUS``, and each lane's own result is in ``LANE_STATUS_LOW`` and ``LANE_STATUS_HIGH``. Writing the retrain bit of ``CONTROL`` restarts training at acquire. A link drop (a reset of the other die) also restarts it once the link is up again.
 
 .. list-table::
    :header-rows: 1
