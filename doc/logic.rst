@@ -55,7 +55,7 @@ The scrambler XORs each word with a keystream k[n] = k[n-18] xor k[n-23]. Assert
 
 Every lane of one die runs the same patterns on the same controls, so ``sicfwd_top`` holds one PRBS7 generator and one scrambler for all transmit lanes, and one scrambler for all receive lanes. The shared scramblers get a zero data word, so their registered output is the keystream in cycles that advance and zero in every other cycle. Each lane registers its own word in the same cycle and XORs it with that output, which gives exactly the words that a scrambler per lane gave.
 
-The gearbox registers the word on ``clk`` and sends bits [7:0] on the first ``clk_tx`` edge after that ``clk`` edge and bits [15:8] on the next. It finds the first of the two edges from a toggle flop in the ``clk`` domain, so it needs no reset alignment between the clocks. It relies on every ``clk`` rising edge falling on a ``clk_tx`` rising edge.
+The gearbox registers the word on ``clk`` and sends bits [7:0] on the first ``clk_tx`` edge after that ``clk`` edge and bits [15:8] on the next. It finds the first of the two edges from a toggle flop in the ``clk`` domain, so it needs no reset alignment between the clocks. It relies on every ``clk`` rising edge falling on a ``clk_tx`` rising edge. Its ``clk_tx`` registers have no reset. They copy the held ``clk`` registers, so ``clk_tx`` must run for at least two edges while ``rst_ni`` is low, and they then hold their reset values.
 
 Receive
 ~~~~~~~
