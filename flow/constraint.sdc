@@ -40,6 +40,14 @@ set_input_delay {*}$outside -min 0.0 $clk_inputs
 set_output_delay {*}$outside -max [expr {0.25 * $clk_period}] $clk_outputs
 set_output_delay {*}$outside -min 0.0 $clk_outputs
 
+# APB read data
+# Address, select and direction hold from the setup phase to the end of the access phase,
+# where the master samples prdata, so the read mux has two cycles from them. The registers
+# behind the mux still get one.
+set apb_controls [get_ports {psel_i pwrite_i paddr_i[*]}]
+set_multicycle_path 2 -setup -from $apb_controls -to [get_ports {prdata_o[*]}]
+set_multicycle_path 1 -hold -from $apb_controls -to [get_ports {prdata_o[*]}]
+
 # Serializer words on clk_tx
 set outside [at_mean_arrival clk_tx]
 set_output_delay {*}$outside -max [expr {0.25 * $fast_period}] [get_ports {tx_word_o[*]}]
