@@ -22,11 +22,19 @@ echo "flow: sicfwd_top on sky130hd with $cores cores, log in build/flow/run.log"
 start=$SECONDS
 for stage in $stages; do
   began=$SECONDS
+
+  # Write metrics only in the final report, which the figures come from
+  metrics=1
+  if [ "$stage" = finish ]; then
+    metrics=0
+  fi
+
   if ! make -C "$FLOW_HOME" \
       DESIGN_CONFIG="$root/flow/config.mk" \
       FLOW_HOME="$FLOW_HOME" \
       WORK_HOME="$work" \
       NUM_CORES="$cores" \
+      SKIP_REPORT_METRICS="$metrics" \
       "$stage" >> "$log" 2>&1; then
     tail -n 30 "$log"
     echo "flow: stage $stage failed" >&2
