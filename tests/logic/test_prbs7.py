@@ -140,6 +140,35 @@ async def check_counts_three_per_bit_error(dut):
 
 
 @cocotb.test()
+async def check_pending_then_count(dut):
+    """A word's mismatches show on pending_o after its edge and in errors_o one edge later."""
+    await check_start(dut)
+    await FallingEdge(dut.clk)
+    dut.enable_i.value = 1
+    words = prbs7_words(12)
+    await feed(dut, words[:4])
+
+    # Bit 12 of word 4 mismatches there, and the two bits it predicts fall in word 5
+    seen = await feed(dut, [words[4] ^ (1 << 12), words[5], words[6]])
+    pending = [int(dut.pending_o.value)]
+    assert seen == [(0, 1), (1, 1), (3, 1)], f"(errors, locked) after each word: {seen}"
+    assert pending == [0], f"pending after the third word: {pending}"
+
+    # A clear empties the count and the word waiting for it
+    await FallingEdge(dut.clk)
+    dut.clear_i.value = 1
+    dut.word_i.value = words[7] ^ 1
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.clear_i.value = 0
+    dut.word_i.value = words[8]
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    assert (int(dut.pending_o.value), int(dut.errors_o.value)) == (0, 0), "clear left a count"
+    dut._log.info("one flipped bit: 1 then 2 mismatches pending, 3 counted one edge later each")
+
+
+@cocotb.test()
 async def check_lock_needs_the_right_sequence(dut):
     """The checker never locks on the wrong polynomial, on reversed words or on a stuck lane."""
     wrong = {
@@ -194,5 +223,6 @@ async def check_skips_invalid_cycles(dut):
 def test_prbs7_check():
     harness.run("sicfwd_prbs7_check", "test_prbs7", modules=["sicfwd_prbs7_check", "sicfwd_counter_sat"],
                 name="sicfwd_prbs7_check",
-                testcases=["check_counts_three_per_bit_error", "check_lock_needs_the_right_sequence",
+                testcases=["check_counts_three_per_bit_error", "check_pending_then_count",
+                           "check_lock_needs_the_right_sequence",
                            "check_counts_a_dead_lane_after_lock", "check_skips_invalid_cycles"])
