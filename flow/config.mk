@@ -46,9 +46,11 @@ export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
 # Timing repair after the tree, with port delays counted from the built tree
+# Setup repair takes the worst 5 % of failing endpoints. Over all 6,331 of them at the slow
+# corner it had made 1,390 passes in four minutes with the worst slack at -3.8 ns.
 export SETUP_SLACK_MARGIN     = 0.05
 export HOLD_SLACK_MARGIN      = 0.05
-export TNS_END_PERCENT        = 100
+export TNS_END_PERCENT        = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SICFWD_ROOT)/flow/post_cts.tcl
 export SICFWD_SDC             = $(SICFWD_ROOT)/flow/constraint.sdc
