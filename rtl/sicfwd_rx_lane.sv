@@ -14,11 +14,10 @@ module sicfwd_rx_lane
   input  logic         start_i,
   input  logic         abort_i,
   input  logic [7:0]   settle_i,
-  input  logic [10:0]  sweep_words_i,
-  input  logic [10:0]  probe_words_i,
+  input  logic [12:0]  sweep_last_i,
+  input  logic [12:0]  probe_last_i,
   input  logic [2:0]   read_delay_i,
-  input  logic         seed_i,
-  input  logic         valid_i,
+  input  logic [15:0]  keystream_i,
   input  logic         check_i,
   input  logic         clear_errors_i,
   input  logic         dcoc_fast_i,
@@ -52,11 +51,14 @@ module sicfwd_rx_lane
     StSettle,
     StTrimCount,
     StSweepCount,
+    StSweepEnd,
     StConfirmCount,
     StRotation,
     StSkew,
     StProbeCount,
-    StProbeDecide
+    StProbeDecide,
+    StProbeHop,
+    StProbeMove
   } state_e;
 
   localparam logic [6:0]  LastCode = 7'd127;
@@ -111,7 +113,9 @@ module sicfwd_rx_lane
   logic         rotation_used_d, rotation_used_q;
 
   // Datapath
-  logic [15:0]  word, raw_word, checker_errors, align_input, checker_input;
+  logic [15:0]  word, raw_word, checker_errors, align_input, checker_input, word_q;
+  logic [4:0]   checker_pending;
+  logic [16:0]  checker_total;
   logic         word_valid, raw_valid, checker_locked, checker_enable, checker_clear;
   logic         found;
   logic [3:0]   found_rotation;
@@ -123,12 +127,14 @@ module sicfwd_rx_lane
   logic [8:0]   probe_low, probe_high;
   logic [15:0]  marker;
   logic [3:0]   rotation_applied;
-  logic         searching;
+  logic         searching_q, busy_q;
+  logic         longer_q, one_longer_q;
+  logic         settle_passed_q, settled;
+  logic         hop_up_d, hop_up_q, hop_down_d, hop_down_q;
 
   // Connect ports by plain signals; Icarus mishandles package constants in port expressions
   assign marker           = WordMarker;
   assign rotation_applied = rotation_used_q ? rotation_q : 4'd0;
-  assign searching        = (state_q == StRotation);
 
   sicfwd_rx_fifo u_fifo (
     .word_clk    (word_clk),
@@ -146,7 +152,7 @@ module sicfwd_rx_lane
   sicfwd_word_align u_align (
     .clk       (clk),
     .rst_ni    (rst_ni),
-    .enable_i  (searching),
+    .enable_i  (searching_q),
     .word_i    (align_input),
     .marker_i  (marker),
     .rotation_o(found_rotation),
@@ -156,8 +162,11 @@ module sicfwd_rx_lane
   assign checker_enable = ((op_i == OpDeskew || op_i == OpProbe) && (state_q != StIdle)) || check_i;
 
   // Hold the inputs of idle search and check logic still; the simulator then skips them
-  assign align_input   = (state_q == StRotation) ? raw_word : 16'h0000;
-  assign checker_input = checker_enable ? word : 16'h0000;
+  // Both gates come straight from registers to keep the sequencer's step decode off the
+  // checker's path. busy_q is high whenever checker_enable is, and the checker ignores its
+  // word while disabled.
+  assign align_input   = searching_q ? raw_word : 16'h0000;
+  assign checker_input = (busy_q || check_i) ? word : 16'h0000;
   assign checker_clear  = (state_q == StSettle) || clear_errors_i;
 
   sicfwd_prbs7_check u_check (
@@ -166,24 +175,30 @@ module sicfwd_rx_lane
     .enable_i(checker_enable),
     .clear_i (checker_clear),
     .word_i  (checker_input),
-    .errors_o(checker_errors),
-    .locked_o(checker_locked)
+    .errors_o (checker_errors),
+    .pending_o(checker_pending),
+    .locked_o (checker_locked)
   );
 
-  sicfwd_scrambler u_descrambler (
-    .clk      (clk),
-    .rst_ni   (rst_ni),
-    .seed_i   (seed_i),
-    .advance_i(valid_i),
-    .data_i   (word),
-    .data_o   (data_o)
-  );
+  // Descramble with the keystream shared by all lanes
+  // keystream_i is registered like the word, and is zero while the descrambler is seeded or held.
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_q <= 16'h0000;
+    end else begin
+      word_q <= word;
+    end
+  end
+
+  assign data_o = word_q ^ keystream_i;
 
   // Registers move only while an operation runs, which keeps idle lanes cheap to simulate
   assign update = (state_q != StIdle) || start_i || abort_i || done_q || sweep_done_q;
 
   // A count with no lock is a count with errors
-  assign window_error = (checker_errors != 16'd0) || !checker_locked;
+  // The checker's last word still waits in checker_pending, so both parts are looked at.
+  assign window_error  = (checker_errors != 16'd0) || (checker_pending != 5'd0) || !checker_locked;
+  assign checker_total = 17'(checker_errors) + 17'(checker_pending);
 
   // Even decisions sit on even bits while the rotation is zero
   assign level_even = sar_even_q | (verify_q ? 6'd0 : (6'd1 << sar_bit_q));
@@ -204,16 +219,19 @@ module sicfwd_rx_lane
     return {1'b1, magnitude[4:0]};
   endfunction
 
+  // Ones in a byte, added in a tree
   function automatic logic [3:0] count_ones(logic [7:0] bits);
-    return 4'(bits[0]) + 4'(bits[1]) + 4'(bits[2]) + 4'(bits[3]) +
-           4'(bits[4]) + 4'(bits[5]) + 4'(bits[6]) + 4'(bits[7]);
+    logic [2:0] low, high;
+    low  = (3'(bits[0]) + 3'(bits[1])) + (3'(bits[2]) + 3'(bits[3]));
+    high = (3'(bits[4]) + 3'(bits[5])) + (3'(bits[6]) + 3'(bits[7]));
+    return 4'(low) + 4'(high);
   endfunction
 
   // Window that closes on this count
   assign closed_length = run_length_q;
   assign closed_centre = run_start_q + 7'((run_length_q - 8'd1) >> 1);
-  assign last_sweep_word = (words_q == 13'(sweep_words_i) - 13'd1);
-  assign last_probe_word = (words_q == 13'(probe_words_i) - 13'd1);
+  assign last_sweep_word = (words_q == sweep_last_i);
+  assign last_probe_word = (words_q == probe_last_i);
   assign close_window  = (state_q == StSweepCount) && last_sweep_word && window_error &&
                          open_q && (run_length_q >= 8'd4);
   assign half_width    = width_q >> 1;
@@ -263,6 +281,8 @@ module sicfwd_rx_lane
     hops_d              = hops_q;
     rotation_d          = rotation_q;
     rotation_used_d     = rotation_used_q;
+    hop_up_d            = 1'b0;
+    hop_down_d          = 1'b0;
 
     unique case (state_q)
       StIdle: ;
@@ -272,7 +292,7 @@ module sicfwd_rx_lane
         words_d = 13'd0;
         ones_even_d = 7'd0;
         ones_odd_d  = 7'd0;
-        if (settle_q >= settle_i) begin
+        if (settled) begin
           unique case (op_i)
             OpTrim:   state_d = StTrimCount;
             OpDeskew: state_d = state_e'(confirm_q ? StConfirmCount : StSweepCount);
@@ -330,7 +350,8 @@ module sicfwd_rx_lane
         if (last_sweep_word) begin
           sweep_done_d   = 1'b1;
           sweep_code_d   = code_q;
-          sweep_errors_d = checker_locked ? checker_errors : 16'hffff;
+          sweep_errors_d = !checker_locked ? 16'hffff :
+                           checker_total[16] ? 16'hffff : checker_total[15:0];
           if (window_error) begin
             if (close_window) begin
               // Period of the eyes from the last two windows seen
@@ -340,13 +361,13 @@ module sicfwd_rx_lane
               last_centre_d       = closed_centre;
               last_centre_valid_d = 1'b1;
               // Keep the least delay among windows within one code of the widest
-              if (closed_length > widest_q + 8'd1) begin
+              if (longer_q) begin
                 widest_d       = closed_length;
                 first_start_d  = run_start_q;
                 first_length_d = closed_length;
                 kept_start_d   = run_start_q;
                 kept_length_d  = closed_length;
-              end else if (closed_length == widest_q + 8'd1) begin
+              end else if (one_longer_q) begin
                 widest_d       = closed_length;
                 kept_start_d   = first_start_q;
                 kept_length_d  = first_length_q;
@@ -361,26 +382,31 @@ module sicfwd_rx_lane
             run_length_d = run_length_q + 8'd1;
           end
           if (code_q == LastCode) begin
-            if (widest_d >= 8'd4) begin
-              // Confirm the kept code over 4096 words, so that a lane near 1e-4 fails
-              code_d    = kept_start_d + 7'((kept_length_d - 8'd1) >> 1);
-              width_d   = kept_length_d;
-              below_d   = code_d - kept_start_d;
-              above_d   = kept_start_d + 7'(kept_length_d - 8'd1) - code_d;
-              confirm_d = 1'b1;
-              settle_d  = 8'd0;
-              state_d   = StSettle;
-            end else begin
-              code_d   = 7'd0;
-              status_d = LaneNoEye;
-              state_d  = StIdle;
-              done_d   = 1'b1;
-            end
+            state_d = StSweepEnd;
           end else begin
             code_d   = code_q + 7'd1;
             settle_d = 8'd0;
             state_d  = StSettle;
           end
+        end
+      end
+
+      // Centre of the kept window, one cycle after the last count
+      StSweepEnd: begin
+        if (widest_q >= 8'd4) begin
+          // Confirm the kept code over 4096 words, so that a lane near 1e-4 fails
+          below_d   = 7'((kept_length_q - 8'd1) >> 1);
+          above_d   = 7'(kept_length_q - 8'd1) - below_d;
+          code_d    = kept_start_q + below_d;
+          width_d   = kept_length_q;
+          confirm_d = 1'b1;
+          settle_d  = 8'd0;
+          state_d   = StSettle;
+        end else begin
+          code_d   = 7'd0;
+          status_d = LaneNoEye;
+          state_d  = StIdle;
+          done_d   = 1'b1;
         end
       end
 
@@ -430,11 +456,9 @@ module sicfwd_rx_lane
         end
       end
 
-      // Move one step after two bursts that agree, hop one UI near either end
+      // Move one step after two bursts that agree
       StProbeDecide: begin
-        state_d  = StIdle;
-        done_d   = 1'b1;
-        status_d = LaneReady;
+        state_d = StProbeHop;
         if (error_low_q != window_error) begin
           if (last_move_q == {error_low_q, window_error}) begin
             last_move_d = 2'b00;
@@ -450,20 +474,38 @@ module sicfwd_rx_lane
         end else begin
           last_move_d = 2'b00;
         end
-        if ({1'b0, code_d} < half_width) begin
-          if (period_q != 7'd0 && ({1'b0, code_d} + {1'b0, period_q} <= 8'd127)) begin
-            code_d = code_d + period_q;
-            hops_d = (hops_q == 8'hff) ? hops_q : hops_q + 8'd1;
+      end
+
+      // Decide a hop of one UI near either end, from the registered code
+      StProbeHop: begin
+        state_d  = StProbeMove;
+        status_d = LaneReady;
+        if ({1'b0, code_q} < half_width) begin
+          if (period_q != 7'd0 && ({1'b0, code_q} + {1'b0, period_q} <= 8'd127)) begin
+            hop_up_d = 1'b1;
           end else begin
             status_d = LaneEndOfRange;
           end
-        end else if ({1'b0, code_d} > 8'd127 - half_width) begin
-          if (period_q != 7'd0 && (code_d >= period_q)) begin
-            code_d = code_d - period_q;
-            hops_d = (hops_q == 8'hff) ? hops_q : hops_q + 8'd1;
+        end else if ({1'b0, code_q} > 8'd127 - half_width) begin
+          if (period_q != 7'd0 && (code_q >= period_q)) begin
+            hop_down_d = 1'b1;
           end else begin
             status_d = LaneEndOfRange;
           end
+        end
+      end
+
+      // Make the hop decided in the cycle before
+      StProbeMove: begin
+        state_d = StIdle;
+        done_d  = 1'b1;
+        if (hop_up_q) begin
+          code_d = code_q + period_q;
+        end else if (hop_down_q) begin
+          code_d = code_q - period_q;
+        end
+        if ((hop_up_q || hop_down_q) && (hops_q != 8'hff)) begin
+          hops_d = hops_q + 8'd1;
         end
       end
 
@@ -567,6 +609,10 @@ module sicfwd_rx_lane
       hops_q              <= 8'd0;
       rotation_q          <= 4'd0;
       rotation_used_q     <= 1'b0;
+      searching_q         <= 1'b0;
+      busy_q              <= 1'b0;
+      hop_up_q            <= 1'b0;
+      hop_down_q          <= 1'b0;
     end else if (update) begin
       state_q             <= state_d;
       status_q            <= status_d;
@@ -608,6 +654,36 @@ module sicfwd_rx_lane
       hops_q              <= hops_d;
       rotation_q          <= rotation_d;
       rotation_used_q     <= rotation_used_d;
+      searching_q         <= (state_d == StRotation);
+      busy_q              <= (state_d != StIdle);
+      hop_up_q            <= hop_up_d;
+      hop_down_q          <= hop_down_d;
+    end
+  end
+
+  // Settle count done
+  // The count rises by one from zero, so it meets settle_i exactly. The registered flag
+  // catches a count already past a lowered SETTLE one cycle late, and a zero count ignores it.
+  assign settled = (settle_q == settle_i) || (settle_passed_q && (settle_q != 8'd0));
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      settle_passed_q <= 1'b0;
+    end else begin
+      settle_passed_q <= (settle_q > settle_i);
+    end
+  end
+
+  // Length of the open run against the widest window, from registers
+  // A count ends at least one cycle after the run and the widest window last changed, so the
+  // compare can be registered ahead of the decision that uses it.
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      longer_q     <= 1'b0;
+      one_longer_q <= 1'b0;
+    end else begin
+      longer_q     <= (run_length_q > widest_q + 8'd1);
+      one_longer_q <= (run_length_q == widest_q + 8'd1);
     end
   end
 

@@ -92,9 +92,11 @@ module sicfwd_sequencer
   logic                   all_done, all_align, any_align, all_stop, watching_stop;
   logic [NumLanes-1:0]       lane_bad;
   logic [31:0]            step_timeout;
-  logic                   skew_ok;
-  logic [NumLanes-1:0]    reference_ok;
-  logic [NumLanes-1:0][2:0]  skew_delay;
+  logic                   skew_ok, skew_ok_q, expired;
+  logic                   timeout_high_over_q, timeout_high_equal_q, timeout_low_over_q;
+  logic                   settle_passed_q, settled;
+  logic [NumLanes-1:0]    reference_ok, reference_ok_q;
+  logic [NumLanes-1:0][2:0]  skew_delay, skew_delay_q;
 
   // Lanes that take part
   always_comb begin
@@ -123,7 +125,7 @@ module sicfwd_sequencer
     skew_ok    = 1'b0;
     skew_delay = '0;
     for (int reference = int'(NumLanes) - 1; reference >= 0; reference--) begin
-      if (lane_enable_i[reference] && reference_ok[reference]) begin
+      if (lane_enable_i[reference] && reference_ok_q[reference]) begin
         skew_ok = 1'b1;
         for (int i = 0; i < NumLanes; i++) begin
           skew_delay[i] = lane_enable_i[i] ? 3'(arrival_q[reference] - arrival_q[i]) : 3'd0;
@@ -159,6 +161,19 @@ module sicfwd_sequencer
       default: step_timeout = (step_q == StepTrack) ? timeout_track_i : timeout_align_i;
     endcase
   end
+
+  // Time-out flag, one cycle late
+  // The 32-bit compare and the next-state logic together do not fit one clk period at the slow
+  // corner. timer_q is zero in the first cycle of every state, which masks the flag that the
+  // state before left behind.
+  // The compare is split into halves, whose registered parts combine into the same flag.
+  assign expired = (timeout_high_over_q || (timeout_high_equal_q && timeout_low_over_q)) &&
+                   (timer_q != 32'd0);
+
+  // Settle count done
+  // The count rises by one from zero, so it meets settle_i exactly. The registered flag
+  // catches a count already past a lowered SETTLE one cycle late, and a zero count ignores it.
+  assign settled = (settle_q == settle_i) || (settle_passed_q && (settle_q != 8'd0));
 
   // Operation each step asks of the lanes
   always_comb begin
@@ -238,7 +253,7 @@ module sicfwd_sequencer
         if (ack_seen_q && !watching_stop) begin
           state_d  = StSettle;
           settle_d = 8'd0;
-        end else if (timer_q >= step_timeout) begin
+        end else if (expired) begin
           state_d       = StFailed;
           failed_step_d = step_q;
           fail_reason_d = fail_e'(watching_stop ? FailTimeout : FailNoAck);
@@ -248,7 +263,7 @@ module sicfwd_sequencer
       // Wait for the far end's new pattern to reach the counters
       StSettle: begin
         settle_d = settle_q + 8'd1;
-        if (settle_q >= settle_i) begin
+        if (settled) begin
           done_d = '0;
           if (step_q == StepAcquire) begin
             state_d = StAcquire;
@@ -278,7 +293,7 @@ module sicfwd_sequencer
           end else begin
             state_d = StDone;
           end
-        end else if (timer_q >= step_timeout) begin
+        end else if (expired) begin
           lane_abort     = 1'b1;
           state_d        = StFailed;
           failed_step_d  = step_q;
@@ -288,16 +303,19 @@ module sicfwd_sequencer
       end
 
       // Delay the early lanes, then check that the align word arrives everywhere at once
+      // The delays are taken from registers two cycles into the state, after the last arrival
+      // has passed the reference search and the delay registers, and the check waits two cycles
+      // more to keep its settle time.
       StSkewSet: begin
-        if (timer_q == 32'd0) begin
-          if (skew_ok) begin
-            delay_d = skew_delay;
+        if (timer_q == 32'd2) begin
+          if (skew_ok_q) begin
+            delay_d = skew_delay_q;
           end else begin
             state_d       = StFailed;
             failed_step_d = step_q;
             fail_reason_d = FailSkew;
           end
-        end else if (timer_q >= {24'd0, settle_i} + 32'd16) begin
+        end else if (timer_q >= {24'd0, settle_i} + 32'd18) begin
           state_d = StSkewCheck;
         end
       end
@@ -305,7 +323,7 @@ module sicfwd_sequencer
       StSkewCheck: begin
         if (all_align) begin
           state_d = StDone;
-        end else if (any_align || (timer_q >= step_timeout)) begin
+        end else if (any_align || (expired)) begin
           state_d        = StFailed;
           failed_step_d  = step_q;
           fail_reason_d  = FailSkew;
@@ -342,7 +360,7 @@ module sicfwd_sequencer
           flowing_d  = 1'b1;
           prbs_d     = (step_q == StepStartPrbs);
           interval_d = 32'd0;
-        end else if (timer_q >= step_timeout) begin
+        end else if (expired) begin
           state_d       = StFailed;
           failed_step_d = step_q;
           fail_reason_d = FailTimeout;
@@ -382,6 +400,13 @@ module sicfwd_sequencer
       step_q         <= StepNone;
       ack_seen_q     <= 1'b0;
       timer_q        <= 32'd0;
+      timeout_high_over_q  <= 1'b0;
+      timeout_high_equal_q <= 1'b0;
+      timeout_low_over_q   <= 1'b0;
+      settle_passed_q      <= 1'b0;
+      skew_ok_q      <= 1'b0;
+      reference_ok_q <= '0;
+      skew_delay_q   <= '0;
       interval_q     <= 32'd0;
       settle_q       <= 8'd0;
       done_q         <= '0;
@@ -400,6 +425,13 @@ module sicfwd_sequencer
       step_q         <= step_d;
       ack_seen_q     <= ack_seen_d;
       timer_q        <= timer_d;
+      timeout_high_over_q  <= (timer_q[31:16] > step_timeout[31:16]);
+      timeout_high_equal_q <= (timer_q[31:16] == step_timeout[31:16]);
+      timeout_low_over_q   <= (timer_q[15:0] >= step_timeout[15:0]);
+      settle_passed_q      <= (settle_q > settle_i);
+      skew_ok_q      <= skew_ok;
+      reference_ok_q <= reference_ok;
+      skew_delay_q   <= skew_delay;
       interval_q     <= interval_d;
       settle_q       <= settle_d;
       done_q         <= done_d;
