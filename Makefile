@@ -100,7 +100,7 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tia.gds doc/plots/tia_layout.png
 
-# Logic through the stock ORFS flow on sky130hd, then its figures (over two hours, outside CI)
+# Logic through the stock ORFS flow on sky130hd, then its figures (about an hour on 3 cores, outside CI)
 flow: $(PYTHON_VENV)
 	flow/run.sh
 	$(PYTHON_VENV) -m sicfwd.flow_report

@@ -593,6 +593,36 @@ The logic's register block is an APB slave with a 12-bit byte address and 32-bit
 
 The failure reasons are no partner (1), no ACK (2), time-out (3), lane (4, the lanes are in STATUS[31:16] and their codes in the lane status registers) and skew (5). The steps are numbered as in the sideband messages (acquire 1, trim 2, deskew 3, marker 4, skew 5, start 6 and 7, track 8).
 
+Logic implementation
+--------------------
+
+The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate early and late. No run has finished yet, so the logic is not signed off for timing or routing (see Design failures, Logic flow). The best run, on 3 cores, gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Stage
+   * - Cells / flip-flops
+     - 60,483 / 11,060
+     - synthesis
+   * - Cell area (um2)
+     - 601,638
+     - synthesis
+   * - Cells without tap cells / design area (um2)
+     - 67,954 / 724,870
+     - after global routing and repair
+   * - Core area (um2) / utilisation
+     - 1,714,606 / 42 %
+     - after global routing and repair
+   * - Worst setup / hold slack (ns)
+     - -3.375 / +0.050
+     - repair at global routing and at the clock tree, corners not split
+   * - Wall time to the end of global routing
+     - 48 minutes
+     - ``flow/run.sh`` on 3 cores
+
 What is not claimed
 -------------------
 

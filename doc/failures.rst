@@ -309,3 +309,6 @@ Logic flow
 
 Flow run time and timing (open)
    The stock ORFS flow on sky130_fd_sc_hd (``make flow``, ``flow/run.sh`` on 3 cores) synthesised the 16-lane logic to 71,974 cells and 12.6k flip-flops (695,585 um2), grew it to 111,026 cells at 51 % utilisation by repair, and took 62 minutes to the end of global routing (placement 21.9, clock tree 10.8 and global routing 23.4 minutes). With the platform's adder map the PRBS7 error counters became ripple chains of full-adder cells, and the worst setup slack at the slow corner was -15.9 ns after global placement. Leaving adders to ABC gave -7.4 ns, and setup repair after the tree over all 7,029 failing endpoints was still at -5.7 ns after 330 passes in two minutes. Repair over the worst 5 % of endpoints reached -5.5 ns in 7 minutes, and after global routing the worst setup slack was -6.11 ns and the worst hold slack +0.060 ns. The failing paths run from the sixteen-bit mismatch count of each lane's PRBS7 checker into its saturating error counter in the same cycle, and through the track loop's compare chain to its hop and code registers, which allow a clk period of 14.1 ns at the slow corner against 8 ns. Registering the mismatch count and the probe comparisons in the receive lane is the fix still to be made. Detailed routing's first iteration took 13.5 minutes and left 46,144 violations, mostly metal1 shorts with nearly all wire on metal1 and metal2, and the run was stopped in the second iteration with 35,079 left. Synthesis also merged the sixteen read-side reset synchronisers into one register with a fanout of 2,400. The flow runs outside CI until it closes in a time that CI can carry.
+
+Retimed receive lanes still late at the slow corner (open)
+   A per-module synthesis of the 16-lane logic (Yosys with read_slang, tt library) put 24,688 of its 72,258 cells in the receive lanes' control, 14,911 in their FIFOs, 13,424 in their word search and 3,904 in 32 scramblers that held the same state in every lane. The logic now holds each word's PRBS7 mismatches a cycle before the error count (with a popcount tree), takes the sweep end, the track hop and the window compares in cycles of their own, splits the time-out compares into registered halves, keeps one run count in the word search, shares one PRBS7 generator and one scrambler per direction among the lanes, registers the last-word counts and keeps every synchroniser apart. The logic bench passes on it and the training keeps the same codes on every committed link file. Synthesis then gave 60,483 cells and 11,060 flip-flops (601,638 um2). Six flow runs followed on 3 cores. At 40 % utilisation the clock-tree repair started at -7.5 ns over 8,544 endpoints, with ``rst_ni`` buffered as a 10 ns chain and the sequencer's skew and time-out paths. Timing-driven placement took 630 s at a congestion of 1.12, and 35 % utilisation with a density of 0.50 still overflowed 3.4 % of the routing tiles until half of metal1 was kept for pin access (``flow/fastroute.tcl``), after which global routing had no overflow. Repair had used delay cells as fanout buffers at 1.7 ns a stage, so they are now excluded. The APB read mux misses 4 ns from the ports, and the SDC now gives it the two cycles that APB allows from address, select and direction. The best run (repair over the worst 5 % of failing endpoints) reached the end of global routing in 48 minutes with a worst setup slack of -3.375 ns over 6,531 endpoints (``rst_ni`` into a lane's write-side reset synchroniser under its 4 ns bound, then lane control fed from the register block and sequencer across the die) and a worst hold slack of +0.050 ns after 679 hold buffers, and detailed routing still had 6,053 violations 4 minutes into its first iteration when it was stopped. Registering each lane's static configuration (settle and last-word counts) near the lane is the next change to make. A reset synchroniser per domain moved the ss training window from 24 to 25 codes and was taken out again.

@@ -41,7 +41,7 @@ The trained codes were deskew 48, 24 and 79 on the long route at tt, ss and ff a
 
 The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run, because its run without `--release` already fails.
 
-The logic's flow (`make flow`) is built but has not finished a whole run. It takes over two hours on 3 cores, and after global routing the worst setup slack at the slow corner was -6.11 ns. It runs outside CI, and its rows stand in `signoff/pending` with their best figures (see Design failures, Logic flow).
+The logic's flow (`make flow`) is built but has not finished a whole run. Its best run reached the end of global routing in 48 minutes on 3 cores, with a worst setup slack of -3.375 ns, and detailed routing was stopped in its first iteration. It runs outside CI, and its rows stand in `signoff/pending` with their best figures (see Design failures, Logic flow).
 
 What is open stands in `signoff/pending`, which `make test` prints. The skewed and crossed corners are run outside CI by `make corners` and recorded in Skewed and crossed corners, on the schematic of the earlier revision, where the receiver front end stops working at ss and -40 C and misses its impedance with passives against transistors.
 
@@ -83,7 +83,7 @@ Other targets:
 | `make layout` | Draws the TIA into `build/layout/tia.gds` |
 | `make extract` | Draws and extracts the TIA, and merges its parallel fingers into `build/extracted/tia_merged.spice`, which every bench outside signoff simulates (`SICFWD_CELLS=schematic` keeps the schematic) |
 | `make layout-plot` | Draws `doc/plots/tia_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
-| `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners (over two hours, outside CI), then its figures |
+| `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners (about an hour on 3 cores, outside CI), then its figures |
 
 ## Documents
 
