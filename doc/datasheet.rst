@@ -166,14 +166,14 @@ The schematic column comes from the clean-clone CI run of the earlier revision, 
      - -2 / 0 %
    * - Energy on the long route at tt (pJ/bit)
      - 8.37
-     - 8.37
+     - 8.39
      - 0 %
    * - Model margin after the sampling point at ss (UI)
      - 0.154
-     - 0.138
-     - -10 %
+     - 0.155
+     - +1 %
 
-The input impedance at ss in high gain moved by more than 10 %, and the low gain's move is smaller only because the feedback split changed with the layout (see Design failures, Input impedance of the drawn TIA). The margin after the sampling point at ss now misses its row (see Design failures, Margin after the sampling point on the extracted TIA).
+The input impedance at ss in high gain moved by more than 10 %, and the low gain's move is smaller only because the feedback split changed with the layout (see Design failures, Input impedance of the drawn TIA). On the extraction the margin after the sampling point at ss first fell to 0.138 UI, because the training's channel took one pulse for bits of both launch edges. With a table for each edge the training keeps code 23 instead of 24, and the margin is 0.155 UI (see Design failures, Margin after the sampling point on the extracted TIA).
 
 Energy
 ------
@@ -188,13 +188,13 @@ The lane bench integrates each of its four supplies over whole words of PRBS7 on
      - ss
      - ff
    * - Far die, data: serializer, driver and pad
-     - 1.24
+     - 1.25
      - 1.31
      - 1.14
    * - Near die, data: pad, TIA, offset loop, reference, slicers, deskew line and deserializer
-     - 6.53
-     - 4.91
-     - 9.83
+     - 6.55
+     - 4.94
+     - 9.81
    * - Far die, clock, one sixteenth
      - 0.08
      - 0.08
@@ -202,11 +202,11 @@ The lane bench integrates each of its four supplies over whole words of PRBS7 on
    * - Near die, clock (pad, TIA, offset loop and squarer), one sixteenth
      - 0.52
      - 0.42
-     - 0.71
+     - 0.72
    * - Total
-     - 8.37
-     - 6.72
-     - 11.75
+     - 8.39
+     - 6.75
+     - 11.73
 
 The lane's supplies are not split further by block. Feeding each block through a 0 V source of its own slowed the lane's transient more than tenfold (see Design failures, Supply taps in the lane levels).
 
@@ -428,7 +428,7 @@ After reset each die links up on the sideband, then leads the training of its ow
      - 2.95
    * - deskew
      - PRBS7 errors counted over 256 words at each of the 128 codes, the centre of the chosen window kept and confirmed over 4096 words
-     - 38366
+     - 38367
      - 306.9
    * - marker
      - the FIFO rotation that shows the marker ``0x00FF`` in 8 words running
@@ -436,8 +436,8 @@ After reset each die links up on the sideband, then leads the training of its ow
      - 2.08
    * - skew
      - arrival of ``0xFF00`` in each lane, taken out by the FIFO read delays
-     - 285
-     - 2.28
+     - 284
+     - 2.27
    * - start
      - descrambler seeded on ``0xFF00``, then mission
      - 171

@@ -211,6 +211,9 @@ A neighbour lane held to one window
 Soft code at the end of the line
    On the model's ff link of the extracted TIA, with the launch-edge tables, lane 1 of ``eye_fraction`` kept code 23 where its check expected the window centred at 78. Its code 0 shows an error over 256 words with a probability of 0.17, so the expected sweep, which takes a code as failing above 0.5, had the window from code 0 open at its lower end. In the run code 0 failed, the window from 1 to 45 became whole and came within a code of the widest (46), and the lane kept the least delay, as the rule says. The expected windows are now also taken with every code failing whose error probability is above 0.01, and a kept code is checked against the centres of both sets.
 
+Planted search fault left behind by the retimed lane
+   In the first clean-clone CI run on the retimed receive lane, signoff's faults check could not apply ``tests/faults/search.patch``, because the centre of the kept window is now taken in a state of its own (``StSweepEnd``) from the registered window, and the run ended in SIGNOFF FAIL with every row met or pending. The patch now makes the same slip in that state, keeping the window's first code instead of its centre.
+
 Link model
 ----------
 

@@ -208,28 +208,28 @@ Results
 -------
 
 The figures below come from the model bench in ``signoff run signoff/sicfwd.toml`` as ``make test``
-ran it on a clean clone, on the schematic with the turnaround deskew line and the slicer whose
-ladder sits on its own reference copy, long route with both aggressors. The committed link files
-``tests/cases/link_C_long.json`` come from ``python -m sicfwd.model --corner C --route long`` on
-the same circuits and give the same figures. Margins are model estimates at 1e-12 with 3 ps rms
-random jitter on data and on the clock and the noise in the table.
+ran it on a clean clone, on the merged extraction of the drawn TIA with the turnaround deskew line
+and the slicer whose ladder sits on its own reference copy, long route with both aggressors. The
+committed link files ``tests/cases/link_C_long.json`` are the link files of that run. Margins are
+model estimates at 1e-12 with 3 ps rms random jitter on data and on the clock and the noise in the
+table.
 
 ================================== =========== =========== ===========
 Figure                             tt          ss          ff
 ================================== =========== =========== ===========
-Margin before the sampling point   0.233 UI    0.176 UI    0.239 UI
-Margin after the sampling point    0.211 UI    0.154 UI    0.248 UI
-Peak-distortion eye width          0.846 UI    0.793 UI    0.847 UI
-Peak-distortion eye height         379 mV      363 mV      388 mV
-Pulse peak                         635 mV      694 mV      579 mV
-TIA output noise, rms              0.80 mV     0.94 mV     0.69 mV
-Baseline wander, rms               1.93 mV     2.07 mV     1.78 mV
-Duty-cycle error at the code       6.6 ps      7.9 ps      -4.1 ps
-Deskew step at the code            11.6 ps     16.1 ps     9.7 ps
-Supply step, clock against data    23.0 ps     24.8 ps     19.9 ps
-Clock delay at code 0              1358 ps     1635 ps     1150 ps
+Margin before the sampling point   0.187 UI    0.165 UI    0.208 UI
+Margin after the sampling point    0.244 UI    0.155 UI    0.282 UI
+Peak-distortion eye width          0.847 UI    0.788 UI    0.849 UI
+Peak-distortion eye height         372 mV      369 mV      382 mV
+Pulse peak                         637 mV      701 mV      582 mV
+TIA output noise, rms              0.72 mV     0.85 mV     0.62 mV
+Baseline wander, rms               1.93 mV     2.08 mV     1.78 mV
+Duty-cycle error at the code       -1.7 ps     7.3 ps      -3.8 ps
+Deskew step at the code            13.1 ps     17.1 ps     9.7 ps
+Supply step, clock against data    23.1 ps     24.7 ps     19.7 ps
+Clock delay at code 0              1382 ps     1667 ps     1165 ps
 Trim step on the model's input     -2.28 mV    -2.44 mV    -2.52 mV
-Trained sampling code              48          24          79
+Trained sampling code              46          23          77
 ================================== =========== =========== ===========
 
 Each side's budget at the three corners, in UI, for the slicer that sets it:
@@ -237,34 +237,34 @@ Each side's budget at the three corners, in UI, for the slicer that sets it:
 ================================== ================= ================= =================
 Term                               tt                ss                ff
 ================================== ================= ================= =================
-Half eye                           0.423             0.418 / 0.397     0.423
-Placement                          +0.021 / -0.021   +0.010 / -0.026   +0.002 / -0.002
-Offset and wander                  -0.031 / -0.012   -0.048 / -0.015   -0.021 / -0.008
-Random                             -0.060            -0.061 / -0.060   -0.060
-Deskew quantization                -0.023            -0.032            -0.019
-Track dead band                    -0.023            -0.032            -0.019
-Supply step                        -0.046            -0.050            -0.040
-Clock drift                        -0.001            -0.002            -0.001
+Half eye                           0.423             0.394             0.424
+Placement                          -0.020 / +0.020   +0.017 / -0.017   -0.031 / +0.031
+Offset and wander                  -0.031 / -0.013   -0.041 / -0.017   -0.021 / -0.008
+Random                             -0.060            -0.060            -0.060
+Deskew quantization                -0.026            -0.034            -0.019
+Track dead band                    -0.026            -0.034            -0.019
+Supply step                        -0.046            -0.049            -0.039
+Clock drift                        -0.002            -0.001            -0.001
 Slicer aperture                    -0.020            -0.020            -0.020
 Clock crosstalk                    -0.006            -0.006            -0.006
-Margin                             0.233 / 0.211     0.176 / 0.154     0.239 / 0.248
+Margin                             0.187 / 0.244     0.165 / 0.155     0.208 / 0.282
 ================================== ================= ================= =================
 
 Where two figures are given, the first is before the sampling point and the second after it.
 
-The short route in low gain at tt (``python -m sicfwd.model --route short --corner tt``) wrote
-``tests/cases/link_tt_short.json`` on the same circuits, with margins of 0.322 UI before and
-0.241 UI after the sampling point at its trained code 51.
+The short route in low gain at tt, in the lane bench of the same run, trained to code 49. Its link
+file is ``tests/cases/link_tt_short.json``.
 
-The margin row of the specification (0.15 UI a side) is met at every corner, with 0.004 UI to
+The margin row of the specification (0.15 UI a side) is met at every corner, with 0.005 UI to
 spare after the sampling point at ss, and the stretch rows (0.2 UI) are missed at ss. On the
 switched-load deskew line the clock path was 3.6 ns long at ss, of which the line at code 0 was
 2.6 ns, and a 1% supply step cost 58 ps with a 28 ps carry step charged twice, which left
 0.081 and 0.022 UI at ss. The turnaround line passes no idle cell at code 0 (536 ps at ss with
 the spine's edge), so the supply step now costs 25 ps, and its carries match eight fine steps.
-After the sampling point at ss the budget still loses 0.026 UI to placement, because training
-keeps the centre of the error-free window, which at 256 words a code lies later than the centre
-of the peak-distortion eye.
+The training keeps the centre of its error-free window at 256 words a code, which lies within
+two steps of the centre of the peak-distortion eye at every corner, now that the logic
+bench's channel takes each bit with the pulse of its own launch edge (see Design failures,
+Margin after the sampling point on the extracted TIA).
 
 Bathtub
 -------

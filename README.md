@@ -18,28 +18,28 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (signoff 1557 s wall and 10296 CPU s on 8 cores). A second clean-clone run on the final Makefile, which runs every configuration before it reports a failure, gave the same figures (1637 s wall). That run ended in **SIGNOFF FAIL**: the margin after the sampling point at ss came out at 0.138 UI against 0.15 UI, a row that the schematic met (0.154 UI), so CI is red (see Design failures, Margin after the sampling point on the extracted TIA). The six flow rows failed as listed in `signoff/pending`. All three planted faults of the lane were caught (margin_early by the Miller capacitor entered nine times too large in the schematic and the layout, deskew_step by the reversed code bits, logic_bench by the search that keeps the first passing code). In the second run `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 14 s. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (1684 s wall and 10433 CPU s on 8 cores). In that run every row that is not in `signoff/pending` was met, and the six flow rows failed as listed there. Its faults check caught the Miller capacitor entered nine times too large (margin_early, in the schematic and the layout) and the reversed code bits (deskew_step). The third planted fault could not be applied, because the retimed receive lane had moved the line it patches, so that run ended in SIGNOFF FAIL. The patch now follows the retimed lane, and `signoff run signoff/sicfwd.toml --only faults` then caught all three, the search that keeps the first passing code by logic_bench. `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 13 s. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) | transistors, extracted TIA |
 | PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | | transistors, extracted TIA |
 | Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.819 UI | 0.734 UI | 0.827 UI | transistors, extracted TIA |
-| Eye height at the slicer input, long route | at least 60 mV | 273 mV | 294 mV | 311 mV | transistors, extracted TIA |
+| Eye height at the slicer input, long route | at least 60 mV | 273 mV | 294 mV | 313 mV | transistors, extracted TIA |
 | Input impedance at 1 GHz, high gain | 35 to 90 ohm | 57.9 ohm | 81.8 ohm | 44.5 ohm | extracted TIA |
 | Input impedance at 1 GHz, low gain | 35 to 90 ohm | 60.0 ohm | 84.5 ohm | 44.5 ohm | extracted TIA |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.37 pJ/bit | 6.72 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
-| Energy, short route | at most 28 pJ/bit at tt | 8.65 pJ/bit | | | transistors, extracted TIA |
+| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.39 pJ/bit | 6.75 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
+| Energy, short route | at most 28 pJ/bit at tt | 8.64 pJ/bit | | | transistors, extracted TIA |
 | Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.1 mV | 5.8 mV | 4.9 mV | transistors, extracted TIA |
 | Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps | transistors, schematic |
-| Timing margin before / after the sampling point at 1e-12 | at least 0.15 UI | 0.244 / 0.197 UI | 0.189 / **0.138 UI (missed)** | 0.244 / 0.245 UI | model, extracted TIA |
-| Model against transistors, eye width / height difference | within 20 % | 10.3 / 8.1 % | 18.7 / 10.8 % | 9.5 / 8.3 % | model and transistors |
+| Timing margin before / after the sampling point at 1e-12 | at least 0.15 UI | 0.187 / 0.244 UI | 0.165 / 0.155 UI | 0.208 / 0.282 UI | model, extracted TIA |
+| Model against transistors, eye width / height difference | within 20 % | 10.4 / 8.2 % | 18.7 / 10.9 % | 9.5 / 8.8 % | model and transistors |
 | Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus |
 | Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not run in CI | | | |
 
-The trained codes were deskew 48, 24 and 79 on the long route at tt, ss and ff and 50 on the short route, with trim codes 0 (tt, short route) and 1 (ss, ff) on both slicers. The sampling point lay 0.06, 0.36 and 0.55 steps from the transistor eye's centre on the long route and 1.82 steps on the short route. A lane bench took 898 to 1075 CPU seconds and a model bench 183 to 244. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (18.7 %) sits close to its limit.
+The trained codes were deskew 46, 23 and 77 on the long route at tt, ss and ff and 49 on the short route, with trim codes 0 (tt, short route) and 1 (ss, ff) on both slicers. The sampling point lay 1.22, 0.26 and 2.48 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 974 to 1141 CPU seconds and a model bench 233 to 294. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (18.7 %) sits close to its limit.
 
-The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run, because its run without `--release` already fails.
+The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the six flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
 
 The logic's flow (`make flow`) is built but has not finished a whole run. Its best run reached the end of global routing in 48 minutes on 3 cores, with a worst setup slack of -3.375 ns, and detailed routing was stopped in its first iteration. It runs outside CI, and its rows stand in `signoff/pending` with their best figures (see Design failures, Logic flow).
 
@@ -47,14 +47,14 @@ What is open stands in `signoff/pending`, which `make test` prints. The skewed a
 
 ![Eye at the slicer input, long route, ss](doc/plots/eye_long_ss.png)
 
-The eye above and its copies at tt and ff were written after the CI run by `python -m sicfwd.lane --route long --corner C --plot PNG` on this revision, with the merged extraction of the TIA (long route with both aggressors, 176 bits of PRBS7, the logic's codes 48, 24 and 79). They gave the same figures as the CI run: 0 errors at each corner, eyes of 0.819, 0.734 and 0.827 UI and 273, 294 and 311 mV.
+The eye above and its copies at tt and ff were written by `python -m sicfwd.lane --route long --corner C --plot PNG` on an earlier revision with the same merged extraction of the TIA (long route with both aggressors, 176 bits of PRBS7, the logic's codes 48, 24 and 79 of that revision). The eye at the slicer input moves with the deskew code only through the slicers' kickback, and those runs gave the widths of the CI run above (0.819, 0.734 and 0.827 UI, 0 errors at each corner) with heights within 2 mV of it. The lane bench now writes `eye.png` into its run folder at every corner.
 
 | Plot | What it shows | Made by |
 |---|---|---|
 | `doc/plots/channel_loss.png` | Loss and crosstalk of the route models | `make channel` (`python -m sicfwd.channel --plot`) |
 | `doc/plots/eye_long_tt.png`, `eye_long_ss.png`, `eye_long_ff.png` | The transistor eye at the slicer input, long route, extracted TIA | `python -m sicfwd.lane --route long --corner C --plot PNG` (`make lane` writes the tt one) |
-| `doc/plots/bathtub_long_ss.png` | The model's error rate against sampling phase at ss, from the link file of the ss lane run above | `python -m sicfwd.bathtub LINK --plot PNG` (`make model CORNER=ss`) |
-| `doc/plots/training_trace.png` | One lane's PRBS7 errors at each deskew code during training, on the link file of the tt lane run above | `python -m sicfwd.train LINK --route long --plot PNG` |
+| `doc/plots/bathtub_long_ss.png` | The model's error rate against sampling phase at ss, at the trained code 23, from the ss link file of the CI run above (`tests/cases/link_ss_long.json`) | `python -m sicfwd.bathtub LINK --plot PNG` (`make model CORNER=ss`) |
+| `doc/plots/training_trace.png` | One lane's PRBS7 errors at each deskew code during training, on the tt link file of the CI run above (`tests/cases/link_tt_long.json`) | `python -m sicfwd.train LINK --route long --plot PNG` |
 | `doc/plots/tia_layout.png` | The drawn TIA with its main devices named | `make layout-plot` (`layout/plot.py`) |
 
 ## Set-up
