@@ -69,7 +69,7 @@ Serious findings
      - Faults aimed at lane rows would rerun six lanes each and push CI past 30 minutes.
      - serious
      - Every fault names one row of a short bench, and the preamble is at most 32 bits.
-     - The lane runs 32 bits of preamble, the three planted faults of the lane name rows of the model, deskew and logic benches, and the layout fault names the TIA's LVS in its own configuration. The logic bench decides a word at a time and the deskew bench sweeps every code in one transient, but the deskew bench still takes 3 to 5 CPU minutes a corner against 2 (``signoff/pending``). The lane's CI run on the extracted TIA took 1557 s of wall time in signoff, without the logic's flow, which runs outside CI (``signoff/pending``).
+     - The lane runs 32 bits of preamble, the three planted faults of the lane name rows of the model, deskew and logic benches, and the layout fault names the TIA's LVS in its own configuration. The logic bench decides a word at a time and the deskew bench sweeps every code in one transient, but the deskew bench still takes 3 to 5 CPU minutes a corner against 2 (``signoff/pending``). The lane's CI run on the extracted TIA took 1684 s of wall time in signoff, without the logic's flow, which runs outside CI (``signoff/pending``).
    * - 12
      - The route targets contradicted each other (30 ohm DC against 0.24 dB/mm at 1 GHz).
      - serious
