@@ -18,7 +18,7 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (1684 s wall and 10433 CPU s on 8 cores). In that run every row that is not in `signoff/pending` was met, and the six flow rows failed as listed there. Its faults check caught the Miller capacitor entered nine times too large (margin_early, in the schematic and the layout) and the reversed code bits (deskew_step). The third planted fault could not be applied, because the retimed receive lane had moved the line it patches, so that run ended in SIGNOFF FAIL. The patch now follows the retimed lane, and `signoff run signoff/sicfwd.toml --only faults` then caught all three, the search that keeps the first passing code by logic_bench. `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 13 s. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (1684 s wall and 10433 CPU s on 8 cores). In that run every row that is not in `signoff/pending` was met, and the six flow rows failed as listed there. Its faults check caught the Miller capacitor entered nine times too large (margin_early, in the schematic and the layout) and the reversed code bits (deskew_step). The third planted fault could not be applied, because the retimed receive lane had moved the line it patches, so that run ended in SIGNOFF FAIL. The patch now follows the retimed lane, and `signoff run signoff/sicfwd.toml --only faults` then caught all three, the search that keeps the first passing code by logic_bench. A second clean-clone run of `make test` on that revision gave the same figures and ended in **SIGNOFF OPEN** with faults 3 of 3 (1717 s wall and 9487 CPU s), and `.ci/run` passed. `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 13 s. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -47,12 +47,12 @@ What is open stands in `signoff/pending`, which `make test` prints. The skewed a
 
 ![Eye at the slicer input, long route, ss](doc/plots/eye_long_ss.png)
 
-The eye above and its copies at tt and ff were written by `python -m sicfwd.lane --route long --corner C --plot PNG` on an earlier revision with the same merged extraction of the TIA (long route with both aggressors, 176 bits of PRBS7, the logic's codes 48, 24 and 79 of that revision). The eye at the slicer input moves with the deskew code only through the slicers' kickback, and those runs gave the widths of the CI run above (0.819, 0.734 and 0.827 UI, 0 errors at each corner) with heights within 2 mV of it. The lane bench now writes `eye.png` into its run folder at every corner.
+The eye above and its copies at tt and ff were written by the lane benches of the second clean-clone run below, which write `eye.png` into their run folders (`python -m sicfwd.lane --route long --corner C`, long route with both aggressors, 176 bits of PRBS7, the logic's codes 46, 23 and 77), on the merged extraction of the TIA.
 
 | Plot | What it shows | Made by |
 |---|---|---|
 | `doc/plots/channel_loss.png` | Loss and crosstalk of the route models | `make channel` (`python -m sicfwd.channel --plot`) |
-| `doc/plots/eye_long_tt.png`, `eye_long_ss.png`, `eye_long_ff.png` | The transistor eye at the slicer input, long route, extracted TIA | `python -m sicfwd.lane --route long --corner C --plot PNG` (`make lane` writes the tt one) |
+| `doc/plots/eye_long_tt.png`, `eye_long_ss.png`, `eye_long_ff.png` | The transistor eye at the slicer input, long route, extracted TIA, from the lane benches of the second CI run | `python -m sicfwd.lane --route long --corner C` writes `eye.png` in its run folder, or `--plot PNG` (`make lane` writes the tt one) |
 | `doc/plots/bathtub_long_ss.png` | The model's error rate against sampling phase at ss, at the trained code 23, from the ss link file of the CI run above (`tests/cases/link_ss_long.json`) | `python -m sicfwd.bathtub LINK --plot PNG` (`make model CORNER=ss`) |
 | `doc/plots/training_trace.png` | One lane's PRBS7 errors at each deskew code during training, on the tt link file of the CI run above (`tests/cases/link_tt_long.json`) | `python -m sicfwd.train LINK --route long --plot PNG` |
 | `doc/plots/tia_layout.png` | The drawn TIA with its main devices named | `make layout-plot` (`layout/plot.py`) |
