@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-short test pytest signoff pending channel bench corners model logic extract layout layout-plot flow clean
+.PHONY: all lane lane-short test pytest signoff pending channel bench corners grid model logic extract layout layout-plot flow clean
 
 all: lane
 
@@ -79,6 +79,10 @@ bench: $(PYTHON_VENV) extract
 # Skewed and crossed corners, outside CI, recorded in doc/corners.rst
 corners: $(PYTHON_VENV) extract
 	$(PYTHON_VENV) -m sicfwd.corners --jobs $(JOBS)
+
+# Receiver input impedance and operating point at every process, supply, temperature and passives corner, outside CI
+grid: $(PYTHON_VENV) extract
+	$(PYTHON_VENV) -m sicfwd.grid --jobs $(JOBS)
 
 # Link model at one corner: its link file for the logic bench and its bathtub
 model: $(PYTHON_VENV) extract

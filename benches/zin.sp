@@ -50,6 +50,9 @@ echo "bias_in_high_v = $&v(in_high)"
 echo "bias_out_high_v = $&v(out_high)"
 echo "bias_out_low_v = $&v(out_low)"
 echo "vref_v = $&v(vref_high)"
+echo "vref_low_v = $&v(vref_low)"
+echo "dcoc_control_high_v = $&v(xdcochigh.integrator)"
+echo "dcoc_control_low_v = $&v(xdcoclow.integrator)"
 ac lin 1 1e9 1e9
 * remove the driver resistor from the admittance seen by the probe
 let zin_high = mag(1/(1/v(in_high) - 1/437))

@@ -199,3 +199,23 @@ The first lane, as built, was read block by block with its benches and its eye a
      - serious
      - Raise the receiver's bandwidth at ss until the transistor eye at ss reaches at least 0.70 UI, with energy at tt under 10 pJ/bit.
      - The eye rows at ss and the model's margin rows at every corner.
+
+Operating range
+---------------
+
+The receiver front end was read again against the specification's whole operating range (1.71 to 1.89 V, -40 to 105 C, every process and passive corner), not only the three sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - At ss, -40 C and 1.71 V the TIA's unit (lvt NMOS, standard PMOS) keeps about 0.12 V of overdrive, the second inverter's transconductance times its 140 ohm local resistor falls below 1, the TIA stops inverting and its offset loop runs to a rail. The input impedance of the extracted TIA spans 33.1 to 225.7 ohm over 135 conditions, with 35 misses. The sign-off corners pair slow devices with high passives and fast with low, which hides the spread of a transconductance times a poly resistance.
+     - serious
+     - None built yet. A front end on an lvt unit with diode-wired stage loads met all 135 conditions on its extraction, but its eye-height agreement with the model failed in the lane (Design failures, Receiver front end on the lvt unit).
+     - ``make grid`` (table in Skewed and crossed corners, Input impedance over the operating range), and the rows ``zin_high_gain``, ``zin_low_gain``, ``tia_zin_high`` and ``tia_zin_low``, now judged at -40, 27 and 105 C and 1.71, 1.8 and 1.89 V at each corner, which stand in ``signoff/pending``.

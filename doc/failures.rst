@@ -78,6 +78,18 @@ TIA that stops inverting at ss and -40 C (open)
 
    A third attempt moved the gate to the second-drain end of the local resistors, split the inverters into 5, 6 and 12 units and retuned the squarer's taper PMOS to 20.5 um. The latch at ss and -40 C and the offset loop's ringing went away, ``signoff sim`` of zin, dcoc and dcoc_handover met every row at tt, ss and ff (89.2 ohm in low gain at ss), and the TIA drew 4.43 pJ/bit at tt against 4.75 today. It still missed: the short route overshot by 17 % at tt, 9.8 % at ss and 33 % at ff with high passives (3.8, 0.9 and 27 % today), the long-route cursor at tt fell from 590 to 467 mV, low-gain impedance was 106 ohm at ss with low passives where a full step still latched, the cursor at ss and -40 C was 128 mV, and the low-gain fast corner was 23 and 24 MHz at ff, 105 C, 1.71 V and at ss with low passives. Over 16 sizings the low-gain overshoot at tt fell only as the low-gain impedance rose (10 % at 82 ohm, 5.6 % at 91 ohm), so with today's Miller capacitors the overshoot cannot come back to today's level by transistor sizes alone. The slicer's trim step at ss and -40 C went from -0.17 to 3.33 mV, outside its 2.5 to 4 mV window, and the slicer's own copy of the reference inverter would have to follow the new replica. Neither attempt ran in the lane, the model or the mismatch bench, and neither went in. Both ran as the block benches of ``sicfwd.kit`` (zin, dcoc, rx_tia, rx_pulse, clock_rx and clock_path) at all nine corners on the schematic.
 
+Output switch leakage at hot fast corners (open)
+   At every ff and fs condition at 105 C the TIA output rests 41 to 57 mV below vref in tracking mode, and 14 to 17 mV below it at tt and 105 C (``python -m sicfwd.grid``). The idle lvt mirror holds the fast transconductor's output at vdd, so the off PMOS output switch has no gate overdrive and leaks 7.7 nA into the summing node at ff, 105 C and 1.71 V, against the 12 nA tracking pair. A T-switch of two 1/2 um switches stopped the leak but lowered the fast corners at ss to 36.8 MHz in high gain and 23.0 MHz in low gain. A clamp that ties the open switch's far side to a third-size copy of the integrator's input device, with the switch at 2/4 um, brought every grid condition within 2.5 mV of vref in both gains on the schematic of the lvt front end below, and kept the offset loop's rows at tt, ss and ff. With today's TIA it moved the ss lane's training to code 22 with trims 0 (code 23 and trims 1 before), and the lane's width agreement at ss to 20.8 % against its 20 % row (``signoff sim signoff/sicfwd.toml lane_long --corner ss``, extracted TIA, 176 bits, no error), so it did not go in.
+
+Receiver front end on the lvt unit (open)
+   Three front ends built on a new inverter unit, a 4 um lvt nfet (l 0.15) with an 8 um lvt pfet at 0.35 um, the kit's shortest lvt pfet, were run this time. The unit leaves about 0.5 V of overdrive at ss, -40 C and 1.71 V, and a self-biased unit draws 150 to 550 uA over the whole operating range, against 29 to 500 uA for the unit of today's TIA. ``vref_gen`` followed the unit in each.
+
+   The first kept the three inverters (5, 5 and 12 units) and put an always-on gate of the unit's own devices in the local feedback, so that the second stage's gain would be a ratio of two conductances that follow the same overdrive. Its input impedance ran from 9 to 35 ohm over the 135 grid conditions (schematic, ``benches/zin.sp``), lowest at fs and -40 C, and it rose with vdd instead of falling, because the gate's conductance grows faster with supply than the inverter's velocity-saturated transconductance.
+
+   The second loaded each stage with units wired as diodes (9, 5 and 12 units against 2, 2 and 4), with 500 ohm of local feedback, so that each stage's gain was a ratio of unit counts. All 135 grid conditions met 35 to 90 ohm in both gains (42.6 to 79.8 ohm on the schematic with wire estimates, 40.9 to 79.4 ohm on its extraction at the 27 points of each sign-off corner), the drawn TIA passed ``signoff run signoff/tia.toml``, and the lane at ss on the schematic carried 176 bits of PRBS7 without error. But the diode load on the output clipped its swing at about 0.38 V above vref: the eye at ss was 0.701 UI and 255 mV against 0.927 UI and 391 mV in the model for the same bits, so the agreement rows failed at 32 and 53 %. A lone 1 after zeros and a lone 0 after ones differed by 12 % at tt and 37 % at ss and -40 C in ``benches/rx_pulse.sp`` (2 % for today's TIA).
+
+   The third dropped the output load and moved the gain into the first two stages (9 and 5 units against 4 and 4, 700 ohm local feedback, a switched 450 ohm path in low gain, today's 224 ohm feedback resistor). It met 35 to 90 ohm at all 135 grid conditions on its extraction (38.2 to 79.9 ohm, ``python -m sicfwd.grid``), every output within 2.5 mV of vref and every control node at least 0.6 V from a rail; the drawn TIA passed ``signoff run signoff/tia.toml`` (3238 um2); its pulse was 647, 673 and 633 mV at tt, ss and ff against 589, 612 and 575 mV, with the two lone-bit pulses within 0.4, 3.9 and 1.2 %. The lanes on its schematic at tt and ss carried 176 bits each without error, with eyes of 0.837 UI and 317 mV at tt and 0.825 UI and 307 mV at ss (today 0.819/273 and 0.734/294), but the model's eye for the same bits was 465 and 402 mV high, so the height agreement failed at 47 and 31 % (width 16 and 11 %). The transistor waveform matched the model within 0.6 % in gain and 0 ps in delay, and the difference (49 mV rms) sat on the rising output edges, whose timing against the model spread by 32 ps rms at tt while the falling edges spread by 4 ps. The rising output follows the input's fall, when the first stage's lvt pfet at 0.35 um pulls its output up from a swing of about 0.25 V, and the edge then depends on how far the last run of bits drove that node. A single pulse response cannot carry that. Two variants on the schematic, the feedback resistor 15 % shorter and the first Miller capacitor at 8 um, left the height agreement at 45 and 49 % and at 40 and 28 % at tt and ss, so the design did not go in. The next front end has to keep the first stage's output swing small at every condition, as today's low-impedance local feedback does, or the model has to carry both edges.
+
 Input impedance of the drawn TIA
    The first extraction of the layout raised the input impedance at ss from 74.2 to 85.5 ohm in high gain and from 81.8 to 91.4 ohm in low gain in ``signoff sim signoff/tia.toml tia_zin`` (schematic without wire loads against the extraction), over the 90 ohm limit. With every extracted wiring capacitor taken out of the netlist the low gain still read 83.8 ohm, so about 2 ohm comes from the drawn devices themselves (the coupling between the 4 um fingers and their metal1) and about 6 ohm from the ``out`` and ``second`` nets, whose capacitance slows the loop at 1 GHz. Metal1 over half of each finger and shorter source and drain buses took off about 2 ohm. Shorter metal1, separate source fingers and a narrower output track changed nothing useful. The feedback resistor is now split 124 ohm and 100 ohm in place of 141.5 and 82.5 ohm, with the same total length, so the low gain falls from 168 to about 153 ohm, and the extraction gives 85.2 and 87.1 ohm at ss. The low-gain step overshoot in ``benches/rx_tia.sp`` on the extraction went from 5.9, 1.6 and 7.8 % to 6.1, 1.9 and 8.4 % at tt, ss and ff, and the low-gain transimpedance at 100 MHz from 116 to 102 ohm at tt.
 

@@ -86,15 +86,23 @@ def corner(name):
     return CORNERS[name]
 
 
-def header(name, seed=1):
-    """Model includes, temperature and supply parameters of one corner."""
-    c = corner(name)
-    process = c["process"]
-    rescap = c["rescap"]
-    param = {"typical": "nom"}.get(rescap, rescap)
+# Process and passives corners in the kit
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typical", "high", "low")
+
+
+def condition_header(process, temp, vdd, vdd_far, passives, seed=1, title=None):
+    """Model includes, temperature and supply parameters of any operating condition."""
+    if process not in PROCESSES:
+        raise ValueError(f"unknown process {process!r}; known: {', '.join(PROCESSES)}")
+    if passives not in PASSIVES:
+        raise ValueError(f"unknown passives {passives!r}; known: {', '.join(PASSIVES)}")
+    if title is None:
+        title = f"{process}, {passives} passives, {temp} C, vdd {vdd} V, vdd_far {vdd_far} V"
+    param = {"typical": "nom"}.get(passives, passives)
     cont = COMBINED / "continuous"
     lines = [
-        f"* {name}",
+        f"* {title}",
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -109,14 +117,20 @@ def header(name, seed=1):
     lines += [
         f".include {COMBINED}/corners/{process}.spice",
         f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}.spice",
-        f".include {COMBINED}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+        f".include {COMBINED}/rescap/res_{passives}__cap_{passives}.spice",
+        f".include {COMBINED}/rescap/res_{passives}__cap_{passives}__lin.spice",
         f".option seed={seed}",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        f".param vdd_far={c['vdd_far']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param vdd_far={vdd_far}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def header(name, seed=1):
+    """Model includes, temperature and supply parameters of one named corner."""
+    c = corner(name)
+    return condition_header(c["process"], c["temp"], c["vdd"], c["vdd_far"], c["rescap"], seed, title=name)
 
 
 def localise(deck_text, deck_dir):
@@ -131,15 +145,20 @@ def localise(deck_text, deck_dir):
     return "\n".join(out) + "\n"
 
 
-def prepare(deck, corner_name, workdir, seed=1):
-    """Copy a bench deck into workdir with the corner header after its title line."""
+def prepare(deck, corner_name, workdir, seed=1, header_text=None):
+    """Copy a bench deck into workdir with the corner header after its title line.
+
+    header_text, from condition_header, replaces the named corner's header.
+    """
+    if header_text is None:
+        header_text = header(corner_name, seed)
     deck = Path(deck)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     text = localise(deck.read_text(), deck.parent)
     title, _, body = text.partition("\n")
     run = workdir / "run.sp"
-    run.write_text(f"{title}\n{header(corner_name, seed)}{body}")
+    run.write_text(f"{title}\n{header_text}{body}")
     (workdir / ".spiceinit").write_text(SPICEINIT)
     return run
 

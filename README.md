@@ -37,6 +37,8 @@ The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it c
 | Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus |
 | Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not run in CI | | | |
 
+The input impedance rows are judged at -40, 27 and 105 C and at 1.71, 1.8 and 1.89 V at each corner. The table gives their nominal points. Over those 27 points the extracted TIA misses at four (ss at -40 C and 1.71 or 1.8 V, ss at 27 C and 1.71 V, tt at -40 C and 1.71 V), up to 226.4 ohm in high gain at ss, -40 C, 1.8 V, where the TIA stops inverting. These rows stand in `signoff/pending`. `make grid` meets 82 of 135 conditions of process, temperature, supply and passives (Skewed and crossed corners, Input impedance over the operating range).
+
 The trained codes were deskew 46, 23 and 77 on the long route at tt, ss and ff and 49 on the short route, with trim codes 0 (tt, short route) and 1 (ss, ff) on both slicers. The sampling point lay 1.22, 0.26 and 2.48 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 974 to 1141 CPU seconds and a model bench 233 to 294. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (18.7 %) sits close to its limit.
 
 The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the six flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
@@ -78,6 +80,7 @@ Other targets:
 | `make model CORNER=ss` | The link model at one corner, its link file in `tests/cases/` and its bathtub |
 | `make logic` | The two-die logic bench and reset test, then one training trace on the typical link |
 | `make corners` | Each block's shortest bench and the long-route lane at the skewed and crossed corners |
+| `make grid` | The receiver's input impedance and offset loops at all 135 combinations of process, temperature, vdd and passives, judged and tabled in `build/grid/` |
 | `make channel` | Rewrites the route models and their plot |
 | `make bench BENCH=zin CORNER=ss` | One bench deck at one corner, outside signoff |
 | `make layout` | Draws the TIA into `build/layout/tia.gds` |
