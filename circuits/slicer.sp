@@ -49,7 +49,10 @@ xselect_dummy vref gate_ref always_low always_high vdd vss slicer_switch
 * strongarm core
 * wide tail keeps its drain near ground, so the pair sees the whole input common mode
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* lvt pair for overdrive at a 0.9 V common mode, 4 um keeps the gate load near 6 fF
+* lvt pair, 4 um keeps the gate load near 6 fF
+* At ss, -40 C and 1.71 V, the weakest condition, vref is 0.73 V and the pair starts each
+* evaluation with 0.065 V of overdrive (vgs 0.711 V, vth 0.646 V). The slicer fails there, with
+* trim steps from -1.0 to 5.2 mV and an output that no longer follows an alternating input.
 xpair_in sense_in gate_in tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpair_ref sense_ref gate_ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt cross pair starts regenerating early in the sense node fall

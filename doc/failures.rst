@@ -162,6 +162,9 @@ Squarer's gain stage loading the first stage
 Squarer trip point off the reference
    The squarer's first two stages first had a 4/8 um ratio, while vref_gen copies the TIA's 4/12 um first inverter, so the clock's offset loop centred the clock off the squarer's trip point. Both stages now copy the TIA's first inverter, and the taper's PMOS was retuned from 19.2 to 24 um: the phase error at the lanes is -6.7, -3.5 and -4.4 ps at tt, ss and ff (``benches/clock_path.sp``), where the first stages alone at 4/12 um, before the retune, gave 7.9 to 19.5 ps.
 
+Squarer on the lvt unit
+   With its threshold stages and vref_gen on the lvt unit of the front-end attempts, the squarer's duty error in ``benches/clock_rx.sp`` went from 1.7 to 2.6 ps at tt, from 0.9 to 3.6 ps at ff and from 6.1 to 4.8 ps at ss. At the far lane (``benches/clock_path.sp``) the phase error went from -10.2 to -11.5 ps at ss and improved at tt and ff. The taper PMOS shifts every corner the same way, so it cannot restore the spread between them. 22 um brought the ss phase error to -4.8 ps but the tt duty error to 7.8 ps, and 26 um took the ss phase error to -17.4 ps. The squarer keeps today's unit, as the TIA does.
+
 Lane bench
 ----------
 
@@ -286,6 +289,9 @@ Trim ladder middle fixed to vdd
 
 Latch hysteresis splitting trim codes
    The SR latch's load on each decide node depended on the state it held, which gave 1.8 mV of hysteresis at tt (thresholds of 1.35 and 3.18 mV after 20 ns at +30 and -30 mV) and split single trim codes by about 2 mV. Two inverters on each side in front of the latch leave 0.09 mV. They add 30 to 40 ps of clock to q, and the input switches raise the slicer's input capacitance from about 11 to 26 fF.
+
+Trim ladder on the lvt unit
+   With the slicer's copy of the reference inverter on the lvt unit of the front-end attempts (see Receiver front end on the lvt unit), vref at tt rose from 0.81 to 0.84 V while the ladder's own division still put its middle at 0.45 vdd. The copy then held the two halves of the ladder at different currents, and the steps in ``benches/slicer.sp`` ran from 2.88 to 3.37 mV at ss and from 3.26 to 3.82 mV at ff, against 2.94 to 3.29 and 3.19 to 3.70 mV on today's unit. Ladder ends of 1134.7 and 986.3 um put the ladder's own middle at 0.469 vdd, vref at tt, and gave 2.98 to 3.24 and 3.33 to 3.68 mV. On that unit the input pair keeps 0.117 V of overdrive at ss, -40 C and 1.71 V, where the steps ran from 2.32 to 3.26 mV and today's slicer fails. The same copy run against today's vref_gen gave steps of up to 5.9 mV at ff with high passives, so the copy must always change together with vref_gen. The slicer keeps today's unit, as the TIA does.
 
 Deskew line
 -----------
