@@ -18,7 +18,7 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (1684 s wall and 10433 CPU s on 8 cores). In that run every row that is not in `signoff/pending` was met, and the six flow rows failed as listed there. Its faults check caught the Miller capacitor entered nine times too large (margin_early, in the schematic and the layout) and the reversed code bits (deskew_step). The third planted fault could not be applied, because the retimed receive lane had moved the line it patches, so that run ended in SIGNOFF FAIL. The patch now follows the retimed lane, and `signoff run signoff/sicfwd.toml --only faults` then caught all three, the search that keeps the first passing code by logic_bench. A second clean-clone run of `make test` on that revision gave the same figures and ended in **SIGNOFF OPEN** with faults 3 of 3 (1717 s wall and 9487 CPU s), and `.ci/run` passed. `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 13 s. The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `signoff run signoff/sicfwd.toml` as `make test` ran it on a clean clone with an empty HOME (1684 s wall and 10433 CPU s on 8 cores). In that run every row that is not in `signoff/pending` was met, and the six flow rows failed as listed there. Its faults check caught the Miller capacitor entered nine times too large (margin_early, in the schematic and the layout) and the reversed code bits (deskew_step). The third planted fault could not be applied, because the retimed receive lane had moved the line it patches, so that run ended in SIGNOFF FAIL. The patch now follows the retimed lane, and `signoff run signoff/sicfwd.toml --only faults` then caught all three, the search that keeps the first passing code by logic_bench. A second clean-clone run of `make test` on that revision gave the same figures and ended in **SIGNOFF OPEN** with faults 3 of 3 (1717 s wall and 9487 CPU s), and `.ci/run` passed. `make test` went on to `signoff/tia.toml`, which ended in SIGNOFF PASS in 13 s. A clean-clone `.ci/run` on the revision that judges the input impedance over temperature and supply, with the same circuits, gave the same lane figures and margins, failed only the rows in `signoff/pending` (the two input impedance rows and the six flow rows of `signoff/sicfwd.toml`, the two of `signoff/tia.toml`), caught all three faults of `signoff/sicfwd.toml` and the layout fault, and ended both configurations in SIGNOFF OPEN (3947 s wall, 21747 CPU s, on a machine shared with other simulations for its first 35 minutes). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
