@@ -73,7 +73,7 @@ Reset
 
 The FIFO's write-side synchroniser takes the ``clk``-domain reset rather than ``rst_ni``, because the receive lane passes a single reset to its FIFO.
 
-Data registers have no reset. These are the FIFO's byte register and word memory, its raw, delayed and output words, the transmit lane's user word and the gearbox's word and byte registers. Each is written before it is read, or copies a register with a reset on every edge. ``clk`` and ``clk_tx`` must therefore run for at least two ``clk`` cycles while ``rst_ni`` is low, so that the transmit bytes and the received words are known from the release. The FIFO's previous and rotated words keep their reset, because they load only with a valid word and the first rotated word takes bits of the previous one.
+Data registers have no reset. These are the FIFO's byte register and word memory, its raw, delayed and output words, and the gearbox's word and byte registers. Each is written before it is read, or copies a register with a reset on every edge. ``clk`` and ``clk_tx`` must therefore run for at least two ``clk`` cycles while ``rst_ni`` is low, so that the transmit bytes and the received words are known from the release. The FIFO's previous and rotated words keep their reset, because they load only with a valid word and the first rotated word takes bits of the previous one.
 
 Transmit
 ~~~~~~~~
@@ -82,7 +82,7 @@ The PRBS7 generator computes each bit from the two bits sent six and seven place
 
 The scrambler XORs each word with a keystream k[n] = k[n-18] xor k[n-23]. Asserting ``seed_i`` loads the fixed seed (parameter ``Seed``, 0x5A5A5A, bit 22 the oldest keystream bit), and the first word after the seed is scrambled with 0x4444. The state advances by 16 bits only in cycles where ``advance_i`` is high. In every other cycle, including the seed cycle, the word passes unchanged, so you can send the marker and PRBS7 through the same path. Both ends must seed on the same word and advance on the same words.
 
-Every lane of one die runs the same patterns on the same controls, so ``sicfwd_top`` holds one PRBS7 generator and one scrambler for all transmit lanes, and one scrambler for all receive lanes. The shared scramblers get a zero data word, so their registered output is the keystream in cycles that advance and zero in every other cycle. Each lane registers its own word in the same cycle and XORs it with that output, which gives exactly the words that a scrambler per lane gave. The top also registers the pattern once and selects the pattern word for all transmit lanes, so each lane only chooses between that word and its own scrambled word.
+Every lane of one die runs the same patterns on the same controls, so ``sicfwd_top`` holds one PRBS7 generator and one scrambler for all transmit lanes, and one scrambler for all receive lanes. The shared scramblers get a zero data word, so their registered output is the keystream in cycles that advance and zero in every other cycle. The top selects the pattern word for all transmit lanes, and each lane only chooses between that word and its user word XORed with the keystream, which gives exactly the words that a scrambler per lane gave. A lane has no register ahead of its gearbox, so the top runs the shared patterns two cycles behind the far-end control: it registers the pattern twice and delays the generator's enable and the scrambler's seed and advance by one cycle. ``tx_ready_o`` is the select of the user word in those delayed controls, so the word on ``tx_data_i`` is taken on the ``clk`` edge that ends a cycle with ``tx_ready_o`` high, and its bits [7:0] leave on the next ``clk_tx`` edge.
 
 The gearbox registers the word on ``clk`` and sends bits [7:0] on the first ``clk_tx`` edge after that ``clk`` edge and bits [15:8] on the next. It finds the first of the two edges from a toggle flop in the ``clk`` domain, so it needs no reset alignment between the clocks. It relies on every ``clk`` rising edge falling on a ``clk_tx`` rising edge. Its toggle sample takes the ``clk_tx`` reset, and its word and byte registers copy the transmit lane's idle word while the reset is held.
 
@@ -179,7 +179,7 @@ The same logic runs on both dies. Each die is the near end of the direction it r
    * - ``sicfwd_rx_lane``
      - FIFO, bit-slip search, PRBS7 checker, trim counters and descrambler of one lane, with its codes, window and status
    * - ``sicfwd_tx_lane``
-     - pattern selection, PRBS7 generator, scrambler and gearbox of one lane
+     - choice of the user or pattern word, and the gearbox of one lane
    * - ``sicfwd_regs``
      - APB register block, described in the datasheet's register table
    * - ``sicfwd_pkg``
@@ -303,7 +303,7 @@ For the start, the far end sends ``0xFF00`` on every lane in one word and seeds 
 Tracking
 ~~~~~~~~
 
-Every ``TRACK_INTERVAL`` clk cycles in mission (default 1,250,000, 10 ms) the near end sends REQ(track). The far end drops ``tx_ready`` at once and sends the stop word on every lane for four words, then PRBS7. The near end ends ``rx_valid`` and stops its descrambler on the first word in which every enabled lane shows the stop word, so no user word is lost or delivered as noise. After the ACK and the settle time each lane counts errors over 1024 words at the code two steps inside the low edge of its trained window, then at the code two steps inside the high edge. Errors at the low probe only mean the eye has moved to later codes and ask for a step up. Errors at the high probe only ask for a step down. The code moves one step only when two bursts running ask for the same direction. When the code comes within half the trained width of either end of the line, it hops one period (one UI) towards the middle, and the alignment that follows absorbs the bit shift. A lane at an end with no period known reports end of range and keeps its code. Marker, skew and start then run again, and both scramblers restart from their seed.
+Every ``TRACK_INTERVAL`` clk cycles in mission (default 1,250,000, 10 ms) the near end sends REQ(track). The far end drops ``tx_ready`` and sends the stop word on every lane for four words, then PRBS7. The near end ends ``rx_valid`` and stops its descrambler on the first word in which every enabled lane shows the stop word, so no user word is lost or delivered as noise. After the ACK and the settle time each lane counts errors over 1024 words at the code two steps inside the low edge of its trained window, then at the code two steps inside the high edge. Errors at the low probe only mean the eye has moved to later codes and ask for a step up. Errors at the high probe only ask for a step down. The code moves one step only when two bursts running ask for the same direction. When the code comes within half the trained width of either end of the line, it hops one period (one UI) towards the middle, and the alignment that follows absorbs the bit shift. A lane at an end with no period known reports end of range and keeps its code. Marker, skew and start then run again, and both scramblers restart from their seed.
 
 With the default counts a burst takes about 3,000 clk cycles (24 us), counted from its frames, settle times and probes, which is under 0.3% of the time at the default interval.
 

@@ -20,8 +20,7 @@ module sicfwd_responder
   // Transmit lanes
   output pattern_e    pattern_o,
   output logic        seed_o,
-  output logic        advance_o,
-  output logic        tx_ready_o
+  output logic        advance_o
 );
 
   typedef enum logic [2:0] {
@@ -171,10 +170,9 @@ module sicfwd_responder
 
   // Pattern of the current word
   always_comb begin
-    pattern_o  = PatIdle;
-    seed_o     = 1'b0;
-    advance_o  = 1'b0;
-    tx_ready_o = 1'b0;
+    pattern_o = PatIdle;
+    seed_o    = 1'b0;
+    advance_o = 1'b0;
     unique case (state_q)
       StIdle:  pattern_o = PatIdle;
       StHold:  pattern_o = hold_pattern_q;
@@ -188,9 +186,8 @@ module sicfwd_responder
         if (prbs_mission_q) begin
           pattern_o = PatPrbs;
         end else begin
-          pattern_o  = PatData;
-          advance_o  = 1'b1;
-          tx_ready_o = 1'b1;
+          pattern_o = PatData;
+          advance_o = 1'b1;
         end
       end
       StStop:  pattern_o = PatMarker;

@@ -196,8 +196,7 @@ module sicfwd_top
     .ack_ready_i   (far_ready),
     .pattern_o     (pattern),
     .seed_o        (tx_seed),
-    .advance_o     (tx_advance),
-    .tx_ready_o    (tx_ready_o)
+    .advance_o     (tx_advance)
   );
 
   // Settings for the lanes and the training, registered near them
@@ -306,20 +305,42 @@ module sicfwd_top
   logic [15:0] tx_prbs, tx_keystream, rx_keystream;
   logic        prbs_enable;
 
+  // Run the transmit patterns one cycle behind the far-end control
+  // The lanes no longer register the user word and their own word, so the shared pattern,
+  // keystream and select make up both cycles, and the bytes on the wire keep their timing.
+  pattern_e    tx_pattern_q, tx_pattern_late_q;
+  logic        prbs_enable_q, tx_seed_q, tx_advance_q;
+
   assign prbs_enable = (pattern == PatPrbs);
+
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) begin
+      tx_pattern_q      <= PatIdle;
+      tx_pattern_late_q <= PatIdle;
+      prbs_enable_q     <= 1'b0;
+      tx_seed_q         <= 1'b0;
+      tx_advance_q      <= 1'b0;
+    end else begin
+      tx_pattern_q      <= pattern;
+      tx_pattern_late_q <= tx_pattern_q;
+      prbs_enable_q     <= prbs_enable;
+      tx_seed_q         <= tx_seed;
+      tx_advance_q      <= tx_advance;
+    end
+  end
 
   sicfwd_prbs7_gen u_prbs (
     .clk     (clk),
     .rst_ni  (clk_rst_n),
-    .enable_i(prbs_enable),
+    .enable_i(prbs_enable_q),
     .word_o  (tx_prbs)
   );
 
   sicfwd_scrambler u_scrambler (
     .clk      (clk),
     .rst_ni   (clk_rst_n),
-    .seed_i   (tx_seed),
-    .advance_i(tx_advance),
+    .seed_i   (tx_seed_q),
+    .advance_i(tx_advance_q),
     .data_i   (16'h0000),
     .data_o   (tx_keystream)
   );
@@ -333,21 +354,13 @@ module sicfwd_top
     .data_o   (rx_keystream)
   );
 
-  // Pattern word of every transmit lane, one cycle after the pattern
-  pattern_e    tx_pattern_q;
+  // Pattern word of every transmit lane, two cycles after the pattern
+  // The user word is taken in the cycle that selects it, so tx_ready_o follows the select.
   logic [15:0] tx_pattern_word;
   logic        tx_data_select;
 
-  always_ff @(posedge clk or negedge clk_rst_n) begin
-    if (!clk_rst_n) begin
-      tx_pattern_q <= PatIdle;
-    end else begin
-      tx_pattern_q <= pattern;
-    end
-  end
-
   always_comb begin
-    unique case (tx_pattern_q)
+    unique case (tx_pattern_late_q)
       PatPrbs:   tx_pattern_word = tx_prbs;
       PatMarker: tx_pattern_word = WordMarker;
       PatAlign:  tx_pattern_word = WordAlign;
@@ -355,7 +368,8 @@ module sicfwd_top
     endcase
   end
 
-  assign tx_data_select = (tx_pattern_q == PatData);
+  assign tx_data_select = (tx_pattern_late_q == PatData);
+  assign tx_ready_o     = tx_data_select;
 
   for (genvar lane = 0; lane < NumLanes; lane++) begin : g_lane
     sicfwd_tx_lane u_tx_lane (

@@ -1,8 +1,6 @@
 // Transmit lane
 
-module sicfwd_tx_lane
-  import sicfwd_pkg::*;
-(
+module sicfwd_tx_lane (
   input  logic        clk,
   input  logic        clk_tx,
   input  logic        rst_ni,
@@ -16,34 +14,19 @@ module sicfwd_tx_lane
   output logic [7:0]  word_o
 );
 
-  logic [15:0] data_q, scrambled, word_d, word_q;
+  logic [15:0] word;
 
-  // Scramble with the keystream shared by all lanes
-  // keystream_i is registered like the data, and is zero while the scrambler is seeded or held.
-  always_ff @(posedge clk) begin
-    data_q <= data_i;
-  end
-
-  assign scrambled = data_q ^ keystream_i;
-
-  // Take the user data or the pattern word shared by all lanes
-  // Both follow the pattern by one cycle, as the scrambler output is registered.
-  assign word_d = data_select_i ? scrambled : pattern_word_i;
-
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
-      word_q <= WordIdle;
-    end else begin
-      word_q <= word_d;
-    end
-  end
+  // Scramble the user word with the keystream shared by all lanes, or take the shared pattern
+  // word. The gearbox registers the result, so the user word is taken on the clk edge that ends
+  // its cycle.
+  assign word = data_select_i ? (data_i ^ keystream_i) : pattern_word_i;
 
   sicfwd_tx_gearbox u_gearbox (
     .clk      (clk),
     .clk_tx   (clk_tx),
     .rst_ni   (rst_ni),
     .tx_rst_ni(tx_rst_ni),
-    .word_i   (word_q),
+    .word_i   (word),
     .word_o   (word_o)
   );
 
