@@ -73,7 +73,7 @@ Reset
 
 The FIFO's write-side synchroniser takes the ``clk``-domain reset rather than ``rst_ni``, because the receive lane passes a single reset to its FIFO.
 
-Data registers have no reset. These are the FIFO's byte register and word memory, its raw, delayed and output words, and the gearbox's word and byte registers. Each is written before it is read, or copies a register with a reset on every edge. ``clk`` and ``clk_tx`` must therefore run for at least two ``clk`` cycles while ``rst_ni`` is low, so that the transmit bytes and the received words are known from the release. The FIFO's previous and rotated words keep their reset, because they load only with a valid word and the first rotated word takes bits of the previous one.
+Data registers have no reset. These are the FIFO's byte register and word memory, its delayed and output words, and the gearbox's word and byte registers. Each is written before it is read, or copies a register with a reset on every edge. ``clk`` and ``clk_tx`` must therefore run for at least two ``clk`` cycles while ``rst_ni`` is low, so that the transmit bytes and the received words are known from the release. The FIFO's previous and rotated words keep their reset, because they load only with a valid word and the first rotated word takes bits of the previous one.
 
 Transmit
 ~~~~~~~~
@@ -111,7 +111,7 @@ Every synchroniser (``sicfwd_sync``) carries a keep attribute, so synthesis cann
 
 With equal average rates the read side sees 2 words and the write side, whose view of the read pointer is older, 4 to 5 (measured once on the FIFO testbench with 300 ps of jitter, outside the unit tests). This leaves about 2 words (16 ns) of phase movement each way. A faster ``clk`` empties the FIFO now and then, which shows as a cycle with ``valid_o`` low and never as a repeated word. A faster ``word_clk`` fills it after about 3 words of drift (a test with ``word_clk`` 1% fast), and words are then lost without a flag. The FIFO therefore relies on both dies running from one reference clock.
 
-The read side registers each word on ``raw_o`` with ``raw_valid_o``. ``raw_o`` is unknown until the first word has been read, so take it only with ``raw_valid_o``. The rotated word is taken from the last two raw words, with bit 0 of the earlier word first: ``word_o[i]`` is bit ``rotation_i + i`` of ``{later, earlier}``. It appears on ``word_o`` 2 cycles after the later word shows on ``raw_o``, plus ``read_delay_i`` cycles (0 to 4, and 5 to 7 act as 4). ``valid_o`` follows the same delay. You can change ``rotation_i`` and ``read_delay_i`` at any time, and the words already inside the delay keep the settings they were taken with.
+The read side shows each word on ``raw_o``, with ``raw_valid_o``, in the cycle after it reads it. ``raw_o`` comes straight from the memory entry just read, through a register that holds its address. The entry is free from that cycle on, but the write side learns of it only through the read pointer's synchroniser and its registered full flag, at least three ``word_clk`` edges (12 ns) after the read, so the entry holds until the ``clk`` edge that takes the word. ``raw_o`` is unknown until the first word has been read and can change in a cycle with ``raw_valid_o`` low, so take it only with ``raw_valid_o``. The rotated word is taken from the last two raw words, with bit 0 of the earlier word first: ``word_o[i]`` is bit ``rotation_i + i`` of ``{later, earlier}``. It appears on ``word_o`` 2 cycles after the later word shows on ``raw_o``, plus ``read_delay_i`` cycles (0 to 4, and 5 to 7 act as 4). ``valid_o`` follows the same delay. You can change ``rotation_i`` and ``read_delay_i`` at any time, and the words already inside the delay keep the settings they were taken with.
 
 ``sicfwd_word_align`` compares the FIFO's rotated word with ``marker_i`` and drives the FIFO's ``rotation_i`` through ``rotation_o``. On a mismatch it slips the rotation by one bit and skips the words of the next 6 cycles (parameter ``SlipWait``). A word taken with the new rotation reaches ``word_o`` only 2 cycles plus the read delay later, and the read delay can be up to 4 words. When one rotation has shown the marker in 8 words running, ``found_o`` rises on the clock edge that takes the eighth word and the rotation holds. The result holds until ``enable_i`` falls, which also restarts the search from the rotation held, and ``clear_i`` sets the rotation to zero. Cycles with ``valid_i`` low (tied high by default) neither break nor extend a run. The marker 0x00FF has 16 distinct rotations, so a repeated marker matches at exactly one rotation, and a stream of markers is found after at most 15 slips, on the 113th word (15 x 7 + 8).
 

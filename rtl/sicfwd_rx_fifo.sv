@@ -89,7 +89,7 @@ module sicfwd_rx_fifo #(
   // Read side: start at StartLevel words, stop when empty
   logic [3:0]  level;
   logic        running_q, read;
-  logic [15:0] raw_q;
+  logic [15:0] raw;
   logic        raw_valid_q;
 
   sicfwd_sync #(.Width(4)) u_write_pointer (
@@ -118,25 +118,24 @@ module sicfwd_rx_fifo #(
     end
   end
 
-  // Keep a copy of the read address for the memory's read mux, stored inverted
-  // With the pointer's own increment on the same bits, synthesis built the read mux as an
-  // and-or decode of about twice the size. The inversion keeps the copy from being merged
-  // back into the pointer.
-  logic [2:0] read_address_n_q;
+  // Keep the address of the word last read, stored inverted
+  // The raw word is taken from the memory in the cycle after its read, so it needs no register
+  // of its own. The entry is already free then, but the write side learns of that through the
+  // pointer's synchroniser and its registered full flag, at least three word_clk edges later, so
+  // the entry holds until the clk edge that takes the word. The copy keeps the read mux off the
+  // pointer's increment, with which synthesis built an and-or decode of about twice the size,
+  // and the inversion keeps it from being merged back into the pointer.
+  logic [2:0] last_address_n_q;
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
-      read_address_n_q <= 3'b111;
+      last_address_n_q <= 3'b000;
     end else if (read) begin
-      read_address_n_q <= ~(read_binary_q[2:0] + 3'd1);
+      last_address_n_q <= ~read_binary_q[2:0];
     end
   end
 
-  always_ff @(posedge clk) begin
-    if (read) begin
-      raw_q <= memory_q[~read_address_n_q];
-    end
-  end
+  assign raw = memory_q[~last_address_n_q];
 
   // Rotate across the last two words, bit 0 of the earlier word first
   // These two keep their reset. Both load only with a valid word, and the first rotated word
@@ -145,7 +144,7 @@ module sicfwd_rx_fifo #(
   logic        rotated_valid_q;
   logic [31:0] window;
 
-  assign window = {raw_q, previous_q};
+  assign window = {raw, previous_q};
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -155,7 +154,7 @@ module sicfwd_rx_fifo #(
     end else begin
       rotated_valid_q <= raw_valid_q;
       if (raw_valid_q) begin
-        previous_q <= raw_q;
+        previous_q <= raw;
         rotated_q  <= window[rotation_i +: 16];
       end
     end
@@ -215,7 +214,7 @@ module sicfwd_rx_fifo #(
 
   assign word_o      = out_word_q;
   assign valid_o     = out_valid_q;
-  assign raw_o       = raw_q;
+  assign raw_o       = raw;
   assign raw_valid_o = raw_valid_q;
 
 endmodule
