@@ -20,7 +20,7 @@ Every lane moves one 16-bit word per ``clk`` cycle (125 MHz). Bit 0 of a word is
    * - ``sicfwd_scrambler``
      - clk
      - 1 clk
-     - additive x^23 + x^18 + 1, the same module at both ends
+     - additive x^23 + x^18 + 1, the same module at both ends, with the keystream of its current state on ``keystream_o``
    * - ``sicfwd_tx_gearbox``
      - clk to clk_tx
      - 1 clk_tx to bits [7:0]
@@ -82,7 +82,7 @@ The PRBS7 generator computes each bit from the two bits sent six and seven place
 
 The scrambler XORs each word with a keystream k[n] = k[n-18] xor k[n-23]. Asserting ``seed_i`` loads the fixed seed (parameter ``Seed``, 0x5A5A5A, bit 22 the oldest keystream bit), and the first word after the seed is scrambled with 0x4444. The state advances by 16 bits only in cycles where ``advance_i`` is high. In every other cycle, including the seed cycle, the word passes unchanged, so you can send the marker and PRBS7 through the same path. Both ends must seed on the same word and advance on the same words.
 
-Every lane of one die runs the same patterns on the same controls, so ``sicfwd_top`` holds one PRBS7 generator and one scrambler for all transmit lanes, and one scrambler for all receive lanes. The shared scramblers get a zero data word, so their registered output is the keystream in cycles that advance and zero in every other cycle. The top selects the pattern word for all transmit lanes, and each lane only chooses between that word and its user word XORed with the keystream, which gives exactly the words that a scrambler per lane gave. A lane has no register ahead of its gearbox, so the top runs the shared patterns two cycles behind the far-end control: it registers the pattern twice and delays the generator's enable and the scrambler's seed and advance by one cycle. ``tx_ready_o`` is the select of the user word in those delayed controls, so the word on ``tx_data_i`` is taken on the ``clk`` edge that ends a cycle with ``tx_ready_o`` high, and its bits [7:0] leave on the next ``clk_tx`` edge.
+Every lane of one die runs the same patterns on the same controls, so ``sicfwd_top`` holds one PRBS7 generator and one scrambler for all transmit lanes, and one scrambler for all receive lanes. The transmit scrambler gets a zero data word, so its registered output is the keystream in cycles that advance and zero in every other cycle. The top selects the pattern word for all transmit lanes, and each lane only chooses between that word and its user word XORed with the keystream, which gives exactly the words that a scrambler per lane gave. A lane has no register ahead of its gearbox, so the top runs the shared patterns two cycles behind the far-end control: it registers the pattern twice and delays the generator's enable and the scrambler's seed and advance by one cycle. ``tx_ready_o`` is the select of the user word in those delayed controls, so the word on ``tx_data_i`` is taken on the ``clk`` edge that ends a cycle with ``tx_ready_o`` high, and its bits [7:0] leave on the next ``clk_tx`` edge.
 
 The gearbox registers the word on ``clk`` and sends bits [7:0] on the first ``clk_tx`` edge after that ``clk`` edge and bits [15:8] on the next. It finds the first of the two edges from a toggle flop in the ``clk`` domain, so it needs no reset alignment between the clocks. It relies on every ``clk`` rising edge falling on a ``clk_tx`` rising edge. Its toggle sample takes the ``clk_tx`` reset, and its word and byte registers copy the transmit lane's idle word while the reset is held.
 
@@ -111,7 +111,7 @@ Every synchroniser (``sicfwd_sync``) carries a keep attribute, so synthesis cann
 
 With equal average rates the read side sees 2 words and the write side, whose view of the read pointer is older, 4 to 5 (measured once on the FIFO testbench with 300 ps of jitter, outside the unit tests). This leaves about 2 words (16 ns) of phase movement each way. A faster ``clk`` empties the FIFO now and then, which shows as a cycle with ``valid_o`` low and never as a repeated word. A faster ``word_clk`` fills it after about 3 words of drift (a test with ``word_clk`` 1% fast), and words are then lost without a flag. The FIFO therefore relies on both dies running from one reference clock.
 
-The read side shows each word on ``raw_o``, with ``raw_valid_o``, in the cycle after it reads it. ``raw_o`` comes straight from the memory entry just read, through a register that holds its address. The entry is free from that cycle on, but the write side learns of it only through the read pointer's synchroniser and its registered full flag, at least three ``word_clk`` edges (12 ns) after the read, so the entry holds until the ``clk`` edge that takes the word. ``raw_o`` is unknown until the first word has been read and can change in a cycle with ``raw_valid_o`` low, so take it only with ``raw_valid_o``. The rotated word is taken from the last two raw words, with bit 0 of the earlier word first: ``word_o[i]`` is bit ``rotation_i + i`` of ``{later, earlier}``. It appears on ``word_o`` 2 cycles after the later word shows on ``raw_o``, plus ``read_delay_i`` cycles (0 to 4, and 5 to 7 act as 4). ``valid_o`` follows the same delay. You can change ``rotation_i`` and ``read_delay_i`` at any time, and the words already inside the delay keep the settings they were taken with.
+The read side shows each word on ``raw_o``, with ``raw_valid_o``, in the cycle after it reads it. ``raw_o`` comes straight from the memory entry just read, through a register that holds its address. The entry is free from that cycle on, but the write side learns of it only through the read pointer's synchroniser and its registered full flag, at least three ``word_clk`` edges (12 ns) after the read, so the entry holds until the ``clk`` edge that takes the word. ``raw_o`` is unknown until the first word has been read and can change in a cycle with ``raw_valid_o`` low, so take it only with ``raw_valid_o``. The rotated word is taken from the last two raw words, with bit 0 of the earlier word first: ``word_o[i]`` is bit ``rotation_i + i`` of ``{later, earlier}``. It appears on ``word_o`` 2 cycles after the later word shows on ``raw_o``, plus ``read_delay_i`` cycles (0 to 4, and 5 to 7 act as 4). ``valid_o`` follows the same delay. You can change ``rotation_i`` and ``read_delay_i`` at any time, and the words already inside the delay keep the settings they were taken with. ``next_word_o`` and ``next_valid_o`` show what ``word_o`` and ``valid_o`` take on the next edge.
 
 ``sicfwd_word_align`` compares the FIFO's rotated word with ``marker_i`` and drives the FIFO's ``rotation_i`` through ``rotation_o``. On a mismatch it slips the rotation by one bit and skips the words of the next 6 cycles (parameter ``SlipWait``). A word taken with the new rotation reaches ``word_o`` only 2 cycles plus the read delay later, and the read delay can be up to 4 words. When one rotation has shown the marker in 8 words running, ``found_o`` rises on the clock edge that takes the eighth word and the rotation holds. The result holds until ``enable_i`` falls, which also restarts the search from the rotation held, and ``clear_i`` sets the rotation to zero. Cycles with ``valid_i`` low (tied high by default) neither break nor extend a run. The marker 0x00FF has 16 distinct rotations, so a repeated marker matches at exactly one rotation, and a stream of markers is found after at most 15 slips, on the 113th word (15 x 7 + 8).
 
@@ -298,7 +298,7 @@ Alignment and mission
 
 The word search slips the FIFO's rotation until the rotated word shows the marker, starting from the rotation that the lane holds. The trim step clears the rotation, because it counts the slicers' decisions on the unrotated word. Skew is measured with every read delay at zero: each lane reports the first ``0xFF00`` it sees, and the sequencer notes the word count (mod 16) of each report and marks it in a 16-bit map of arrival phases. The reference is the marked phase that has every arrival within the 4 words before it, counted around the 16 phases, which is the phase of the latest arrival. Each lane's read delay is the reference minus its own arrival (mod 16), and the step fails as skew when no phase qualifies. The delays are set from registers that hold the reference, four cycles after the cycle in which the last lane reports, and take effect in the cycle after. After the settle time and 16 words, every lane must show the next ``0xFF00`` in the same cycle. The sequencer judges this from registers, one cycle after the words.
 
-For the start, the far end sends ``0xFF00`` on every lane in one word and seeds its scrambler, which scrambles the user word taken on the next cycle. The near end seeds its descrambler on the first cycle in which every lane shows ``0xFF00``. ``rx_valid`` rises one cycle after the descrambler starts advancing, because the descrambler's output is registered, and from then on every word taken by the far end while ``tx_ready`` was high is delivered once, in order. In PRBS7 mode the far end sends PRBS7 instead, and the near end's checkers count errors into the ``LANE_ERRORS`` registers.
+For the start, the far end sends ``0xFF00`` on every lane in one word and seeds its scrambler, which scrambles the user word taken on the next cycle. The near end seeds its descrambler on the first cycle in which every lane shows ``0xFF00``. Each receive lane XORs its word with the receive scrambler's ``keystream_o``, the keystream of its current state, and ``rx_valid`` is high in exactly the cycles in which the descrambler advances, so a word is delivered in the cycle in which the lanes show it. The sequencer registers ``rx_valid`` one cycle ahead, from its next state and from each lane's compare of the word that its FIFO shows next. Every word taken by the far end while ``tx_ready`` was high is then delivered once, in order. In PRBS7 mode the far end sends PRBS7 instead, and the near end's checkers count errors into the ``LANE_ERRORS`` registers.
 
 Tracking
 ~~~~~~~~

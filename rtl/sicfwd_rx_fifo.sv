@@ -11,6 +11,8 @@ module sicfwd_rx_fifo #(
   input  logic [2:0]  read_delay_i,
   output logic [15:0] word_o,
   output logic        valid_o,
+  output logic [15:0] next_word_o,
+  output logic        next_valid_o,
   output logic [15:0] raw_o,
   output logic        raw_valid_o
 );
@@ -212,9 +214,11 @@ module sicfwd_rx_fifo #(
     out_word_q <= delayed_word;
   end
 
-  assign word_o      = out_word_q;
-  assign valid_o     = out_valid_q;
-  assign raw_o       = raw;
-  assign raw_valid_o = raw_valid_q;
+  assign word_o       = out_word_q;
+  assign valid_o      = out_valid_q;
+  assign next_word_o  = delayed_word;
+  assign next_valid_o = delayed_valid;
+  assign raw_o        = raw;
+  assign raw_valid_o  = raw_valid_q;
 
 endmodule

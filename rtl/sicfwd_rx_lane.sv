@@ -48,7 +48,7 @@ module sicfwd_rx_lane
   output logic         arrived_o,
   output lane_status_e status_o,
   output logic         align_word_o,
-  output logic         stop_word_o,
+  output logic         stop_next_o,
   output logic [15:0]  data_o,
   output logic [15:0]  errors_o,
   output logic [7:0]   width_o,
@@ -63,9 +63,9 @@ module sicfwd_rx_lane
   lane_window_t window_q;
   logic         busy, arrived_q;
   logic [6:0]   ones_even_q, ones_odd_q;
-  logic [15:0]  word, checker_errors, align_input, checker_input, word_q;
+  logic [15:0]  word, next_word, checker_errors, align_input, checker_input;
   logic [4:0]   checker_pending;
-  logic         word_valid, checker_locked, checker_enable, checker_clear;
+  logic         word_valid, next_valid, checker_locked, checker_enable, checker_clear;
   logic         searching_q, checking_q, gate_q, found, seen, slip_clear;
   logic [3:0]   rotation;
   logic [15:0]  marker;
@@ -84,6 +84,8 @@ module sicfwd_rx_lane
     .read_delay_i(read_delay_i),
     .word_o      (word),
     .valid_o     (word_valid),
+    .next_word_o (next_word),
+    .next_valid_o(next_valid),
     .raw_o       (),
     .raw_valid_o ()
   );
@@ -220,13 +222,9 @@ module sicfwd_rx_lane
     end
   end
 
-  // Descramble with the keystream shared by all lanes
-  // keystream_i is registered like the word, and is zero while the descrambler is seeded or held.
-  always_ff @(posedge clk) begin
-    word_q <= word;
-  end
-
-  assign data_o = word_q ^ keystream_i;
+  // Descramble with the keystream of the shared descrambler's current state
+  // Only words taken while the descrambler advances are valid, and they take exactly this keystream.
+  assign data_o = word ^ keystream_i;
 
   // Map the level to the slicer's sign-magnitude trim
   // The TIA inverts, so a level that raises the received bit's threshold lowers the slicer's own,
@@ -275,7 +273,7 @@ module sicfwd_rx_lane
   assign arrived_o    = arrived_q;
   assign status_o     = state_q.status;
   assign align_word_o = word_valid && (word == WordAlign);
-  assign stop_word_o  = word_valid && (word == WordMarker);
+  assign stop_next_o  = next_valid && (next_word == WordMarker);
   assign errors_o     = checker_errors;
   assign width_o      = {1'b0, state_q.width};
   assign period_o     = state_q.period;

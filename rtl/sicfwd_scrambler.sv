@@ -8,7 +8,8 @@ module sicfwd_scrambler #(
   input  logic        seed_i,
   input  logic        advance_i,
   input  logic [15:0] data_i,
-  output logic [15:0] data_o
+  output logic [15:0] data_o,
+  output logic [15:0] keystream_o
 );
 
   // state_q holds the last 23 keystream bits, bit 0 the latest
@@ -40,6 +41,7 @@ module sicfwd_scrambler #(
     end
   end
 
-  assign data_o = data_q;
+  assign data_o      = data_q;
+  assign keystream_o = keystream;
 
 endmodule

@@ -14,6 +14,7 @@ module sicfwd_sequencer
   input  logic                   prbs_mode_i,
   input  logic                   retrain_i,
   input  logic [NumLanes-1:0]       lane_enable_i,
+  input  logic [NumLanes-1:0]       lane_enable_next_i,
   input  logic [7:0]             settle_i,
   input  logic [31:0]            timeout_ack_i,
   input  logic [31:0]            timeout_trim_i,
@@ -45,7 +46,7 @@ module sicfwd_sequencer
   input  logic [NumLanes-1:0]       lane_arrived_i,
   input  lane_status_e [NumLanes-1:0] lane_status_i,
   input  logic [NumLanes-1:0]       align_word_i,
-  input  logic [NumLanes-1:0]       stop_word_i,
+  input  logic [NumLanes-1:0]       stop_next_i,
 
   // Status
   output logic                   rx_valid_o,
@@ -93,7 +94,8 @@ module sicfwd_sequencer
   lane_op_e               lane_op, lane_op_q;
   logic                   lane_start, lane_abort, lane_start_q, lane_abort_q;
   logic                   dcoc_fast_q, check_q;
-  logic                   all_align, all_stop, all_seen, any_seen, watching_stop;
+  logic                   all_align, all_stop_next, all_stop_q, all_seen, any_seen;
+  logic                   watching_stop, advance_next;
   logic [NumLanes-1:0]    align_word_q;
   logic [NumLanes-1:0]    lane_bad, lane_bad_q, lane_busy_q;
   logic [31:0]            lanes_timeout, wait_timeout_q, timeout;
@@ -107,7 +109,6 @@ module sicfwd_sequencer
   // Lanes that take part
   always_comb begin
     all_align = 1'b1;
-    all_stop  = 1'b1;
     all_seen  = 1'b1;
     any_seen  = 1'b0;
     for (int i = 0; i < NumLanes; i++) begin
@@ -115,15 +116,26 @@ module sicfwd_sequencer
                     (lane_status_i[i] != LaneEndOfRange);
       if (lane_enable_i[i]) begin
         all_align = all_align && align_word_i[i];
-        all_stop  = all_stop && stop_word_i[i];
         all_seen  = all_seen && align_word_q[i];
         any_seen  = any_seen || align_word_q[i];
       end
     end
     if (lane_enable_i == '0) begin
       all_align = 1'b0;
-      all_stop  = 1'b0;
       all_seen  = 1'b0;
+    end
+  end
+
+  // Look for the stop word in every lane a cycle ahead
+  // Each lane compares the word that it shows on the next edge, and the lane enables are taken
+  // as they will be then, so all_stop_q marks the stop word in every enabled lane of this cycle.
+  // This lets rx_valid_o leave a register in the cycle of its word.
+  always_comb begin
+    all_stop_next = (lane_enable_next_i != '0);
+    for (int i = 0; i < NumLanes; i++) begin
+      if (lane_enable_next_i[i]) begin
+        all_stop_next = all_stop_next && stop_next_i[i];
+      end
     end
   end
 
@@ -240,7 +252,7 @@ module sicfwd_sequencer
     end
 
     // Stop the flow of words on the first word where every lane shows the stop word
-    if (watching_stop && all_stop) begin
+    if (watching_stop && all_stop_q) begin
       flowing_d = 1'b0;
     end
 
@@ -447,6 +459,7 @@ module sicfwd_sequencer
       flowing_q      <= 1'b0;
       prbs_q         <= 1'b0;
       valid_q        <= 1'b0;
+      all_stop_q     <= 1'b0;
       failed_step_q  <= StepNone;
       fail_reason_q  <= FailNone;
       failed_lanes_q <= '0;
@@ -480,7 +493,8 @@ module sicfwd_sequencer
       delay_q        <= delay_d;
       flowing_q      <= flowing_d;
       prbs_q         <= prbs_d;
-      valid_q        <= advance_o;
+      valid_q        <= advance_next;
+      all_stop_q     <= all_stop_next;
       failed_step_q  <= failed_step_d;
       fail_reason_q  <= fail_reason_d;
       failed_lanes_q <= failed_lanes_d;
@@ -502,10 +516,12 @@ module sicfwd_sequencer
   assign dcoc_fast_o  = dcoc_fast_q;
 
   // Descrambler
-  assign advance_o = flowing_q && !prbs_q && !(watching_stop && all_stop);
+  assign advance_o = flowing_q && !prbs_q && !(watching_stop && all_stop_q);
 
-  // The descrambler output is registered, so valid follows advance by one cycle
-  assign rx_valid_o = valid_q;
+  // Each word is valid in the cycle in which the descrambler advances on it
+  assign advance_next = flowing_d && !prbs_d &&
+                        !(flowing_d && (step_d == StepTrack) && all_stop_next);
+  assign rx_valid_o   = valid_q;
 
   // Status
   always_comb begin

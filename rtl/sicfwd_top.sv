@@ -69,7 +69,7 @@ module sicfwd_top
   lane_op_e               lane_op;
   logic                   lane_start, lane_abort, rx_seed, rx_advance, check, dcoc_fast;
   logic [NumLanes-1:0][2:0]  read_delay;
-  logic [NumLanes-1:0]       lane_arrived, lane_busy, align_word, stop_word;
+  logic [NumLanes-1:0]       lane_arrived, lane_busy, align_word, stop_next;
   lane_status_e [NumLanes-1:0] lane_status;
   logic [NumLanes-1:0][3:0]  rotation;
   logic [NumLanes-1:0][2:0]  lane_read_delay;
@@ -235,6 +235,7 @@ module sicfwd_top
     .prbs_mode_i     (prbs_mode),
     .retrain_i       (retrain),
     .lane_enable_i   (lane_enable_q),
+    .lane_enable_next_i(lane_enable),
     .settle_i        (settle_q),
     .timeout_ack_i   (timeout_ack),
     .timeout_trim_i  (timeout_trim),
@@ -262,7 +263,7 @@ module sicfwd_top
     .lane_arrived_i  (lane_arrived),
     .lane_status_i   (lane_status),
     .align_word_i    (align_word),
-    .stop_word_i     (stop_word),
+    .stop_next_i     (stop_next),
     .rx_valid_o      (rx_valid_o),
     .seq_state_o     (seq_state),
     .failed_step_o   (failed_step),
@@ -337,21 +338,23 @@ module sicfwd_top
   );
 
   sicfwd_scrambler u_scrambler (
-    .clk      (clk),
-    .rst_ni   (clk_rst_n),
-    .seed_i   (tx_seed_q),
-    .advance_i(tx_advance_q),
-    .data_i   (16'h0000),
-    .data_o   (tx_keystream)
+    .clk        (clk),
+    .rst_ni     (clk_rst_n),
+    .seed_i     (tx_seed_q),
+    .advance_i  (tx_advance_q),
+    .data_i     (16'h0000),
+    .data_o     (tx_keystream),
+    .keystream_o()
   );
 
   sicfwd_scrambler u_descrambler (
-    .clk      (clk),
-    .rst_ni   (clk_rst_n),
-    .seed_i   (rx_seed),
-    .advance_i(rx_advance),
-    .data_i   (16'h0000),
-    .data_o   (rx_keystream)
+    .clk        (clk),
+    .rst_ni     (clk_rst_n),
+    .seed_i     (rx_seed),
+    .advance_i  (rx_advance),
+    .data_i     (16'h0000),
+    .data_o     (),
+    .keystream_o(rx_keystream)
   );
 
   // Pattern word of every transmit lane, two cycles after the pattern
@@ -422,7 +425,7 @@ module sicfwd_top
       .arrived_o     (lane_arrived[lane]),
       .status_o      (lane_status[lane]),
       .align_word_o  (align_word[lane]),
-      .stop_word_o   (stop_word[lane]),
+      .stop_next_o   (stop_next[lane]),
       .data_o        (rx_data_o[lane]),
       .errors_o      (errors[lane]),
       .width_o       (width[lane]),
