@@ -271,7 +271,7 @@ Every code write is followed by the settle time (register ``SETTLE``, default 8 
 Training engine
 ~~~~~~~~~~~~~~~
 
-Every lane counts for itself, and one engine (``sicfwd_train_engine``) makes the decisions for all of them. The lanes count at the same time over the same words: the ones of each slicer in trim, and the PRBS7 errors in the sweep, the confirmation and the probes. In the sweep every lane is at the same code, and in trim every lane tries the same bit, so the step state, the settle count, the word count, the trial bit, the sweep code and the probe phase exist once. Each lane holds only its own codes (trim levels, deskew code, probe code), its window, its moves and hops, its rotation and its status. The probe code and the result of the low probe share their bits with the start of the open run and the lateness of the first window, because the sweep and the track step each set them up before use. The length of the open run is not held, as every lane sweeps the same code and the length is that code less the run's start.
+Every lane counts for itself, and one engine (``sicfwd_train_engine``) makes the decisions for all of them. The lanes count at the same time over the same words: the ones of each slicer in trim, and the PRBS7 errors in the sweep, the confirmation and the probes. In the sweep every lane is at the same code, and in trim every lane tries the same bit, so the step state, the settle count, the word count, the trial bit, the sweep code and the probe phase exist once. Each lane holds only its own codes (trim levels, deskew code, probe code), its window, its moves and hops, its rotation and its status. The probe code and the result of the low probe share their bits with the start of the open run and the lateness of the first window, because the sweep and the track step each set them up before use. The length of the open run is not held, as every lane sweeps the same code and the length is that code less the run's start. Nor is the length of the widest window: the kept window is the widest or one code narrower, so the lane keeps one bit that tells which beside its width.
 
 In the cycle after the last word of a count, every lane registers the bit length of its count's errors, which is zero only for a count without errors, so a count covers exactly the words of its window. The engine then makes a pass over the lanes. It reads one lane a cycle, prepares and decides it in the next two cycles and writes it back in the cycle after, so a pass takes ``NumLanes`` + 3 cycles (19 on a die of 16 lanes). The next settle time starts only after the pass, so every lane's new trim or code is out before its settle time begins. The engine writes back only lanes that are still busy, so a lane that has failed keeps its result.
 

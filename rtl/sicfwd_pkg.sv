@@ -91,10 +91,11 @@ package sicfwd_pkg;
 
   // Window search and probe of one receive lane, set up by each step before use
   // The open run's length is the sweep code less its start, and the first window of the
-  // widest is always as long as the widest.
+  // widest is always as long as the widest. The kept window is the widest or one code
+  // narrower, so the lane keeps only that difference (wider) beside its width.
   typedef struct packed {
     lane_run_probe_t run_probe;
-    logic [6:0]   widest;
+    logic         wider;
     logic [6:0]   first_start;
     logic [6:0]   kept_start;
     logic [6:0]   last_centre;

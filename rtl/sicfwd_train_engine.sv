@@ -335,9 +335,14 @@ module sicfwd_train_engine
   lane_count_t [2*Leaves-1:1] count_tree;
   lane_train_t                current;
 
+  // Every lane that a pass writes back is busy, so the status is not read.
+  lane_train_t leaf_train;
+
   always_comb begin
     for (int leaf = 0; leaf < Leaves; leaf++) begin
-      train_tree[Leaves + leaf] = (leaf < NumLanes) ? lanes_i[leaf] : '0;
+      leaf_train              = (leaf < NumLanes) ? lanes_i[leaf] : '0;
+      leaf_train.state.status = LaneBusy;
+      train_tree[Leaves + leaf] = leaf_train;
       count_tree[Leaves + leaf] = (leaf < NumLanes) ? counts_i[leaf] : '0;
     end
     for (int node = Leaves - 1; node >= 1; node--) begin
@@ -367,8 +372,20 @@ module sicfwd_train_engine
   // below codes under its centre and above codes over it, and the probes sit two codes inside
   // its edges. An even window's centre is its lower middle code, or its upper one when the code
   // before the window counted errors of a greater bit length than the code after it.
+  // Window of the lane in hand, with the widest length in full
+  typedef struct packed {
+    lane_run_probe_t run_probe;
+    logic [6:0]   widest;
+    logic [6:0]   first_start;
+    logic [6:0]   kept_start;
+    logic [6:0]   last_centre;
+    logic [3:0]   open_level;
+    logic         kept_late;
+  } window_t;
+
   lane_state_t  state_q, state_next;
-  lane_window_t window_q, window_next;
+  window_t      window_q, window_next;
+  logic [6:0]   widest;
   lane_count_t  count_q;
   logic [6:0]   below, above, half_width, run_length;
   logic [8:0]   probe_low;
@@ -382,6 +399,8 @@ module sicfwd_train_engine
   assign below      = ((read_q.state.width - 7'd1) >> 1) + 7'(read_q.state.centre_late);
   assign above      = (read_q.state.width - 7'd1) - below;
   assign half_width = read_q.state.width >> 1;
+
+  assign widest = read_q.state.width + 7'(read_q.window.wider);
 
   // Length of the open run, as every lane sweeps the same code
   assign run_length = sweep_code_q - read_q.window.run_probe.run.start;
@@ -406,12 +425,14 @@ module sicfwd_train_engine
   always_ff @(posedge clk) begin
     if (prepare_q != '0) begin
       state_q        <= read_q.state;
-      window_q       <= read_q.window;
+      window_q       <= {read_q.window.run_probe, widest, read_q.window.first_start,
+                         read_q.window.kept_start, read_q.window.last_centre,
+                         read_q.window.open_level, read_q.window.kept_late};
       count_q        <= read_count_q;
       run_length_q   <= run_length;
       centre_q       <= read_q.window.run_probe.run.start + ((run_length - 7'd1) >> 1);
-      longer_q       <= ({1'b0, run_length} > {1'b0, read_q.window.widest} + 8'd1);
-      one_longer_q   <= ({1'b0, run_length} == {1'b0, read_q.window.widest} + 8'd1);
+      longer_q       <= ({1'b0, run_length} > {1'b0, widest} + 8'd1);
+      one_longer_q   <= ({1'b0, run_length} == {1'b0, widest} + 8'd1);
       kept_centre_q  <= read_q.window.kept_start + ((read_q.state.width - 7'd1) >> 1) +
                         7'(read_q.window.kept_late && !read_q.state.width[0]);
       run_late_q     <= (read_q.window.open_level > read_count_q.error_level);
@@ -565,11 +586,14 @@ module sicfwd_train_engine
   end
 
   // Register the decision before it fans out to the lanes
+  // The lane keeps the widest length as its difference from the width, which is 0 or 1.
   lane_train_t lane_q;
 
   always_ff @(posedge clk) begin
     if (decide_q != '0) begin
-      lane_q <= {state_next, window_next};
+      lane_q <= {state_next, window_next.run_probe, (window_next.widest != state_next.width),
+                 window_next.first_start, window_next.kept_start, window_next.last_centre,
+                 window_next.open_level, window_next.kept_late};
     end
   end
 
