@@ -188,7 +188,7 @@ The same logic runs on both dies. Each die is the near end of the direction it r
 Register access
 ~~~~~~~~~~~~~~~
 
-``sicfwd_regs`` is an APB slave with ``pready_o`` always high, so every transfer takes one setup and one access cycle. A read takes the register's value on the ``clk`` edge that ends the setup phase (``psel_i`` high, ``penable_i`` and ``pwrite_i`` low), and ``prdata_o`` comes straight from that register during the access phase. The read mux therefore ends at a register, and ``prdata_o`` is driven from a register like every other output. A status value is one cycle older than the end of its transfer, and the lane status two cycles, because the register block keeps a copy of every lane's status ahead of its read mux. ``prdata_o`` holds the last value read between transfers. A write takes effect on the edge that ends the access phase.
+``sicfwd_regs`` is an APB slave with ``pready_o`` always high, so every transfer takes one setup and one access cycle. A read takes the register's value on the ``clk`` edge that ends the setup phase (``psel_i`` high, ``penable_i`` and ``pwrite_i`` low), and ``prdata_o`` comes straight from that register during the access phase. The read mux therefore ends at a register, and ``prdata_o`` is driven from a register like every other output. A status value is one cycle older than the end of its transfer, and the lane status two cycles, because ``sicfwd_top`` keeps a copy of every lane's status ahead of the read mux, which the sequencer's lane checks share. ``prdata_o`` holds the last value read between transfers. A write takes effect on the edge that ends the access phase.
 
 The register block leaves reset on the second ``clk`` edge after ``rst_ni`` rises. A read whose setup phase ends on that edge or earlier returns zero, and a write whose access phase ends on it is lost.
 

@@ -46,7 +46,7 @@ module sicfwd_regs
   input  logic                   no_partner_i,
   input  logic [NumLanes-1:0]       failed_lanes_i,
   input  logic [15:0]            bursts_i,
-  input  lane_status_e [NumLanes-1:0] lane_status_i,
+  input  lane_status_e [NumLanes-1:0] lane_status_i,   // one cycle old
   input  logic [NumLanes-1:0][6:0]  deskew_i,
   input  logic [NumLanes-1:0][5:0]  trim_even_i,
   input  logic [NumLanes-1:0][5:0]  trim_odd_i,
@@ -67,7 +67,6 @@ module sicfwd_regs
   logic        write, setup_read;
   logic [3:0]  lane;
   logic [31:0] read_data, read_data_q;
-  logic [NumLanes-1:0][2:0] lane_status_q;
 
   assign write      = psel_i && penable_i && pwrite_i;
   assign setup_read = psel_i && !penable_i && !pwrite_i;
@@ -121,20 +120,6 @@ module sicfwd_regs
     end
   end
 
-  // Copy the lane status before the read mux
-  // The status leaves each lane through a decode that also feeds the sequencer, and with the
-  // read mux behind it the path took most of a clk period at the slow corner. Every status
-  // fits in three bits.
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
-      lane_status_q <= '0;
-    end else begin
-      for (int i = 0; i < NumLanes; i++) begin
-        lane_status_q[i] <= 3'(lane_status_i[i]);
-      end
-    end
-  end
-
   // Read data
   always_comb begin
     read_data = 32'd0;
@@ -160,14 +145,14 @@ module sicfwd_regs
           RegLaneStatusLow[5:0]: begin
             for (int i = 0; i < 8; i++) begin
               if (i < NumLanes) begin
-                read_data[4*i +: 4] = 4'(lane_status_q[i]);
+                read_data[4*i +: 4] = 4'(lane_status_i[i]);
               end
             end
           end
           RegLaneStatusHigh[5:0]: begin
             for (int i = 0; i < 8; i++) begin
               if (i + 8 < NumLanes) begin
-                read_data[4*i +: 4] = 4'(lane_status_q[i + 8]);
+                read_data[4*i +: 4] = 4'(lane_status_i[i + 8]);
               end
             end
           end

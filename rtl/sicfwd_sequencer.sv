@@ -42,9 +42,8 @@ module sicfwd_sequencer
   output logic                   check_o,
   output logic                   dcoc_fast_o,
   input  logic                   engine_done_i,
-  input  logic [NumLanes-1:0]       lane_busy_i,
   input  logic [NumLanes-1:0]       lane_arrived_i,
-  input  lane_status_e [NumLanes-1:0] lane_status_i,
+  input  lane_status_e [NumLanes-1:0] lane_status_i,   // one cycle old
   input  logic [NumLanes-1:0]       align_word_i,
   input  logic [NumLanes-1:0]       stop_next_i,
 
@@ -97,8 +96,8 @@ module sicfwd_sequencer
   logic                   all_align, all_stop_next, all_stop_q, all_seen, any_seen;
   logic                   watching_stop, advance_next;
   logic [NumLanes-1:0]    align_word_q;
-  logic [NumLanes-1:0]    lane_bad, lane_bad_q, lane_busy_q;
-  logic [31:0]            lanes_timeout, wait_timeout_q, timeout;
+  logic [NumLanes-1:0]    lane_bad, lane_busy;
+  logic [31:0]            lanes_timeout, timeout;
   logic                   expired;
   logic                   timeout_high_over_q, timeout_high_equal_q, timeout_low_over_q;
   logic                   settle_passed_q, settled, skew_waited_q;
@@ -112,8 +111,9 @@ module sicfwd_sequencer
     all_seen  = 1'b1;
     any_seen  = 1'b0;
     for (int i = 0; i < NumLanes; i++) begin
-      lane_bad[i] = lane_enable_i[i] && (lane_status_i[i] != LaneReady) &&
-                    (lane_status_i[i] != LaneEndOfRange);
+      lane_bad[i]  = lane_enable_i[i] && (lane_status_i[i] != LaneReady) &&
+                     (lane_status_i[i] != LaneEndOfRange);
+      lane_busy[i] = (lane_status_i[i] == LaneBusy);
       if (lane_enable_i[i]) begin
         all_align = all_align && align_word_i[i];
         all_seen  = all_seen && align_word_q[i];
@@ -168,8 +168,7 @@ module sicfwd_sequencer
     end
   end
 
-  // Time-out of the state being entered, by step
-  // The ACK wait compares with its register directly, every other wait with this copy.
+  // Time-out of the current state, by state and step
   always_comb begin
     unique case (step_q)
       StepTrim:   lanes_timeout = timeout_trim_i;
@@ -177,19 +176,14 @@ module sicfwd_sequencer
       StepTrack:  lanes_timeout = timeout_track_i;
       default:    lanes_timeout = timeout_align_i;
     endcase
-  end
-
-  always_ff @(posedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
-      wait_timeout_q <= 32'd0;
-    end else if (state_d == StLanes) begin
-      wait_timeout_q <= lanes_timeout;
+    if (state_q == StWaitAck) begin
+      timeout = timeout_ack_i;
+    end else if (state_q == StLanes) begin
+      timeout = lanes_timeout;
     end else begin
-      wait_timeout_q <= (step_q == StepTrack) ? timeout_track_i : timeout_align_i;
+      timeout = (step_q == StepTrack) ? timeout_track_i : timeout_align_i;
     end
   end
-
-  assign timeout = (state_q == StWaitAck) ? timeout_ack_i : wait_timeout_q;
 
   // Cycles since the state was entered
   // The count restarts from a registered flag, one cycle after the state changes, and reads
@@ -312,11 +306,11 @@ module sicfwd_sequencer
 
       StLanes: begin
         if (engine_done_i) begin
-          if (|lane_bad_q) begin
+          if (|lane_bad) begin
             state_d        = StFailed;
             failed_step_d  = step_q;
             fail_reason_d  = FailLane;
-            failed_lanes_d = lane_bad_q;
+            failed_lanes_d = lane_bad;
           end else if (step_q == StepSkew) begin
             state_d = StSkewSet;
           end else begin
@@ -327,7 +321,7 @@ module sicfwd_sequencer
           state_d        = StFailed;
           failed_step_d  = step_q;
           fail_reason_d  = FailTimeout;
-          failed_lanes_d = lane_enable_i & lane_busy_q;
+          failed_lanes_d = lane_enable_i & lane_busy;
         end
       end
 
@@ -444,8 +438,6 @@ module sicfwd_sequencer
       reference_found_q <= 1'b0;
       reference_q    <= 4'd0;
       occupied_q     <= '0;
-      lane_bad_q     <= '0;
-      lane_busy_q    <= '0;
       align_word_q   <= '0;
       lane_op_q      <= OpIdle;
       lane_start_q   <= 1'b0;
@@ -479,8 +471,6 @@ module sicfwd_sequencer
       reference_found_q <= reference_found;
       reference_q    <= reference;
       occupied_q     <= occupied_d;
-      lane_bad_q     <= lane_bad;
-      lane_busy_q    <= lane_busy_i;
       align_word_q   <= align_word_i;
       lane_op_q      <= lane_op;
       lane_start_q   <= lane_start;

@@ -70,7 +70,7 @@ module sicfwd_top
   logic                   lane_start, lane_abort, rx_seed, rx_advance, check, dcoc_fast;
   logic [NumLanes-1:0][2:0]  read_delay;
   logic [NumLanes-1:0]       lane_arrived, lane_busy, align_word, stop_next;
-  lane_status_e [NumLanes-1:0] lane_status;
+  lane_status_e [NumLanes-1:0] lane_status, lane_status_q;
   logic [NumLanes-1:0][3:0]  rotation;
   logic [NumLanes-1:0][2:0]  lane_read_delay;
   logic [NumLanes-1:0][7:0]  width, moves, hops;
@@ -148,7 +148,7 @@ module sicfwd_top
     .no_partner_i     (no_partner),
     .failed_lanes_i   (failed_lanes),
     .bursts_i         (bursts),
-    .lane_status_i    (lane_status),
+    .lane_status_i    (lane_status_q),
     .deskew_i         (deskew_o),
     .trim_even_i      (trim_even_o),
     .trim_odd_i       (trim_odd_o),
@@ -225,6 +225,19 @@ module sicfwd_top
     end
   end
 
+  // Copy the lane status once for the register block and the sequencer
+  // With the APB read mux straight behind the lanes' status the path took most of a clk period
+  // at the slow corner.
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) begin
+      for (int i = 0; i < NumLanes; i++) begin
+        lane_status_q[i] <= LaneIdle;
+      end
+    end else begin
+      lane_status_q <= lane_status;
+    end
+  end
+
   sicfwd_sequencer #(
     .NumLanes(NumLanes)
   ) u_sequencer (
@@ -259,9 +272,8 @@ module sicfwd_top
     .check_o         (check),
     .dcoc_fast_o     (dcoc_fast),
     .engine_done_i   (engine_done),
-    .lane_busy_i     (lane_busy),
     .lane_arrived_i  (lane_arrived),
-    .lane_status_i   (lane_status),
+    .lane_status_i   (lane_status_q),
     .align_word_i    (align_word),
     .stop_next_i     (stop_next),
     .rx_valid_o      (rx_valid_o),
