@@ -15,8 +15,10 @@ module sicfwd_word_align #(
   output logic        found_o
 );
 
-  logic [3:0] rotation_q;
-  logic [3:0] run_q;
+  localparam int unsigned RunWidth = $clog2(RunLength);
+
+  logic [3:0]          rotation_q;
+  logic [RunWidth-1:0] run_q;
   logic [2:0] wait_q;
   logic       found_q;
 
@@ -27,16 +29,16 @@ module sicfwd_word_align #(
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
       rotation_q <= 4'd0;
-      run_q      <= 4'd0;
+      run_q      <= '0;
       wait_q     <= 3'd0;
       found_q    <= 1'b0;
     end else if (clear_i) begin
       rotation_q <= 4'd0;
-      run_q      <= 4'd0;
+      run_q      <= '0;
       wait_q     <= 3'd0;
       found_q    <= 1'b0;
     end else if (!enable_i) begin
-      run_q   <= 4'd0;
+      run_q   <= '0;
       wait_q  <= 3'd0;
       found_q <= 1'b0;
     end else if (!found_q) begin
@@ -44,12 +46,13 @@ module sicfwd_word_align #(
         wait_q <= wait_q - 3'd1;
       end else if (valid_i) begin
         if (word_i == marker_i) begin
-          run_q <= run_q + 4'd1;
-          if (run_q == 4'(RunLength - 1)) begin
+          // The run count wraps on the word that finds the marker, and is not read after it
+          run_q <= run_q + 1'b1;
+          if (run_q == RunWidth'(RunLength - 1)) begin
             found_q <= 1'b1;
           end
         end else begin
-          run_q      <= 4'd0;
+          run_q      <= '0;
           rotation_q <= rotation_q + 4'd1;
           wait_q     <= 3'(SlipWait);
         end
