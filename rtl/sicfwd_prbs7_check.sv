@@ -1,11 +1,14 @@
 // Self-synchronising PRBS7 checker
 
-module sicfwd_prbs7_check (
+module sicfwd_prbs7_check #(
+  parameter bit CountOnes = 1'b0
+) (
   input  logic        clk,
   input  logic        rst_ni,
   input  logic        enable_i,
   input  logic        clear_i,
   input  logic        valid_i = 1'b1,
+  input  logic        ones_i = 1'b0,
   input  logic [15:0] word_i,
   output logic [15:0] errors_o,
   output logic [4:0]  pending_o,
@@ -14,11 +17,14 @@ module sicfwd_prbs7_check (
 
   logic [6:0] history_q, history_next;
   logic       history_valid_q, locked_q;
-  logic [15:0] mismatch;
+  logic [15:0] mismatch, counted;
   logic [1:0]  pairs [8];
   logic [2:0]  quads [4];
   logic [3:0]  octets [2];
-  logic [4:0]  mismatches, pending_q;
+  logic [4:0]  mismatches;
+  logic [7:0]  pending_q;
+  logic        counting_ones, ones_q;
+  logic [10:0] addend;
 
   // Predict every bit from the seven received before it. Seven equal zeros never
   // occur in PRBS7, so an all-zero history counts as a mismatch to keep a dead
@@ -31,10 +37,16 @@ module sicfwd_prbs7_check (
     end
   end
 
-  // Add the mismatches in a tree
+  // Add the mismatches, or the word's own ones, in a tree
+  // The first octet takes the even bits and the second the odd bits. ones_i is read only with
+  // CountOnes, so a checker without it needs no drive on the port.
+  assign counting_ones = CountOnes && ones_i;
+  assign counted       = counting_ones ? word_i : mismatch;
+
   always_comb begin
-    for (int i = 0; i < 8; i++) begin
-      pairs[i] = {1'b0, mismatch[2*i]} + {1'b0, mismatch[2*i+1]};
+    for (int i = 0; i < 4; i++) begin
+      pairs[i]     = {1'b0, counted[4*i]} + {1'b0, counted[4*i+2]};
+      pairs[i + 4] = {1'b0, counted[4*i+1]} + {1'b0, counted[4*i+3]};
     end
     for (int i = 0; i < 4; i++) begin
       quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
@@ -65,30 +77,44 @@ module sicfwd_prbs7_check (
   // Hold the word's mismatches for one cycle before the count adds them
   // The popcount and the 16-bit saturating add do not fit one clk period at the slow corner.
   // A clear empties this stage too, so the count covers exactly the words it did without it.
+  // With ones_i the stage holds the ones of the even and odd bits instead, and the count adds
+  // them to bits 6:0 and 13:7. Each field stays below 128 over up to 15 words, so no carry
+  // crosses between them and the count never saturates.
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
-      pending_q <= 5'd0;
-    end else if (clear_i || !(enable_i && valid_i && locked_q)) begin
-      pending_q <= 5'd0;
+      pending_q <= 8'd0;
+      ones_q    <= 1'b0;
+    end else if (clear_i) begin
+      pending_q <= 8'd0;
+      ones_q    <= 1'b0;
+    end else if (counting_ones) begin
+      pending_q <= {octets[1], octets[0]};
+      ones_q    <= 1'b1;
+    end else if (!(enable_i && valid_i && locked_q)) begin
+      pending_q <= 8'd0;
+      ones_q    <= 1'b0;
     end else begin
-      pending_q <= mismatches;
+      pending_q <= {3'd0, mismatches};
+      ones_q    <= 1'b0;
     end
   end
+
+  assign addend = ones_q ? {pending_q[7:4], 3'd0, pending_q[3:0]} : {6'd0, pending_q[4:0]};
 
   // Count after lock
   sicfwd_counter_sat #(
     .Width   (16),
-    .AddWidth(5)
+    .AddWidth(11)
   ) u_errors (
     .clk        (clk),
     .rst_ni     (rst_ni),
     .clear_i    (clear_i),
     .increment_i(1'b0),
-    .add_i      (pending_q),
+    .add_i      (addend),
     .count_o    (errors_o)
   );
 
-  assign pending_o = pending_q;
+  assign pending_o = pending_q[4:0];
   assign locked_o  = locked_q;
 
 endmodule

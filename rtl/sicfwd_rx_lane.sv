@@ -62,7 +62,6 @@ module sicfwd_rx_lane
   lane_state_t  state_q;
   lane_window_t window_q;
   logic         busy, arrived_q;
-  logic [6:0]   ones_even_q, ones_odd_q;
   logic [15:0]  word, next_word, checker_errors, align_input, checker_input;
   logic [4:0]   checker_pending;
   logic         word_valid, next_valid, checker_locked, checker_enable, checker_clear;
@@ -111,10 +110,12 @@ module sicfwd_rx_lane
   assign slip_clear = start_i && enable_i && (op_i == OpTrim);
 
   // Hold the inputs of idle search and check logic still; the simulator then skips them
+  // The checker's count also takes the ones of each slicer in trim, which a clear of the error
+  // counts leaves alone.
   assign align_input    = searching_q ? word : 16'h0000;
   assign checker_enable = checking_q || check_i;
-  assign checker_input  = gate_q ? word : 16'h0000;
-  assign checker_clear  = clear_i || clear_errors_i;
+  assign checker_input  = (gate_q || count_ones_i) ? word : 16'h0000;
+  assign checker_clear  = clear_i || (clear_errors_i && !cal_en_i);
 
   sicfwd_word_align u_align (
     .clk       (clk),
@@ -128,38 +129,19 @@ module sicfwd_rx_lane
     .found_o   (found)
   );
 
-  sicfwd_prbs7_check u_check (
+  sicfwd_prbs7_check #(
+    .CountOnes(1'b1)
+  ) u_check (
     .clk      (clk),
     .rst_ni   (rst_ni),
     .enable_i (checker_enable),
     .clear_i  (checker_clear),
+    .ones_i   (count_ones_i),
     .word_i   (checker_input),
     .errors_o (checker_errors),
     .pending_o(checker_pending),
     .locked_o (checker_locked)
   );
-
-  // Ones in a byte, added in a tree
-  function automatic logic [3:0] count_ones(logic [7:0] bits);
-    logic [2:0] low, high;
-    low  = (3'(bits[0]) + 3'(bits[1])) + (3'(bits[2]) + 3'(bits[3]));
-    high = (3'(bits[4]) + 3'(bits[5])) + (3'(bits[6]) + 3'(bits[7]));
-    return 4'(low) + 4'(high);
-  endfunction
-
-  // Ones of each slicer over the trim count
-  // Even decisions sit on even bits while the rotation is zero.
-  always_ff @(posedge clk) begin
-    if (clear_i) begin
-      ones_even_q <= 7'd0;
-      ones_odd_q  <= 7'd0;
-    end else if (count_ones_i) begin
-      ones_even_q <= ones_even_q + 7'(count_ones({word[14], word[12], word[10], word[8],
-                                                  word[6], word[4], word[2], word[0]}));
-      ones_odd_q  <= ones_odd_q + 7'(count_ones({word[15], word[13], word[11], word[9],
-                                                 word[7], word[5], word[3], word[1]}));
-    end
-  end
 
   // Bit length of a count, at most 15
   function automatic logic [3:0] bit_length(logic [15:0] count);
@@ -186,7 +168,8 @@ module sicfwd_rx_lane
     end
   end
 
-  assign count_o = {ones_even_q, ones_odd_q, error_level_q};
+  // Ones of each slicer over the trim count, even decisions on even bits while the rotation is zero
+  assign count_o = {checker_errors[6:0], checker_errors[13:7], error_level_q};
 
   // First align word of the skew step
   assign seen = busy && (op_i == OpSkew) && word_valid && (word == WordAlign);
