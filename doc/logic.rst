@@ -122,7 +122,7 @@ The checker predicts every received bit from the seven before it, so it needs no
 
 Cycles with ``valid_i`` low (tied high by default) are skipped, so you can connect the FIFO's ``valid_o`` to it. ``clear_i`` zeroes the count and keeps the lock. ``enable_i`` low drops the lock and the history, and holds the count. A checker that never locks counts nothing, so always read ``locked_o`` together with ``errors_o``.
 
-The receive lane also counts each slicer's ones in trim through its checker. With parameter ``CountOnes`` set, a cycle with ``ones_i`` high takes the ones of the word's even bits and of its odd bits into the pending stage in place of its mismatches, and the count adds them one cycle later to bits [6:0] and [13:7]. Each field stays below 128 over up to 15 words, so no carry crosses between them and the count never saturates. Without ``CountOnes`` the checker ignores ``ones_i``.
+The receive lane also counts each slicer's ones in trim through its checker, and holds the count while the training engine reads it. With parameter ``Training`` set, a cycle with ``ones_i`` high takes the ones of the word's even bits and of its odd bits into the pending stage in place of its mismatches, and the count adds them one cycle later to bits [6:0] and [13:7]. Each field stays below 128 over up to 15 words, so no carry crosses between them and the count never saturates. While ``hold_i`` is high the count and the pending stage keep their values, and ``clear_i`` still empties them. Without ``Training`` the checker ignores ``ones_i`` and ``hold_i``.
 
 Sideband
 ~~~~~~~~
@@ -275,7 +275,7 @@ Training engine
 
 Every lane counts for itself, and one engine (``sicfwd_train_engine``) makes the decisions for all of them. The lanes count at the same time over the same words: the ones of each slicer in trim, and the PRBS7 errors in the sweep, the confirmation and the probes. Both go through the lane's PRBS7 checker and its count (see PRBS7 checker), so ``LANE_ERRORS`` shows the ones of the last trim count until the deskew step clears it, and a write of the clear bit of ``CONTROL`` leaves a trim count alone. In the sweep every lane is at the same code, and in trim every lane tries the same bit, so the step state, the settle count, the word count, the trial bit, the sweep code and the probe phase exist once. Each lane holds only its own codes (trim levels, deskew code, probe code), its window, its moves and hops, its rotation and its status. The probe code and the result of the low probe share their bits with the start of the open run and the lateness of the first window, because the sweep and the track step each set them up before use. The length of the open run is not held, as every lane sweeps the same code and the length is that code less the run's start. Nor is the length of the widest window: the kept window is the widest or one code narrower, so the lane keeps one bit that tells which beside its width.
 
-In the cycle after the last word of a count, every lane registers the bit length of its count's errors, which is zero only for a count without errors, so a count covers exactly the words of its window. The engine then makes a pass over the lanes. It reads one lane a cycle, prepares and decides it in the next two cycles and writes it back in the cycle after, so a pass takes ``NumLanes`` + 3 cycles (19 on a die of 16 lanes). The next settle time starts only after the pass, so every lane's new trim or code is out before its settle time begins. The engine writes back only lanes that are still busy, so a lane that has failed keeps its result.
+From the cycle after the last word of an error count until the engine has read it, every lane holds its checker's count and pending mismatches, and it notes whether the checker was locked in that first cycle. The engine takes the bit length of the count's errors as it reads the lane, which is zero only for a count without errors, so a count covers exactly the words of its window. The engine then makes a pass over the lanes. It reads one lane a cycle, prepares and decides it in the next two cycles and writes it back in the cycle after, so a pass takes ``NumLanes`` + 3 cycles (19 on a die of 16 lanes). The next settle time starts only after the pass, so every lane's new trim or code is out before its settle time begins. The engine writes back only lanes that are still busy, so a lane that has failed keeps its result.
 
 .. list-table::
    :header-rows: 1

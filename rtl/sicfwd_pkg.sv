@@ -109,11 +109,13 @@ package sicfwd_pkg;
     lane_window_t window;
   } lane_train_t;
 
-  // Result of one lane's last count
+  // One lane's count as it stood after its last word, held while the engine reads it
+  // The count holds each slicer's ones in trim (bits 6:0 even, 13:7 odd) and the PRBS7 errors
+  // otherwise, with the last word's mismatches still pending.
   typedef struct packed {
-    logic [6:0] ones_even;
-    logic [6:0] ones_odd;
-    logic [3:0] error_level;  // bit length of the error count, 15 without lock, zero without errors
+    logic [15:0] count;
+    logic [4:0]  pending;
+    logic        unlocked;
   } lane_count_t;
 
   // Sequencer states, as read in the status register

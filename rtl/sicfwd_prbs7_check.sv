@@ -1,7 +1,7 @@
 // Self-synchronising PRBS7 checker
 
 module sicfwd_prbs7_check #(
-  parameter bit CountOnes = 1'b0
+  parameter bit Training = 1'b0
 ) (
   input  logic        clk,
   input  logic        rst_ni,
@@ -9,6 +9,7 @@ module sicfwd_prbs7_check #(
   input  logic        clear_i,
   input  logic        valid_i = 1'b1,
   input  logic        ones_i = 1'b0,
+  input  logic        hold_i = 1'b0,
   input  logic [15:0] word_i,
   output logic [15:0] errors_o,
   output logic [4:0]  pending_o,
@@ -23,7 +24,7 @@ module sicfwd_prbs7_check #(
   logic [3:0]  octets [2];
   logic [4:0]  mismatches;
   logic [7:0]  pending_q;
-  logic        counting_ones, ones_q;
+  logic        counting_ones, holding, ones_q;
   logic [10:0] addend;
 
   // Predict every bit from the seven received before it. Seven equal zeros never
@@ -38,9 +39,10 @@ module sicfwd_prbs7_check #(
   end
 
   // Add the mismatches, or the word's own ones, in a tree
-  // The first octet takes the even bits and the second the odd bits. ones_i is read only with
-  // CountOnes, so a checker without it needs no drive on the port.
-  assign counting_ones = CountOnes && ones_i;
+  // The first octet takes the even bits and the second the odd bits. ones_i and hold_i are read
+  // only with Training, so a checker without it needs no drive on them.
+  assign counting_ones = Training && ones_i;
+  assign holding       = Training && hold_i;
   assign counted       = counting_ones ? word_i : mismatch;
 
   always_comb begin
@@ -87,6 +89,8 @@ module sicfwd_prbs7_check #(
     end else if (clear_i) begin
       pending_q <= 8'd0;
       ones_q    <= 1'b0;
+    end else if (holding) begin
+      pending_q <= pending_q;
     end else if (counting_ones) begin
       pending_q <= {octets[1], octets[0]};
       ones_q    <= 1'b1;
@@ -99,7 +103,17 @@ module sicfwd_prbs7_check #(
     end
   end
 
-  assign addend = ones_q ? {pending_q[7:4], 3'd0, pending_q[3:0]} : {6'd0, pending_q[4:0]};
+  // Add nothing while held, so that the count and the pending stage keep the values of the hold's
+  // first cycle
+  always_comb begin
+    if (holding) begin
+      addend = 11'd0;
+    end else if (ones_q) begin
+      addend = {pending_q[7:4], 3'd0, pending_q[3:0]};
+    end else begin
+      addend = {6'd0, pending_q[4:0]};
+    end
+  end
 
   // Count after lock
   sicfwd_counter_sat #(

@@ -28,6 +28,7 @@ module sicfwd_rx_lane
   input  logic         clear_i,
   input  logic         count_ones_i,
   input  logic         capture_i,
+  input  logic         hold_i,
   input  logic         checking_i,
   input  logic         sweep_done_i,
   input  logic         write_i,
@@ -130,46 +131,32 @@ module sicfwd_rx_lane
   );
 
   sicfwd_prbs7_check #(
-    .CountOnes(1'b1)
+    .Training(1'b1)
   ) u_check (
     .clk      (clk),
     .rst_ni   (rst_ni),
     .enable_i (checker_enable),
     .clear_i  (checker_clear),
     .ones_i   (count_ones_i),
+    .hold_i   (hold_i),
     .word_i   (checker_input),
     .errors_o (checker_errors),
     .pending_o(checker_pending),
     .locked_o (checker_locked)
   );
 
-  // Bit length of a count, at most 15
-  function automatic logic [3:0] bit_length(logic [15:0] count);
-    logic [3:0] length;
-    length = 4'd0;
-    for (int position = 0; position < 16; position++) begin
-      if (count[position]) begin
-        length = (position >= 14) ? 4'd15 : 4'(position + 1);
-      end
-    end
-    return length;
-  endfunction
-
-  // Register the bit length of the count's errors in the cycle after its last word
-  // The checker's last word still waits in checker_pending then, so both parts are looked at.
-  // Their OR has the bit length of the larger, within one of their sum's. A count with no lock is
-  // a count with errors at the highest level, and only a count without errors has length zero.
-  logic [3:0] error_level_q;
+  // Note a count taken without lock in the cycle after its last word
+  // The engine holds the count and its pending mismatches from that cycle until it has read them,
+  // and the lock can still come during the hold.
+  logic unlocked_q;
 
   always_ff @(posedge clk) begin
     if (capture_i) begin
-      error_level_q <= !checker_locked ? 4'd15 :
-                       bit_length(checker_errors | 16'(checker_pending));
+      unlocked_q <= !checker_locked;
     end
   end
 
-  // Ones of each slicer over the trim count, even decisions on even bits while the rotation is zero
-  assign count_o = {checker_errors[6:0], checker_errors[13:7], error_level_q};
+  assign count_o = {checker_errors, checker_pending, unlocked_q};
 
   // First align word of the skew step
   assign seen = busy && (op_i == OpSkew) && word_valid && (word == WordAlign);

@@ -107,7 +107,7 @@ module sicfwd_top
   lane_train_t                engine_lane;
   logic [NumLanes-1:0]        engine_write;
   logic                       engine_done, cal_en, sweeping, probing, counts_clear;
-  logic                       count_ones, counts_capture, checking, sweep_done;
+  logic                       count_ones, counts_capture, counts_hold, checking, sweep_done;
   logic [6:0]                 sweep_code;
 
   sicfwd_regs #(
@@ -309,6 +309,7 @@ module sicfwd_top
     .clear_o     (counts_clear),
     .count_ones_o(count_ones),
     .capture_o   (counts_capture),
+    .hold_o      (counts_hold),
     .checking_o  (checking),
     .sweep_done_o(sweep_done)
   );
@@ -421,6 +422,7 @@ module sicfwd_top
       .clear_i       (counts_clear),
       .count_ones_i  (count_ones),
       .capture_i     (counts_capture),
+      .hold_i        (counts_hold),
       .checking_i    (checking),
       .sweep_done_i  (sweep_done),
       .write_i       (engine_write[lane]),

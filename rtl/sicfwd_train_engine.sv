@@ -32,6 +32,7 @@ module sicfwd_train_engine
   output logic                       clear_o,
   output logic                       count_ones_o,
   output logic                       capture_o,
+  output logic                       hold_o,
   output logic                       checking_o,
   output logic                       sweep_done_o
 );
@@ -81,7 +82,7 @@ module sicfwd_train_engine
   logic                    sweeping_d, sweeping_q;
   logic                    probing_d, probing_q;
   logic                    checking_d, checking_q;
-  logic                    clear_q, count_ones_q, capture_q;
+  logic                    clear_q, count_ones_q, capture_q, hold_q;
   logic                    done_q, sweep_done_q, finished_q;
   logic                    settle_passed_q, settled, last_word;
 
@@ -284,6 +285,7 @@ module sicfwd_train_engine
       clear_q         <= 1'b0;
       count_ones_q    <= 1'b0;
       capture_q       <= 1'b0;
+      hold_q          <= 1'b0;
       done_q          <= 1'b0;
       sweep_done_q    <= 1'b0;
       finished_q      <= 1'b0;
@@ -309,6 +311,7 @@ module sicfwd_train_engine
       clear_q         <= (stage_d == StSettle);
       count_ones_q    <= (stage_d == StCount) && cal_en_d;
       capture_q       <= (stage_d == StCapture);
+      hold_q          <= ((stage_d == StCapture) && !cal_en_d) || (hold_q && (stage_d == StPass));
       done_q          <= (stage_q == StDone);
       sweep_done_q    <= (stage_d == StCapture) && (pass_d == PassSweep);
       finished_q      <= (stage_q == StWait) && (busy_i == '0);
@@ -383,10 +386,17 @@ module sicfwd_train_engine
     logic         kept_late;
   } window_t;
 
+  // Result of the lane's last count
+  typedef struct packed {
+    logic [6:0] ones_even;
+    logic [6:0] ones_odd;
+    logic [3:0] error_level;  // bit length of the error count, 15 without lock, zero without errors
+  } count_t;
+
   lane_state_t  state_q, state_next;
   window_t      window_q, window_next;
   logic [6:0]   widest;
-  lane_count_t  count_q;
+  count_t       read_result, count_q;
   logic [6:0]   below, above, half_width, run_length;
   logic [8:0]   probe_low;
   logic [9:0]   probe_high;
@@ -401,6 +411,26 @@ module sicfwd_train_engine
   assign half_width = read_q.state.width >> 1;
 
   assign widest = read_q.state.width + 7'(read_q.window.wider);
+
+  // Bit length of a count, at most 15
+  function automatic logic [3:0] bit_length(logic [15:0] count);
+    logic [3:0] length;
+    length = 4'd0;
+    for (int position = 0; position < 16; position++) begin
+      if (count[position]) begin
+        length = (position >= 14) ? 4'd15 : 4'(position + 1);
+      end
+    end
+    return length;
+  endfunction
+
+  // Take the count's errors with its last word still pending
+  // Their OR has the bit length of the larger, within one of their sum's. A count with no lock is
+  // a count with errors at the highest level, and only a count without errors has length zero.
+  assign read_result.ones_even   = read_count_q.count[6:0];
+  assign read_result.ones_odd    = read_count_q.count[13:7];
+  assign read_result.error_level = read_count_q.unlocked ? 4'd15 :
+                                   bit_length(read_count_q.count | 16'(read_count_q.pending));
 
   // Length of the open run, as every lane sweeps the same code
   assign run_length = sweep_code_q - read_q.window.run_probe.run.start;
@@ -428,14 +458,14 @@ module sicfwd_train_engine
       window_q       <= {read_q.window.run_probe, widest, read_q.window.first_start,
                          read_q.window.kept_start, read_q.window.last_centre,
                          read_q.window.open_level, read_q.window.kept_late};
-      count_q        <= read_count_q;
+      count_q        <= read_result;
       run_length_q   <= run_length;
       centre_q       <= read_q.window.run_probe.run.start + ((run_length - 7'd1) >> 1);
       longer_q       <= ({1'b0, run_length} > {1'b0, widest} + 8'd1);
       one_longer_q   <= ({1'b0, run_length} == {1'b0, widest} + 8'd1);
       kept_centre_q  <= read_q.window.kept_start + ((read_q.state.width - 7'd1) >> 1) +
                         7'(read_q.window.kept_late && !read_q.state.width[0]);
-      run_late_q     <= (read_q.window.open_level > read_count_q.error_level);
+      run_late_q     <= (read_q.window.open_level > read_result.error_level);
       low_code_q     <= (probe_low > 9'd127) ? LastCode : probe_low[6:0];
       high_code_q    <= probe_high[9] ? 7'd0 : (probe_high > 10'd127) ? LastCode : probe_high[6:0];
       step_up_q      <= (read_q.state.code == LastCode) ? LastCode : read_q.state.code + 7'd1;
@@ -607,6 +637,7 @@ module sicfwd_train_engine
   assign clear_o      = clear_q;
   assign count_ones_o = count_ones_q;
   assign capture_o    = capture_q;
+  assign hold_o       = hold_q;
   assign checking_o   = checking_q;
   assign sweep_done_o = sweep_done_q;
 
