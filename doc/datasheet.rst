@@ -600,7 +600,7 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate early and late. The logic is not signed off for timing or routing, and the flow is not part of CI (see Design failures, Logic flow and Slow routing).
 
-Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 37,290 cells and 10,281 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 33,383 cells of 444,809 um2. Five whole runs of the flow on it stopped in global routing with overflow at the transmit lanes' pins. The only run that reached the finish stage was on the logic just before its last size cut (35,163 cells at synthesis), with the flow settings that ``flow/`` holds except a hold margin of 0.05 ns. Its figures, from the finish stage's reports read by ``python -m sicfwd.flow_report``:
+Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,170 cells of 411,020 um2. Five whole runs of the flow on the logic before its last size cuts (37,290 generic cells) stopped in global routing with overflow at the transmit lanes' pins. The only run that reached the finish stage was on an earlier logic (35,163 cells at synthesis), with the flow settings that ``flow/`` holds except a hold margin of 0.05 ns. Its figures, from the finish stage's reports read by ``python -m sicfwd.flow_report``:
 
 .. list-table::
    :header-rows: 1

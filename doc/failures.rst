@@ -195,6 +195,15 @@ Enum state set through a conditional operator
 FIFO start level
    With reading started at 4 of 8 words, the synchroniser delays leave the write side seeing the FIFO nearly full. In the FIFO unit test with ``word_clk`` 1% fast the first word was lost after 1.2 words of drift, and a pair of periods 0.16% apart lost words within 1500 cycles. Reading now starts at 2 words, and the same tests lose the first word after 3.2 words of drift and none in the 1500 cycles.
 
+FIFO start level raised to replace the raw word's register
+   To drop the register of the FIFO's raw word without moving any word in time, reading was started at 3 words, so that each word would wait one cycle longer in the memory. In the FIFO unit test with ``word_clk`` 1% fast the first word was then lost after 1.7 words of drift, under the test's 2 words, and periods of 3999 and 8011 ps lost a word within 1500 cycles. Reading still starts at 2 words, and the raw word comes from the memory entry just read, which the write side cannot take back before the next ``clk`` edge (see Logic, Receive).
+
+Default values on the checker's new inputs
+   The PRBS7 checker's inputs for the trim's ones and for the hold of its count first had default values, as ``valid_i`` has. The checker's own unit test drives it as the top level, where a default does not apply, so both inputs stayed unknown and four of its tests failed on unknown counts. A ``tri0`` port stopped Yosys's ``read_slang`` with an abort. The checker now reads both inputs only with its parameter ``Training`` set, as the receive lane sets it.
+
+Assignment patterns by member name in Icarus
+   The training engine first loaded its window registers from assignment patterns with member names and set a member of an indexed array element. Yosys took both and the unit tests passed, but Icarus rejected them, so the two-die bench did not compile. Both are now concatenations and a temporary variable.
+
 Logic control and training
 --------------------------
 
@@ -339,6 +348,9 @@ Retimed receive lanes still late at the slow corner (open)
 
 Training held in every lane (open)
    The training was replicated sixteen times (each receive lane held its own control, window search, word search and checker), the sequencer picked the skew reference by comparing every lane with every other in one cycle, ``rst_ni`` reached 6,084 flip-flops, lane start and abort came from the sequencer's next state through a 16-lane AND, and the APB read data came from the address through a combinational mux. The lanes now count in parallel and one shared engine (``sicfwd_train_engine``) decides one lane a cycle, the word search slips the rotation one bit at a time, the skew reference comes from a map of arrival phases, ``rst_ni`` reaches only the synchronisers on ``clk`` and ``clk_tx``, lane control and settings leave registers, and the read data is registered at the end of the setup phase. The logic bench passes with the same 376 checks. Generic Yosys synthesis went from 67,118 to 42,725 cells and from 11,060 to 10,460 flip-flops, and a sky130hd mapping at the slow corner from 57,058 to 38,370 cells. The sixteen receive FIFOs now hold 4,896 of the flip-flops and about 15,200 of the sky130hd cells, the PRBS7 checkers about 3,600 and the transmit lanes about 2,000. One whole flow on 3 cores, with 45 % utilisation, a density of 0.60, timing-driven placement and the clk_tx tree delayed after the tree to the clk tree's mean arrival (settings that ``flow/`` does not hold yet), took 86 s for synthesis, 32 s for the floorplan, 379 s for placement, 446 s for the clock tree and its repair, and 4,664 s for routing, 64 minutes of them in detailed routing (10,983 CPU s), which ended with no violation after 18 iterations. After repair at global routing the worst setup slack, not split by corner, was -0.710 ns over 2,161 endpoints, from a lane's PRBS7 mismatch count into its pending register, and three hold violations were buffered. The finish stage did not run, so the bench has no figure from it, and a flow of this length cannot run in CI. A further pass kept the behaviour cycle for cycle (a side-by-side run of both revisions compared every output on every edge, outside the repository) and took generic synthesis from 43,872 to 37,186 cells and from 10,670 to 10,217 flip-flops. (The same synthesis of the earlier revision gave 43,872 cells, not the 42,725 first recorded.) The wide 16-way selects of the engine and of the FIFO memory are driven from register copies of their own indices, the run length is derived from the sweep code, the transmit lanes share one pattern-word select, the sequencer compares its timer with one time-out, and the per-lane training state fell from 121 to 94 bits. The budget of 35,000 cells and 7,000 flip-flops is still missed, and the flip-flops cannot reach it with the FIFO as it is. The FIFO's read delay cannot move into its memory at a depth of 8 words, because the write side already sees 4 to 5 of the 8 words in use, and a word clock 1 % fast fills it after 2 to 4 words of drift, so 4 more words held back would overflow it. A depth of 16 adds 128 flip-flops a lane to save 68. The FIFO memories hold 2,048 flip-flops, the per-lane training state 1,504, and the rest is counters that the registers show and the synchronisers. On this logic the training on the model's long-route link at ss keeps deskew code 22, the centre of a window from 11 to 34, where the logic before it kept 23 from a window of 25 codes. The count now covers exactly 256 words and its random draws fall on other cycles, and code 35 shows 3 errors where it showed none. The reset synchronisers alone give the same 22 on the same link, through the two cycles they add. At code 22 the model's margin at ss is 0.132 UI before the sampling point and 0.189 UI after it, so the margin_early row (0.15 UI) fails at ss in the clean-clone run of ``.ci/run`` on this logic, which ended in SIGNOFF FAIL. The ss margin lies within one deskew step (17.1 ps, 0.034 UI) of its row, so a change in the logic's timing that moves the ss code by one step takes it below, and the training's choice between the two middle codes of an even window decides it. In the same run the error counts just outside the kept window were 45 and 3 at ss (codes 10 and 35), 24 and 3 at tt (codes 28 and 64) and 75 and 9 at ff (codes 54 and 101), so every corner's window is softer on its early side, and the margin after the sampling point exceeds the one before it at every corner (0.244 and 0.187 UI at tt, 0.189 and 0.132 at ss, 0.282 and 0.208 at ff). The engine now breaks the tie of an even window by those counts. Each lane passes the bit length of its error count with the error flag, the engine keeps the level of the code that opened each run, and it takes the upper middle code when that level exceeds the level of the code that closed the window. The track probes follow the chosen code, so they stay two codes inside each edge. On the committed link files the training (``python -m sicfwd.train LINK --route long``) then keeps 46 at tt (an odd window, unchanged), 23 at ss and 78 at ff. The model bench at ss on the extracted TIA (``signoff sim signoff/sicfwd.toml model --corner ss``) gives 0.165 UI before the sampling point and 0.155 UI after it at code 23, and the logic bench passes with 0 failures and 0 unknown outputs.
+
+Flip-flop budget (open)
+   A further pass kept every analog control, serializer byte, sideband frame, register read and sequencer state of every bench case the same on every edge (a side-by-side run of both revisions, outside the repository), except the user words after a reset in mission, which are numbered two apart because ``tx_ready_o`` now follows the patterns two cycles later. Generic synthesis went from 37,290 to 34,834 cells and from 10,281 to 8,805 flip-flops: 506 flip-flops from the transmit lanes, which keep only the gearbox's word, 288 from the FIFO's raw word, 270 from the descrambled word, 114 from the widest window's length and the status that the engine read, 64 from copies of the lane status and of a time-out, 16 from the word search's run count, and 218 from the trim's ones counts and error levels, which now go through the checker's count. The flow's synthesis went from 33,372 cells of 445,830 um2 to 35,170 cells of 411,020 um2, on the same machine. The sixteen receive and transmit lanes still hold about 7,500 flip-flops, 3,072 of them in the FIFO memories and read delays, and the shared logic about 1,300, so 7,000 cannot be met while the FIFO keeps its depth margins and its read delay of 4 words. Three changes saved nothing and were taken out again. The APB read mux written as trees of two-way muxes gave 3,725 cells against 3,616, because ABC rebuilt it as an and-or decode of the whole address. One register for all of the engine's candidate codes saved 43 flip-flops but added 49 cells. The word search's input gate taken out changed nothing, because the compare had already absorbed it.
 
 Slow routing (open)
    The run at 45 % utilisation above spent 78 of its 93 minutes in routing. The router's pin access ran three times, each for 6 to 8 minutes on 3 cores: at the start of global routing (385 s), at the start of detailed routing (415 s) and once more after the antenna repair that followed (462 s). Nearly all of it went into the access patterns of rows of abutting cells. The detailed router reroutes every net in its first three passes, and each pass took 6 to 7 minutes, because the first left 14,983 violations, mostly metal1 and metal2 shorts and spacing at cell pins. Global routing had met no overflow, with metal1 at 70 % of its reduced capacity and metal4 and metal5 at 17 and 11 %. The design was clean after nine passes and 26 minutes, and then 38 nets broke the antenna rule, so the repair's diodes sent the whole design through pin access and routing again. Placement took 379 s because routability-driven placement ran 16 inflation rounds (1,561 of its 1,916 iterations) towards a congestion target of 1.01 that its estimate never reached.

@@ -365,7 +365,7 @@ The trace above was drawn by ``python -m sicfwd.train tests/cases/link_tt_long.j
 Bench cases
 ~~~~~~~~~~~
 
-Every case checks its own outcome, and a failed check stays in the count. The figures below come from one run of the whole bench, ``.venv/bin/python -m sicfwd.logic_bench --jobs 3``, on the model's link files made before the turnaround deskew line, with cocotb seed 1. A second run of the whole bench on the link files of the turnaround line, which the repository holds now, gave the same 376 checks with none failed and no unknown output (``normal_tt`` 341 CPU s). CPU s is each case's simulator time (the compile and Icarus). That run took 716 CPU s in all, counting the Python that writes the link tables and runs cocotb, and 5.4 minutes on three cores. The previous testbench took 1681 CPU s for the same cases with ``--jobs 2``, 637 of them for ``normal_tt``. Both runs shared the machine with other jobs, which moved the CPU time of a case by up to 40 % between runs that simulated nearly the same time (``settle_latency`` 33 to 47 s). Much of the remaining time goes to the RTL's PRBS7 generator, PRBS7 checker and scrambler, whose 16-step loops Icarus runs bit by bit on every lane and cycle. A run of the bench on a copy of the RTL with those three written as vector expressions gave the same checks in 578 CPU s, with the four-lane cases about 45 % faster and ``normal_tt`` 310 s against 385 s when both ran side by side. The logic now holds one PRBS7 generator and one scrambler for each direction of a die, so of the three only the checker still runs in every lane. A run of the whole bench on the RTL with the registered checker, sweep, track, settle and time-out paths (``signoff sim signoff/sicfwd.toml logic --corner tt``, ``--jobs 4``) gave the same 376 checks with none failed and no unknown output, in 5.9 minutes and 831 CPU s (``normal_tt`` 352 CPU s). A run on the RTL with the reset synchronisers and the registered APB read data (``--jobs 2``) also gave 376 checks with none failed and no unknown output, in 6.5 minutes, with 694 CPU s over the cases (``normal_tt`` 319 CPU s). A run of the whole bench on the RTL with the shared training engine (``.venv/bin/python -m sicfwd.logic_bench --jobs 4``) gave the same 376 checks with none failed and no unknown output, in 7.1 minutes and 1014 CPU s (``normal_tt`` 423 CPU s). The RTL before the engine took 7.3 minutes and 1000 CPU s (``normal_tt`` 435 CPU s) in a run just after it on the same busy machine, so the engine leaves the simulation time within the spread of a shared machine. The RTL that holds the engine, the reset synchronisers and the registered APB read data together gave the same 376 checks with none failed, no unknown output and no wrong register read, in 4.7 minutes and 816 CPU s with ``--jobs 4`` (741 CPU s over the cases, ``normal_tt`` 276 CPU s).
+Every case checks its own outcome, and a failed check stays in the count. The figures below come from one run of the whole bench, ``.venv/bin/python -m sicfwd.logic_bench --jobs 3``, on the model's link files made before the turnaround deskew line, with cocotb seed 1. A second run of the whole bench on the link files of the turnaround line, which the repository holds now, gave the same 376 checks with none failed and no unknown output (``normal_tt`` 341 CPU s). CPU s is each case's simulator time (the compile and Icarus). That run took 716 CPU s in all, counting the Python that writes the link tables and runs cocotb, and 5.4 minutes on three cores. The previous testbench took 1681 CPU s for the same cases with ``--jobs 2``, 637 of them for ``normal_tt``. Both runs shared the machine with other jobs, which moved the CPU time of a case by up to 40 % between runs that simulated nearly the same time (``settle_latency`` 33 to 47 s). Much of the remaining time goes to the RTL's PRBS7 generator, PRBS7 checker and scrambler, whose 16-step loops Icarus runs bit by bit on every lane and cycle. A run of the bench on a copy of the RTL with those three written as vector expressions gave the same checks in 578 CPU s, with the four-lane cases about 45 % faster and ``normal_tt`` 310 s against 385 s when both ran side by side. The logic now holds one PRBS7 generator and one scrambler for each direction of a die, so of the three only the checker still runs in every lane. A run of the whole bench on the RTL with the registered checker, sweep, track, settle and time-out paths (``signoff sim signoff/sicfwd.toml logic --corner tt``, ``--jobs 4``) gave the same 376 checks with none failed and no unknown output, in 5.9 minutes and 831 CPU s (``normal_tt`` 352 CPU s). A run on the RTL with the reset synchronisers and the registered APB read data (``--jobs 2``) also gave 376 checks with none failed and no unknown output, in 6.5 minutes, with 694 CPU s over the cases (``normal_tt`` 319 CPU s). A run of the whole bench on the RTL with the shared training engine (``.venv/bin/python -m sicfwd.logic_bench --jobs 4``) gave the same 376 checks with none failed and no unknown output, in 7.1 minutes and 1014 CPU s (``normal_tt`` 423 CPU s). The RTL before the engine took 7.3 minutes and 1000 CPU s (``normal_tt`` 435 CPU s) in a run just after it on the same busy machine, so the engine leaves the simulation time within the spread of a shared machine. The RTL that holds the engine, the reset synchronisers and the registered APB read data together gave the same 376 checks with none failed, no unknown output and no wrong register read, in 4.7 minutes and 816 CPU s with ``--jobs 4`` (741 CPU s over the cases, ``normal_tt`` 276 CPU s). The RTL with the shared transmit patterns, the raw word read from the FIFO's memory and the lane counts held for the engine gave the same 376 checks with none failed, no unknown output and no wrong register read, in 4.8 minutes and 750 CPU s with ``--jobs 4`` (678 CPU s over the cases, ``normal_tt`` 269 CPU s). Every trim, deskew code, width and status in the cases' checks was the same as on the RTL before it, and ``normal_tt``, ``normal_ss``, ``normal_ff`` and ``drift_track`` counted one more numbered word by their end, because ``rx_data_o`` and ``rx_valid_o`` now come one cycle earlier.
 
 .. list-table::
    :header-rows: 1

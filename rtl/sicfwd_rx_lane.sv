@@ -111,8 +111,8 @@ module sicfwd_rx_lane
   assign slip_clear = start_i && enable_i && (op_i == OpTrim);
 
   // Hold the inputs of idle search and check logic still; the simulator then skips them
-  // The checker's count also takes the ones of each slicer in trim, which a clear of the error
-  // counts leaves alone.
+  // The checker's count also takes the ones of each slicer in trim, where even decisions sit on
+  // even bits while the rotation is zero, and a clear of the error counts leaves it alone.
   assign align_input    = searching_q ? word : 16'h0000;
   assign checker_enable = checking_q || check_i;
   assign checker_input  = (gate_q || count_ones_i) ? word : 16'h0000;
