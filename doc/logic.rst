@@ -4,7 +4,7 @@ Logic
 Datapath
 --------
 
-Every lane moves one 16-bit word per ``clk`` cycle (125 MHz). Bit 0 of a word is the first bit in time, both on the wire and in the PRBS7 and scrambler sequences. The transmit path runs in ``clk`` and ``clk_tx``, and the receive path crosses from the lane's own ``word_clk`` into ``clk`` in its FIFO. Each clock domain leaves reset through a synchroniser of its own (see Reset), and control registers and status take that reset. Data registers take none, because every step loads them before it uses them: the descrambled word, the trim counts and error flags, each lane's window search, the training engine's pipeline and the skew arrivals.
+Every lane moves one 16-bit word per ``clk`` cycle (125 MHz). Bit 0 of a word is the first bit in time, both on the wire and in the PRBS7 and scrambler sequences. The transmit path runs in ``clk`` and ``clk_tx``, and the receive path crosses from the lane's own ``word_clk`` into ``clk`` in its FIFO. Each clock domain leaves reset through a synchroniser of its own (see Reset), and control registers and status take that reset. Data registers take none, because every step loads them before it uses them: each lane's lock flag of its last count and its window search, the training engine's pipeline and the skew arrivals.
 
 .. list-table::
    :header-rows: 1

@@ -121,12 +121,10 @@ module sicfwd_rx_fifo #(
   end
 
   // Keep the address of the word last read, stored inverted
-  // The raw word is taken from the memory in the cycle after its read, so it needs no register
-  // of its own. The entry is already free then, but the write side learns of that through the
-  // pointer's synchroniser and its registered full flag, at least three word_clk edges later, so
-  // the entry holds until the clk edge that takes the word. The copy keeps the read mux off the
-  // pointer's increment, with which synthesis built an and-or decode of about twice the size,
-  // and the inversion keeps it from being merged back into the pointer.
+  // The raw word comes from its memory entry in the cycle after the read. The write side can
+  // reuse the entry only after the pointer's synchroniser and full flag, three word_clk edges or
+  // more, so it holds until the clk edge that takes the word. A copy of its own, inverted so that
+  // it is not merged back into the pointer, keeps the read mux from becoming an and-or decode.
   logic [2:0] last_address_n_q;
 
   always_ff @(posedge clk or negedge rst_ni) begin

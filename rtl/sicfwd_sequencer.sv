@@ -168,7 +168,7 @@ module sicfwd_sequencer
     end
   end
 
-  // Time-out of the current state, by state and step
+  // Pick the time-out of the current state
   always_comb begin
     unique case (step_q)
       StepTrim:   lanes_timeout = timeout_trim_i;

@@ -319,9 +319,9 @@ module sicfwd_top
   logic [15:0] tx_prbs, tx_keystream, rx_keystream;
   logic        prbs_enable;
 
-  // Run the transmit patterns one cycle behind the far-end control
-  // The lanes no longer register the user word and their own word, so the shared pattern,
-  // keystream and select make up both cycles, and the bytes on the wire keep their timing.
+  // Delay the transmit patterns behind the far-end control
+  // The lanes keep no register ahead of their gearbox, so the shared pattern, keystream and
+  // select take one more cycle each here, and the bytes on the wire keep their timing.
   pattern_e    tx_pattern_q, tx_pattern_late_q;
   logic        prbs_enable_q, tx_seed_q, tx_advance_q;
 

@@ -333,13 +333,11 @@ module sicfwd_train_engine
   end
 
   // Select the lane with a tree of two-way muxes, one index bit a level
-  // Leaves past the last lane read zero, so any NumLanes fits the tree.
+  // Leaves past the last lane read zero, so any NumLanes fits the tree. Every lane that a pass
+  // writes back is busy, so the status is not read.
   lane_train_t [2*Leaves-1:1] train_tree;
   lane_count_t [2*Leaves-1:1] count_tree;
-  lane_train_t                current;
-
-  // Every lane that a pass writes back is busy, so the status is not read.
-  lane_train_t leaf_train;
+  lane_train_t                current, leaf_train;
 
   always_comb begin
     for (int leaf = 0; leaf < Leaves; leaf++) begin
