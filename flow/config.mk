@@ -30,12 +30,10 @@ export PLACE_DENSITY          = 0.50
 export GPL_TIMING_DRIVEN      = 1
 export GPL_ROUTABILITY_DRIVEN = 0
 
-# Cells and I/O pins spread
-# At a density of 0.60 the transmit lanes and their 384 data and serializer pins crowded one
-# stretch of the lower edge, and global routing ended with overflow there. With the pins five
-# tracks apart and a density of 0.50 the first global route has no overflow, but the route
-# after timing and antenna repair still overflows at the same place.
-export PLACE_PINS_ARGS = -min_distance 5 -min_distance_in_tracks
+# I/O pins
+# Each lane's pins take a stretch of an edge of their own (io.tcl), at least three tracks apart.
+export IO_CONSTRAINTS  = $(SICFWD_ROOT)/flow/io.tcl
+export PLACE_PINS_ARGS = -min_distance 3 -min_distance_in_tracks
 
 # One free site beside every cell
 # Pin access and detailed routing slow down sharply between abutting cells. Without the padding

@@ -40,13 +40,20 @@ for stage in $stages; do
     metrics=0
   fi
 
+  # Finish with the reports and the final netlist and SDC, and without the GDS
+  targets=$stage
+  if [ "$stage" = finish ]; then
+    place=sky130hd/sicfwd/base
+    targets="$work/logs/$place/6_report.log $work/results/$place/6_final.v $work/results/$place/6_final.sdc"
+  fi
+
   if ! make -C "$FLOW_HOME" \
       DESIGN_CONFIG="$root/flow/config.mk" \
       FLOW_HOME="$FLOW_HOME" \
       WORK_HOME="$work" \
       NUM_CORES="$cores" \
       SKIP_REPORT_METRICS="$metrics" \
-      "$stage" >> "$log" 2>&1; then
+      $targets >> "$log" 2>&1; then
     tail -n 30 "$log"
     echo "flow: stage $stage failed" >&2
     exit 1
