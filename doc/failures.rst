@@ -347,4 +347,6 @@ Slow routing (open)
 
    With one free site and the other settings as now, except a hold margin of 0.05 ns, placement, clock tree, routing and finish ran on the synthesis (35,163 cells, 461,797 um2) and floorplan of the run without padding. The stages took 107 s for synthesis, 39 s for the floorplan, 286 s for placement, 272 s for the clock tree and its repair, 1,365 s for routing (270 s global, 1,081 s detailed) and 206 s for the finish, 2,275 s in all (4,961 CPU s). The finish reports gave no routing violation, a worst setup slack of -0.22 ns at the slow corner (a lane's status register through the APB read mux into ``u_regs.prdata_o[3]``, with 1.7 ns in one ``or3_2`` driving 0.12 pF) and +2.39 ns at the fast corner, a worst hold slack of -0.01 ns at the slow corner and -0.02 ns at the fast corner (clk to clk_tx paths into the transmit gearboxes), and the 5 % derate, on 55,974 cells, 544,158 um2 and 47.3 % utilisation. Two word clock paths of the receive FIFOs also missed setup at the slow corner by 30 and 40 ps, from the write pointer through the full compare to the write enables of an entry's 16 flip-flops. After detailed routing 49 nets broke the side-area antenna rule on met2 and met3, by up to 5.5 times. The hold margin is now 0.1 ns. A whole run with it, on a machine shared with another flow run, was stopped after 32 minutes in global routing. Its setup repair there took 299 s against 130 s, and the incremental route after it was still working around the clock nets of the clk_tx delay chain, whose non-default rules it had to drop, after 8 minutes, so the new margin's effect on hold is not measured. Detailed routing remains the costliest stage, because each of its first three passes still takes 4 to 5 minutes on 3 cores, and the flow does not meet its 25-minute target.
 
-   The logic that followed (generic synthesis 37,290 cells and 10,281 flip-flops, 33,383 sky130hd cells and 444,809 um2 at synthesis), with the lane status copied ahead of the APB read mux and the FIFO's full flag registered to clear the paths above, has not routed. Four whole runs on 3 cores, each about 12 minutes to the end of the clock tree, stopped in global routing with overflow: the settings as committed (40 %, density 0.60, hold margin 0.1 ns) with 25 overflowed edges, the same at 35 % utilisation with 79, the same at 40 % with a hold margin of 0.05 ns, where the routing after repair gave up on congestion, and the committed settings with the I/O pins five tracks apart (``PLACE_PINS_ARGS``) with 29. In every run the overflow sat on the lower edge of the die, between about 800 and 1,000 um from its left corner and within 35 um of the edge, among the nets of ``tx_data_i``, ``tx_word_o`` and the transmit lanes, while each layer as a whole was at most 62 % used. The 1,225 pins are placed near the cells they drive, and the transmit lanes' 256 data inputs and 128 serializer outputs end up in one stretch of that edge. A fifth run, with the pins five tracks apart and a placement density of 0.50 (the settings ``flow/`` now holds), took 102 s for synthesis, 32 s for the floorplan, 312 s for placement and 261 s for the clock tree, and its first global route had no overflow. The repair after it inserted 407 antenna diodes and buffered the pin nets, and the route that followed gave up on congestion at the same place. The pins of each lane's data and serializer word still need to be spread along the edges, for example by pin constraints that place each lane's pins in a region of its own, and the flow stays outside CI.
+   The logic that followed (generic synthesis 37,290 cells and 10,281 flip-flops, 33,383 sky130hd cells and 444,809 um2 at synthesis), with the lane status copied ahead of the APB read mux and the FIFO's full flag registered to clear the paths above, has not routed. Four whole runs on 3 cores, each about 12 minutes to the end of the clock tree, stopped in global routing with overflow: the settings as committed (40 %, density 0.60, hold margin 0.1 ns) with 25 overflowed edges, the same at 35 % utilisation with 79, the same at 40 % with a hold margin of 0.05 ns, where the routing after repair gave up on congestion, and the committed settings with the I/O pins five tracks apart (``PLACE_PINS_ARGS``) with 29. In every run the overflow sat on the lower edge of the die, between about 800 and 1,000 um from its left corner and within 35 um of the edge, among the nets of ``tx_data_i``, ``tx_word_o`` and the transmit lanes, while each layer as a whole was at most 62 % used. The 1,225 pins are placed near the cells they drive, and the transmit lanes' 256 data inputs and 128 serializer outputs end up in one stretch of that edge. A fifth run, with the pins five tracks apart and a placement density of 0.50 (the settings ``flow/`` now holds), took 102 s for synthesis, 32 s for the floorplan, 312 s for placement and 261 s for the clock tree, and its first global route had no overflow. The repair after it inserted 407 antenna diodes and buffered the pin nets, and the route that followed gave up on congestion at the same place. The pins of each lane's data and serializer word still need to be spread along the edges, for example by pin constraints that place each lane's pins in a region of its own.
+
+   The pins are now placed by constraints (``flow/io.tcl``): each lane's 71 pins take a stretch of an edge of their own, four lanes an edge, and the register, clock and sideband pins take the middle of the left edge, at least three tracks apart. With the other settings as committed, the whole flow on the current logic ran to the end on 3 cores for the first time, on a machine shared with two other jobs: 109 s for synthesis, 40 s for the floorplan, 366 s for placement (281 s of it in timing-driven global placement), 269 s for the clock tree and its repair (245 s in ``post_cts.tcl``, of which the repair took 79 s and the delay chain of ``clk_tx`` with the constraints sourced again the rest; sourcing the constraints alone on the built tree took about 60 s in a separate run, also with every port delay's reference register looked up before any delay was set), 1,743 s for routing (377 s global with 185 s of timing repair, 1,310 s detailed) and 191 s for the finish, 2,718 s in all. Global routing had no overflow (met1 at 73 % of its reduced capacity, met2 and met3 at 49 and 50 %) but 2.71 m of wire against 2.26 m in the run without constraints, because every lane now reaches the shared engine, sequencer and register block from its own edge. Detailed routing left 13,808 violations after its first pass (7.6 minutes) and was clean after the ninth. The finish reports gave no routing violation, a worst setup slack of -0.35 ns at the slow corner (a lane's PRBS7 checker, its mismatch count into ``pending_o``) and +2.44 ns at the fast corner, a worst hold slack of +0.12 and +0.08 ns, and the 5 % derate, on 54,472 cells, 533,332 um2 and 48.0 % utilisation. At 45 minutes the flow is still far from the 25 minutes that CI can carry, so it stays outside CI.
