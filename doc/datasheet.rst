@@ -600,7 +600,7 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate early and late. The logic is not signed off for timing or routing, and the flow is not part of CI (see Design failures, Logic flow and Slow routing).
 
-Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,170 cells of 411,020 um2. Five whole runs of the flow on the logic before its last size cuts (37,290 generic cells) stopped in global routing with overflow at the transmit lanes' pins. The only run that reached the finish stage was on an earlier logic (35,163 cells at synthesis), with the flow settings that ``flow/`` holds except a hold margin of 0.05 ns. Its figures, from the finish stage's reports read by ``python -m sicfwd.flow_report``:
+Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,170 cells of 411,020 um2. Each lane's pins take a stretch of an edge of their own (``flow/io.tcl``), four lanes an edge, with the register, clock and sideband pins in the middle of the left edge. One whole run of the flow on this logic (``flow/run.sh`` on 3 cores of a machine shared with other jobs, then ``python -m sicfwd.flow_report``) gave these figures from the finish stage's reports:
 
 .. list-table::
    :header-rows: 1
@@ -608,19 +608,21 @@ Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``
    * - Figure
      - Value
    * - Cells at synthesis / cell area (um2)
-     - 35,163 / 461,797
+     - 35,170 / 411,020
    * - Cells after the finish stage / design area (um2) / utilisation
-     - 55,974 / 544,158 / 47.3 %
+     - 55,265 / 497,353 / 48.5 %
    * - Routing violations
-     - 0 (49 nets over the met2 and met3 antenna ratio, no repair after detailed routing)
+     - 0 (86 nets over the antenna ratio after detailed routing, which has no antenna repair)
    * - Worst setup slack, slow / fast corner (ns)
-     - -0.22 / +2.39
+     - -0.88 / +2.43
    * - Worst hold slack, slow / fast corner (ns)
-     - -0.01 / -0.02
+     - +0.12 / +0.08
    * - Derate read back from the final constraints
      - 5 %
    * - Wall time on 3 cores, synthesis to finish
-     - 2,275 s (4,961 CPU s), 1,081 s of it in detailed routing
+     - 3,446 s (7,826 CPU s), 1,710 s of it in detailed routing
+
+The setup miss at the slow corner is a lane's PRBS7 checker, whose count reaches its pending register 0.88 ns after the required time. The flow takes more than twice the 25 minutes that CI can carry, so it is not part of CI, and the six flow rows stand open (see Design failures, Slow routing).
 
 What is not claimed
 -------------------

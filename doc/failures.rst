@@ -362,3 +362,7 @@ Slow routing (open)
    The logic that followed (generic synthesis 37,290 cells and 10,281 flip-flops, 33,383 sky130hd cells and 444,809 um2 at synthesis), with the lane status copied ahead of the APB read mux and the FIFO's full flag registered to clear the paths above, has not routed. Four whole runs on 3 cores, each about 12 minutes to the end of the clock tree, stopped in global routing with overflow: the settings as committed (40 %, density 0.60, hold margin 0.1 ns) with 25 overflowed edges, the same at 35 % utilisation with 79, the same at 40 % with a hold margin of 0.05 ns, where the routing after repair gave up on congestion, and the committed settings with the I/O pins five tracks apart (``PLACE_PINS_ARGS``) with 29. In every run the overflow sat on the lower edge of the die, between about 800 and 1,000 um from its left corner and within 35 um of the edge, among the nets of ``tx_data_i``, ``tx_word_o`` and the transmit lanes, while each layer as a whole was at most 62 % used. The 1,225 pins are placed near the cells they drive, and the transmit lanes' 256 data inputs and 128 serializer outputs end up in one stretch of that edge. A fifth run, with the pins five tracks apart and a placement density of 0.50 (the settings ``flow/`` now holds), took 102 s for synthesis, 32 s for the floorplan, 312 s for placement and 261 s for the clock tree, and its first global route had no overflow. The repair after it inserted 407 antenna diodes and buffered the pin nets, and the route that followed gave up on congestion at the same place. The pins of each lane's data and serializer word still need to be spread along the edges, for example by pin constraints that place each lane's pins in a region of its own.
 
    The pins are now placed by constraints (``flow/io.tcl``): each lane's 71 pins take a stretch of an edge of their own, four lanes an edge, and the register, clock and sideband pins take the middle of the left edge, at least three tracks apart. With the other settings as committed, the whole flow on the current logic ran to the end on 3 cores for the first time, on a machine shared with two other jobs: 109 s for synthesis, 40 s for the floorplan, 366 s for placement (281 s of it in timing-driven global placement), 269 s for the clock tree and its repair (245 s in ``post_cts.tcl``, of which the repair took 79 s and the delay chain of ``clk_tx`` with the constraints sourced again the rest; sourcing the constraints alone on the built tree took about 60 s in a separate run, also with every port delay's reference register looked up before any delay was set), 1,743 s for routing (377 s global with 185 s of timing repair, 1,310 s detailed) and 191 s for the finish, 2,718 s in all. Global routing had no overflow (met1 at 73 % of its reduced capacity, met2 and met3 at 49 and 50 %) but 2.71 m of wire against 2.26 m in the run without constraints, because every lane now reaches the shared engine, sequencer and register block from its own edge. Detailed routing left 13,808 violations after its first pass (7.6 minutes) and was clean after the ninth. The finish reports gave no routing violation, a worst setup slack of -0.35 ns at the slow corner (a lane's PRBS7 checker, its mismatch count into ``pending_o``) and +2.44 ns at the fast corner, a worst hold slack of +0.12 and +0.08 ns, and the 5 % derate, on 54,472 cells, 533,332 um2 and 48.0 % utilisation. At 45 minutes the flow is still far from the 25 minutes that CI can carry, so it stays outside CI.
+
+   Two routing settings were tried from that run's clock tree, each on 2 cores beside other jobs, and compared by the detailed router's CPU time in its first pass: with a metal1 adjustment of 0.9 instead of 0.7, global routing used metal1 to 88 % and metal3 to 64 %, and the first pass left 13,959 violations in 23.8 CPU minutes against 13,808 in 22.2. With 0.3 instead of 0.2 on metal2 to metal5, it left 13,008 in 19.7 CPU minutes, 12 % less, but global routing took 1.5 times as long. A whole run with that adjustment and without timing-driven placement spent 176 s in placement against 366 s, but the repair after the clock tree took 289 s against 79 s, and the route after the repair of global routing gave up on congestion. None of the three is kept.
+
+   The whole flow then ran on the logic after the second size pass (35,170 sky130hd cells and 411,020 um2 at synthesis), with the settings that ``flow/`` holds, on a machine shared with other jobs: 96 s for synthesis, 34 s for the floorplan, 302 s for placement, 313 s for the clock tree and its repair, 2,536 s for routing (775 s global, 560 s of it in timing repair, and 1,710 s detailed) and 165 s for the finish, 3,446 s in all (7,826 CPU s). Global routing had no overflow with 2.80 m of wire. Detailed routing left 16,554 violations after its first pass (9.2 minutes) and was clean at the end. The finish reports gave no routing violation, a worst setup slack of -0.88 ns at the slow corner (a lane's PRBS7 checker into its pending register, which now also counts the slicers' ones in trim) and +2.43 ns at the fast corner, a worst hold slack of +0.12 and +0.08 ns, and the 5 % derate, on 55,265 cells, 497,353 um2 and 48.5 % utilisation. The smaller logic maps to more cells (nand2 where mux2 stood), and its detailed routing took longer. The checker's count path and the flow's time remain open.
