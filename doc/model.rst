@@ -63,6 +63,18 @@ Run               Circuit                                                       
                   spine's own edge and duty cycle
 ================= ============================================================== =========================================
 
+The runs go two at a time, each ngspice run on one thread in a folder of its own inside the run
+folder. The clock run and the nominal line run that needs its result form the longest chain, so
+they start first and the other runs share the second slot.
+
+Each run is also kept in ``build/cache/``, under a hash of its deck without comment lines, every
+file that the deck includes, its ``.spiceinit`` and the ngspice binary. A later run with the same
+hash copies the stored output instead of simulating, so the model bench and ``lane_long`` at one
+corner simulate the blocks once between them. A bench that asks for a run that another bench is
+simulating waits for it. An entry is renamed into place only when it is whole, and it is read only
+when every file matches the hash in its manifest. ``make signoff`` empties the store first, and
+the log names every run that was read from it.
+
 Note the following points about these runs:
 
 - The pulse run starts from the DC operating point with the driver at 0. A 20 ns 1010 preamble,

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,22 +166,45 @@ def prepare(deck, corner_name, workdir, seed=1, header_text=None):
 
 def run(deck_path, workdir, timeout=3600):
     """Run ngspice in batch mode on one thread; raise on any error or time-out."""
+    return execute(deck_path, workdir, timeout)[0]
+
+
+def execute(deck_path, workdir, timeout=3600):
+    """As run, and also return the CPU seconds of this ngspice process alone.
+
+    The process is reaped with wait4, so that runs in parallel threads each get their own time.
+    """
     workdir = Path(workdir)
     env = dict(os.environ, HOME=str(workdir), OMP_NUM_THREADS="1")
+    out_path, err_path = workdir / "run.stdout", workdir / "run.stderr"
+    with open(out_path, "wb") as out, open(err_path, "wb") as err:
+        proc = subprocess.Popen(["ngspice", "-b", str(Path(deck_path).name)],
+                                cwd=workdir, env=env, stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+    expired = threading.Event()
+
+    def expire():
+        if proc.returncode is None:
+            expired.set()
+            proc.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
     try:
-        proc = subprocess.run(
-            ["ngspice", "-b", str(Path(deck_path).name)],
-            cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}") from exc
-    log = proc.stdout + proc.stderr
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        timer.cancel()
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
     (workdir / "run.log").write_text(log)
+    if expired.is_set():
+        raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}")
     fatal = re.search(r"^\s*(Error|ERROR)\b.*$|simulation\(s\) aborted|doAnalyses: .*|Timestep too small", log, re.M)
     if proc.returncode != 0 or fatal:
         where = fatal.group(0) if fatal else f"exit {proc.returncode}"
         raise SimulationError(f"ngspice failed on {deck_path}: {where} (log in {workdir / 'run.log'})")
-    return log
+    return log, usage.ru_utime
 
 
 def figures(log):

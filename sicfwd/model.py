@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,9 @@ from . import budget, kit, lane, pda, pulse
 
 FORMAT = "sicfwd-link-1"
 CODES = lane.CODES
+
+# ngspice runs at once while the blocks are simulated, each on one thread
+PARALLEL_RUNS = 2
 
 
 class LinkError(ValueError):
@@ -228,12 +232,33 @@ def clock_table(clock, lines):
     return delays, float(duty[0]), duty, shift
 
 
+def block_results(setup, gain_high):
+    """Every block simulation, PARALLEL_RUNS ngspice runs at a time.
+
+    The clock path and then its nominal lines form the longest chain, so they take one run
+    between them and the other blocks queue on the rest.
+    """
+    pool = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+    try:
+        clock_run = pool.submit(pulse.simulate_clock, setup)
+        pulses_run = pool.submit(pulse.simulate_pulses, setup, gain_high)
+        clock = clock_run.result()
+        nominal_run = pool.submit(pulse.simulate_line_group, setup, clock, "nominal")
+        trim_run = pool.submit(pulse.simulate_trim, setup)
+        noise_run = pool.submit(pulse.simulate_noise, setup, gain_high)
+        stepped_run = pool.submit(pulse.simulate_line_group, setup, clock, "stepped")
+        lines = {"nominal": nominal_run.result(), "stepped": stepped_run.result()}
+        results = pulses_run.result(), noise_run.result(), trim_run.result(), clock, lines
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+    return results
+
+
 def build_link(setup, gain_high):
-    pulses = pulse.simulate_pulses(setup, gain_high)
-    noise, residual = pulse.simulate_noise(setup, gain_high)
-    threshold, step = pulse.simulate_trim(setup)
-    clock = pulse.simulate_clock(setup)
-    lines = pulse.simulate_lines(setup, clock)
+    pulses, (noise, residual), (threshold, step), clock, lines = block_results(setup, gain_high)
+    pulse.log_lines(lines)
     delays, skew, duty, clock_shift = clock_table(clock, lines)
     simulated = dict(lines["nominal"]["clk"])
     measured = simulated.pop(pulse.CHECK_CODE) - simulated[0]

@@ -5,7 +5,7 @@ import resource
 
 import numpy as np
 
-from . import kit, lane, waves
+from . import cache, kit, lane, waves
 
 UI = lane.UI
 PERIOD = 2 * UI
@@ -53,6 +53,24 @@ def control_lines(options):
     """ngspice control block that runs a transient from the operating point."""
     step, stop, largest, saves = options
     return lane.transient(saves, step, stop, largest, uic=False)
+
+
+def block_run(setup, name, deck, outputs=("waves.txt",)):
+    """One block simulation in a folder of its own, or the stored run of the same deck.
+
+    Returns ngspice's output and the folder.
+    """
+    folder = setup.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    output, cpu, stored = cache.run(path, folder, 3000, outputs)
+    if stored:
+        log(f"{name}: stored run of the same deck taken from {cache.FOLDER}, ngspice took {cpu:.0f} CPU seconds on it")
+    else:
+        log(f"{name}: ngspice took {cpu:.0f} CPU seconds")
+    return output, folder
 
 
 def near_supply(name, node, vdd, step_at):
@@ -237,7 +255,8 @@ def pulse_delay(pulse):
 def simulate_pulses(setup, gain_high):
     """Victim pulses on both launching edges, crosstalk pulses and the data path's supply shift."""
     deck, saves, launch = data_deck(setup, gain_high)
-    data = waves.read_wrdata(lane.simulate(setup, "pulses", deck, timeout=3000), saves)
+    _, folder = block_run(setup, "pulses", deck)
+    data = waves.read_wrdata(folder / "waves.txt", saves)
     t = data["time"]
     signal = data["tia_out"] - data["vref"]
     rising, falling = launch_edges(t, data["clk1g"], setup.vdd_far / 2)
@@ -319,18 +338,11 @@ def noise_deck(setup, gain_high, level):
 
 
 def run_figures(setup, name, deck, expected):
-    path = setup.workdir / f"{name}.sp"
-    path.write_text(deck)
-    (setup.workdir / ".spiceinit").write_text(kit.SPICEINIT)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    output = kit.run(path, setup.workdir, timeout=3000)
-    (setup.workdir / f"{name}.log").write_text(output)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    output, _ = block_run(setup, name, deck, outputs=())
     found = kit.figures(output)
     missing = [key for key in expected if key not in found]
     if missing:
         raise kit.SimulationError(f"{name}: no {', '.join(missing)} in the ngspice output")
-    log(f"{name}: ngspice took {cpu:.0f} CPU seconds")
     return found
 
 
@@ -568,7 +580,8 @@ def simulate_clock(setup):
     loop's drift, which the budget carries. A drift beyond CLOCK_SETTLED fails the run.
     """
     deck, saves = clock_deck(setup)
-    data = waves.read_wrdata(lane.simulate(setup, "clock", deck, timeout=3000), saves)
+    _, folder = block_run(setup, "clock", deck)
+    data = waves.read_wrdata(folder / "waves.txt", saves)
     t = data["time"]
     tx = lane.rising_edges(t, data["clk1g"], setup.vdd_far / 2)
     result = {}
@@ -654,42 +667,44 @@ def lines_deck(setup, clock, group, scale, codes):
     return "\n".join(lines) + "\n", saves
 
 
-def simulate_lines(setup, clock):
-    """Delay from the start of the input's rising ramp to clk and to the next clkb rising edge, at each simulated code.
+def simulate_line_group(setup, clock, group):
+    """Delay from the start of the input's rising ramp to clk and to the next clkb rising edge, at each code of one group.
 
     The input is a bench source with the spine's 20 to 80% rise time and high time, from the
     clock-path run, so clkb against clk carries the spine's duty error and the line's own. The
     clock table takes half the ramp off. Every window must hold exactly one input, one clk and
     one clkb rising edge, the outputs after the input.
     """
-    result = {}
-    for group, scale, codes in LINE_GROUPS:
-        deck, saves = lines_deck(setup, clock, group, scale, codes)
-        data = waves.read_wrdata(lane.simulate(setup, f"lines_{group}", deck, timeout=3000), saves)
-        t = data["time"]
-        level = setup.vdd * scale / 2
-        inputs = lane.rising_edges(t, data[f"spine_{group}"], level)
-        ups = lane.rising_edges(t, data[f"clk_{group}"], level)
-        ups_b = lane.rising_edges(t, data[f"clkb_{group}"], level)
-        clk, clkb = {}, {}
-        for index, code in enumerate(codes):
-            start, stop = window_start(index), window_start(index + 1)
-            edge = inputs[(inputs > start) & (inputs < stop)]
-            up = ups[(ups > start) & (ups < stop)]
-            up_b = ups_b[(ups_b > start) & (ups_b < stop)]
-            if len(edge) != 1 or len(up) != 1 or len(up_b) != 1:
-                raise kit.SimulationError(
-                    f"deskew line at code {code}: {len(edge)} input, {len(up)} clk and {len(up_b)} clkb "
-                    f"rising edges in its window, not one each")
-            if not (edge[0] < up[0] and edge[0] < up_b[0]):
-                raise kit.SimulationError(f"deskew line at code {code}: an output edge before the input edge")
-            launch = window_start(index) + LINE_LEAD
-            clk[code] = float(up[0] - launch)
-            clkb[code] = float(up_b[0] - launch)
-        result[group] = {"clk": clk, "clkb": clkb}
-    nominal = result["nominal"]["clk"]
+    scale, codes = {name: (scale, codes) for name, scale, codes in LINE_GROUPS}[group]
+    deck, saves = lines_deck(setup, clock, group, scale, codes)
+    _, folder = block_run(setup, f"lines_{group}", deck)
+    data = waves.read_wrdata(folder / "waves.txt", saves)
+    t = data["time"]
+    level = setup.vdd * scale / 2
+    inputs = lane.rising_edges(t, data[f"spine_{group}"], level)
+    ups = lane.rising_edges(t, data[f"clk_{group}"], level)
+    ups_b = lane.rising_edges(t, data[f"clkb_{group}"], level)
+    clk, clkb = {}, {}
+    for index, code in enumerate(codes):
+        start, stop = window_start(index), window_start(index + 1)
+        edge = inputs[(inputs > start) & (inputs < stop)]
+        up = ups[(ups > start) & (ups < stop)]
+        up_b = ups_b[(ups_b > start) & (ups_b < stop)]
+        if len(edge) != 1 or len(up) != 1 or len(up_b) != 1:
+            raise kit.SimulationError(
+                f"deskew line at code {code}: {len(edge)} input, {len(up)} clk and {len(up_b)} clkb "
+                f"rising edges in its window, not one each")
+        if not (edge[0] < up[0] and edge[0] < up_b[0]):
+            raise kit.SimulationError(f"deskew line at code {code}: an output edge before the input edge")
+        launch = window_start(index) + LINE_LEAD
+        clk[code] = float(up[0] - launch)
+        clkb[code] = float(up_b[0] - launch)
+    return {"clk": clk, "clkb": clkb}
+
+
+def log_lines(lines):
+    nominal = lines["nominal"]["clk"]
     log("lines: code " + ", ".join(f"{code} {nominal[code] * 1e12:.1f}" for code in sorted(nominal)) + " ps")
-    return result
 
 
 # ngspice's own fatal messages, as the kit's runner reads them
