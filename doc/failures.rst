@@ -186,6 +186,9 @@ Probe deskew lines too slow
 Launch read at the pad
    The lane finds the clock edge that launched bit 0, so that the model's eye covers the same bits. At ss the transmit pad also carries the aggressors' near-end crosstalk, and reading the bits there failed. The lane now reads the serializer's output, before the driver.
 
+Lane transient too slow for CI
+   At tt the lane's transient took 1,134 s of analysis in one profiled run: 882 s went to loading the devices (1,814 MOSFETs, 11,869 equations), 98 s to factoring, over 20,293 accepted and 3,626 rejected time points and 86,944 Newton iterations. The 90 ns before the clocks start held 3,750 of the time points, nearly all at the 25 ps largest step, and after them only 29 steps reached it. The transient now runs with device bypass and a largest step of 100 ps, and the active part still steps at under 30 ps. Started 2.5 minutes apart on the same machine, the lane bench at tt took 951 s wall and 1,038 CPU s against 1,306 s and 1,301 CPU s, and its transient 811 against 1,030 CPU s. The figures moved by 0.0001 UI of eye width, 0.29 mV of height, 0.08 ps of centre offset and 0.0001 pJ/bit, and the zero crossings by 0.2 ps rms. The same deck at ``reltol=1e-4`` (2,774 CPU s) moved them by 0.003 UI, 2.2 mV, 7.1 ps and 0.0002 pJ/bit and the latency from 41 to 39 bits, with its crossings 3.1 ps earlier on average, so the change stays well inside the bench's own numerical error. At ff, bypass alone cut the transient from 1,082 to 877 CPU s and moved the eye by 0.06 mV and 0.1 ps. The deck's PRBS, codes, sources, saved vectors and rows are as before. The 17 saved vectors write 5.9 MB, so cutting the save list or output gains nothing. A 250 ps largest step cut the quiet 90 ns from 116 to 27 CPU s but left floating nodes in the slicer reset stacks and the deserializer up to 89 mV apart at 90 ns, so it was not taken.
+
 Datapath logic
 --------------
 
@@ -258,6 +261,15 @@ Crosstalk at its worst phase
 
 Half the input ramp taken off twice
    When the model's line runs moved to one line stepping through its codes, the delays were first taken from the input's mid-rail crossing, while the clock table still took half the input ramp off them, so every code's delay came out about 72 ps short at ss. In the model's own world training only shifts its code, but the lane then put that code into the transistors, and at ss the sampling point sat 81 ps (4.6 steps) from the transistor eye's centre, with a 0.73 UI eye and a 21.7 % width error against the model (``signoff sim signoff/sicfwd.toml lane_long --corner ss``). The line runs now give delays from the start of the ramp, as before.
+
+Block simulations one after another
+   The lane and model benches ran their eight block simulations one after another, 250 s of the lane bench at tt before its transient could start. They now run two at a time, each ngspice run on one thread in a folder of its own. The clock run and the nominal line run that needs its result (about 115 s) are the longest chain, so a third run would not shorten it. The link file at tt came out byte for byte the same. Splitting the nominal line run by codes would shorten the chain further, but it changes that deck, so it was not done.
+
+Same blocks simulated by two benches
+   The model bench and ``lane_long`` simulated the same eight blocks at the same corner. Each block run is now stored in ``build/cache/`` under a hash of its deck without comment lines (signoff heads each bench's copy of the cells with the bench's name), every file that the deck includes, its ``.spiceinit`` and the ngspice binary. A run takes a lock on its hash, so a second bench waits for the first instead of simulating, and an entry is read only when it is whole and every file matches its manifest. A deck whose includes cannot all be read runs without the store. The model bench at tt took 18 s wall and 17.5 CPU s behind ``lane_long`` with every figure the same, 130 s and 213 CPU s with an empty store, and 231 s and 228 CPU s before the change. CPU time of one deck varied by up to 40 % with the machine's load (the nominal line run took 93 to 154 CPU s), so the model benches before and after ran back to back.
+
+Device bypass in the block runs
+   Bypass cut the pulse run from 73 to 60 CPU s, but moved the pulse by up to 3.9 mV on its edges. The block runs feed the training, and the margin after the sampling point at ss sits within 0.005 UI of its row, so they keep their decks and the link file stays the same.
 
 Slicer
 ------

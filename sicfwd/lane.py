@@ -245,11 +245,13 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, saves, trim_even=0, trim
         f"xrx rx_pad gain_high fast iref_data spine cal_en {codes} {trims_even} {trims_odd} "
         f"{words} word_clk tia_out vref vdd_rx_data 0 rx_lane")
 
-    lines += transient(saves, 2e-12, t_stop, 25e-12)
+    # Device bypass and a largest step of 100 ps, which binds only before the clocks start, take
+    # about a fifth off the run. They move the eye's crossings by 0.2 ps rms, and reltol=1e-4 by 3 ps.
+    lines += transient(saves, 2e-12, t_stop, 100e-12, bypass=True)
     return "\n".join(lines) + "\n"
 
 
-def transient(saves, step, t_stop, largest, uic=True):
+def transient(saves, step, t_stop, largest, uic=True, bypass=False):
     """A transient, from the supply ramp with uic, writing the saved vectors to waves.txt."""
     names = " ".join(saves)
     return [
@@ -260,6 +262,7 @@ def transient(saves, step, t_stop, largest, uic=True):
         "option numdgt=8",
         "option method=gear",
         "option klu",
+    ] + (["option bypass=1"] if bypass else []) + [
         f"save {names}",
         f"tran {step:.3e} {t_stop:.5e} 0 {largest:.3e}" + (" uic" if uic else ""),
         f"wrdata waves.txt {names}",
