@@ -183,3 +183,36 @@ def test_clock_table_by_hand():
     assert shift[0] == pytest.approx(-16e-12)
     assert shift[127] == pytest.approx(-28e-12)
     assert shift[10] == pytest.approx(-16e-12 - 12e-12 * 100 / 1270)
+
+
+def test_block_runs_start_with_the_clock_chain(monkeypatch):
+    started = []
+
+    def block(name, result):
+        def run(*args):
+            started.append(name)
+            return result
+        return run
+
+    monkeypatch.setattr(model, "PARALLEL_RUNS", 1)
+    monkeypatch.setattr(pulse, "simulate_clock", block("clock", "clock result"))
+    monkeypatch.setattr(pulse, "simulate_pulses", block("pulses", "pulses result"))
+    monkeypatch.setattr(pulse, "simulate_trim", block("trim", (1.0, 2.0)))
+    monkeypatch.setattr(pulse, "simulate_noise", block("noise", (3.0, 4.0)))
+    monkeypatch.setattr(pulse, "simulate_line_group",
+                        lambda setup, clock, group: started.append(group) or {"group": group, "clock": clock})
+    pulses, noise, trim, clock, lines = model.block_results(None, True)
+    assert started == ["clock", "pulses", "nominal", "trim", "noise", "stepped"]
+    assert (pulses, noise, trim, clock) == ("pulses result", (3.0, 4.0), (1.0, 2.0), "clock result")
+    assert lines == {"nominal": {"group": "nominal", "clock": "clock result"},
+                     "stepped": {"group": "stepped", "clock": "clock result"}}
+
+
+def test_failed_block_run_fails_the_model(monkeypatch):
+    def fail(*args):
+        raise pulse.kit.SimulationError("clock failed")
+
+    monkeypatch.setattr(pulse, "simulate_clock", fail)
+    monkeypatch.setattr(pulse, "simulate_pulses", lambda *args: "pulses")
+    with pytest.raises(pulse.kit.SimulationError):
+        model.block_results(None, True)
