@@ -187,7 +187,7 @@ Launch read at the pad
    The lane finds the clock edge that launched bit 0, so that the model's eye covers the same bits. At ss the transmit pad also carries the aggressors' near-end crosstalk, and reading the bits there failed. The lane now reads the serializer's output, before the driver.
 
 Lane transient too slow for CI
-   At tt the lane's transient took 1,134 s of analysis in one profiled run: 882 s went to loading the devices (1,814 MOSFETs, 11,869 equations), 98 s to factoring, over 20,293 accepted and 3,626 rejected time points and 86,944 Newton iterations. The 90 ns before the clocks start held 3,750 of the time points, nearly all at the 25 ps largest step, and after them only 29 steps reached it. The transient now runs with device bypass and a largest step of 100 ps, and the active part still steps at under 30 ps. Started 2.5 minutes apart on the same machine, the lane bench at tt took 951 s wall and 1,038 CPU s against 1,306 s and 1,301 CPU s, and its transient 811 against 1,030 CPU s. The figures moved by 0.0001 UI of eye width, 0.29 mV of height, 0.08 ps of centre offset and 0.0001 pJ/bit, and the zero crossings by 0.2 ps rms. The same deck at ``reltol=1e-4`` (2,774 CPU s) moved them by 0.003 UI, 2.2 mV, 7.1 ps and 0.0002 pJ/bit and the latency from 41 to 39 bits, with its crossings 3.1 ps earlier on average, so the change stays well inside the bench's own numerical error. At ss (trained codes, transient alone) the change moved the eye width by 0.0016 UI, its height by 0.41 mV and the centre by 0.31 ps. A print step of 1.9 ps in place of 2 ps in the old deck moved them by 0.0015 UI, 0.59 mV and 0.39 ps, and ``reltol=1e-4`` by 0.0049 UI, 5.7 mV and 3.5 ps, The change and the print step each move the ss width agreement (18.7 % against its 20 % row in the last CI run) by about 0.3 %. At ff, bypass alone cut the transient from 1,082 to 877 CPU s and moved the eye by 0.06 mV and 0.1 ps, and the short route at tt ran clean with 8.64 pJ/bit as before. The deck's PRBS, codes, sources, saved vectors and rows are as before. The 17 saved vectors write 5.9 MB, so cutting the save list or output gains nothing. A 250 ps largest step cut the quiet 90 ns from 116 to 27 CPU s but left floating nodes in the slicer reset stacks and the deserializer up to 89 mV apart at 90 ns, so it was not taken.
+   At tt the lane's transient took 1,134 s of analysis in one profiled run: 882 s went to loading the devices (1,814 MOSFETs, 11,869 equations), 98 s to factoring, over 20,293 accepted and 3,626 rejected time points and 86,944 Newton iterations. The 90 ns before the clocks start held 3,750 of the time points, nearly all at the 25 ps largest step, and after them only 29 steps reached it. The transient now runs with device bypass and a largest step of 100 ps, and the active part still steps at under 30 ps. Started 2.5 minutes apart on the same machine, the lane bench at tt took 951 s wall and 1,038 CPU s against 1,306 s and 1,301 CPU s, and its transient 811 against 1,030 CPU s. The figures moved by 0.0001 UI of eye width, 0.29 mV of height, 0.08 ps of centre offset and 0.0001 pJ/bit, and the zero crossings by 0.2 ps rms. The same deck at ``reltol=1e-4`` (2,774 CPU s) moved them by 0.003 UI, 2.2 mV, 7.1 ps and 0.0002 pJ/bit and the latency from 41 to 39 bits, with its crossings 3.1 ps earlier on average, so the change stays well inside the bench's own numerical error. At ss (trained codes, transient alone) the change moved the eye width by 0.0016 UI, its height by 0.41 mV and the centre by 0.31 ps. A print step of 1.9 ps in place of 2 ps in the old deck moved them by 0.0015 UI, 0.59 mV and 0.39 ps, and ``reltol=1e-4`` by 0.0049 UI, 5.7 mV and 3.5 ps. The change and the print step each move the ss width agreement (18.7 % against its 20 % row in the last CI run) by about 0.3 %. At ff, bypass alone cut the transient from 1,082 to 877 CPU s and moved the eye by 0.06 mV and 0.1 ps, and the short route at tt ran clean with 8.64 pJ/bit as before. The deck's PRBS, codes, sources, saved vectors and rows are as before. The 17 saved vectors write 5.9 MB, so cutting the save list or output gains nothing. A 250 ps largest step cut the quiet 90 ns from 116 to 27 CPU s but left floating nodes in the slicer reset stacks and the deserializer up to 89 mV apart at 90 ns, so it was not taken.
 
 Datapath logic
 --------------
