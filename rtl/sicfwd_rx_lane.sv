@@ -18,6 +18,7 @@ module sicfwd_rx_lane
   input  logic         check_i,
   input  logic         clear_errors_i,
   input  logic         dcoc_fast_i,
+  input  logic         calibrate_i,
   input  logic         gain_high_i,
 
   // Training engine
@@ -215,7 +216,7 @@ module sicfwd_rx_lane
   // Every busy lane sweeps the code shared by all lanes, and probes its own code.
   assign gain_high_o = gain_high_i;
   assign dcoc_fast_o = dcoc_fast_i && enable_i;
-  assign cal_en_o    = cal_en_i && busy;
+  assign cal_en_o    = calibrate_i && enable_i;
   assign trim_even_o = sign_magnitude(state_q.level_even);
   assign trim_odd_o  = sign_magnitude(state_q.level_odd);
   assign deskew_o    = (sweeping_i && busy) ? sweep_code_i :

@@ -41,6 +41,7 @@ module sicfwd_sequencer
   output logic                   advance_o,
   output logic                   check_o,
   output logic                   dcoc_fast_o,
+  output logic                   calibrate_o,
   input  logic                   engine_done_i,
   input  logic [NumLanes-1:0]       lane_arrived_i,
   input  lane_status_e [NumLanes-1:0] lane_status_i,   // one cycle old
@@ -92,7 +93,7 @@ module sicfwd_sequencer
 
   lane_op_e               lane_op, lane_op_q;
   logic                   lane_start, lane_abort, lane_start_q, lane_abort_q;
-  logic                   dcoc_fast_q, check_q;
+  logic                   dcoc_fast_q, calibrate_q, check_q;
   logic                   all_align, all_stop_next, all_stop_q, all_seen, any_seen;
   logic                   watching_stop, advance_next;
   logic [NumLanes-1:0]    align_word_q;
@@ -443,6 +444,7 @@ module sicfwd_sequencer
       lane_start_q   <= 1'b0;
       lane_abort_q   <= 1'b0;
       dcoc_fast_q    <= 1'b0;
+      calibrate_q    <= 1'b0;
       check_q        <= 1'b0;
       interval_q     <= 32'd0;
       settle_q       <= 8'd0;
@@ -476,6 +478,11 @@ module sicfwd_sequencer
       lane_start_q   <= lane_start;
       lane_abort_q   <= lane_abort;
       dcoc_fast_q    <= (state_d == StAcquire);
+      // Calibration holds from fast mode to the end of trim, so that the offset loop settles in
+      // its calibration gear before the first trim count.
+      calibrate_q    <= (state_d == StAcquire) ||
+                        (calibrate_q && ((step_d == StepAcquire) || (step_d == StepTrim)) &&
+                         (state_d != StIdle) && (state_d != StFailed));
       check_q        <= flowing_d && prbs_d;
       interval_q     <= interval_d;
       settle_q       <= settle_d;
@@ -504,6 +511,7 @@ module sicfwd_sequencer
   assign read_delay_o = delay_q;
   assign check_o      = check_q;
   assign dcoc_fast_o  = dcoc_fast_q;
+  assign calibrate_o  = calibrate_q;
 
   // Descrambler
   assign advance_o = flowing_q && !prbs_q && !(watching_stop && all_stop_q);

@@ -67,7 +67,7 @@ module sicfwd_top
 
   // Near end
   lane_op_e               lane_op;
-  logic                   lane_start, lane_abort, rx_seed, rx_advance, check, dcoc_fast;
+  logic                   lane_start, lane_abort, rx_seed, rx_advance, check, dcoc_fast, calibrate;
   logic [NumLanes-1:0][2:0]  read_delay;
   logic [NumLanes-1:0]       lane_arrived, lane_busy, align_word, stop_next;
   lane_status_e [NumLanes-1:0] lane_status, lane_status_q;
@@ -271,6 +271,7 @@ module sicfwd_top
     .advance_o       (rx_advance),
     .check_o         (check),
     .dcoc_fast_o     (dcoc_fast),
+    .calibrate_o     (calibrate),
     .engine_done_i   (engine_done),
     .lane_arrived_i  (lane_arrived),
     .lane_status_i   (lane_status_q),
@@ -414,6 +415,7 @@ module sicfwd_top
       .check_i       (check),
       .clear_errors_i(clear_errors_q),
       .dcoc_fast_i   (dcoc_fast),
+      .calibrate_i   (calibrate),
       .gain_high_i   (gain_high_q[lane]),
       .cal_en_i      (cal_en),
       .sweeping_i    (sweeping),
