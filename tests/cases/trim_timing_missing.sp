@@ -1,12 +1,12 @@
 * slicer trim timing without count_end
 .param fast_start = 20
 .param fast_words = 64
-.param cal_on = 2008
-.param first_write = 32
+.param cal_rise = 16
+.param first_write = 2040
 .param write_period = 176
 .param count_start = 5.7
-.param cal_off = 1264
-.csparam cal_fall = {cal_off}
+.param cal_fall = 3296
+.csparam write_first = {fast_start + 8*fast_words + first_write}
 
 .control
 let count = 0

@@ -21,8 +21,8 @@ BUILD = ROOT / "build" / "logic_leaf" / "trim_timing"
 sys.path.insert(0, str(BENCH))
 
 # Train one lane each way on dies of one lane
-# cal_on and the count windows move with die B's clock phase, so the run keeps the logic bench's
-# default phase.
+# The sideband exchanges around the trim step and the count windows move with die B's clock
+# phase, so the run keeps the logic bench's default phase.
 CASE = "trim_timing"
 LANES = 1
 PHASE_B_PS = 1300
@@ -79,22 +79,27 @@ def logic_figures():
 
 
 def test_deck_matches_logic(logic_figures):
-    print(f"reading {DECK}")
-    deck, writes = trim_timing.read_deck(DECK)
     figures = logic_figures
 
-    # Print both sets of figures
-    print(f"{'parameter':<14}{'deck':>10}  logic")
+    # Print the logic's figures, which stand even when the deck cannot be read
+    print("figures of the logic, each time in ns")
     for name in trim_timing.PARAMETERS:
         values = figures[name] if isinstance(figures[name], list) else [figures[name]]
         shown = ", ".join(f"{value}" if name == "fast_words" else f"{value / 1000:g}" for value in values)
-        print(f"{name:<14}{deck[name]:>10g}  {shown}")
-    print(f"{'code writes':<14}{writes:>10}  {figures['writes']}")
+        print(f"{name:<14}{shown}")
+    print(f"{'code writes':<14}{figures['writes']}")
     for number, window in enumerate(figures["windows"]):
         print(f"count {number}: write at {window['write_ps'] / 1000:g} ns, even decisions "
               f"{window['even'][0] / 1000:g} to {window['even'][1] / 1000:g} ns, odd "
               f"{window['odd'][0] / 1000:g} to {window['odd'][1] / 1000:g} ns after it")
 
+    # Compare the deck's parameters with them
+    print(f"reading {DECK}")
+    deck, writes = trim_timing.read_deck(DECK)
+    print(f"{'parameter':<14}{'deck':>10}")
+    for name in trim_timing.PARAMETERS:
+        print(f"{name:<14}{deck[name]:>10g}")
+    print(f"{'code writes':<14}{writes:>10}")
     problems = trim_timing.compare(deck, writes, figures)
     assert not problems, "the deck's timing is not the logic's:\n" + "\n".join(problems)
 
@@ -105,10 +110,15 @@ def cycle_word(cycle, values):
     return values[2 * cycle - 17] | (values[2 * cycle - 16] << 8)
 
 
-def synthetic_record(settles=(9,) * 7, fast_words=64, cal_on_cycles=251, seed=3):
-    """A record of the trim sequence with 7 code writes and the counts that follow them."""
+def synthetic_record(settles=(9,) * 7, fast_words=64, trim_wait_cycles=251, cal_lead_cycles=2, cal_hold_cycles=3,
+                     seed=3):
+    """A record of the trim sequence with 7 code writes and the counts that follow them.
+
+    The lane's cal_en rises cal_lead_cycles after dcoc_fast and falls cal_hold_cycles after the
+    engine's, which spans the trim passes.
+    """
     rng = random.Random(seed)
-    total = 40 + fast_words + cal_on_cycles + 4 + sum(settles) + 13 * len(settles) + 40
+    total = 40 + fast_words + trim_wait_cycles + 4 + sum(settles) + 13 * len(settles) + 40
     values = [rng.randrange(256) for _ in range(2 * total + 8)]
     rows = {}
 
@@ -122,14 +132,16 @@ def synthetic_record(settles=(9,) * 7, fast_words=64, cal_on_cycles=251, seed=3)
     for cycle in range(9, total):
         row(cycle)
 
-    # Run fast mode, then raise cal_en and write the first code in the setup pass
+    # Raise the lane's cal_en with fast mode, then start the engine's trim and write the first
+    # code in the setup pass
     fast = 40
-    edges = [["dcoc_fast_o", ORIGIN_PS, 0], ["cal_en_o", ORIGIN_PS, 0],
+    edges = [["dcoc_fast_o", ORIGIN_PS, 0], ["cal_en_o", ORIGIN_PS, 0], ["engine_cal_en_o", ORIGIN_PS, 0],
              ["trim_even_o", ORIGIN_PS, 0], ["trim_odd_o", ORIGIN_PS, 0],
              ["dcoc_fast_o", ORIGIN_PS + WORD_PS * fast, 1],
+             ["cal_en_o", ORIGIN_PS + WORD_PS * (fast + cal_lead_cycles), 1],
              ["dcoc_fast_o", ORIGIN_PS + WORD_PS * (fast + fast_words), 0]]
-    cycle = fast + fast_words + cal_on_cycles
-    edges.append(["cal_en_o", ORIGIN_PS + WORD_PS * cycle, 1])
+    cycle = fast + fast_words + trim_wait_cycles
+    edges.append(["engine_cal_en_o", ORIGIN_PS + WORD_PS * cycle, 1])
     for index in range(4):
         row(cycle + index, busy=1, stage=1, index=index, write=int(index == 3))
     cycle += 4
@@ -153,7 +165,8 @@ def synthetic_record(settles=(9,) * 7, fast_words=64, cal_on_cycles=251, seed=3)
                 count=(ones[0] << 6) | (ones[1] << 13) if index == 0 else 0, **{"pass": 1})
         cycle += 4
         if verify:
-            edges.append(["cal_en_o", ORIGIN_PS + WORD_PS * cycle, 0])
+            edges += [["engine_cal_en_o", ORIGIN_PS + WORD_PS * cycle, 0],
+                      ["cal_en_o", ORIGIN_PS + WORD_PS * (cycle + cal_hold_cycles), 0]]
         else:
             edges += [["trim_odd_o", ORIGIN_PS + WORD_PS * cycle, number + 1],
                       ["trim_even_o", ORIGIN_PS + WORD_PS * cycle, number + 1]]
@@ -172,19 +185,23 @@ def synthetic_record(settles=(9,) * 7, fast_words=64, cal_on_cycles=251, seed=3)
     }
 
 
-def test_synthetic_known_answer():
-    print("figures of a synthetic sequence, worked out by hand")
-    figures = trim_timing.measure(synthetic_record())
+@pytest.mark.parametrize("lead", [2, 0])
+def test_synthetic_known_answer(lead):
+    print(f"figures of a synthetic sequence with cal_en {lead} cycles after dcoc_fast, worked out by hand")
+    figures = trim_timing.measure(synthetic_record(cal_lead_cycles=lead))
     # Cycle k shows bytes 2k - 17 and 2k - 16, whose decisions 16k - 136 to 16k - 121 lie at
     # 4000 + 500 d ps (6 ps later for odd d). A write on edge kw is counted from cycle kw + 9.
+    # dcoc_fast falls on edge 104, the first code is written on edge 359 and the engine's cal_en
+    # falls on edge 513, 3 edges before the lane's.
     assert figures["fifo"] == {"phase": FIFO_PHASE, "lag": FIFO_LAG}
     assert figures["fast_words"] == 64
-    assert figures["cal_on"] == 2008000
-    assert figures["first_write"] == 32000
+    assert figures["cal_rise"] == lead * WORD_PS
+    assert figures["first_write"] == 2040000
     assert figures["write_period"] == [176000]
     assert figures["count_start"] == [5700]
     assert figures["count_end"] == [69206]
-    assert figures["cal_off"] == 1264000
+    assert figures["cal_fall"] == 3296000
+    assert figures["trim_ps"] == [ORIGIN_PS + 355 * WORD_PS, ORIGIN_PS + 513 * WORD_PS]
     assert figures["writes"] == 7
     assert all(window["even"] == [5700, 68700, 64] and window["odd"] == [6206, 69206, 64]
                for window in figures["windows"])
@@ -229,22 +246,39 @@ def test_synthetic_count_must_match_logic():
 
 @pytest.mark.parametrize("damage, message", [
     ("no dcoc_fast pulse", "dcoc_fast did not rise and fall"),
+    ("no cal_en of the engine", "the engine's cal_en did not rise and fall"),
     ("cal_en falling off the clk edges", "off the clk edges"),
+    ("cal_en falling before the engine's", "does not cover the engine's trim"),
+    ("cal_en rising after the engine's", "does not cover the engine's trim"),
     ("a lane that is not ready", "not ready"),
     ("a trim change a cycle after its write", "at no code write"),
+    ("a first write away from level 32", "not code 0"),
 ])
 def test_synthetic_broken_sequences_fail(damage, message):
     print(f"a record with {damage} fails")
     record = synthetic_record()
+    edges = record["edges"]
+    lane_fall = next(edge for edge in edges if edge[0] == "cal_en_o" and edge[2] == 0 and edge[1] > ORIGIN_PS)
     if damage.startswith("no dcoc_fast"):
-        record["edges"] = [edge for edge in record["edges"] if edge[0] != "dcoc_fast_o"]
-    elif damage.startswith("cal_en"):
-        record["edges"][-1][1] += 500
+        record["edges"] = [edge for edge in edges if edge[0] != "dcoc_fast_o"]
+    elif damage.startswith("no cal_en"):
+        record["edges"] = [edge for edge in edges if edge[0] != "engine_cal_en_o"]
+    elif damage.endswith("clk edges"):
+        lane_fall[1] += 500
+    elif damage.startswith("cal_en falling"):
+        lane_fall[1] = next(edge[1] for edge in edges if edge[0] == "engine_cal_en_o" and edge[2] == 0
+                            and edge[1] > ORIGIN_PS) - WORD_PS
+    elif damage.startswith("cal_en rising"):
+        lane_rise = next(edge for edge in edges if edge[0] == "cal_en_o" and edge[2] == 1)
+        lane_rise[1] = next(edge[1] for edge in edges if edge[0] == "engine_cal_en_o" and edge[2] == 1) + WORD_PS
     elif damage.startswith("a lane"):
         record["status"] = 3
-    else:
-        change = next(edge for edge in record["edges"] if edge[0] == "trim_even_o" and edge[2] == 1)
+    elif damage.startswith("a trim change"):
+        change = next(edge for edge in edges if edge[0] == "trim_even_o" and edge[2] == 1)
         change[1] += WORD_PS
+    else:
+        first_write = trim_timing.measure(synthetic_record())["write_ps"][0]
+        edges.append(["trim_odd_o", first_write, 33])
     with pytest.raises(TimingError, match=message):
         trim_timing.measure(record)
 
@@ -252,8 +286,8 @@ def test_synthetic_broken_sequences_fail(damage, message):
 def test_read_deck_known_answer():
     print("parameters and code writes of the synthetic deck")
     deck, writes = trim_timing.read_deck(CASES / "trim_timing_deck.sp")
-    assert deck == {"fast_words": 64, "cal_on": 2008, "first_write": 32, "write_period": 176,
-                    "count_start": 5.7, "count_end": 69.2, "cal_off": 1264}
+    assert deck == {"fast_words": 64, "cal_rise": 16, "first_write": 2040, "write_period": 176,
+                    "count_start": 5.7, "count_end": 69.2, "cal_fall": 3296}
     assert writes == 7
 
 
@@ -275,7 +309,7 @@ def test_compare_known_answer():
     assert trim_timing.compare(deck, writes, figures) == []
 
     # Move each control edge by a clk cycle and each decision time by just over a bit time
-    steps = {"fast_words": 1, "cal_on": 8, "first_write": 8, "write_period": 8, "cal_off": 8,
+    steps = {"fast_words": 1, "cal_rise": 8, "first_write": 8, "write_period": 8, "cal_fall": 8,
              "count_start": 0.51, "count_end": 0.51}
     for name, step in steps.items():
         for sign in (1, -1):

@@ -4,7 +4,7 @@ import bisect
 import re
 from pathlib import Path
 
-PARAMETERS = ("fast_words", "cal_on", "first_write", "write_period", "count_start", "count_end", "cal_off")
+PARAMETERS = ("fast_words", "cal_rise", "first_write", "write_period", "count_start", "count_end", "cal_fall")
 DECISION_PARAMETERS = ("count_start", "count_end")
 UI_PS = 500
 WORD_PS = 8000
@@ -76,6 +76,15 @@ def _pulse(record, name, label):
     return changes[0][0], changes[1][0]
 
 
+def _level_at(record, name, time):
+    """Level of a control at a time, a change at that time included."""
+    levels = [value for edge_time, value in sorted(_edges(record, name), key=lambda edge: edge[0])
+              if edge_time <= time]
+    if not levels or levels[-1] == -1:
+        raise TimingError(f"{name} is not known at {time} ps")
+    return levels[-1]
+
+
 def _cycles(record):
     width = len(CYCLE_FIELDS)
     rows = []
@@ -138,8 +147,9 @@ def fifo_alignment(record, start_ps, end_ps):
 def measure(record):
     """The seven figures of the logic's trim sequence, with what they were taken from.
 
-    fast_words is in words of 8 ns and every other time in ps. write_period, count_start and
-    count_end list each value that occurs, lowest first.
+    fast_words is in words of 8 ns and every other time in ps. cal_rise is taken from the rise of
+    dcoc_fast, first_write and cal_fall from its fall. write_period, count_start and count_end
+    list each value that occurs, lowest first.
     """
     for key in ("status", "edges", "words", "cycles", "channel", "delays_ps", "clock_b_first_rise_ps"):
         if key not in record:
@@ -150,10 +160,13 @@ def measure(record):
     clock_origin = record["clock_b_first_rise_ps"]
 
     # Find the pulses and check that every control moves on a clk edge
+    # The engine's cal_en spans the trim passes, and the lane's cal_en must hold over all of it.
     fast_rise, fast_fall = _pulse(record, "dcoc_fast_o", "dcoc_fast")
     cal_rise, cal_fall = _pulse(record, "cal_en_o", "cal_en")
-    if not fast_fall <= cal_rise:
-        raise TimingError(f"cal_en rose at {cal_rise} ps, before dcoc_fast fell at {fast_fall} ps")
+    trim_start, trim_end = _pulse(record, "engine_cal_en_o", "the engine's cal_en")
+    if not cal_rise <= trim_start < trim_end <= cal_fall:
+        raise TimingError(f"cal_en from {cal_rise} to {cal_fall} ps does not cover the engine's trim "
+                          f"from {trim_start} to {trim_end} ps")
     for name, time, value in record["edges"]:
         if time >= fast_rise and (time - clock_origin) % WORD_PS:
             raise TimingError(f"{name} changed to {value} at {time} ps, off the clk edges of die B")
@@ -161,7 +174,7 @@ def measure(record):
     # Find the code writes and the verify write, and tie each trim change to a code write
     writes, verify_writes = [], []
     for row in rows:
-        if row["write"] == 1 and row["busy"] == 1 and cal_rise <= row["time"] <= cal_fall:
+        if row["write"] == 1 and row["busy"] == 1 and trim_start <= row["time"] <= trim_end:
             edge = row["time"] + WORD_PS // 2
             if row["pass"] in (PASS_TRIM_SETUP, PASS_TRIM) and row["verify"] == 0:
                 writes.append(edge)
@@ -171,13 +184,21 @@ def measure(record):
                 raise TimingError(f"a write of pass {row['pass']} at {edge} ps during the trim")
     if not writes:
         raise TimingError("the logic wrote no trim code")
-    if verify_writes != [cal_fall]:
-        raise TimingError(f"the verify write at {verify_writes} ps is not the fall of cal_en at {cal_fall} ps")
+    if verify_writes != [trim_end]:
+        raise TimingError(f"the verify write at {verify_writes} ps is not the fall of the engine's cal_en "
+                          f"at {trim_end} ps")
     trim_changes = [(name, time, value) for name, time, value in record["edges"]
                     if name in ("trim_even_o", "trim_odd_o") and cal_rise <= time <= cal_fall]
     for name, time, value in trim_changes:
         if time not in writes:
             raise TimingError(f"{name} changed to {value} at {time} ps, at no code write")
+
+    # Check that the first write sets level 32, sign-magnitude code 0, on both slicers
+    for name in ("trim_even_o", "trim_odd_o"):
+        code = _level_at(record, name, writes[0])
+        if code != 0:
+            raise TimingError(f"{name} is code {code} after the first write at {writes[0]} ps, not code 0 "
+                              f"(level 32)")
 
     # Check the channel's word timing at the trim's deskew code
     rises, values = _channel_words(record)
@@ -210,7 +231,7 @@ def measure(record):
     counts = []
     taken, pending, ones_pending = [], None, False
     for row in rows:
-        if row["time"] < cal_rise or row["time"] > cal_fall:
+        if row["time"] < trim_start or row["time"] > trim_end:
             continue
         if row["stage"] == STAGE_PASS and row["index"] == 0 and row["pass"] == PASS_TRIM:
             counts.append({"read_ps": row["time"], "cycles": list(taken), "count": row["count"]})
@@ -236,7 +257,7 @@ def measure(record):
         if not written:
             raise TimingError(f"count {number} took words before the first code write")
         write = written[-1]
-        following = min(w for w in writes + [cal_fall] if w > write)
+        following = min(w for w in writes + [trim_end] if w > write)
         even, odd, ones = [], [], [0, 0]
         for row in count["cycles"]:
             low = _pair_low(rises, row["time"], phase, lag)
@@ -278,16 +299,17 @@ def measure(record):
     periods = sorted({later - earlier for earlier, later in zip(writes, writes[1:])})
     return {
         "fast_words": (fast_fall - fast_rise) // WORD_PS,
-        "cal_on": cal_rise - fast_fall,
-        "first_write": writes[0] - cal_rise,
+        "cal_rise": cal_rise - fast_rise,
+        "first_write": writes[0] - fast_fall,
         "write_period": periods,
         "count_start": sorted({window["start"] for window in windows}),
         "count_end": sorted({window["end"] for window in windows}),
-        "cal_off": cal_fall - cal_rise,
+        "cal_fall": cal_fall - fast_fall,
         "writes": len(writes),
         "write_ps": writes,
         "fast_ps": [fast_rise, fast_fall],
         "cal_ps": [cal_rise, cal_fall],
+        "trim_ps": [trim_start, trim_end],
         "trim_changes": trim_changes,
         "windows": windows,
         "fifo": {"phase": phase, "lag": lag},
@@ -306,7 +328,7 @@ def compare(deck, writes, figures):
         problems.append(f"the deck writes {writes} codes, the logic wrote {figures['writes']}")
     if deck["fast_words"] != figures["fast_words"]:
         problems.append(f"fast_words: deck {deck['fast_words']:g}, logic {figures['fast_words']}")
-    for name in ("cal_on", "first_write", "cal_off"):
+    for name in ("cal_rise", "first_write", "cal_fall"):
         if round(deck[name] * 1000) != figures[name]:
             problems.append(f"{name}: deck {deck[name]:g} ns, logic {figures[name] / 1000:g} ns")
     periods = figures["write_period"]

@@ -13,7 +13,7 @@ RESET_NS = 50
 CLOCK_PS = 8000
 LIMIT_CYCLES = 20000
 TAIL_CYCLES = 64
-CONTROLS = ("dcoc_fast_o", "cal_en_o", "trim_even_o", "trim_odd_o")
+LANE_CONTROLS = ("dcoc_fast_o", "cal_en_o", "trim_even_o", "trim_odd_o")
 
 
 def now_ps():
@@ -28,13 +28,15 @@ def level(signal):
     return int(value) if value.is_resolvable else -1
 
 
-async def watch_controls(lane, edges):
-    """Note every change of the analog controls."""
-    signals = [getattr(lane, name) for name in CONTROLS]
+async def watch_controls(controls, edges):
+    """Note the starting level and every change of the analog controls and the engine's cal_en."""
+    names = list(controls)
+    signals = [controls[name] for name in names]
     last = [level(signal) for signal in signals]
+    edges += [[name, now_ps(), value] for name, value in zip(names, last)]
     while True:
         await First(*(ValueChange(signal) for signal in signals))
-        for name, signal, index in zip(CONTROLS, signals, range(len(signals))):
+        for index, (name, signal) in enumerate(zip(names, signals)):
             value = level(signal)
             if value != last[index]:
                 edges.append([name, now_ps(), value])
@@ -70,7 +72,9 @@ async def trim_sequence(dut):
 
     # Start every monitor before the resets
     edges, words, cycles, first_rise = [], [], [], []
-    cocotb.start_soon(watch_controls(lane, edges))
+    controls = {name: getattr(lane, name) for name in LANE_CONTROLS}
+    controls["engine_cal_en_o"] = engine.cal_en_o
+    cocotb.start_soon(watch_controls(controls, edges))
     cocotb.start_soon(watch_words(channel, words))
     cocotb.start_soon(watch_cycles(dut, lane, engine, cycles, first_rise))
 
@@ -82,13 +86,15 @@ async def trim_sequence(dut):
     dut.rst_b_n.value = 1
     dut._log.info("resets released at %d ps", now_ps())
 
-    # Run until cal_en has risen and fallen
+    # Run until the lane's cal_en has risen and fallen, which it does after the engine's
     deadline = now_ps() + LIMIT_CYCLES * CLOCK_PS
+    reached = []
     for wanted in (1, 0):
         while level(lane.cal_en_o) != wanted and now_ps() < deadline:
             await First(ValueChange(lane.cal_en_o), Timer(deadline - now_ps(), unit="ps"))
+        reached.append(level(lane.cal_en_o) == wanted)
         dut._log.info("cal_en %s at %d ps", "rose" if wanted else "fell", now_ps())
-    finished = level(lane.cal_en_o) == 0 and any(edge[0] == "cal_en_o" for edge in edges)
+    finished = all(reached)
 
     # Read the lane's status in the next cycle, long before the deskew step takes the lane
     await FallingEdge(dut.clk_b)
