@@ -55,7 +55,7 @@ xtia in out gain_high vdd 0 tia
 xslicea 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsliceb 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cwire out 0 6f
-xdcoc out vref in mean fast iref vdd 0 dcoc
+xdcoc out vref in mean fast 0 iref vdd 0 dcoc
 xvref vref vdd 0 vref_gen
 iref vdd iref dc 20u
 rref vdd iref 1meg

@@ -39,7 +39,7 @@ rprobe probe_source pad 2k
 * receiver front end as in the lane, high gain, offset loop tracking
 xpad pad vdd 0 pad_esd
 xtia pad tia_out gain_high vdd 0 tia
-xdcoc tia_out vref pad mean fast iref vdd 0 dcoc
+xdcoc tia_out vref pad mean fast cal_en iref vdd 0 dcoc
 xvref vref vdd 0 vref_gen
 iref vdd iref dc 20u
 rref vdd iref 1meg

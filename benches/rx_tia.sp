@@ -21,7 +21,7 @@ xtia in out gain_high vdd_tia vss tia
 xslicea vss out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xsliceb vss out vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwire out vss 15f
-xdcoc out vref in mean fast iref vdd_dcoc vss dcoc
+xdcoc out vref in mean fast vss iref vdd_dcoc vss dcoc
 xvref vref vdd_vref vss vref_gen
 iref vdd iref dc 20u
 rref vdd iref 1meg

@@ -17,7 +17,7 @@ cwire a vss 2f
 * what the tia drives in the lane: dcoc, reference, both slicers and their wires
 * One slicer clock is held low and the other high, as the two edges leave them between decisions.
 .subckt tia_load out in fast iref clock_low clock_high cal_en trim vdd vss
-xdcoc out vref in mean fast iref vdd vss dcoc
+xdcoc out vref in mean fast vss iref vdd vss dcoc
 xvref vref vdd vss vref_gen
 xslicer_even out mean vref clock_low cal_en trim trim trim trim trim trim even_q even_qb vdd vss slicer
 xslicer_odd out mean vref clock_high cal_en trim trim trim trim trim trim odd_q odd_qb vdd vss slicer

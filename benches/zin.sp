@@ -26,7 +26,7 @@ cwire out vss 15f
 xpadhigh in_high vdd 0 pad_esd
 xtiahigh in_high out_high gain_high vdd 0 tia
 xloadhigh out_high 0 zin_load
-xdcochigh out_high vref_high in_high mean_high fast_high iref_high vdd 0 dcoc
+xdcochigh out_high vref_high in_high mean_high fast_high 0 iref_high vdd 0 dcoc
 xvrefhigh vref_high vdd 0 vref_gen
 irefhigh vdd iref_high dc 20u
 rrefhigh vdd iref_high 1meg
@@ -37,7 +37,7 @@ iprobehigh 0 in_high dc 0 ac 1
 xpadlow in_low vdd 0 pad_esd
 xtialow in_low out_low gain_low vdd 0 tia
 xloadlow out_low 0 zin_load
-xdcoclow out_low vref_low in_low mean_low fast_low iref_low vdd 0 dcoc
+xdcoclow out_low vref_low in_low mean_low fast_low 0 iref_low vdd 0 dcoc
 xvreflow vref_low vdd 0 vref_gen
 ireflow vdd iref_low dc 20u
 rreflow vdd iref_low 1meg

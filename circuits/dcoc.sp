@@ -1,6 +1,6 @@
 * offset correction loop
 
-.subckt dcoc sense vref inject mean fast iref vdd vss
+.subckt dcoc sense vref inject mean fast cal iref vdd vss
 
 * mode control
 xnfastinverter fast_low fast vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -8,6 +8,10 @@ xpfastinverter fast_low fast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=
 * The tail switch turns off over about 4 ns after the output switch opens, so the collapsing pair neither reaches the summing node nor kicks vref.
 xnfastdelay fast_late fast_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfastdelay fast_late fast_low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnidleinverter idle fast_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpidleinverter idle fast_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xncalinverter cal_low cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcalinverter cal_low cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias from iref
 xnreference iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,6 +23,18 @@ xnslowsource slow_bias quiet_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=
 xpslowbias slow_bias slow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=40 ad=2.9 as=3.045 pd=31.6 ps=33.18
 xpslowcopy slow_tail_bias slow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnslowtailbias slow_tail_bias slow_tail_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* calibration gear, 63 more fingers while cal is high
+* 64 times the tail current makes the loop 25 to 30 times faster, so that it settles from the fast
+* loop's balance to its own within the sideband exchange before trim. The capacitors stay, so the
+* loop balances where the pair balances in either gear.
+xpslowgear gear_drain slow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=2 nf=63 ad=4.64 as=4.64 pd=50.56 ps=50.56
+* 1 um of length keeps the idle switch's leakage out of the tail, 36 nA at ff, 105 C and 1.89 V at
+* 0.15 um, which tripled the tracking corner.
+xpgearswitch slow_tail_bias cal_low gear_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode bias, two tail-sized diodes on 4 fingers of the slow bias
+xpcascodecopy cascode_bias slow_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
+xncascodeupper cascode_bias cascode_bias cascode_middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xncascodelower cascode_middle cascode_middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sense filter
 * 545 kohm and 250 fF put the tracking filter near 1.2 MHz, so that the weak-inversion pair sees little data ripple
@@ -30,14 +46,24 @@ xrfast sense fast_filter sky130_fd_pr__res_generic_po w=0.5 l=20.8
 xnfilter fast_filter fast mean vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfilter fast_filter fast_low mean vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcfilter mean vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* The slow pair has a filter of its own, so that the slicers' calibration kick and the fast switch's
+* charge on mean never reach the loop.
+xrloop sense loop_sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=74
+xcloop loop_sense vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * slow transconductor
 * 12 nA of tail current holds the pair near 0.15 uS, which sets the tracking corner below 20 kHz
 xnslowtail slow_tail slow_tail_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnslowsense slow_mirror mean slow_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnslowreference summing vref slow_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpslowmirror slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpslowoutput summing slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnslowsense sense_drain loop_sense slow_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnslowreference reference_drain vref slow_tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cascodes hold both pair drains at one level in either gear. Without them the drains parted by
+* 0.4 V in the calibration gear and moved the balance by 1.3 mV at ss.
+xnsensecascode slow_mirror cascode_bias sense_drain vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnreferencecascode summing cascode_bias reference_drain vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirror's W/L is four times the pair's, so that both stay at one inversion level in either gear
+* and the mirror's mismatch refers to the same input offset in both.
+xpslowmirror slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpslowoutput summing slow_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast transconductor
 * 14 fingers against one, about 280 uA, on only while fast is high
@@ -46,9 +72,13 @@ xnfasttail fast_tail iref fast_enable vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=
 xnfastenable fast_enable fast_late vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xnfastsense fast_mirror mean fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnfastreference fast_output vref fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* output switch, so that the idle lvt pair leaks nothing into the summing node
+* output switch and idle clamp
+* The idle lvt output device leaked 0.5 nA into the summing node through the gate at ss, 4 mV of
+* the slow pair's balance, and a current offset moves with the gear. The clamp holds the idle output
+* on iref, below the summing node, where both switch devices have their gates driven off.
 xnfastswitch fast_output fast summing vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfastswitch fast_output fast_low summing vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfastclamp fast_output idle iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfastmirror fast_mirror fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpfastoutput fast_output fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
@@ -69,13 +99,19 @@ xpinject inject integrator vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.3 nf=3 ad=2.
 * 20 um of mode control to the switches and the tail
 cfast_low fast_low vss 2f
 cfast_late fast_late vss 1f
+cidle idle vss 1f
+* 20 um of calibration control to the gear switch
+ccal_low cal_low vss 2f
+cgear_drain gear_drain vss 0.5f
 * 30 um of bias from iref across the block, 20 um from the filter
 ciref iref vss 3f
 cquiet_bias quiet_bias vss 2f
 cslow_bias slow_bias vss 1f
 cslow_tail_bias slow_tail_bias vss 1f
+ccascode_bias cascode_bias vss 1f
 * 15 um from the filter to both pairs
 cmean mean vss 1.5f
+cloop_sense loop_sense vss 1.5f
 cfast_filter fast_filter vss 0.5f
 * 10 um in each transconductor
 cslow_mirror slow_mirror vss 1f

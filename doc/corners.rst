@@ -324,7 +324,7 @@ Input impedance over the operating range
 
 ``make grid`` (``python -m sicfwd.grid``) runs ``benches/zin.sp`` on the extracted TIA with its offset loop at 135 conditions: process tt, ss, ff, sf and fs, -40, 27 and 105 C, vdd at 1.71, 1.8 and 1.89 V with vdd_far at the other end of its range, and typical, high and low passives. A condition meets when both gains lie within 35 to 90 ohm, each output rests within 20 mV of its vref, and each offset loop's control node (the integrator output) stays at least 0.2 V from both rails. A run that fails or lacks a figure is a miss. The grid takes about 4 CPU minutes and writes ``build/grid/grid.csv``.
 
-The table below comes from ``python -m sicfwd.grid --jobs 8`` on the extracted TIA of this revision (the drawing in ``layout/tia.tcl``, merged by ``make extract``). 82 of 135 conditions meet. The input impedance misses at 35 conditions, from 33.1 ohm (low gain, ff with high passives, -40 C, 1.89 V) to 225.7 ohm (high gain, ss with high passives, -40 C, 1.8 V), 16 of them at ss. The offset loop sits at a rail at 20 conditions, all at tt, ss, sf or fs at -40 or 27 C, 19 of them at 1.71 or 1.8 V, where the TIA stops inverting (see What failed). At 18 further conditions, every ff and fs condition at 105 C, the output rests 41 to 57 mV below vref, because the offset loop's open output switch leaks into its summing node (Design failures, Output switch leakage at hot fast corners). The sign-off corners pair slow devices with high passives and fast devices with low passives, which favours a figure set by a transconductance times a poly resistance, so only the supply and temperature points of ``signoff/sicfwd.toml`` and ``signoff/tia.toml`` see part of this. Those rows stand in ``signoff/pending``.
+The table below comes from ``python -m sicfwd.grid --jobs 2`` on the extracted TIA of this revision (the drawing in ``layout/tia.tcl``, merged by ``make extract``). 100 of 135 conditions meet. The input impedance misses at 35 conditions, from 33.1 ohm (low gain, ff with high passives, -40 C, 1.89 V) to 214.0 ohm (high gain, ss with high passives, -40 C, 1.8 V), 16 of them at ss. The offset loop sits at a rail at 19 conditions, all at tt, ss, sf or fs at -40 or 27 C, 18 of them at 1.71 or 1.8 V, where the TIA stops inverting (see What failed). Every other output rests within 0.3 mV of its vref, also at 105 C at ff and fs, where the open output switch of the offset loop leaked into its summing node before its idle output was clamped (Design failures, Output switch leakage at hot fast corners). The sign-off corners pair slow devices with high passives and fast devices with low passives, which favours a figure set by a transconductance times a poly resistance, so only the supply and temperature points of ``signoff/sicfwd.toml`` and ``signoff/tia.toml`` see part of this. Those rows stand in ``signoff/pending``.
 
 A front end on an lvt inverter unit with diode-wired loads met all 135 conditions on its own extraction (38.2 to 79.9 ohm, every output within 2.5 mV of vref, every control node at least 0.6 V from a rail) but failed the model agreement in the lane, so it did not go in. Its figures are in Design failures, Receiver front end on the lvt unit.
 
@@ -332,146 +332,146 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    :header: "Process", "Passives", "Temp. (C)", "vdd (V)", "Zin high (ohm)", "Zin low (ohm)", "Out - vref high (mV)", "Out - vref low (mV)", "Control high (V)", "Control low (V)", "Result"
    :widths: 6 7 6 6 8 8 8 8 8 8 7
 
-   tt, typical, -40, 1.71, 190.2, 135.4, +73.3, -49.5, 0.000, 1.671, miss
-   tt, typical, -40, 1.80, 86.1, 86.3, +1.8, +1.8, 0.910, 0.961, meets
-   tt, typical, -40, 1.89, 50.4, 53.4, +1.9, +1.9, 0.778, 0.800, meets
-   tt, typical, 27, 1.71, 88.8, 87.2, +1.2, +1.2, 0.995, 1.061, meets
-   tt, typical, 27, 1.80, 57.9, 60.0, +1.4, +1.4, 0.855, 0.893, meets
-   tt, typical, 27, 1.89, 44.3, 46.2, +1.5, +1.5, 0.746, 0.750, meets
-   tt, typical, 105, 1.71, 66.5, 67.8, -16.4, -16.4, 0.849, 0.851, meets
-   tt, typical, 105, 1.80, 53.0, 54.6, -15.3, -15.2, 0.748, 0.726, meets
-   tt, typical, 105, 1.89, 45.3, 46.6, -14.4, -14.3, 0.682, 0.637, meets
-   tt, high, -40, 1.71, 168.2, 132.2, +1.7, +1.6, 1.026, 1.130, miss
-   tt, high, -40, 1.80, 68.4, 70.5, +1.8, +1.8, 0.907, 0.953, meets
-   tt, high, -40, 1.89, 42.0, 44.1, +1.9, +1.9, 0.776, 0.796, meets
-   tt, high, 27, 1.71, 71.1, 71.7, +1.2, +1.2, 0.994, 1.057, meets
-   tt, high, 27, 1.80, 48.2, 49.6, +1.4, +1.4, 0.853, 0.890, meets
-   tt, high, 27, 1.89, 37.8, 38.7, +1.5, +1.5, 0.745, 0.748, meets
-   tt, high, 105, 1.71, 55.4, 56.3, -16.5, -16.5, 0.865, 0.880, meets
-   tt, high, 105, 1.80, 45.2, 45.9, -15.3, -15.3, 0.759, 0.744, meets
-   tt, high, 105, 1.89, 39.1, 39.5, -14.4, -14.3, 0.690, 0.652, meets
-   tt, low, -40, 1.71, 185.0, 134.3, -75.1, -129.2, 1.672, 1.673, miss
-   tt, low, -40, 1.80, 112.1, 140.0, +1.8, +62.0, 0.915, 0.000, miss
-   tt, low, -40, 1.89, 62.0, 65.4, +1.9, +1.9, 0.781, 0.807, meets
-   tt, low, 27, 1.71, 114.2, 104.9, +1.2, +1.2, 0.999, 1.073, miss
-   tt, low, 27, 1.80, 71.5, 73.2, +1.4, +1.3, 0.857, 0.898, meets
-   tt, low, 27, 1.89, 53.1, 55.7, +1.5, +1.5, 0.747, 0.753, meets
-   tt, low, 105, 1.71, 81.8, 82.1, -16.3, -16.2, 0.824, 0.799, meets
-   tt, low, 105, 1.80, 63.7, 65.6, -15.2, -15.1, 0.733, 0.697, meets
-   tt, low, 105, 1.89, 53.4, 55.4, -14.4, -14.2, 0.671, 0.616, meets
-   ss, typical, -40, 1.71, 213.8, 158.3, +357.9, +447.1, 0.000, 0.000, miss
-   ss, typical, -40, 1.80, 195.9, 135.3, +127.7, -125.2, 0.000, 1.758, miss
-   ss, typical, -40, 1.89, 102.3, 102.1, +1.2, +1.2, 0.820, 0.873, miss
-   ss, typical, 27, 1.71, 217.9, 159.0, +76.7, +158.1, 0.000, 0.000, miss
-   ss, typical, 27, 1.80, 103.4, 101.4, +0.8, +0.8, 0.903, 0.957, miss
-   ss, typical, 27, 1.89, 61.5, 66.2, +0.9, +0.9, 0.766, 0.778, meets
-   ss, typical, 105, 1.71, 105.0, 103.4, -4.2, -4.3, 0.957, 1.005, miss
-   ss, typical, 105, 1.80, 69.9, 74.0, -3.8, -3.8, 0.815, 0.826, meets
-   ss, typical, 105, 1.89, 53.6, 57.7, -3.5, -3.5, 0.725, 0.707, meets
-   ss, high, -40, 1.71, 206.6, 168.5, +204.1, +283.0, 0.000, 0.000, miss
-   ss, high, -40, 1.80, 225.7, 154.3, +1.6, +91.3, 0.152, 0.000, miss
-   ss, high, -40, 1.89, 77.5, 82.2, +1.2, +1.2, 0.812, 0.845, meets
-   ss, high, 27, 1.71, 175.6, 139.1, +0.7, +0.6, 1.049, 1.136, miss
-   ss, high, 27, 1.80, 79.3, 82.0, +0.8, +0.8, 0.897, 0.944, meets
-   ss, high, 27, 1.89, 49.7, 53.3, +0.9, +0.9, 0.764, 0.772, meets
-   ss, high, 105, 1.71, 81.8, 84.5, -4.2, -4.3, 0.961, 1.012, meets
-   ss, high, 105, 1.80, 56.6, 60.2, -3.8, -3.8, 0.817, 0.830, meets
-   ss, high, 105, 1.89, 44.5, 47.4, -3.5, -3.5, 0.726, 0.709, meets
-   ss, low, -40, 1.71, 201.9, 140.6, +541.6, -351.6, 0.000, 1.669, miss
-   ss, low, -40, 1.80, 168.9, 134.8, -174.7, -245.7, 1.759, 1.760, miss
-   ss, low, -40, 1.89, 207.0, 145.4, +15.1, +133.4, 0.000, 0.000, miss
-   ss, low, 27, 1.71, 204.6, 143.3, +276.9, -106.2, 0.000, 1.659, miss
-   ss, low, 27, 1.80, 138.8, 139.2, +0.8, +37.8, 0.917, 0.000, miss
-   ss, low, 27, 1.89, 78.9, 82.8, +0.9, +0.9, 0.771, 0.790, meets
-   ss, low, 105, 1.71, 138.5, 123.0, -4.2, -4.2, 0.949, 0.980, miss
-   ss, low, 105, 1.80, 89.2, 91.2, -3.8, -3.8, 0.812, 0.820, miss
-   ss, low, 105, 1.89, 66.3, 70.9, -3.5, -3.4, 0.724, 0.703, meets
-   ff, typical, -40, 1.71, 72.1, 70.1, +2.3, +2.3, 0.974, 1.033, meets
-   ff, typical, -40, 1.80, 48.9, 48.6, +2.4, +2.4, 0.860, 0.900, meets
-   ff, typical, -40, 1.89, 38.6, 38.2, +2.5, +2.5, 0.745, 0.758, meets
-   ff, typical, 27, 1.71, 57.1, 56.0, +1.2, +1.2, 0.940, 0.996, meets
-   ff, typical, 27, 1.80, 46.3, 45.6, +1.4, +1.4, 0.812, 0.839, meets
-   ff, typical, 27, 1.89, 40.0, 39.2, +1.5, +1.5, 0.727, 0.725, meets
-   ff, typical, 105, 1.71, 56.2, 54.2, -55.8, -54.0, 0.661, 0.557, miss
-   ff, typical, 105, 1.80, 49.2, 47.6, -52.5, -50.7, 0.610, 0.498, miss
-   ff, typical, 105, 1.89, 44.5, 43.0, -49.7, -47.8, 0.574, 0.449, miss
-   ff, high, -40, 1.71, 60.5, 59.0, +2.3, +2.3, 0.974, 1.032, meets
-   ff, high, -40, 1.80, 42.3, 41.5, +2.4, +2.4, 0.860, 0.899, meets
-   ff, high, -40, 1.89, 34.1, 33.1, +2.5, +2.5, 0.745, 0.757, miss
-   ff, high, 27, 1.71, 49.2, 47.8, +1.2, +1.2, 0.941, 0.997, meets
-   ff, high, 27, 1.80, 40.6, 39.3, +1.4, +1.4, 0.812, 0.840, meets
-   ff, high, 27, 1.89, 35.5, 34.1, +1.5, +1.5, 0.727, 0.725, miss
-   ff, high, 105, 1.71, 49.1, 46.7, -56.6, -55.3, 0.702, 0.631, miss
-   ff, high, 105, 1.80, 43.6, 41.4, -53.0, -51.6, 0.643, 0.557, miss
-   ff, high, 105, 1.89, 39.8, 37.7, -50.1, -48.6, 0.601, 0.499, miss
-   ff, low, -40, 1.71, 88.3, 83.5, +2.3, +2.3, 0.975, 1.035, meets
-   ff, low, -40, 1.80, 57.7, 57.5, +2.4, +2.4, 0.861, 0.902, meets
-   ff, low, -40, 1.89, 44.5, 44.5, +2.5, +2.5, 0.746, 0.760, meets
-   ff, low, 27, 1.71, 67.6, 66.2, +1.2, +1.2, 0.940, 0.994, meets
-   ff, low, 27, 1.80, 53.8, 53.3, +1.4, +1.4, 0.812, 0.839, meets
-   ff, low, 27, 1.89, 45.8, 45.4, +1.5, +1.5, 0.727, 0.725, meets
-   ff, low, 105, 1.71, 65.4, 63.5, -54.8, -52.0, 0.602, 0.442, miss
-   ff, low, 105, 1.80, 56.6, 55.2, -51.8, -49.3, 0.566, 0.413, miss
-   ff, low, 105, 1.89, 50.6, 49.5, -49.2, -46.8, 0.538, 0.382, miss
+   tt, typical, -40, 1.71, 201.8, 135.3, +0.2, -49.5, 1.024, 1.671, miss
+   tt, typical, -40, 1.80, 86.2, 86.4, +0.1, +0.1, 0.901, 0.943, meets
+   tt, typical, -40, 1.89, 50.4, 53.3, +0.1, +0.1, 0.770, 0.785, meets
+   tt, typical, 27, 1.71, 88.8, 87.2, +0.1, +0.1, 0.989, 1.050, meets
+   tt, typical, 27, 1.80, 58.0, 60.0, +0.1, +0.1, 0.849, 0.883, meets
+   tt, typical, 27, 1.89, 44.4, 46.1, +0.1, +0.1, 0.741, 0.742, meets
+   tt, typical, 105, 1.71, 66.5, 67.9, +0.1, +0.1, 0.928, 0.981, meets
+   tt, typical, 105, 1.80, 53.1, 54.7, +0.1, +0.1, 0.804, 0.817, meets
+   tt, typical, 105, 1.89, 45.3, 46.7, +0.1, +0.1, 0.726, 0.712, meets
+   tt, high, -40, 1.71, 169.0, 146.1, +0.2, +47.9, 1.017, 0.000, miss
+   tt, high, -40, 1.80, 68.4, 70.5, +0.1, +0.1, 0.901, 0.942, meets
+   tt, high, -40, 1.89, 42.1, 44.1, +0.1, +0.1, 0.770, 0.785, meets
+   tt, high, 27, 1.71, 71.1, 71.6, +0.1, +0.1, 0.989, 1.050, meets
+   tt, high, 27, 1.80, 48.3, 49.6, +0.1, +0.1, 0.849, 0.883, meets
+   tt, high, 27, 1.89, 37.9, 38.7, +0.1, +0.1, 0.741, 0.742, meets
+   tt, high, 105, 1.71, 55.5, 56.5, +0.1, +0.1, 0.928, 0.981, meets
+   tt, high, 105, 1.80, 45.2, 46.0, +0.1, +0.1, 0.804, 0.817, meets
+   tt, high, 105, 1.89, 39.2, 39.6, +0.1, +0.1, 0.726, 0.712, meets
+   tt, low, -40, 1.71, 185.0, 134.2, -75.1, -129.2, 1.672, 1.673, miss
+   tt, low, -40, 1.80, 112.3, 140.0, +0.1, +62.0, 0.902, 0.000, miss
+   tt, low, -40, 1.89, 62.0, 65.4, +0.1, +0.1, 0.770, 0.786, meets
+   tt, low, 27, 1.71, 114.3, 105.0, +0.1, +0.1, 0.990, 1.052, miss
+   tt, low, 27, 1.80, 71.5, 73.2, +0.1, +0.1, 0.849, 0.883, meets
+   tt, low, 27, 1.89, 53.2, 55.7, +0.1, +0.1, 0.741, 0.742, meets
+   tt, low, 105, 1.71, 81.8, 82.0, +0.1, +0.1, 0.929, 0.982, meets
+   tt, low, 105, 1.80, 63.8, 65.8, +0.1, +0.1, 0.804, 0.817, meets
+   tt, low, 105, 1.89, 53.5, 55.6, +0.1, +0.1, 0.727, 0.712, meets
+   ss, typical, -40, 1.71, 213.8, 149.0, +357.9, -264.9, 0.000, 1.669, miss
+   ss, typical, -40, 1.80, 184.2, 135.3, -30.0, -125.2, 1.756, 1.758, miss
+   ss, typical, -40, 1.89, 102.4, 102.2, +0.1, +0.1, 0.812, 0.853, miss
+   ss, typical, 27, 1.71, 209.6, 144.3, +0.1, -24.3, 1.078, 1.655, miss
+   ss, typical, 27, 1.80, 103.5, 101.4, +0.1, +0.1, 0.898, 0.948, miss
+   ss, typical, 27, 1.89, 61.6, 66.2, +0.1, +0.1, 0.763, 0.771, meets
+   ss, typical, 105, 1.71, 105.1, 102.9, +0.0, +0.0, 0.983, 1.048, miss
+   ss, typical, 105, 1.80, 70.0, 73.8, +0.0, +0.0, 0.832, 0.854, meets
+   ss, typical, 105, 1.89, 53.7, 57.6, +0.1, +0.1, 0.738, 0.727, meets
+   ss, high, -40, 1.71, 190.3, 151.0, -134.9, -188.6, 1.668, 1.668, miss
+   ss, high, -40, 1.80, 214.0, 137.7, +0.1, -26.6, 0.962, 1.756, miss
+   ss, high, -40, 1.89, 77.5, 82.2, +0.1, +0.1, 0.807, 0.835, meets
+   ss, high, 27, 1.71, 175.9, 139.3, +0.1, +0.1, 1.045, 1.127, miss
+   ss, high, 27, 1.80, 79.4, 82.0, +0.1, +0.1, 0.894, 0.938, meets
+   ss, high, 27, 1.89, 49.7, 53.3, +0.1, +0.1, 0.761, 0.767, meets
+   ss, high, 105, 1.71, 81.9, 84.1, +0.0, +0.0, 0.980, 1.042, meets
+   ss, high, 105, 1.80, 56.7, 60.0, +0.0, +0.0, 0.831, 0.851, meets
+   ss, high, 105, 1.89, 44.6, 47.3, +0.1, +0.1, 0.736, 0.725, meets
+   ss, low, -40, 1.71, 201.9, 140.5, +541.6, -351.6, 0.000, 1.669, miss
+   ss, low, -40, 1.80, 197.7, 134.7, +294.9, -245.7, 0.000, 1.760, miss
+   ss, low, -40, 1.89, 139.5, 127.2, +0.1, -66.6, 0.826, 1.848, miss
+   ss, low, 27, 1.71, 192.8, 143.3, -73.3, -106.2, 1.657, 1.659, miss
+   ss, low, 27, 1.80, 138.9, 120.7, +0.1, +0.1, 0.908, 1.018, miss
+   ss, low, 27, 1.89, 79.0, 82.7, +0.1, +0.1, 0.766, 0.779, meets
+   ss, low, 105, 1.71, 138.3, 122.1, +0.0, +0.0, 0.991, 1.071, miss
+   ss, low, 105, 1.80, 89.3, 91.1, +0.0, +0.0, 0.835, 0.861, miss
+   ss, low, 105, 1.89, 66.4, 70.8, +0.1, +0.1, 0.739, 0.731, meets
+   ff, typical, -40, 1.71, 72.2, 70.1, +0.2, +0.2, 0.965, 1.016, meets
+   ff, typical, -40, 1.80, 48.9, 48.6, +0.2, +0.2, 0.851, 0.885, meets
+   ff, typical, -40, 1.89, 38.6, 38.2, +0.2, +0.2, 0.737, 0.743, meets
+   ff, typical, 27, 1.71, 57.1, 56.0, +0.2, +0.2, 0.936, 0.989, meets
+   ff, typical, 27, 1.80, 46.3, 45.6, +0.2, +0.2, 0.807, 0.831, meets
+   ff, typical, 27, 1.89, 40.0, 39.2, +0.2, +0.2, 0.723, 0.718, meets
+   ff, typical, 105, 1.71, 56.0, 54.8, +0.2, +0.2, 0.883, 0.925, meets
+   ff, typical, 105, 1.80, 49.1, 48.0, +0.2, +0.2, 0.782, 0.789, meets
+   ff, typical, 105, 1.89, 44.4, 43.3, +0.2, +0.2, 0.718, 0.702, meets
+   ff, high, -40, 1.71, 60.5, 59.0, +0.2, +0.2, 0.967, 1.020, meets
+   ff, high, -40, 1.80, 42.4, 41.5, +0.2, +0.2, 0.852, 0.887, meets
+   ff, high, -40, 1.89, 34.1, 33.1, +0.2, +0.2, 0.738, 0.745, miss
+   ff, high, 27, 1.71, 49.2, 47.8, +0.2, +0.2, 0.937, 0.992, meets
+   ff, high, 27, 1.80, 40.7, 39.3, +0.2, +0.2, 0.808, 0.833, meets
+   ff, high, 27, 1.89, 35.6, 34.2, +0.2, +0.2, 0.724, 0.720, miss
+   ff, high, 105, 1.71, 49.0, 47.3, +0.2, +0.2, 0.884, 0.927, meets
+   ff, high, 105, 1.80, 43.4, 41.8, +0.2, +0.2, 0.783, 0.790, meets
+   ff, high, 105, 1.89, 39.7, 37.9, +0.2, +0.2, 0.719, 0.703, meets
+   ff, low, -40, 1.71, 88.4, 83.7, +0.2, +0.2, 0.962, 1.004, meets
+   ff, low, -40, 1.80, 57.7, 57.5, +0.2, +0.2, 0.849, 0.880, meets
+   ff, low, -40, 1.89, 44.5, 44.5, +0.2, +0.2, 0.736, 0.740, meets
+   ff, low, 27, 1.71, 67.6, 66.1, +0.2, +0.2, 0.934, 0.984, meets
+   ff, low, 27, 1.80, 53.8, 53.3, +0.2, +0.2, 0.806, 0.828, meets
+   ff, low, 27, 1.89, 45.8, 45.5, +0.2, +0.2, 0.722, 0.716, meets
+   ff, low, 105, 1.71, 65.2, 64.0, +0.2, +0.2, 0.881, 0.921, meets
+   ff, low, 105, 1.80, 56.5, 55.7, +0.2, +0.2, 0.781, 0.787, meets
+   ff, low, 105, 1.89, 50.6, 49.9, +0.2, +0.2, 0.718, 0.700, meets
    sf, typical, -40, 1.71, 179.7, 132.1, -6.0, -82.4, 1.662, 1.666, miss
-   sf, typical, -40, 1.80, 97.6, 97.8, +1.2, +1.1, 0.923, 0.945, miss
-   sf, typical, -40, 1.89, 53.9, 58.0, +1.2, +1.2, 0.805, 0.827, meets
-   sf, typical, 27, 1.71, 96.5, 94.3, +0.7, +0.7, 1.016, 1.070, miss
-   sf, typical, 27, 1.80, 61.0, 63.4, +0.9, +0.8, 0.885, 0.926, meets
-   sf, typical, 27, 1.89, 46.0, 48.1, +1.0, +1.0, 0.762, 0.773, meets
-   sf, typical, 105, 1.71, 68.7, 69.9, -2.9, -2.9, 0.952, 1.002, meets
-   sf, typical, 105, 1.80, 54.3, 55.9, -2.5, -2.5, 0.815, 0.832, meets
-   sf, typical, 105, 1.89, 46.1, 47.4, -2.3, -2.2, 0.728, 0.717, meets
-   sf, high, -40, 1.71, 203.9, 134.6, +1.1, -16.6, 1.016, 1.663, miss
-   sf, high, -40, 1.80, 76.6, 79.8, +1.2, +1.1, 0.928, 0.970, meets
-   sf, high, -40, 1.89, 44.8, 47.7, +1.2, +1.2, 0.808, 0.834, meets
-   sf, high, 27, 1.71, 76.8, 77.5, +0.7, +0.7, 1.021, 1.085, meets
-   sf, high, 27, 1.80, 50.6, 52.4, +0.9, +0.8, 0.889, 0.933, meets
-   sf, high, 27, 1.89, 39.2, 40.3, +1.0, +1.0, 0.764, 0.777, meets
-   sf, high, 105, 1.71, 57.2, 58.2, -2.9, -3.0, 0.959, 1.016, meets
-   sf, high, 105, 1.80, 46.2, 47.0, -2.5, -2.5, 0.820, 0.841, meets
-   sf, high, 105, 1.89, 39.8, 40.3, -2.3, -2.3, 0.731, 0.723, meets
-   sf, low, -40, 1.71, 173.4, 125.2, -104.2, -162.4, 1.666, 1.667, miss
-   sf, low, -40, 1.80, 129.2, 120.1, +1.2, -23.2, 0.909, 1.755, miss
-   sf, low, -40, 1.89, 66.8, 71.4, +1.3, +1.2, 0.801, 0.812, meets
-   sf, low, 27, 1.71, 125.3, 142.6, +0.8, +55.2, 1.003, 0.000, miss
-   sf, low, 27, 1.80, 75.6, 77.5, +0.9, +0.9, 0.880, 0.911, meets
-   sf, low, 27, 1.89, 55.2, 58.1, +1.0, +1.0, 0.759, 0.766, meets
-   sf, low, 105, 1.71, 84.7, 84.6, -2.8, -2.9, 0.940, 0.974, meets
-   sf, low, 105, 1.80, 65.3, 67.3, -2.5, -2.5, 0.809, 0.817, meets
-   sf, low, 105, 1.89, 54.4, 56.5, -2.3, -2.2, 0.723, 0.707, meets
-   fs, typical, -40, 1.71, 176.1, 139.7, +2.2, -12.7, 1.069, 1.673, miss
-   fs, typical, -40, 1.80, 79.0, 79.1, +2.4, +2.3, 0.888, 0.939, meets
-   fs, typical, -40, 1.89, 48.2, 50.6, +2.5, +2.4, 0.753, 0.766, meets
-   fs, typical, 27, 1.71, 84.0, 83.2, +1.4, +1.3, 0.968, 1.028, meets
-   fs, typical, 27, 1.80, 56.3, 58.2, +1.5, +1.5, 0.825, 0.850, meets
-   fs, typical, 27, 1.89, 43.6, 45.3, +1.6, +1.6, 0.732, 0.727, meets
-   fs, typical, 105, 1.71, 65.6, 66.6, -48.0, -47.1, 0.678, 0.594, miss
-   fs, typical, 105, 1.80, 52.7, 53.8, -45.4, -44.4, 0.621, 0.522, miss
-   fs, typical, 105, 1.89, 45.2, 46.1, -43.1, -42.0, 0.578, 0.464, miss
-   fs, high, -40, 1.71, 143.4, 120.9, +2.3, +2.2, 1.017, 1.097, miss
-   fs, high, -40, 1.80, 63.2, 64.6, +2.4, +2.3, 0.879, 0.920, meets
-   fs, high, -40, 1.89, 40.4, 41.9, +2.5, +2.5, 0.747, 0.755, meets
-   fs, high, 27, 1.71, 67.5, 68.5, +1.4, +1.3, 0.960, 1.015, meets
-   fs, high, 27, 1.80, 46.9, 48.2, +1.5, +1.5, 0.819, 0.842, meets
-   fs, high, 27, 1.89, 37.2, 38.0, +1.6, +1.6, 0.729, 0.720, meets
-   fs, high, 105, 1.71, 54.7, 55.2, -48.5, -47.9, 0.719, 0.663, miss
-   fs, high, 105, 1.80, 44.9, 45.2, -45.7, -44.9, 0.651, 0.573, miss
-   fs, high, 105, 1.89, 39.1, 39.2, -43.4, -42.4, 0.603, 0.503, miss
-   fs, low, -40, 1.71, 190.9, 145.7, -50.5, -92.2, 1.675, 1.676, miss
-   fs, low, -40, 1.80, 101.9, 96.1, +2.4, +2.3, 0.908, 0.996, miss
-   fs, low, -40, 1.89, 59.2, 61.9, +2.4, +2.4, 0.762, 0.786, meets
-   fs, low, 27, 1.71, 107.5, 100.4, +1.3, +1.3, 0.984, 1.060, miss
-   fs, low, 27, 1.80, 69.3, 71.0, +1.5, +1.5, 0.833, 0.866, meets
-   fs, low, 27, 1.89, 52.2, 54.6, +1.6, +1.6, 0.737, 0.736, meets
-   fs, low, 105, 1.71, 80.8, 81.0, -47.3, -45.7, 0.613, 0.475, miss
-   fs, low, 105, 1.80, 63.3, 64.7, -45.0, -43.6, 0.577, 0.447, miss
-   fs, low, 105, 1.89, 53.3, 54.8, -42.8, -41.4, 0.545, 0.409, miss
+   sf, typical, -40, 1.80, 97.8, 98.1, +0.1, +0.1, 0.918, 0.928, miss
+   sf, typical, -40, 1.89, 54.0, 58.0, +0.1, +0.1, 0.800, 0.817, meets
+   sf, typical, 27, 1.71, 96.6, 94.3, +0.1, +0.1, 1.012, 1.062, miss
+   sf, typical, 27, 1.80, 61.0, 63.4, +0.1, +0.1, 0.882, 0.919, meets
+   sf, typical, 27, 1.89, 46.0, 48.1, +0.1, +0.1, 0.759, 0.767, meets
+   sf, typical, 105, 1.71, 68.7, 70.0, +0.0, +0.0, 0.966, 1.027, meets
+   sf, typical, 105, 1.80, 54.3, 56.0, +0.0, +0.0, 0.826, 0.849, meets
+   sf, typical, 105, 1.89, 46.1, 47.5, +0.1, +0.1, 0.735, 0.729, meets
+   sf, high, -40, 1.71, 205.2, 134.6, +0.1, -16.6, 1.007, 1.663, miss
+   sf, high, -40, 1.80, 76.6, 79.9, +0.1, +0.1, 0.925, 0.962, meets
+   sf, high, -40, 1.89, 44.8, 47.8, +0.1, +0.1, 0.804, 0.827, meets
+   sf, high, 27, 1.71, 76.8, 77.5, +0.1, +0.1, 1.018, 1.081, meets
+   sf, high, 27, 1.80, 50.6, 52.4, +0.1, +0.1, 0.886, 0.928, meets
+   sf, high, 27, 1.89, 39.2, 40.3, +0.1, +0.1, 0.762, 0.772, meets
+   sf, high, 105, 1.71, 57.2, 58.2, +0.0, +0.0, 0.970, 1.035, meets
+   sf, high, 105, 1.80, 46.2, 47.1, +0.0, +0.0, 0.828, 0.855, meets
+   sf, high, 105, 1.89, 39.8, 40.3, +0.1, +0.1, 0.737, 0.732, meets
+   sf, low, -40, 1.71, 173.3, 125.2, -104.2, -162.4, 1.666, 1.667, miss
+   sf, low, -40, 1.80, 129.7, 120.0, +0.1, -23.2, 0.898, 1.755, miss
+   sf, low, -40, 1.89, 66.8, 71.4, +0.1, +0.1, 0.794, 0.795, meets
+   sf, low, 27, 1.71, 125.5, 117.2, +0.1, +0.1, 0.997, 0.871, miss
+   sf, low, 27, 1.80, 75.6, 77.5, +0.1, +0.1, 0.875, 0.900, meets
+   sf, low, 27, 1.89, 55.2, 58.1, +0.1, +0.1, 0.755, 0.758, meets
+   sf, low, 105, 1.71, 84.7, 84.6, +0.0, +0.0, 0.959, 1.010, meets
+   sf, low, 105, 1.80, 65.3, 67.3, +0.0, +0.0, 0.821, 0.840, meets
+   sf, low, 105, 1.89, 54.5, 56.6, +0.1, +0.1, 0.732, 0.723, meets
+   fs, typical, -40, 1.71, 187.6, 139.7, +42.9, -12.7, 0.000, 1.673, miss
+   fs, typical, -40, 1.80, 79.0, 79.0, +0.2, +0.2, 0.876, 0.920, meets
+   fs, typical, -40, 1.89, 48.3, 50.5, +0.2, +0.2, 0.742, 0.749, meets
+   fs, typical, 27, 1.71, 84.0, 83.2, +0.2, +0.2, 0.962, 1.019, meets
+   fs, typical, 27, 1.80, 56.3, 58.2, +0.2, +0.2, 0.819, 0.841, meets
+   fs, typical, 27, 1.89, 43.6, 45.3, +0.2, +0.2, 0.727, 0.718, meets
+   fs, typical, 105, 1.71, 65.6, 67.3, +0.2, +0.2, 0.894, 0.933, meets
+   fs, typical, 105, 1.80, 52.8, 54.5, +0.2, +0.2, 0.788, 0.791, meets
+   fs, typical, 105, 1.89, 45.3, 46.6, +0.2, +0.2, 0.720, 0.696, meets
+   fs, high, -40, 1.71, 143.9, 121.0, +0.3, +0.3, 1.007, 1.077, miss
+   fs, high, -40, 1.80, 63.2, 64.5, +0.2, +0.2, 0.870, 0.906, meets
+   fs, high, -40, 1.89, 40.4, 41.8, +0.2, +0.2, 0.738, 0.742, meets
+   fs, high, 27, 1.71, 67.6, 68.5, +0.2, +0.2, 0.956, 1.008, meets
+   fs, high, 27, 1.80, 46.9, 48.2, +0.2, +0.2, 0.815, 0.835, meets
+   fs, high, 27, 1.89, 37.2, 38.0, +0.2, +0.2, 0.724, 0.714, meets
+   fs, high, 105, 1.71, 54.8, 56.1, +0.2, +0.2, 0.890, 0.926, meets
+   fs, high, 105, 1.80, 45.0, 45.8, +0.2, +0.2, 0.785, 0.786, meets
+   fs, high, 105, 1.89, 39.1, 39.6, +0.2, +0.2, 0.718, 0.693, meets
+   fs, low, -40, 1.71, 190.8, 145.7, -50.5, -92.2, 1.675, 1.676, miss
+   fs, low, -40, 1.80, 102.0, 96.1, +0.2, +0.2, 0.890, 0.961, miss
+   fs, low, -40, 1.89, 59.2, 61.8, +0.2, +0.2, 0.748, 0.762, meets
+   fs, low, 27, 1.71, 107.6, 100.4, +0.2, +0.2, 0.975, 1.045, miss
+   fs, low, 27, 1.80, 69.3, 70.9, +0.2, +0.2, 0.825, 0.853, meets
+   fs, low, 27, 1.89, 52.2, 54.6, +0.2, +0.2, 0.731, 0.725, meets
+   fs, low, 105, 1.71, 80.7, 81.2, +0.2, +0.2, 0.901, 0.945, meets
+   fs, low, 105, 1.80, 63.5, 65.5, +0.2, +0.2, 0.792, 0.798, meets
+   fs, low, 105, 1.89, 53.5, 55.6, +0.2, +0.2, 0.723, 0.702, meets
 
 What failed
 -----------
 
-The receiver front end does not hold its operating point over the crossings. At ss and -40 C the TIA stops inverting at DC: the inverters have about 0.13 V of overdrive at the trip point, the second inverter's transconductance times its 140 ohm local resistor falls to about 0.8, and the feed-forward through that resistor wins. The offset loop's feedback then turns positive and its integrator runs to the rail, with the TIA output at 0.599 V against vref 0.733 V and the input at 0.486 V. The input impedance rises to 195 ohm, the offset-loop bench finds no closed-loop corner, the clock squarer's duty error grows to 25 ps, and the lane stops. The same product of transconductance and poly resistance sets the other misses: 126 ohm and a 24 MHz fast corner at ss with low passives, 33 ohm at ff with high passives. At ff, 105 C and 1.71 V the fast corner is 25 MHz in low gain, and the off output switch of the offset loop leaks about 7.5 nA against its 12 nA tracking pair, so the loop balances about 55 mV below vref.
+The receiver front end does not hold its operating point over the crossings. At ss and -40 C the TIA stops inverting at DC: the inverters have about 0.13 V of overdrive at the trip point, the second inverter's transconductance times its 140 ohm local resistor falls to about 0.8, and the feed-forward through that resistor wins. The offset loop's feedback then turns positive and its integrator runs to the rail, with the TIA output at 0.599 V against vref 0.733 V and the input at 0.486 V. The input impedance rises to 195 ohm, the offset-loop bench finds no closed-loop corner, the clock squarer's duty error grows to 25 ps, and the lane stops. The same product of transconductance and poly resistance sets the other misses: 126 ohm and a 24 MHz fast corner at ss with low passives, 33 ohm at ff with high passives. At ff, 105 C and 1.71 V the fast corner is 25 MHz in low gain. In that revision the off output switch of the offset loop also leaked about 7.5 nA against its 12 nA tracking pair there, so the loop balanced about 55 mV below vref, which the clamp on its idle output has since removed (Design failures, Output switch leakage at hot fast corners).
 
 A candidate front end with lvt PMOS inverters and a transmission gate in the local feedback held its operating point at all nine corners in the block benches, but it raised the short route's overshoot, lowered the low-gain fast corner at tt and ss, and needs the clock squarer to follow it, so it did not go in. Its figures are in Design failures, under Receiver front end. These cases stand in ``signoff/pending`` (``crossed_corners``).
 

@@ -62,8 +62,8 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - in out gain_high
      - Inverting shunt-feedback TIA. gain_high high selects 224 ohm feedback and 60 fF of Miller capacitance (long route), low selects about 153 ohm and 520 fF (short route).
    * - dcoc
-     - sense vref inject mean fast iref
-     - Offset loop: holds the TIA's mean output on vref by current into the TIA input. fast high for acquisition. iref takes 20 uA from vdd.
+     - sense vref inject mean fast cal iref
+     - Offset loop: holds the TIA's mean output on vref by current into the TIA input. fast high for acquisition. cal high, with fast low, selects the calibration gear, 64 times the tracking transconductor's current, which balances at the same level. iref takes 20 uA from vdd.
    * - vref_gen
      - vref
      - Replica of the TIA's first inverter with a 1.8 pF kit capacitor.
@@ -246,6 +246,11 @@ Block figures
      - 57 / 33
      - 119 / 55
      - dcoc
+   * - Offset loop calibration gear corner, high / low gain (kHz)
+     - 235 / 150
+     - 173 / 121
+     - 351 / 213
+     - dcoc
    * - Drift of the mean over 2 us of PRBS7 after fast mode (mV)
      - 0.58
      - 1.15
@@ -306,8 +311,15 @@ Block figures
      - 5.8
      - 4.9
      - offset
+   * - Residual slicer offset after a trim in the training sequence, worse slicer, nominal devices (mV)
+     - 7.2
+     - 4.5
+     - 7.4
+     - offset_training
 
 The input impedance, offset loop, hand-over, deserializer, deskew and offset figures come from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), the benches with a TIA on its merged extraction, and the offset with the sixteen mismatch samples that sign-off runs at each corner. The single-bit pulse, driver, clock path and squarer figures and the slicer's own figures come from ``python -m sicfwd.kit`` on the schematic of the earlier revision, before the TIA was drawn, and have not been run again. The slicer's trim step was inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but not at ss and -40 C (see Skewed and crossed corners).
+
+``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, about 35 CPU minutes. Its tt and ff figures come from ``python -m sicfwd.kit benches/offset_training.sp --corner C`` on this revision.
 
 The deskew bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 3 to 5 CPU minutes a corner.
 
@@ -377,7 +389,7 @@ The logic (``rtl/sicfwd_top.sv``) serves 16 lanes each way and is the same on bo
      - out
      - 16 each
      - clk
-     - TIA gain, offset loop fast mode, slicer calibration
+     - TIA gain, offset loop fast mode, calibration (slicers on the loop's mean and the loop's calibration gear, from the start of fast mode to the end of trim)
    * - trim_even_o, trim_odd_o
      - out
      - 16 x 6 each
@@ -421,11 +433,11 @@ After reset each die links up on the sideband, then leads the training of its ow
      - 243
      - 1.94
    * - acquire
-     - offset loop in fast mode for 64 words on the 1010 pattern
+     - offset loop in fast mode for 64 words on the 1010 pattern, with cal_en high from the start
      - 235
      - 1.88
    * - trim
-     - both slicers compare the offset loop's mean, and a successive approximation finds each trim from 64 decisions a trial
+     - both slicers compare the offset loop's mean, settled in its calibration gear, and a successive approximation finds each trim from 64 decisions a trial
      - 369
      - 2.95
    * - deskew

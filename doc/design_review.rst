@@ -199,6 +199,11 @@ The first lane, as built, was read block by block with its benches and its eye a
      - serious
      - Raise the receiver's bandwidth at ss until the transistor eye at ss reaches at least 0.70 UI, with energy at tt under 10 pJ/bit.
      - The eye rows at ss and the model's margin rows at every corner.
+   * - F3
+     - The trim counted 2 to 3 us after fast mode, against the tracking loop's 28 us at ss, 16 mV from the data's mission level.
+     - serious
+     - A calibration gear of the offset loop while cal_en is high.
+     - Row ``offset_training`` at ss.
 
 Operating range
 ---------------

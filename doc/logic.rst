@@ -237,11 +237,11 @@ Training steps
      - Fails as
    * - acquire
      - 1010
-     - ``dcoc_fast`` high for 64 words
+     - ``dcoc_fast`` and ``cal_en`` high for 64 words, then ``cal_en`` alone
      - no ACK
    * - trim
      - 1010
-     - ``cal_en`` high, successive approximation of both slicers' codes from the ones in 64 decisions
+     - ``cal_en`` still high, successive approximation of both slicers' codes from the ones in 64 decisions
      - offset out of range
    * - deskew
      - PRBS7
@@ -263,6 +263,8 @@ Training steps
      - stop word ``0x00FF`` for four words, then PRBS7
      - ``rx_valid`` ends on the stop word, errors over 1024 words at two probe codes, then marker, skew and start again
      - time-out
+
+``cal_en`` rises with ``dcoc_fast`` and stays high until the trim step ends. The offset loop then runs in its calibration gear from the end of fast mode through the trim step's sideband exchange, and it settles at its own balance, the level at which it holds the data in mission, before the first count. The slicers compare the loop's filtered mean all that time, and no decision is counted before the trim.
 
 The trim search works on the level u = s + 32 of the signed trim s, from the top bit down. A trial bit is kept while the slicer still decides one in more than 32 of 64 decisions, so the code ends on the last level at which the output is mostly one, within one step of the offset. The final code is counted once more, and a code at either end of the range with the output stuck at one value fails the lane as offset out of range. With ``cal_en`` high the even slicer's decisions are the even bits of the unrotated word and the odd slicer's the odd bits. A higher level raises the received bit's threshold. The TIA inverts, so that is a lower threshold at the slicer, and a level u of 32 or more goes out with the sign bit clear and a magnitude of u - 32.
 

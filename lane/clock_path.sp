@@ -13,7 +13,7 @@ claunch launch vss 3f
 .subckt clock_rx_path pad fast iref spine vdd vss
 xpad pad vdd vss pad_esd
 xtia pad tia_out vdd vdd vss tia
-xdcoc tia_out vref pad mean fast iref vdd vss dcoc
+xdcoc tia_out vref pad mean fast vss iref vdd vss dcoc
 xvref vref vdd vss vref_gen
 xsquarer tia_out spine spine_b vdd vss clock_rx
 

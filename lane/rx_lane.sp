@@ -8,7 +8,7 @@
 * front end
 xpad pad vdd vss pad_esd
 xtia pad tia_out gain_high vdd vss tia
-xdcoc tia_out vref pad mean fast iref vdd vss dcoc
+xdcoc tia_out vref pad mean fast cal_en iref vdd vss dcoc
 xvref vref vdd vss vref_gen
 
 * slicers on both clock edges

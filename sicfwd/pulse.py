@@ -115,7 +115,7 @@ def front_end_lines(setup, gain_high, aggressors):
     lines += [
         "xrx_pad rx_pad vdd_rx 0 pad_esd",
         "xtia rx_pad tia_out gain_high vdd_rx 0 tia",
-        "xdcoc tia_out vref rx_pad mean fast iref vdd_rx 0 dcoc",
+        "xdcoc tia_out vref rx_pad mean fast 0 iref vdd_rx 0 dcoc",
         "xvref vref vdd_rx 0 vref_gen",
         "xslicer_even tia_out mean vref slicer_clock cal_en trim trim trim trim trim trim even_q even_qb vdd_rx 0 slicer",
         "xslicer_odd tia_out mean vref slicer_clock cal_en trim trim trim trim trim trim odd_q odd_qb vdd_rx 0 slicer",

@@ -31,13 +31,14 @@ The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it c
 | Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.39 pJ/bit | 6.75 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
 | Energy, short route | at most 28 pJ/bit at tt | 8.64 pJ/bit | | | transistors, extracted TIA |
 | Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.1 mV | 5.8 mV | 4.9 mV | transistors, extracted TIA |
+| Residual slicer offset after a trim in the training's own sequence, nominal devices | at most 12 mV | 7.2 mV | 4.5 mV | 7.4 mV | transistors, extracted TIA |
 | Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps | transistors, schematic |
 | Timing margin before / after the sampling point at 1e-12 | at least 0.15 UI | 0.187 / 0.244 UI | 0.165 / 0.155 UI | 0.226 / 0.264 UI | model, extracted TIA |
 | Model against transistors, eye width / height difference | within 20 % | 10.4 / 8.2 % | 18.7 / 10.9 % | 9.5 / 8.6 % | model and transistors |
 | Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus |
 | Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not run in CI (see below) | | | |
 
-The input impedance rows are judged at -40, 27 and 105 C and at 1.71, 1.8 and 1.89 V at each corner. The table gives their nominal points. Over those 27 points the extracted TIA misses at four (ss at -40 C and 1.71 or 1.8 V, ss at 27 C and 1.71 V, tt at -40 C and 1.71 V), up to 226.4 ohm in high gain at ss, -40 C, 1.8 V, where the TIA stops inverting. These rows stand in `signoff/pending`. `make grid` meets 82 of 135 conditions of process, temperature, supply and passives (Skewed and crossed corners, Input impedance over the operating range).
+The input impedance rows are judged at -40, 27 and 105 C and at 1.71, 1.8 and 1.89 V at each corner. The table gives their nominal points. Over those 27 points the extracted TIA misses at four (ss at -40 C and 1.71 or 1.8 V, ss at 27 C and 1.71 V, tt at -40 C and 1.71 V), up to 226.4 ohm in high gain at ss, -40 C, 1.8 V, where the TIA stops inverting. These rows stand in `signoff/pending`. `make grid` meets 100 of 135 conditions of process, temperature, supply and passives (Skewed and crossed corners, Input impedance over the operating range).
 
 The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff and 49 on the short route, with trim codes 0 at tt on both routes, 2 at ss and 1 at ff on both slicers. The sampling point lay 1.22, 0.26 and 1.49 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 1,355 to 1,632 CPU seconds and a model bench 307 to 356 on the shared machine. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (18.7 %) sits close to its limit.
 
