@@ -75,10 +75,13 @@ xnfastreference fast_output vref fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 
 * output switch and idle clamp
 * The idle lvt output device leaked 0.5 nA into the summing node through the gate at ss, 4 mV of
 * the slow pair's balance, and a current offset moves with the gear. The clamp holds the idle output
-* on iref, below the summing node, where both switch devices have their gates driven off.
+* below the summing node, where both switch devices have their gates driven off, on a diode of its
+* own, so that the pair's last current while its tail turns off reaches no bias.
 xnfastswitch fast_output fast summing vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfastswitch fast_output fast_low summing vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnfastclamp fast_output idle iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfastclamp fast_output idle clamp_level vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The idle output device's own leak, up to about 2 uA at 105 C, sets the diode near 0.5 to 0.8 V.
+xnclampdiode clamp_level clamp_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfastmirror fast_mirror fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpfastoutput fast_output fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
@@ -118,6 +121,7 @@ cslow_mirror slow_mirror vss 1f
 cslow_tail slow_tail vss 1f
 cfast_mirror fast_mirror vss 1f
 cfast_output fast_output vss 1f
+cclamp_level clamp_level vss 0.5f
 cfast_tail fast_tail vss 1f
 * 15 um from both transconductors to the integrator
 csumming summing vss 1.5f

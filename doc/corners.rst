@@ -341,7 +341,7 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    tt, typical, 105, 1.71, 66.5, 67.9, +0.1, +0.1, 0.928, 0.981, meets
    tt, typical, 105, 1.80, 53.1, 54.7, +0.1, +0.1, 0.804, 0.817, meets
    tt, typical, 105, 1.89, 45.3, 46.7, +0.1, +0.1, 0.726, 0.712, meets
-   tt, high, -40, 1.71, 169.0, 146.1, +0.2, +47.9, 1.017, 0.000, miss
+   tt, high, -40, 1.71, 169.0, 133.5, +0.2, +0.2, 1.017, 1.083, miss
    tt, high, -40, 1.80, 68.4, 70.5, +0.1, +0.1, 0.901, 0.942, meets
    tt, high, -40, 1.89, 42.1, 44.1, +0.1, +0.1, 0.770, 0.785, meets
    tt, high, 27, 1.71, 71.1, 71.6, +0.1, +0.1, 0.989, 1.050, meets
@@ -349,7 +349,7 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    tt, high, 27, 1.89, 37.9, 38.7, +0.1, +0.1, 0.741, 0.742, meets
    tt, high, 105, 1.71, 55.5, 56.5, +0.1, +0.1, 0.928, 0.981, meets
    tt, high, 105, 1.80, 45.2, 46.0, +0.1, +0.1, 0.804, 0.817, meets
-   tt, high, 105, 1.89, 39.2, 39.6, +0.1, +0.1, 0.726, 0.712, meets
+   tt, high, 105, 1.89, 39.1, 39.6, +0.1, +0.1, 0.726, 0.712, meets
    tt, low, -40, 1.71, 185.0, 134.2, -75.1, -129.2, 1.672, 1.673, miss
    tt, low, -40, 1.80, 112.3, 140.0, +0.1, +62.0, 0.902, 0.000, miss
    tt, low, -40, 1.89, 62.0, 65.4, +0.1, +0.1, 0.770, 0.786, meets
@@ -357,9 +357,9 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    tt, low, 27, 1.80, 71.5, 73.2, +0.1, +0.1, 0.849, 0.883, meets
    tt, low, 27, 1.89, 53.2, 55.7, +0.1, +0.1, 0.741, 0.742, meets
    tt, low, 105, 1.71, 81.8, 82.0, +0.1, +0.1, 0.929, 0.982, meets
-   tt, low, 105, 1.80, 63.8, 65.8, +0.1, +0.1, 0.804, 0.817, meets
+   tt, low, 105, 1.80, 63.8, 65.8, +0.1, +0.1, 0.804, 0.818, meets
    tt, low, 105, 1.89, 53.5, 55.6, +0.1, +0.1, 0.727, 0.712, meets
-   ss, typical, -40, 1.71, 213.8, 149.0, +357.9, -264.9, 0.000, 1.669, miss
+   ss, typical, -40, 1.71, 173.4, 149.0, -238.4, -264.9, 1.669, 1.669, miss
    ss, typical, -40, 1.80, 184.2, 135.3, -30.0, -125.2, 1.756, 1.758, miss
    ss, typical, -40, 1.89, 102.4, 102.2, +0.1, +0.1, 0.812, 0.853, miss
    ss, typical, 27, 1.71, 209.6, 144.3, +0.1, -24.3, 1.078, 1.655, miss
@@ -377,11 +377,11 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    ss, high, 105, 1.71, 81.9, 84.1, +0.0, +0.0, 0.980, 1.042, meets
    ss, high, 105, 1.80, 56.7, 60.0, +0.0, +0.0, 0.831, 0.851, meets
    ss, high, 105, 1.89, 44.6, 47.3, +0.1, +0.1, 0.736, 0.725, meets
-   ss, low, -40, 1.71, 201.9, 140.5, +541.6, -351.6, 0.000, 1.669, miss
-   ss, low, -40, 1.80, 197.7, 134.7, +294.9, -245.7, 0.000, 1.760, miss
+   ss, low, -40, 1.71, 159.2, 140.5, -354.5, -351.6, 1.669, 1.669, miss
+   ss, low, -40, 1.80, 168.8, 134.7, -174.7, -245.7, 1.759, 1.760, miss
    ss, low, -40, 1.89, 139.5, 127.2, +0.1, -66.6, 0.826, 1.848, miss
-   ss, low, 27, 1.71, 192.8, 143.3, -73.3, -106.2, 1.657, 1.659, miss
-   ss, low, 27, 1.80, 138.9, 120.7, +0.1, +0.1, 0.908, 1.018, miss
+   ss, low, 27, 1.71, 192.8, 149.1, -73.3, +370.0, 1.657, 0.000, miss
+   ss, low, 27, 1.80, 138.9, 139.2, +0.1, +37.8, 0.908, 0.000, miss
    ss, low, 27, 1.89, 79.0, 82.7, +0.1, +0.1, 0.766, 0.779, meets
    ss, low, 105, 1.71, 138.3, 122.1, +0.0, +0.0, 0.991, 1.071, miss
    ss, low, 105, 1.80, 89.3, 91.1, +0.0, +0.0, 0.835, 0.861, miss
@@ -394,7 +394,7 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    ff, typical, 27, 1.89, 40.0, 39.2, +0.2, +0.2, 0.723, 0.718, meets
    ff, typical, 105, 1.71, 56.0, 54.8, +0.2, +0.2, 0.883, 0.925, meets
    ff, typical, 105, 1.80, 49.1, 48.0, +0.2, +0.2, 0.782, 0.789, meets
-   ff, typical, 105, 1.89, 44.4, 43.3, +0.2, +0.2, 0.718, 0.702, meets
+   ff, typical, 105, 1.89, 44.4, 43.3, +0.2, +0.2, 0.719, 0.702, meets
    ff, high, -40, 1.71, 60.5, 59.0, +0.2, +0.2, 0.967, 1.020, meets
    ff, high, -40, 1.80, 42.4, 41.5, +0.2, +0.2, 0.852, 0.887, meets
    ff, high, -40, 1.89, 34.1, 33.1, +0.2, +0.2, 0.738, 0.745, miss
@@ -413,7 +413,7 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    ff, low, 105, 1.71, 65.2, 64.0, +0.2, +0.2, 0.881, 0.921, meets
    ff, low, 105, 1.80, 56.5, 55.7, +0.2, +0.2, 0.781, 0.787, meets
    ff, low, 105, 1.89, 50.6, 49.9, +0.2, +0.2, 0.718, 0.700, meets
-   sf, typical, -40, 1.71, 179.7, 132.1, -6.0, -82.4, 1.662, 1.666, miss
+   sf, typical, -40, 1.71, 197.2, 144.7, +115.1, +0.1, 0.000, 1.139, miss
    sf, typical, -40, 1.80, 97.8, 98.1, +0.1, +0.1, 0.918, 0.928, miss
    sf, typical, -40, 1.89, 54.0, 58.0, +0.1, +0.1, 0.800, 0.817, meets
    sf, typical, 27, 1.71, 96.6, 94.3, +0.1, +0.1, 1.012, 1.062, miss
@@ -446,7 +446,7 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    fs, typical, 27, 1.71, 84.0, 83.2, +0.2, +0.2, 0.962, 1.019, meets
    fs, typical, 27, 1.80, 56.3, 58.2, +0.2, +0.2, 0.819, 0.841, meets
    fs, typical, 27, 1.89, 43.6, 45.3, +0.2, +0.2, 0.727, 0.718, meets
-   fs, typical, 105, 1.71, 65.6, 67.3, +0.2, +0.2, 0.894, 0.933, meets
+   fs, typical, 105, 1.71, 65.6, 67.3, +0.0, -0.0, 0.893, 0.932, meets
    fs, typical, 105, 1.80, 52.8, 54.5, +0.2, +0.2, 0.788, 0.791, meets
    fs, typical, 105, 1.89, 45.3, 46.6, +0.2, +0.2, 0.720, 0.696, meets
    fs, high, -40, 1.71, 143.9, 121.0, +0.3, +0.3, 1.007, 1.077, miss
@@ -455,7 +455,7 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    fs, high, 27, 1.71, 67.6, 68.5, +0.2, +0.2, 0.956, 1.008, meets
    fs, high, 27, 1.80, 46.9, 48.2, +0.2, +0.2, 0.815, 0.835, meets
    fs, high, 27, 1.89, 37.2, 38.0, +0.2, +0.2, 0.724, 0.714, meets
-   fs, high, 105, 1.71, 54.8, 56.1, +0.2, +0.2, 0.890, 0.926, meets
+   fs, high, 105, 1.71, 54.8, 56.0, +0.0, -0.0, 0.889, 0.925, meets
    fs, high, 105, 1.80, 45.0, 45.8, +0.2, +0.2, 0.785, 0.786, meets
    fs, high, 105, 1.89, 39.1, 39.6, +0.2, +0.2, 0.718, 0.693, meets
    fs, low, -40, 1.71, 190.8, 145.7, -50.5, -92.2, 1.675, 1.676, miss
@@ -464,8 +464,8 @@ A front end on an lvt inverter unit with diode-wired loads met all 135 condition
    fs, low, 27, 1.71, 107.6, 100.4, +0.2, +0.2, 0.975, 1.045, miss
    fs, low, 27, 1.80, 69.3, 70.9, +0.2, +0.2, 0.825, 0.853, meets
    fs, low, 27, 1.89, 52.2, 54.6, +0.2, +0.2, 0.731, 0.725, meets
-   fs, low, 105, 1.71, 80.7, 81.2, +0.2, +0.2, 0.901, 0.945, meets
-   fs, low, 105, 1.80, 63.5, 65.5, +0.2, +0.2, 0.792, 0.798, meets
+   fs, low, 105, 1.71, 80.7, 81.2, -0.0, -0.0, 0.899, 0.943, meets
+   fs, low, 105, 1.80, 63.4, 65.5, +0.2, +0.2, 0.792, 0.798, meets
    fs, low, 105, 1.89, 53.5, 55.6, +0.2, +0.2, 0.723, 0.702, meets
 
 What failed

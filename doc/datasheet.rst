@@ -80,7 +80,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - in code0..code6 clk clkb
      - Binary fine loads (code0..code2, one to four units) ahead of 16 turnaround cells of NAND2 gates. The edge runs forward through as many cells as code3..code6 count, turns back in the next one and returns, so a code of 0 passes no idle cell. Eight fine units match one cell.
 
-The slicer carries a ``mean`` port beyond the plan's list, because cal_en must connect the slicer to the offset loop's filtered node.
+The slicer carries a ``mean`` port beyond the plan's list, because cal_en must connect the slicer to the offset loop's filtered node. The offset loop carries a ``cal`` port beyond the plan's list, because cal_en also selects its calibration gear.
 
 TIA layout
 ----------
@@ -237,14 +237,14 @@ Block figures
      - 98.0 / 2.3
      - rx_pulse
    * - Offset loop track corner, high / low gain (kHz)
-     - 8.6 / 5.0
-     - 5.6 / 3.6
-     - 15.4 / 8.4
+     - 8.4 / 4.9
+     - 5.5 / 3.6
+     - 14.9 / 8.2
      - dcoc
    * - Offset loop fast corner, high / low gain (MHz)
-     - 83 / 42
-     - 57 / 33
-     - 119 / 55
+     - 85 / 42
+     - 58 / 34
+     - 121 / 55
      - dcoc
    * - Offset loop calibration gear corner, high / low gain (kHz)
      - 235 / 150
@@ -252,9 +252,9 @@ Block figures
      - 351 / 213
      - dcoc
    * - Drift of the mean over 2 us of PRBS7 after fast mode (mV)
-     - 0.58
-     - 1.15
-     - 0.52
+     - 0.41
+     - 0.51
+     - 0.53
      - dcoc_handover
    * - Driver output resistance (ohm)
      - 357
@@ -313,13 +313,13 @@ Block figures
      - offset
    * - Residual slicer offset after a trim in the training sequence, worse slicer, nominal devices (mV)
      - 7.2
-     - 4.5
+     - 3.5
      - 7.4
      - offset_training
 
 The input impedance, offset loop, hand-over, deserializer, deskew and offset figures come from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), the benches with a TIA on its merged extraction, and the offset with the sixteen mismatch samples that sign-off runs at each corner. The single-bit pulse, driver, clock path and squarer figures and the slicer's own figures come from ``python -m sicfwd.kit`` on the schematic of the earlier revision, before the TIA was drawn, and have not been run again. The slicer's trim step was inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but not at ss and -40 C (see Skewed and crossed corners).
 
-``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, about 35 CPU minutes. Its tt and ff figures come from ``python -m sicfwd.kit benches/offset_training.sp --corner C`` on this revision.
+``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, about 35 CPU minutes. Its tt and ff figures come from ``signoff sim signoff/sicfwd.toml offset_training --corner C`` on this revision.
 
 The deskew bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 3 to 5 CPU minutes a corner.
 

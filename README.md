@@ -31,7 +31,7 @@ The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it c
 | Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.39 pJ/bit | 6.75 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
 | Energy, short route | at most 28 pJ/bit at tt | 8.64 pJ/bit | | | transistors, extracted TIA |
 | Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.1 mV | 5.8 mV | 4.9 mV | transistors, extracted TIA |
-| Residual slicer offset after a trim in the training's own sequence, nominal devices | at most 12 mV | 7.2 mV | 4.5 mV | 7.4 mV | transistors, extracted TIA |
+| Residual slicer offset after a trim in the training's own sequence, nominal devices | at most 12 mV | 7.2 mV | 3.5 mV | 7.4 mV | transistors, extracted TIA |
 | Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps | transistors, schematic |
 | Timing margin before / after the sampling point at 1e-12 | at least 0.15 UI | 0.187 / 0.244 UI | 0.165 / 0.155 UI | 0.226 / 0.264 UI | model, extracted TIA |
 | Model against transistors, eye width / height difference | within 20 % | 10.4 / 8.2 % | 18.7 / 10.9 % | 9.5 / 8.6 % | model and transistors |
