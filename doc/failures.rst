@@ -280,6 +280,9 @@ Crosstalk at its worst phase
 Half the input ramp taken off twice
    When the model's line runs moved to one line stepping through its codes, the delays were first taken from the input's mid-rail crossing, while the clock table still took half the input ramp off them, so every code's delay came out about 72 ps short at ss. In the model's own world training only shifts its code, but the lane then put that code into the transistors, and at ss the sampling point sat 81 ps (4.6 steps) from the transistor eye's centre, with a 0.73 UI eye and a 21.7 % width error against the model (``signoff sim signoff/sicfwd.toml lane_long --corner ss``). The line runs now give delays from the start of the ramp, as before.
 
+Model eye ended on a bit with nothing after it
+   The lane compares its transistor eye with the model's for the same bits, in a window from half a UI before the first counted bit's main cursor to half a UI after the last one's. The model summed the pulses of the stream alone, so after the last bit its waveform fell toward zero, while the lane's serializer sends its last word again. Between two revisions of the offset loop the peak sample of the ff pulse moved from 1002 to 1009 ps (its top is flat within 0.1 mV), and the window's end then took in a crossing of that fall 1 ps before it, in mid-eye. The model eye at ff read 0.636 UI and 419 mV against 0.905 UI and 284 mV before, and the width and height agreement at ff failed at 23.1 and 34.3 % (clean-clone ``.ci/run``). The model now sends the lane's flush words after the stream, and the same link file gives 0.906 UI and 285 mV at either peak sample. The lane's test has the known answer of a triangle pulse with a tail, 0.95 UI and 380 mV, with the window ending on a 0 after a 1.
+
 Block simulations one after another
    The lane and model benches ran their eight block simulations one after another, 250 s of the lane bench at tt before its transient could start. They now run two at a time, each ngspice run on one thread in a folder of its own. The clock run and the nominal line run that needs its result (about 115 s) are the longest chain, so a third run would not shorten it. The link file at tt came out byte for byte the same. Splitting the nominal line run by codes would shorten the chain further, but it changes that deck, so it was not done.
 

@@ -166,6 +166,17 @@ def stream(preamble_bits, prbs_bits):
     return [1, 0] * (preamble_bits // 2) + [int(b) for b in prbs.prbs7(prbs_bits)]
 
 
+def sent_bits(bits):
+    """The bits that the serializer sends: the stream, then its last word again in every flush word.
+
+    The word sources hold their last level, so the serializer repeats the last word while the
+    pipeline empties.
+    """
+    if len(bits) < WORD_BITS or len(bits) % WORD_BITS:
+        raise ValueError("the stream must be whole words")
+    return list(bits) + list(bits[-WORD_BITS:]) * FLUSH_WORDS
+
+
 def lane_deck(setup, bits, preamble_bits, code, t_stop, saves, trim_even=0, trim_odd=0):
     """The corner's whole lane: far-die transmitters, routes, near-die receivers and clock path."""
     route = ROUTES[setup.route]
@@ -435,7 +446,8 @@ def model_eye(link, bits, launch, first_bit, cursor, code, offset, width, height
         count = len(bits) + 2 * WORD_BITS * FLUSH_WORDS
         for offset_bits in AGGRESSOR_OFFSETS:
             aggressor_bits.append([int(b) for b in prbs.prbs7(count + offset_bits)][offset_bits:])
-    grid, predicted = model.slicer_waveform(link, bits, aggressor_bits,
+    # The window's last bit ends where the next one starts, so the model sends what the lane sends after it.
+    grid, predicted = model.slicer_waveform(link, sent_bits(bits), aggressor_bits,
                                             aggressor_delay=START + DATA_CHANGE - launch)
     m_start = first_bit * UI + cursor
     m_end = len(bits) * UI + cursor

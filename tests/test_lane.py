@@ -106,6 +106,43 @@ def test_word_sources_reject_partial_words():
         lane.word_sources([1, 0, 1], 1.8)
 
 
+def test_sent_bits_repeat_the_last_word():
+    print("two words sent, then the second again in every flush word; a partial or empty stream fails")
+    last = [0, 1, 1, 0, 1, 0, 0, 1]
+    sent = lane.sent_bits([1, 0, 0, 0, 0, 0, 0, 0] + last)
+    assert sent[:16] == [1, 0, 0, 0, 0, 0, 0, 0] + last
+    assert sent[16:] == last * lane.FLUSH_WORDS
+    for bad in ([], [1, 0, 1], [1] * 12):
+        with pytest.raises(ValueError):
+            lane.sent_bits(bad)
+
+
+def triangle_link():
+    """A pulse 0.4 V high falling to 0 one UI either side of its peak at 800 ps, with a 0.02 V tail a UI later."""
+    from sicfwd import model
+    index = np.arange(3000)
+    shape = np.clip(0.4 * (1 - np.abs(index - 800) / 500), 0, None)
+    shape[1300:1800] += 0.02
+    return model.Link(
+        corner="tt", route="short", source="test", ui=UI, dt=1e-12, t0=0.0,
+        pulse=shape, odd_pulse=shape, aggressors=[], noise_rms=1e-3,
+        offset=2e-3, trim_step=3e-3, clock_delay=700e-12 + np.arange(128) * 10e-12, odd_offset=5e-12,
+        odd_offset_by_code=np.full(128, 5e-12), supply_delay=np.full(128, 2e-12),
+    )
+
+
+def test_model_eye_known_answer_up_to_the_last_bit():
+    print("triangle pulse with a tail: crossings spread by 0.05 UI and levels by 10 mV, so the model eye")
+    print("is 0.95 UI wide and 380 mV high; the window ends on a 0 after a 1, whose next bit the lane sends")
+    bits = lane.stream(16, 96)
+    assert bits[-2:] == [1, 0]
+    figures = lane.model_eye(triangle_link(), bits, 0.0, 8, 800e-12, 40, 0.0, 0.95, 0.38)
+    assert figures["model_eye_width_ui"] == pytest.approx(0.95, abs=0.002)
+    assert figures["model_eye_height_mv"] == pytest.approx(380.0, abs=0.5)
+    assert figures["width_error_pct"] == pytest.approx(0.0, abs=0.3)
+    assert figures["height_error_pct"] == pytest.approx(0.0, abs=0.2)
+
+
 def test_drawn_cell_takes_its_extraction(tmp_path, monkeypatch):
     print("cells: the drawn TIA comes from its extraction, a missing extraction fails, others stay schematic")
     from sicfwd import kit
