@@ -188,13 +188,13 @@ The lane bench integrates each of its four supplies over whole words of PRBS7 on
      - ss
      - ff
    * - Far die, data: serializer, driver and pad
-     - 1.25
+     - 1.24
      - 1.31
-     - 1.14
+     - 1.13
    * - Near die, data: pad, TIA, offset loop, reference, slicers, deskew line and deserializer
      - 6.55
      - 4.94
-     - 9.81
+     - 9.82
    * - Far die, clock, one sixteenth
      - 0.08
      - 0.08
@@ -206,7 +206,7 @@ The lane bench integrates each of its four supplies over whole words of PRBS7 on
    * - Total
      - 8.39
      - 6.75
-     - 11.73
+     - 11.74
 
 The lane's supplies are not split further by block. Feeding each block through a 0 V source of its own slowed the lane's transient more than tenfold (see Design failures, Supply taps in the lane levels).
 
@@ -222,13 +222,13 @@ Block figures
      - ff
      - Bench
    * - Input impedance at 1 GHz, high gain (ohm)
-     - 57.9
-     - 81.8
+     - 58.0
+     - 81.9
      - 44.5
      - zin
    * - Input impedance at 1 GHz, low gain (ohm)
      - 60.0
-     - 84.5
+     - 84.1
      - 44.5
      - zin
    * - Single bit on the long route, peak as a share of the step / first post-cursor (%)
@@ -307,9 +307,9 @@ Block figures
      - 21.2 / 24.1
      - slicer
    * - Residual slicer offset after trim, worse slicer, worst of 16 mismatch samples (mV)
-     - 6.1
+     - 6.6
+     - 5.2
      - 5.8
-     - 4.9
      - offset
    * - Residual slicer offset after a trim in the training sequence, worse slicer, nominal devices (mV)
      - 7.2

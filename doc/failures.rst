@@ -292,6 +292,8 @@ Same blocks simulated by two benches
 Device bypass in the block runs
    Bypass cut the pulse run from 73 to 60 CPU s, but moved the pulse by up to 3.9 mV on its edges. The block runs feed the training, and the margin after the sampling point at ss sits within 0.005 UI of its row, so they keep their decks and the link file stays the same.
 
+   The offset training transient is the longest run of the sign-off (2,054 s at ss in the clean-clone CI, which started it about 9 minutes in). Device bypass in its deck cut the run to 25 minutes (``signoff sim signoff/sicfwd.toml offset_training --corner ss``) but let the loop's filtered node sit 17 to 60 mV above vref at the counts and ended both trims on +17, with a residual of 16.8 mV, so the deck keeps full device evaluation.
+
 Slicer
 ------
 
