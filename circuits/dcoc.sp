@@ -73,14 +73,16 @@ xnfastenable fast_enable fast_late vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.
 xnfastsense fast_mirror mean fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnfastreference fast_output vref fast_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * output switch and idle clamp
-* The idle lvt output device leaked 0.5 nA into the summing node through the gate at ss, 4 mV of
+* The idle lvt output device leaked 0.5 nA into the summing node through the open switch at ss, 4 mV of
 * the slow pair's balance, and a current offset moves with the gear. The clamp holds the idle output
 * below the summing node, where both switch devices have their gates driven off, on a diode of its
 * own, so that the pair's last current while its tail turns off reaches no bias.
 xnfastswitch fast_output fast summing vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfastswitch fast_output fast_low summing vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Minimum size: the clamp carries only the idle leak, and its gate loads the idle inverter alone.
 xnfastclamp fast_output idle clamp_level vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The idle output device's own leak, up to about 2 uA at 105 C, sets the diode near 0.5 to 0.8 V.
+* The idle output device's own leak, up to about 2 uA at 105 C, sets the diode near 0.5 to 0.8 V. A narrow,
+* 1 um diode holds that level high, so the lvt NMOS switch's gate sits 0.48 V or more below both its ends.
 xnclampdiode clamp_level clamp_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfastmirror fast_mirror fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpfastoutput fast_output fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -60,7 +60,7 @@ Hand-over kick
 Trim against a loop still leaving fast mode
    The trim counts 2.0 to 3.2 us after fast mode ends, and the tracking loop's time constant is about 28 us at ss. Fast mode leaves the TIA's mean output where the fast transconductor balances it, 11 mV above vref at ss, and the tracking loop holds the data 4.2 mV below vref there, so the slicers were trimmed to one level and sliced data at the other. In one transient of the logic's own sequence at ss (``benches/offset_training.sp``, driver, long route with both aggressors, extracted TIA, offset loop, reference and both slicers) the loop's filtered node sat 27.5 mV above vref at the first count and 16.0 mV at the verify count, and the search ended on codes +7 and +5. The offset bench had passed because each of its trials starts from the settled loop's operating point and lasts 5.5 ns, and the hand-over bench reads the drift of the mean over 2 us, not its distance from the tracking balance.
 
-   ``cal_en`` now rises with fast mode and holds to the end of trim, and while it is high with fast low the offset loop runs a calibration gear of 64 times the tracking pair's tail current. The integrating capacitor stays, so the loop settles 25 to 30 times faster to the same balance (calibration corners of 173, 235 and 351 kHz in high gain at ss, tt and ff against tracking corners of 5.5, 8.4 and 14.9 kHz, ``benches/dcoc.sp``). Four changes keep that balance the same in both gears. The idle fast transconductor's output is clamped to a diode of its own, because its 0.5 nA leak through the output switch set 4 mV of the balance at ss and a current offset moves with the gear. The tracking pair has cascodes with a bias of their own, because its drains parted by 0.4 V in the gear (1.3 mV of balance at ss). Its mirror has four times the pair's W/L, so that both stay at one inversion level. And it senses the TIA through a filter of its own, so that the slicers' calibration kick and the fast switch's charge on ``mean`` never reach the loop. Over 16 mismatch samples at each corner (operating points of the front end, outside sign-off) the balance moves between the gears by at most 0.49, 1.08 and 1.29 mV at ss, tt and ff, with a standard deviation of 0.13, 0.46 and 0.59 mV. In the sequence bench the filtered node now sits within 1.2 mV of vref at every count, against mission levels of 0.07, 0.14 and 0.20 mV at ss, tt and ff, and the residual against the data's level in mission is 3.5 mV at ss, 7.2 mV at tt and 7.4 mV at ff (row ``offset_training``, ``signoff sim`` at each corner), all with nominal devices, the even slicer on code +2 and the odd on 0 at each corner. The search ends on the first level at or above the node, so up to one step of each comes from rounding. At tt and ff the even slicer ends one step higher than the node alone explains: with both slicers clocked on ``mean`` its threshold on the calibration path sits 3 mV or more below its threshold on the data path, while the odd slicer's agree within 1 mV. The offset bench's trials, 5.5 ns from an operating point, do not reach that state, and its cause is not found yet.
+   ``cal_en`` now rises with fast mode and holds to the end of trim, and while it is high with fast low the offset loop runs a calibration gear of 64 times the tracking pair's tail current. The integrating capacitor stays, so the loop settles 25 to 30 times faster to the same balance (calibration corners of 173, 235 and 351 kHz in high gain at ss, tt and ff against tracking corners of 5.5, 8.4 and 14.9 kHz, ``benches/dcoc.sp``). Four changes keep that balance the same in both gears. The idle fast transconductor's output is clamped to a diode of its own, because its 0.5 nA leak through the output switch set 4 mV of the balance at ss and a current offset moves with the gear. The tracking pair has cascodes with a bias of their own, because its drains parted by 0.4 V in the gear (1.3 mV of balance at ss). Its mirror has four times the pair's W/L, so that both stay at one inversion level. And it senses the TIA through a filter of its own, so that the slicers' calibration kick and the fast switch's charge on ``mean`` never reach the loop. Over 16 mismatch samples at each corner the balance moves between the gears by at most 0.49, 1.08 and 1.29 mV at ss, tt and ff, with a standard deviation of 0.13, 0.46 and 0.59 mV. With nominal devices over the 135 conditions of ``python -m sicfwd.grid`` it moves by -0.03 to +0.46 mV at the 124 where the loop holds the output within 20 mV of vref; at the other 11, all at -40 or 27 C and 1.71 or 1.8 V, the front end sits 30 to 360 mV off vref in mission (Skewed and crossed corners). Both come from operating points of the extracted TIA, offset loop, reference and pad in a scratch deck outside the project and sign-off, with cal low and then high. In the sequence bench the filtered node now sits within 1.2 mV of vref at every count, against mission levels of 0.07, 0.14 and 0.20 mV at ss, tt and ff, and the residual against the data's level in mission is 3.5 mV at ss, 7.2 mV at tt and 7.4 mV at ff (row ``offset_training``, ``signoff sim`` at each corner), all with nominal devices, the even slicer on code +2 and the odd on 0 at each corner. The search ends on the first level at or above the node, so up to one step of each comes from rounding. At tt and ff the even slicer ends one step higher than the node alone explains: with both slicers clocked on ``mean`` its threshold on the calibration path sits 3 mV or more below its threshold on the data path, while the odd slicer's agree within 1 mV. The offset bench's trials, 5.5 ns from an operating point, do not reach that state, and its cause is not found yet.
 
    The attempts that did not go in: a gear alone, which moved the balance between the gears by 4.6 mV at ss (16 times the tail) through the leak. With the clamp but without cascodes the move was 0.8 mV (16 times) and 1.3 mV (64 times) at ss, and a gear of 8 left the node 4 mV from its balance 3.8 us after fast mode at ss. A split integrating capacitor whose larger part was parked on a copy of the summing node's bias in the gear: its switch added 3 dB of peaking to the fast loop, the copy sat 10 to 48 mV off the summing node, and the overlap of the two switches threw the TIA output 147 mV at ff. Cascodes biased from the slow bias mirror's gate, which left the pair at 0.08 V of drain-source voltage at ff and -40 C, so that the balance moved between gears by up to 4.8 mV over 12 mismatch samples at ff with a mirror of the pair's W/L and 4.2 mV with today's mirror. Cascodes of lvt devices on vref, which raised the spread over 16 samples to 0.72, 0.83 and 0.88 mV at ss, tt and ff. A gear switch of 0.15 um, which leaked 36 nA into the tail at ff, 105 C and 1.89 V and tripled the tracking corner to 48.5 kHz there. An idle clamp to ground behind a PMOS switch alone, which cut the fast corner at sf and -40 C to 1.6 MHz. An idle clamp to iref: while the fast tail turned off, the pair's last current ran through the clamp into iref and moved every bias, so that in a clean-clone ``.ci/run`` the mean moved 2.3, 1.4 and 2.8 mV in the 2 us after fast mode at tt, ss and ff (row ``dcoc_handover_drift``, at most 2 mV, against 0.41, 0.51 and 0.53 mV with the diode in ``signoff sim``), and the ss lane's width agreement rose to 20.9 % against its 20 % row. A gate that tied the tracking pair's filter to ``mean`` in fast mode, tried against that drift, left it at 2.4, 1.4 and 2.9 mV (``signoff sim``).
 
@@ -91,7 +91,7 @@ TIA that stops inverting at ss and -40 C (open)
 Output switch leakage at hot fast corners
    At every ff and fs condition at 105 C the TIA output rested 41 to 57 mV below vref in tracking mode, and 14 to 17 mV below it at tt and 105 C (``python -m sicfwd.grid``). The idle lvt mirror held the fast transconductor's output at vdd, so the off PMOS output switch had no gate overdrive and leaked 7.7 nA into the summing node at ff, 105 C and 1.71 V, against the 12 nA tracking pair. A T-switch of two 1/2 um switches stopped the leak but lowered the fast corners at ss to 36.8 MHz in high gain and 23.0 MHz in low gain. A clamp that ties the open switch's far side to a third-size copy of the integrator's input device, with the switch at 2/4 um, brought every grid condition within 2.5 mV of vref in both gains on the schematic of the lvt front end below, and kept the offset loop's rows at tt, ss and ff. With today's TIA it moved the ss lane's training to code 22 with trims 0 (code 23 and trims 1 before), and the lane's width agreement at ss to 20.8 % against its 20 % row (``signoff sim signoff/sicfwd.toml lane_long --corner ss``, extracted TIA, 176 bits, no error), so it did not go in.
 
-   The idle output is now clamped to a diode of its own behind the same transmission gate (see Trim against a loop still leaving fast mode), and every ff and fs condition at 105 C rests within 0.3 mV of vref in ``python -m sicfwd.grid`` on the extraction. The idle lvt output device leaks 0.5 uA at tt and 1.7 uA at fs, 105 C into that diode (operating points of the front end, outside sign-off). The ss lane trains to code 23 with trims 0 and its width agreement is 19.4 % (``signoff sim signoff/sicfwd.toml lane_long --corner ss``, extracted TIA, 176 bits, no error). With a clamp to ground in place of the diode it had trained to code 24 and agreed within 3.9 %.
+   The idle output is now clamped to a diode of its own behind the same transmission gate (see Trim against a loop still leaving fast mode), and every ff and fs condition at 105 C rests within 0.3 mV of vref in ``python -m sicfwd.grid`` on the extraction. The idle lvt output device leaks 0.5 uA at tt and 1.7 uA at fs, 105 C into that diode (operating points of the extracted front end in a scratch deck, outside the project and sign-off). The ss lane trains to code 23 with trims 0 and its width agreement is 19.4 % (``signoff sim signoff/sicfwd.toml lane_long --corner ss``, extracted TIA, 176 bits, no error). With a clamp to ground in place of the diode it had trained to code 24 and agreed within 3.9 %.
 
 Receiver front end on the lvt unit (open)
    Three front ends built on a new inverter unit, a 4 um lvt nfet (l 0.15) with an 8 um lvt pfet at 0.35 um, the kit's shortest lvt pfet, were run this time. The unit leaves about 0.5 V of overdrive at ss, -40 C and 1.71 V, and a self-biased unit draws 150 to 550 uA over the whole operating range, against 29 to 500 uA for the unit of today's TIA. ``vref_gen`` followed the unit in each.
