@@ -53,15 +53,20 @@ set outside [at_mean_arrival clk_tx]
 set_output_delay {*}$outside -max [expr {0.25 * $fast_period}] [get_ports {tx_word_o[*]}]
 set_output_delay {*}$outside -min 0.0 [get_ports {tx_word_o[*]}]
 
-# Deserializer words, each on its own word clock
+# Deserializer bytes, each against its own word_clk pin
+# The FIFO takes q0..q7 on the rising edge of word_clk. The lane bench (rows word_hold and
+# word_setup, each bit loaded with 2 fF) finds them changing 59 to 141 ps after word_clk rises at
+# the deserializer's pins at ff. The delays count from the port's edge, with no reference pin, so
+# the word_clk tree's insertion delay counts against hold, as it does in the lane.
+set word_change_min 0.059
+set word_change_max 0.141
 for {set lane 0} {$lane < $lanes} {incr lane} {
   set words {}
   for {set bit [expr {8 * $lane}]} {$bit < 8 * ($lane + 1)} {incr bit} {
     lappend words "rx_word_i\[$bit\]"
   }
-  set outside [at_mean_arrival word_clk_$lane]
-  set_input_delay {*}$outside -max [expr {0.25 * $fast_period}] [get_ports $words]
-  set_input_delay {*}$outside -min 0.0 [get_ports $words]
+  set_input_delay -clock word_clk_$lane -max $word_change_max [get_ports $words]
+  set_input_delay -clock word_clk_$lane -min $word_change_min [get_ports $words]
 }
 
 # FIFO crossings between each word clock and clk

@@ -47,11 +47,11 @@ def metric(metrics, key, source):
     return value
 
 
-def worst_slacks(text, corner):
-    """Worst setup and hold slack over every path group of one corner's report."""
+def worst_slacks(text, corner, title="corner"):
+    """Worst setup and hold slack over every path group of one corner's report, whose first line is its title and corner."""
     lines = text.splitlines()
-    if not lines or lines[0].strip() != f"corner {corner}":
-        raise FlowReportError(f"report does not start with 'corner {corner}'")
+    if not lines or lines[0].strip() != f"{title} {corner}":
+        raise FlowReportError(f"report does not start with '{title} {corner}'")
     worst = {}
     kind = None
     for number, line in enumerate(lines[1:], start=2):
@@ -114,6 +114,9 @@ def figures(work):
         setup, hold = worst_slacks(read_text(reports / f"6_finish_{corner}.rpt"), corner)
         found[f"setup_slack_{corner}_ns"] = setup
         found[f"hold_slack_{corner}_ns"] = hold
+        setup, hold = worst_slacks(read_text(reports / f"6_finish_{corner}_word.rpt"), corner, "word inputs at corner")
+        found[f"word_setup_slack_{corner}_ns"] = setup
+        found[f"word_hold_slack_{corner}_ns"] = hold
 
     found["derate_percent"] = derate_percent(read_text(results / "6_final.sdc"))
     found["cell_count"] = metric(final, "finish__design__instance__count__stdcell", final_json)

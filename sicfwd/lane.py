@@ -36,7 +36,8 @@ IREF_SHUNT = 1e6
 PREAMBLE_BITS = 32
 PRBS_BITS = 176
 FLUSH_WORDS = 4             # words clocked after the last one sent, to empty the pipeline
-WORD_SAMPLE = 2.0e-9        # q0..q7 are read this long after word_clk rises
+WORD_LOAD = 2e-15           # each of q0..q7: the logic's input pin and its wire
+WORD_CLOCK_LOAD = 5e-15     # word_clk: the root buffer of the logic's word clock tree and its wire
 CODES = 128
 TRIM_CODES = 64
 SLICER_CLOCK_LOAD = 75e-15
@@ -255,6 +256,8 @@ def lane_deck(setup, bits, preamble_bits, code, t_stop, saves, trim_even=0, trim
     lines.append(
         f"xrx rx_pad gain_high fast iref_data spine cal_en {codes} {trims_even} {trims_odd} "
         f"{words} word_clk tia_out vref vdd_rx_data 0 rx_lane")
+    lines += [f"cq{bit} q{bit} 0 {WORD_LOAD}" for bit in range(WORD_BITS)]
+    lines.append(f"cword_clk word_clk 0 {WORD_CLOCK_LOAD}")
 
     # Device bypass and a largest step of 100 ps, which binds only before the clocks start, take
     # about a fifth off the run. They move the eye's crossings by 0.2 ps rms, and reltol=1e-4 by 3 ps.
@@ -351,16 +354,47 @@ def agreement_pct(model, transistors):
 # PRBS run
 
 def received_bits(t, data, t_from):
-    """q0..q7 of every word, read after each word_clk rising edge, q0 first."""
-    clock_edges = rising_edges(t, data["word_clk"], float(np.max(data["word_clk"])) / 2)
-    times = clock_edges[(clock_edges > t_from) & (clock_edges + WORD_SAMPLE < t[-1])] + WORD_SAMPLE
-    received = []
+    """q0..q7 of every word, read at each word_clk rising edge, where the logic takes them, q0 first."""
     high = float(np.max(data["word_clk"]))
+    clock_edges = rising_edges(t, data["word_clk"], high / 2)
+    times = clock_edges[clock_edges > t_from]
+    received = []
     for moment in times:
         for bit in range(WORD_BITS):
             value = waves.sample(t, data[f"q{bit}"], [moment])[0]
             received.append(1 if value > high / 2 else 0)
     return received
+
+
+def word_timing(t, word_clk, outputs, level, t_from):
+    """When q0..q7 change against the word_clk rising edges after t_from, the edges that the logic takes them on.
+
+    Every mid-level crossing of an output between the first and the last edge counts. Returns the
+    earliest and the latest change after the edge before it, and the least time from a change to
+    the edge after it, in seconds.
+    """
+    t = np.asarray(t, dtype=float)
+    waves_in = [np.asarray(word_clk, dtype=float)] + [np.asarray(wave, dtype=float) for wave in outputs]
+    if not outputs:
+        raise ValueError("no word outputs to time")
+    for wave in waves_in:
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise ValueError("a word trace is missing points or holds a value that is not a number")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("the time axis is not finite and rising")
+    edges = rising_edges(t, waves_in[0], level)
+    edges = edges[edges > t_from]
+    if edges.size < 2:
+        raise kit.SimulationError(f"only {edges.size} word_clk rising edges after {t_from * 1e9:.1f} ns")
+    changes = np.concatenate([np.concatenate([rising_edges(t, wave, level), rising_edges(t, -wave, -level)])
+                              for wave in waves_in[1:]])
+    changes = changes[(changes > edges[0]) & (changes < edges[-1])]
+    if changes.size == 0:
+        raise kit.SimulationError("no word output changes between the word_clk edges")
+    after = np.searchsorted(edges, changes)
+    since = changes - edges[after - 1]
+    until = edges[after] - changes
+    return float(since.min()), float(since.max()), float(until.min())
 
 
 SUPPLIES = (("vtx_data", "vdd_far", 1.0), ("vrx_data", "vdd", 1.0),
@@ -385,6 +419,13 @@ def run_lane(setup, codes, timeout, link=None, plot=None):
     result = prbs.align(sent, received, min_compared=127)
     log(f"prbs: {len(received)} bits read, latency {result.latency} bits, "
         f"{result.compared} compared, {result.errors} errors at {list(result.positions)}")
+
+    # word timing against the edge that the logic takes the word on, over the PRBS words and the flush
+    word_start = START + DATA_CHANGE + PREAMBLE_BITS * UI
+    change_min, change_max, setup_time = word_timing(
+        t, data["word_clk"], [data[f"q{bit}"] for bit in range(WORD_BITS)], setup.vdd / 2, word_start)
+    log(f"word: q0..q7 change {change_min * 1e12:.0f} to {change_max * 1e12:.0f} ps after word_clk rises, "
+        f"and {setup_time * 1e12:.0f} ps or more before the next rise")
 
     # eye window over the same PRBS bits in the lane and in the model
     # The window starts one bit boundary before each bit's main cursor, from the clock edge that launched bit 0.
@@ -426,6 +467,9 @@ def run_lane(setup, codes, timeout, link=None, plot=None):
         "prbs_bits": result.compared,
         "prbs_errors": result.errors,
         "prbs_latency_bits": result.latency,
+        "word_hold_ps": change_min * 1e12,
+        "word_change_max_ps": change_max * 1e12,
+        "word_setup_ps": setup_time * 1e12,
         "eye_width_ui": width,
         "eye_height_mv": height * 1e3,
         "energy_pj_per_bit": total * 1e12,

@@ -16,6 +16,8 @@ WHERE = {
     "6_report.json": "logs",
     "6_finish_slow.rpt": "reports",
     "6_finish_fast.rpt": "reports",
+    "6_finish_slow_word.rpt": "reports",
+    "6_finish_fast_word.rpt": "reports",
     "6_final.sdc": "results",
 }
 
@@ -47,6 +49,11 @@ def test_known_answer(tmp_path):
     assert found["setup_slack_fast_ns"] == pytest.approx(2.12)
     assert found["hold_slack_fast_ns"] == pytest.approx(0.03)
     assert found["derate_percent"] == pytest.approx(5.0)
+    print("word inputs: worst setup 1.48 / hold 1.71 slow, 2.27 / 1.29 fast")
+    assert found["word_setup_slack_slow_ns"] == pytest.approx(1.48)
+    assert found["word_hold_slack_slow_ns"] == pytest.approx(1.71)
+    assert found["word_setup_slack_fast_ns"] == pytest.approx(2.27)
+    assert found["word_hold_slack_fast_ns"] == pytest.approx(1.29)
     assert found["cell_count"] == 81422
     assert found["cell_area_um2"] == pytest.approx(734512)
     assert found["utilization_percent"] == pytest.approx(42.85)
@@ -79,6 +86,20 @@ def test_worst_taken_over_groups():
         assert worst_slacks("corner slow\n" + body + hold, "slow") == (0.25, 0.20)
 
 
+def test_word_report_not_taken_for_the_whole(tmp_path):
+    print("the whole fast report given as the word inputs' must fail, and the word report as the whole")
+    work = flow_tree(tmp_path)
+    reports = work.joinpath("reports", *PLACE)
+    whole = (reports / "6_finish_fast.rpt").read_text()
+    (reports / "6_finish_fast.rpt").write_text((reports / "6_finish_fast_word.rpt").read_text())
+    with pytest.raises(FlowReportError, match="'corner fast'"):
+        figures(work)
+    (reports / "6_finish_fast.rpt").write_text(whole)
+    (reports / "6_finish_fast_word.rpt").write_text(whole)
+    with pytest.raises(FlowReportError, match="'word inputs at corner fast'"):
+        figures(work)
+
+
 def test_corners_not_swapped(tmp_path):
     print("the slow report given as fast must fail")
     work = flow_tree(tmp_path)
@@ -106,6 +127,8 @@ def test_derate_takes_the_smaller_side():
     (("6_finish_slow.rpt", lambda text: text.replace("0.42 (MET)", "-0.42 (MET)")), "disagrees"),
     (("6_finish_fast.rpt", lambda text: text + "No paths found.\n"), "not understood"),
     (("6_finish_slow.rpt", lambda text: ""), "corner slow"),
+    (("6_finish_fast_word.rpt", lambda text: text.split("min_delay/hold")[0]), "no hold"),
+    (("6_finish_slow_word.rpt", lambda text: text + "No paths found.\n"), "not understood"),
     (("5_2_route.json", lambda text: text.replace('"detailedroute__route__drc_errors": 0,', "")), "drc_errors"),
     (("5_2_route.json", lambda text: text[:40]), "not JSON"),
     (("6_report.json", lambda text: text.replace("81422", '"many"')), "count__stdcell"),

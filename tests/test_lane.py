@@ -79,6 +79,95 @@ def test_launch_bit_missing_bits_fail():
         lane.launch_bit(t, np.full(t.size, 0.9), bits, 2e-9)
 
 
+def toggling(t, crossings, high=1.8, edge=20e-12):
+    """A logic wave starting low that crosses mid-rail at each of the given times, with linear edges."""
+    points_t, points_v, level = [t[0]], [0.0], 0.0
+    for moment in crossings:
+        points_t += [moment - edge / 2, moment + edge / 2]
+        points_v += [level, high - level]
+        level = high - level
+    points_t.append(t[-1])
+    points_v.append(level)
+    return np.interp(t, points_t, points_v)
+
+
+WORD_T = np.arange(0.0, 21e-9, 1e-12)
+# word_clk rises at 1, 5, 9, 13 and 17 ns and falls 2 ns after each rise
+WORD_CLK = toggling(WORD_T, [edge + offset for edge in (1e-9, 5e-9, 9e-9, 13e-9, 17e-9) for offset in (0, 2e-9)])
+
+
+def test_word_timing_known_answer():
+    print("q0 changes 300 ps after each rise and q1 2,100 ps after: 300 and 2,100 ps after the edge, 1,900 ps before the next")
+    q0 = toggling(WORD_T, [edge + 0.3e-9 for edge in (1e-9, 5e-9, 9e-9, 13e-9)])
+    q1 = toggling(WORD_T, [edge + 2.1e-9 for edge in (1e-9, 5e-9, 9e-9, 13e-9)])
+    since_min, since_max, until = lane.word_timing(WORD_T, WORD_CLK, [q0, q1], 0.9, 0.5e-9)
+    assert since_min == pytest.approx(0.3e-9, abs=1e-12)
+    assert since_max == pytest.approx(2.1e-9, abs=1e-12)
+    assert until == pytest.approx(1.9e-9, abs=1e-12)
+    print("the same outputs in the other order give the same worst figures")
+    assert lane.word_timing(WORD_T, WORD_CLK, [q1, q0], 0.9, 0.5e-9) == pytest.approx((since_min, since_max, until))
+
+
+def test_word_timing_counts_from_the_rising_edge():
+    print("an inverted word_clk moves the edges by 2 ns: q0's 300 ps becomes 2,300 ps after a rise")
+    q0 = toggling(WORD_T, [edge + 0.3e-9 for edge in (1e-9, 5e-9, 9e-9, 13e-9)])
+    since_min, since_max, until = lane.word_timing(WORD_T, 1.8 - WORD_CLK, [q0], 0.9, 0.5e-9)
+    assert since_min == pytest.approx(2.3e-9, abs=1e-12)
+    assert since_max == pytest.approx(2.3e-9, abs=1e-12)
+    assert until == pytest.approx(1.7e-9, abs=1e-12)
+
+
+def test_word_timing_worst_of_unequal_words():
+    print("one late change among early ones: the latest is 700 ps, the least time to the next edge 3,300 ps")
+    q0 = toggling(WORD_T, [1.2e-9, 5.2e-9, 9.7e-9, 13.2e-9])
+    since_min, since_max, until = lane.word_timing(WORD_T, WORD_CLK, [q0], 0.9, 0.5e-9)
+    assert since_min == pytest.approx(0.2e-9, abs=1e-12)
+    assert since_max == pytest.approx(0.7e-9, abs=1e-12)
+    assert until == pytest.approx(3.3e-9, abs=1e-12)
+    q0 = toggling(WORD_T, [1.7e-9, 5.2e-9, 9.2e-9, 13.2e-9])
+    assert lane.word_timing(WORD_T, WORD_CLK, [q0], 0.9, 0.5e-9) == pytest.approx((0.2e-9, 0.7e-9, 3.3e-9), abs=1e-12)
+
+
+def test_word_timing_missing_or_garbled_input_fails():
+    print("a still clock, still outputs, no outputs, a NaN or a short trace must fail")
+    q0 = toggling(WORD_T, [edge + 0.3e-9 for edge in (1e-9, 5e-9, 9e-9, 13e-9)])
+    with pytest.raises(lane.kit.SimulationError, match="rising edges"):
+        lane.word_timing(WORD_T, np.zeros_like(WORD_T), [q0], 0.9, 0.5e-9)
+    with pytest.raises(lane.kit.SimulationError, match="no word output changes"):
+        lane.word_timing(WORD_T, WORD_CLK, [np.zeros_like(WORD_T)], 0.9, 0.5e-9)
+    with pytest.raises(ValueError, match="no word outputs"):
+        lane.word_timing(WORD_T, WORD_CLK, [], 0.9, 0.5e-9)
+    garbled = q0.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        lane.word_timing(WORD_T, WORD_CLK, [garbled], 0.9, 0.5e-9)
+    with pytest.raises(ValueError, match="missing points"):
+        lane.word_timing(WORD_T, WORD_CLK, [q0[:-10]], 0.9, 0.5e-9)
+    print("changes only after the last edge leave nothing between edges")
+    with pytest.raises(lane.kit.SimulationError, match="no word output changes"):
+        lane.word_timing(WORD_T, WORD_CLK, [toggling(WORD_T, [18e-9])], 0.9, 0.5e-9)
+
+
+def test_received_bits_read_at_the_rising_edge():
+    print("bytes that change 1 ns after each rise are read at the rise, as the byte before the change")
+    rises = (1e-9, 5e-9, 9e-9, 13e-9, 17e-9)
+    words = [0x01, 0x80, 0x5A, 0xC3, 0x0F]
+    data = {"word_clk": WORD_CLK}
+    for bit in range(lane.WORD_BITS):
+        crossings, level = [], 0
+        for rise, word in zip(rises, words):
+            value = (word >> bit) & 1
+            if value != level:
+                crossings.append(rise + 1e-9)
+                level = value
+        data[f"q{bit}"] = toggling(WORD_T, crossings)
+    received = lane.received_bits(WORD_T, data, 0.5e-9)
+    expected = [0] * 8
+    for word in words[:4]:
+        expected += [(word >> bit) & 1 for bit in range(8)]
+    assert received == expected
+
+
 def test_agreement_in_percent_of_transistors():
     print("0.6 UI from the model against 0.75 UI on transistors is 20 %, the other way round 25 %")
     assert lane.agreement_pct(0.6, 0.75) == pytest.approx(20.0, rel=1e-12)
