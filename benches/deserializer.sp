@@ -202,16 +202,16 @@ while $run < 2
     end
   end
 
-  * read each word at the falling edge of the word clock, q0 first
+  * read each word at the rising edge of the word clock, where the logic takes it, q0 first
   let received = vector(160)
   let bits = 0
   let k = 0
   while k < count_word
-    let word_fall = times_word[k]
-    if above_word[k] eq 0
-      if word_fall gt 14n
-        if word_fall lt 65n
-          let index = floor((word_fall - time[0])/grid + 0.5)
+    let word_rise = times_word[k]
+    if above_word[k] eq 1
+      if word_rise gt 14n
+        if word_rise lt 65n
+          let index = floor((word_rise - time[0])/grid + 0.5)
           let received[bits] = v(q0)[index] gt vmid
           let received[bits+1] = v(q1)[index] gt vmid
           let received[bits+2] = v(q2)[index] gt vmid

@@ -87,8 +87,11 @@ xsplit_even_second even_second q2 q6 quarter_clock quarter_clock_bar vdd vss des
 xsplit_odd_second odd_second q3 q7 quarter_clock quarter_clock_bar vdd vss deserializer_split
 
 * word clock
-* rises a gate delay after the quarter clock falls, ahead of the outputs, and drives the word register
-xword quarter_clock word_clk vdd vss deserializer_inverter size=3
+* follows the quarter clock two gate delays late, so it rises in the middle of each byte: q0..q7 change
+* after the quarter clock falls, and the logic takes them on the rising edge of word_clk
+* the first stage keeps the quarter clock's load as it was, the second drives the logic's clock root
+xword_bar quarter_clock word_clk_bar vdd vss deserializer_inverter size=3
+xword word_clk_bar word_clk vdd vss deserializer_inverter size=3
 
 * wire estimates, metal1 at 0.1 fF/um
 * 20 um from the last buffers to the retiming and divider latches

@@ -72,7 +72,7 @@ Every block is one file in ``circuits/`` with ``vdd`` and ``vss`` as its last tw
      - StrongARM latch and SR latch. Evaluates while clk is high. cal_en high compares ``mean`` instead of ``in``. Sign-magnitude trim: the threshold moves up by trim[4:0] steps while trim5 is high and down by trim[4:0] steps while it is low. A step is one step of a resistor ladder whose middle a copy of the reference inverter holds at vref, about 3.2 mV.
    * - deserializer
      - even odd clk clkb q0..q7 word_clk
-     - Retimes each slicer on the opposite phase, then two 1:4 trees. q0 is the earliest bit. Read q0..q7 at the falling edge of word_clk.
+     - Retimes each slicer on the opposite phase, then two 1:4 trees. q0 is the earliest bit. q0..q7 change after word_clk falls, and word_clk rises in the middle of the byte: read q0..q7 at the rising edge of word_clk.
    * - clock_rx
      - in clk clkb
      - Squarer after the clock TIA, once a module, driving the spine.
@@ -612,7 +612,7 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate early and late. The logic is not signed off for timing or routing, and the flow is not part of CI (see Design failures, Logic flow and Slow routing).
 
-Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,170 cells of 411,020 um2. Each lane's pins take a stretch of an edge of their own (``flow/io.tcl``), four lanes an edge, with the register, clock and sideband pins in the middle of the left edge. One whole run of the flow on this logic (``flow/run.sh`` on 3 cores of a machine shared with other jobs, then ``python -m sicfwd.flow_report``) gave these figures from the finish stage's reports, on the routed layout with parasitics extracted by OpenRCX:
+Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,161 cells of 410,902 um2. Each lane's pins take a stretch of an edge of their own (``flow/io.tcl``), four lanes an edge, with the register, clock and sideband pins in the middle of the left edge. The constraints budget each lane's ``rx_word_i`` against its ``word_clk`` pin, changing 2.15 to 2.49 ns after ``word_clk`` rises (the lane bench at tt, ss and ff and the deserializer bench at six more corners), so the word clock tree's delay counts as it does in the lane. One whole run of the flow on this logic (``flow/run.sh`` on 3 cores, beside one other flow run on the same machine, then ``python -m sicfwd.flow_report``) gave these figures from the finish stage's reports, on the routed layout with parasitics extracted by OpenRCX:
 
 .. list-table::
    :header-rows: 1
@@ -620,21 +620,23 @@ Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``
    * - Figure
      - Value
    * - Cells at synthesis / cell area (um2)
-     - 35,170 / 411,020
+     - 35,161 / 410,902
    * - Cells after the finish stage / design area (um2) / utilisation
-     - 55,265 / 497,353 / 48.5 %
+     - 55,025 / 496,205 / 48.5 %
    * - Routing violations
-     - 0 (86 nets over the antenna ratio after detailed routing, which has no antenna repair)
+     - 0 (107 nets over the antenna ratio after detailed routing, which has no antenna repair)
    * - Worst setup slack, slow / fast corner (ns)
-     - -0.88 / +2.43
+     - -0.54 / +1.32
    * - Worst hold slack, slow / fast corner (ns)
-     - +0.12 / +0.08
+     - +0.11 / +0.08
+   * - From ``rx_word_i``: worst setup slack at the slow corner / hold slack at the fast corner (ns)
+     - +0.86 / +2.07
    * - Derate read back from the final constraints
      - 5 %
    * - Wall time on 3 cores, synthesis to finish
-     - 3,446 s (7,826 CPU s), 1,710 s of it in detailed routing
+     - 1,880 s (4,602 CPU s), 1,085 s of it in detailed routing
 
-The setup miss at the slow corner is a lane's PRBS7 checker, whose count reaches its pending register 0.88 ns after the required time. The flow takes more than twice the 25 minutes that CI can carry, so it is not part of CI, and the six flow rows stand open (see Design failures, Slow routing).
+The setup misses at the slow corner are a lane's deskew code to its port (``deskew_o[55]``, -0.54 ns) and a lane's PRBS7 checker, whose count reaches its pending register 0.51 ns after the required time. The worst setup slack at the fast corner is the path from ``rx_word_i`` into a lane's FIFO. The flow takes longer than the 25 minutes that CI can carry, so it is not part of CI, and the flow rows stand open (see Design failures, Logic flow and Slow routing).
 
 What is not claimed
 -------------------

@@ -204,6 +204,11 @@ The first lane, as built, was read block by block with its benches and its eye a
      - serious
      - A calibration gear of the offset loop while cal_en is high.
      - Row ``offset_training`` at ss.
+   * - F4
+     - word_clk rose 59 ps before q0..q7 changed, on the edge where the logic takes them.
+     - minor
+     - word_clk follows the quarter clock and rises mid-byte.
+     - Rows ``word_hold`` and ``word_setup``, and ``flow_word_hold_fast`` outside CI.
 
 Operating range
 ---------------

@@ -144,6 +144,11 @@ Slow slicer with capacitance always switched in
 Trim step outside its window
    The capacitive trim's step followed the input pair's current-to-transconductance ratio and the internal-node dynamics, so it varied 2.3 times between ss and ff, compressed on the negative side and had an over-weighted top bit (1.8 to 5.0 mV at tt). The trim is now a voltage on a copy of the input pair (see Slicer below).
 
+Word clock rising where the byte changes
+   The deserializer's word clock rose one gate delay after the quarter clock fell, and q0..q7 changed after the same fall, while the FIFO takes each byte on the rising edge of ``word_clk``. In the lane bench, with each bit loaded with 2 fF, the byte changed 59 to 141 ps after ``word_clk`` rose at ff (``python -m sicfwd.lane --route long --corner ff --code 78``, extracted TIA, on the revision before the fix), so it changed while the word clock tree carried that edge to the flip-flops. The logic bench could not show it, because its channel delivers each byte in zero-delay RTL 200 ps before its word clock rises. The flow could not show it either: it budgeted ``rx_word_i`` against the mean clock arrival at the flip-flops with ``-min 0``, which told the timer that the byte never changes before the clock reaches them, and its worst hold slack at the fast corner was +0.08 ns. Budgeted against the ``word_clk`` pins from the lane bench's 0.059 to 0.141 ns, the routed logic of a whole flow run with the old constraints (``flow/run.sh``, then OpenSTA on its final database and parasitics outside the flow script) has a hold slack of -0.01 to +0.04 ns at the fast corner from ``rx_word_i`` over the 16 lanes, on a clock tree 0.29 to 0.30 ns deep there, and +0.06 ns at worst at the slow corner.
+
+   ``word_clk`` now follows the quarter clock through two inverters, so it rises in the middle of the byte, and the logic is unchanged. The first inverter is the one that was there, so the quarter clock's load is the same. In the lane bench the byte now changes 2.15, 2.17 and 2.19 ns after ``word_clk`` rises at ff, tt and ss, and 1.76, 1.70 and 1.62 ns before the next rise, and the lane carried 176 bits of PRBS7 without error at each corner (``python -m sicfwd.lane --route long --corner C --code N`` with the trained deskew codes 78, 46 and 23 and trims at zero, extracted TIA). The deserializer bench reads each word at the rising edge too, and over six more corners (sf, fs, ss at -40 C, ff at 105 C and 1.71 V, and both crossings of process and passives) its byte, with a gate and 5 fF on each bit, changes 2.17 to 2.48 ns after ``word_clk`` rises (``python -m sicfwd.corners --benches deserializer``, schematic), without an error. The constraints budget ``rx_word_i`` against each ``word_clk`` pin from 2.15 to 2.49 ns. A whole flow run on them (``flow/run.sh``, 3 cores, 1,880 s, beside the run above) gives a hold slack from ``rx_word_i`` of +2.07 ns at the fast corner and a setup slack of +0.86 ns at the slow corner. Its worst setup slack at the slow corner is -0.54 ns, on a lane's deskew code to its port (deskew_o[55]), against -0.51 ns in the run on the old constraints, whose worst was the PRBS7 checker's path, at -0.51 ns in both runs. Synthesis gave the same netlist in both runs, so the difference comes from placement, repair and routing under the changed input budget.
+
 Clock receiver and deskew line
 ------------------------------
 
@@ -391,4 +396,4 @@ Slow routing (open)
 
    Two routing settings were tried from that run's clock tree, each on 2 cores beside other jobs, and compared by the detailed router's CPU time in its first pass: with a metal1 adjustment of 0.9 instead of 0.7, global routing used metal1 to 88 % and metal3 to 64 %, and the first pass left 13,959 violations in 23.8 CPU minutes against 13,808 in 22.2. With 0.3 instead of 0.2 on metal2 to metal5, it left 13,008 in 19.7 CPU minutes, 12 % less, but global routing took 1.5 times as long. A whole run with that adjustment and without timing-driven placement spent 176 s in placement against 366 s, but the repair after the clock tree took 289 s against 79 s, and the route after the repair of global routing gave up on congestion. None of the three is kept.
 
-   The whole flow then ran on the logic after the second size pass (35,170 sky130hd cells and 411,020 um2 at synthesis), with the settings that ``flow/`` holds, on a machine shared with other jobs: 96 s for synthesis, 34 s for the floorplan, 302 s for placement, 313 s for the clock tree and its repair, 2,536 s for routing (775 s global, 560 s of it in timing repair, and 1,710 s detailed) and 165 s for the finish, 3,446 s in all (7,826 CPU s). Global routing had no overflow with 2.80 m of wire. Detailed routing left 16,554 violations after its first pass (9.2 minutes) and was clean at the end. The finish reports gave no routing violation, a worst setup slack of -0.88 ns at the slow corner (a lane's PRBS7 checker into its pending register, which now also counts the slicers' ones in trim) and +2.43 ns at the fast corner, a worst hold slack of +0.12 and +0.08 ns, and the 5 % derate, on 55,265 cells, 497,353 um2 and 48.5 % utilisation. The smaller logic maps to more cells (nand2 where mux2 stood), and its detailed routing took longer. The checker's count path and the flow's time remain open.
+   The whole flow then ran on the logic after the second size pass (35,170 sky130hd cells and 411,020 um2 at synthesis), with the settings that ``flow/`` holds, on a machine shared with other jobs: 96 s for synthesis, 34 s for the floorplan, 302 s for placement, 313 s for the clock tree and its repair, 2,536 s for routing (775 s global, 560 s of it in timing repair, and 1,710 s detailed) and 165 s for the finish, 3,446 s in all (7,826 CPU s). Global routing had no overflow with 2.80 m of wire. Detailed routing left 16,554 violations after its first pass (9.2 minutes) and was clean at the end. The finish reports gave no routing violation, a worst setup slack of -0.88 ns at the slow corner (a lane's PRBS7 checker into its pending register, which now also counts the slicers' ones in trim) and +2.43 ns at the fast corner, a worst hold slack of +0.12 and +0.08 ns, and the 5 % derate, on 55,265 cells, 497,353 um2 and 48.5 % utilisation. The smaller logic maps to more cells (nand2 where mux2 stood), and its detailed routing took longer. The checker's count path and the flow's time remain open. On the current logic, with ``rx_word_i`` budgeted against the ``word_clk`` pins and one other flow run beside it on the same machine, the whole flow took 1,880 s (detailed routing 1,085 s, 16,283 violations after its first pass) and its worst setup slack at the slow corner was -0.54 ns (see Word clock rising where the byte changes).

@@ -54,12 +54,15 @@ set_output_delay {*}$outside -max [expr {0.25 * $fast_period}] [get_ports {tx_wo
 set_output_delay {*}$outside -min 0.0 [get_ports {tx_word_o[*]}]
 
 # Deserializer bytes, each against its own word_clk pin
-# The FIFO takes q0..q7 on the rising edge of word_clk. The lane bench (rows word_hold and
-# word_setup, each bit loaded with 2 fF) finds them changing 59 to 141 ps after word_clk rises at
-# the deserializer's pins at ff. The delays count from the port's edge, with no reference pin, so
-# the word_clk tree's insertion delay counts against hold, as it does in the lane.
-set word_change_min 0.059
-set word_change_max 0.141
+# The deserializer changes q0..q7 in the middle of the word clock's period and the FIFO takes them on
+# the rising edge. The lane bench (rows word_hold and word_setup, each bit loaded with 2 fF) finds
+# them changing 2.15 ns (ff) to 2.39 ns (ss) after word_clk rises at the deserializer's pins. Its
+# own bench, with a gate and 5 fF on each bit, gives at most 2.48 ns over six more corners (at ss,
+# -40 C), and the latest delay covers that. The delays count from the port's edge, with no
+# reference pin, so the word_clk tree's insertion delay counts against hold and for setup, as it
+# does in the lane.
+set word_change_min 2.15
+set word_change_max 2.49
 for {set lane 0} {$lane < $lanes} {incr lane} {
   set words {}
   for {set bit [expr {8 * $lane}]} {$bit < 8 * ($lane + 1)} {incr bit} {

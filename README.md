@@ -44,7 +44,7 @@ The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff a
 
 The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the six flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
 
-The receive lanes' training is one engine shared by the sixteen lanes, with a reset synchroniser per clock domain and registered lane control and APB read data, and the logic bench passes on it with the same 376 checks (Logic, Logic bench). Generic synthesis gives 34,834 cells and 8,805 flip-flops, within the logic's budget of 35,000 cells but over its 7,000 flip-flops, because the sixteen lanes hold about 7,500 of them, 3,072 in the receive FIFOs' memories and read delays. The stock flow (`make flow`) is not in CI. Each lane's pins now take a stretch of an edge of their own, and with them the flow routes the current logic without violation: its one whole run (`flow/run.sh`, timing on the routed layout with extracted parasitics) took 57 minutes on 3 cores of a shared machine against the 25 that CI can carry, with setup slack of -0.88 ns at the slow corner (a lane's PRBS7 checker) and +2.43 ns at the fast one, and hold slack of +0.12 and +0.08 ns. The six flow rows stand in `signoff/pending` with these figures (see Design failures, Logic flow and Slow routing). On the first engine the training at ss kept deskew code 22, the lower middle code of an even window, and the margin before the sampling point at ss fell to 0.132 UI against its 0.15 UI row. The engine now takes the middle code away from the window edge with more errors, which keeps 23 at ss and 78 at ff (see Design failures, Training held in every lane).
+The receive lanes' training is one engine shared by the sixteen lanes, with a reset synchroniser per clock domain and registered lane control and APB read data, and the logic bench passes on it with the same 376 checks (Logic, Logic bench). Generic synthesis gives 34,834 cells and 8,805 flip-flops, within the logic's budget of 35,000 cells but over its 7,000 flip-flops, because the sixteen lanes hold about 7,500 of them, 3,072 in the receive FIFOs' memories and read delays. The stock flow (`make flow`) is not in CI. Each lane's pins now take a stretch of an edge of their own, and with them the flow routes the current logic without violation: its one whole run (`flow/run.sh`, timing on the routed layout with extracted parasitics) took 31 minutes on 3 cores beside one other flow run, against the 25 that CI can carry, with setup slack of -0.54 ns at the slow corner (a lane's deskew code to its port, and -0.51 ns on a lane's PRBS7 checker) and +1.32 ns at the fast one, and hold slack of +0.11 and +0.08 ns. The deserializer's byte into the logic, budgeted against each `word_clk` pin, has +0.86 ns of setup slack at the slow corner and +2.07 ns of hold slack at the fast one. The eight flow rows stand in `signoff/pending` with these figures (see Design failures, Logic flow and Slow routing). On the first engine the training at ss kept deskew code 22, the lower middle code of an even window, and the margin before the sampling point at ss fell to 0.132 UI against its 0.15 UI row. The engine now takes the middle code away from the window edge with more errors, which keeps 23 at ss and 78 at ff (see Design failures, Training held in every lane).
 
 What is open stands in `signoff/pending`, which `make test` prints. The skewed and crossed corners are run outside CI by `make corners` and recorded in Skewed and crossed corners, on the schematic of the earlier revision, where the receiver front end stops working at ss and -40 C and misses its impedance with passives against transistors.
 
@@ -87,7 +87,7 @@ Other targets:
 | `make layout` | Draws the TIA into `build/layout/tia.gds` |
 | `make extract` | Draws and extracts the TIA, and merges its parallel fingers into `build/extracted/tia_merged.spice`, which every bench outside signoff simulates (`SICFWD_CELLS=schematic` keeps the schematic) |
 | `make layout-plot` | Draws `doc/plots/tia_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
-| `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners (about 40 minutes on 3 cores where it reaches the end, outside CI), then its figures |
+| `make flow` | The logic through the stock OpenROAD flow at the slow and fast corners (about 30 minutes on 3 cores, outside CI), then its figures |
 
 ## Documents
 
