@@ -188,13 +188,13 @@ The lane bench integrates each of its four supplies over whole words of PRBS7 on
      - ss
      - ff
    * - Far die, data: serializer, driver and pad
-     - 1.24
+     - 1.25
      - 1.31
-     - 1.13
+     - 1.14
    * - Near die, data: pad, TIA, offset loop, reference, slicers, deskew line and deserializer
-     - 6.55
-     - 4.94
-     - 9.82
+     - 6.56
+     - 4.95
+     - 9.83
    * - Far die, clock, one sixteenth
      - 0.08
      - 0.08
@@ -204,9 +204,9 @@ The lane bench integrates each of its four supplies over whole words of PRBS7 on
      - 0.42
      - 0.72
    * - Total
-     - 8.39
-     - 6.75
-     - 11.74
+     - 8.40
+     - 6.76
+     - 11.75
 
 The lane's supplies are not split further by block. Feeding each block through a 0 V source of its own slowed the lane's transient more than tenfold (see Design failures, Supply taps in the lane levels).
 
@@ -281,6 +281,11 @@ Block figures
      - 0 / 0
      - 0 / 0
      - deserializer
+   * - Byte against the word_clk rising edge in the lane, time to the next change / from the last change, 2 fF a bit (ps)
+     - 2173 / 1696
+     - 2191 / 1616
+     - 2150 / 1756
+     - lane_long
    * - Clock phase error at the lanes, clkb against clk (ps)
      - -7.2
      - -3.5
@@ -317,9 +322,9 @@ Block figures
      - 7.4
      - offset_training
 
-The input impedance, offset loop, hand-over, deserializer, deskew and offset figures come from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), the benches with a TIA on its merged extraction, and the offset with the sixteen mismatch samples that sign-off runs at each corner. The single-bit pulse, driver, clock path and squarer figures and the slicer's own figures come from ``python -m sicfwd.kit`` on the schematic of the earlier revision, before the TIA was drawn, and have not been run again. The slicer's trim step was inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but not at ss and -40 C (see Skewed and crossed corners).
+The input impedance, offset loop, hand-over, deserializer, byte timing, deskew and offset figures come from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), the benches with a TIA on its merged extraction, and the offset with the sixteen mismatch samples that sign-off runs at each corner. The single-bit pulse, driver, clock path and squarer figures and the slicer's own figures come from ``python -m sicfwd.kit`` on the schematic of the earlier revision, before the TIA was drawn, and have not been run again. The slicer's trim step was inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but not at ss and -40 C (see Skewed and crossed corners).
 
-``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, about 35 CPU minutes. Its tt and ff figures come from ``signoff sim signoff/sicfwd.toml offset_training --corner C`` on this revision. The transient has not run at other conditions. Over the operating grid only the operating points were run: the loop's balance moves between the gears by at most 0.46 mV at the 124 conditions where the loop holds (Design failures, Trim against a loop still leaving fast mode).
+``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, 27 to 35 CPU minutes. Its tt and ff figures come from ``signoff sim signoff/sicfwd.toml offset_training --corner C`` on the revision before the deserializer's word clock change, whose deck and cells for this bench are the same. The transient has not run at other conditions. Over the operating grid only the operating points were run: the loop's balance moves between the gears by at most 0.46 mV at the 124 conditions where the loop holds (Design failures, Trim against a loop still leaving fast mode).
 
 The deskew bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 3 to 5 CPU minutes a corner.
 

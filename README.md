@@ -18,31 +18,32 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `.ci/run` on a clean clone with an empty HOME, on the revision with the offset loop's calibration gear, its idle clamp on a diode of its own, the offset training row and the model eye that sends the lane's flush words. `.ci/run` passed in 47 minutes on 8 cores, over the 45-minute aim on this machine (item `ci_time` in `signoff/pending`). The offset training transient at ss sets that length: it runs on one ngspice thread for 2,054 s, and the sign-off started it about 9 minutes in, after the runs of the locked rows, so it ran alone for its last 20 minutes. A host that runs about 2.3 times slower, as the landing's 8-core Xeon at 2.0 GHz did, would take near 108 minutes by that ratio (an estimate, not a run), inside the 120-minute limit. In `signoff run signoff/sicfwd.toml` (2,681 s wall, 8,102 CPU s) every row that is not in `signoff/pending` was met, and the lock passed. Its faults check caught all three planted faults in 89 s: the Miller capacitor entered nine times too large (row margin_early_slow, margin_early at ss alone, in the schematic and the layout), the reversed deskew code bits (row deskew_step_first, the first 16 codes swept on their own) and the search that keeps the first passing code (row logic_centre, the logic bench's case noisy_edge alone). It ended in **SIGNOFF OPEN**, because the two input impedance rows and the six flow rows stand in `signoff/pending`. `signoff/tia.toml` also ended in SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed, and its two input impedance rows are pending). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `.ci/run` on a clean clone with an empty HOME, on the revision whose deserializer raises `word_clk` in the middle of its byte, with the rows that time the byte against that edge. `.ci/run` passed in 2,315 s (38.6 minutes) on 8 cores of this machine, under its 45-minute aim. The offset training transient at ss sets that length: it runs on one ngspice thread, and the sign-off started it about 10 minutes in, after the runs of the locked rows, and it ended 1,600 s later, near the end of the sign-off. A host that runs about 2.3 times slower, as the landing's 8-core Xeon at 2.0 GHz did, would take near 89 minutes by that ratio (an estimate, not a run), inside the 120-minute limit. In `signoff run signoff/sicfwd.toml` (2,211 s wall, 7,200 CPU s) every row that is not in `signoff/pending` was met, and the lock passed. Its faults check caught all three planted faults in 79 s: the Miller capacitor entered nine times too large (row margin_early_slow, margin_early at ss alone, in the schematic and the layout), the reversed deskew code bits (row deskew_step_first, the first 16 codes swept on their own) and the search that keeps the first passing code (row logic_centre, the logic bench's case noisy_edge alone). It ended in **SIGNOFF OPEN**, because the two input impedance rows and the eight flow rows stand in `signoff/pending`. `signoff/tia.toml` also ended in SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed, and its two input impedance rows are pending). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, long route with crosstalk (bits compared) | 0 (at least 127) | 0 (176) | 0 (176) | 0 (176) | transistors, extracted TIA |
 | PRBS7 errors, short route (bits compared) | 0 (at least 127) | 0 (176) | | | transistors, extracted TIA |
-| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.818 UI | 0.730 UI | 0.827 UI | transistors, extracted TIA |
+| Eye width at the slicer input, long route | at least 0.45 UI at ss | 0.818 UI | 0.731 UI | 0.827 UI | transistors, extracted TIA |
 | Eye height at the slicer input, long route | at least 60 mV | 272 mV | 295 mV | 312 mV | transistors, extracted TIA |
 | Input impedance at 1 GHz, high gain | 35 to 90 ohm | 58.0 ohm | 81.9 ohm | 44.5 ohm | extracted TIA |
 | Input impedance at 1 GHz, low gain | 35 to 90 ohm | 60.0 ohm | 84.1 ohm | 44.5 ohm | extracted TIA |
-| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.39 pJ/bit | 6.75 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
-| Energy, short route | at most 28 pJ/bit at tt | 8.64 pJ/bit | | | transistors, extracted TIA |
+| Energy, long route (data bit and 1/16 of the clock path) | at most 28 pJ/bit at tt | 8.40 pJ/bit | 6.76 pJ/bit | 11.7 pJ/bit | transistors, extracted TIA |
+| Energy, short route | at most 28 pJ/bit at tt | 8.65 pJ/bit | | | transistors, extracted TIA |
 | Residual slicer offset after trim, worst of 16 mismatch samples | at most 12 mV | 6.6 mV | 5.2 mV | 5.8 mV | transistors, extracted TIA |
-| Residual slicer offset after a trim in the training's own sequence, nominal devices | at most 12 mV | 7.2 mV | 3.5 mV | 7.4 mV | transistors, extracted TIA |
+| Residual slicer offset after a trim in the training's own sequence, nominal devices | at most 12 mV | 7.2 mV | 3.5 mV | 7.4 mV | transistors, extracted TIA; tt and ff from `signoff sim` on the revision before, outside CI |
 | Deskew range / largest step | at least 520 ps / at most 32 ps | 1480 / 14.5 ps | 2006 / 20.5 ps | 1114 / 12.7 ps | transistors, schematic |
 | Timing margin before / after the sampling point at 1e-12 | at least 0.15 UI | 0.185 / 0.243 UI | 0.166 / 0.154 UI | 0.227 / 0.262 UI | model, extracted TIA |
-| Model against transistors, eye width / height difference | within 20 % | 10.4 / 8.4 % | 19.4 / 10.8 % | 9.5 / 8.6 % | model and transistors |
+| Model against transistors, eye width / height difference | within 20 % | 10.4 / 8.5 % | 19.3 / 10.9 % | 9.5 / 8.5 % | model and transistors |
+| Byte against the word_clk rising edge that the logic takes it on: time to the next change / from the last change, long route, 2 fF a bit (project's own rows) | at least 1000 / 1000 ps | 2173 / 1696 ps | 2191 / 1616 ps | 2150 / 1756 ps | transistors, extracted TIA |
 | Logic bench failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus |
 | Flow: routing, slack at slow and fast corners, derate | 0 violations, no negative slack, 5 % | not run in CI (see below) | | | |
 
 The input impedance rows are judged at -40, 27 and 105 C and at 1.71, 1.8 and 1.89 V at each corner. The table gives their nominal points. Over those 27 points the extracted TIA misses at four (ss at -40 C and 1.71 or 1.8 V, ss at 27 C and 1.71 V, tt at -40 C and 1.71 V), up to 213.2 ohm in high gain at ss, -40 C, 1.8 V, where the TIA stops inverting. These rows stand in `signoff/pending`. `make grid` meets 100 of 135 conditions of process, temperature, supply and passives (Skewed and crossed corners, Input impedance over the operating range).
 
-The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff and 49 on the short route, with trim codes 1 at tt on both routes, 0 at ss and 2 at ff on both slicers. The sampling point lay 1.22, 0.31 and 1.50 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 681 to 829 CPU seconds, and a model bench 12 to 17, because it takes the block runs that the lane bench stored. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.4 %) sits close to its limit.
+The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff and 49 on the short route, with trim codes 1 at tt on both routes, 0 at ss and 2 at ff on both slicers. The sampling point lay 1.23, 0.30 and 1.50 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 607 to 685 CPU seconds, and a model bench 12 to 14, because it takes the block runs that the lane bench stored. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.4 %) sits close to its limit.
 
-The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the six flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
+The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the eight flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
 
 The receive lanes' training is one engine shared by the sixteen lanes, with a reset synchroniser per clock domain and registered lane control and APB read data, and the logic bench passes on it with the same 376 checks (Logic, Logic bench). Generic synthesis gives 34,834 cells and 8,805 flip-flops, within the logic's budget of 35,000 cells but over its 7,000 flip-flops, because the sixteen lanes hold about 7,500 of them, 3,072 in the receive FIFOs' memories and read delays. The stock flow (`make flow`) is not in CI. Each lane's pins now take a stretch of an edge of their own, and with them the flow routes the current logic without violation: its one whole run (`flow/run.sh`, timing on the routed layout with extracted parasitics) took 31 minutes on 3 cores beside one other flow run, against the 25 that CI can carry, with setup slack of -0.54 ns at the slow corner (a lane's deskew code to its port, and -0.51 ns on a lane's PRBS7 checker) and +1.32 ns at the fast one, and hold slack of +0.11 and +0.08 ns. The deserializer's byte into the logic, budgeted against each `word_clk` pin, has +0.86 ns of setup slack at the slow corner and +2.07 ns of hold slack at the fast one. The eight flow rows stand in `signoff/pending` with these figures (see Design failures, Logic flow and Slow routing). On the first engine the training at ss kept deskew code 22, the lower middle code of an even window, and the margin before the sampling point at ss fell to 0.132 UI against its 0.15 UI row. The engine now takes the middle code away from the window edge with more errors, which keeps 23 at ss and 78 at ff (see Design failures, Training held in every lane).
 
