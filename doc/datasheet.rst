@@ -617,7 +617,7 @@ Logic implementation
 
 The logic goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate early and late. The logic is not signed off for timing or routing, and the flow is not part of CI (see Design failures, Logic flow and Slow routing).
 
-Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,161 cells of 410,902 um2. Each lane's pins take a stretch of an edge of their own (``flow/io.tcl``), four lanes an edge, with the register, clock and sideband pins in the middle of the left edge. The constraints budget each lane's ``rx_word_i`` against its ``word_clk`` pin, changing 2.15 to 2.49 ns after ``word_clk`` rises (the lane bench at tt, ss and ff and the deserializer bench at six more corners), so the word clock tree's delay counts as it does in the lane. One whole run of the flow on this logic (``flow/run.sh`` on 3 cores, beside one other flow run on the same machine, then ``python -m sicfwd.flow_report``) gave these figures from the finish stage's reports, on the routed layout with parasitics extracted by OpenRCX:
+Generic Yosys synthesis of the current logic (``synth -flatten -top sicfwd_top``) gives 34,834 cells and 8,805 flip-flops, against a budget of 35,000 and 7,000. The flow's synthesis maps it to 35,161 cells of 410,902 um2. Each lane's pins take a stretch of an edge of their own (``flow/io.tcl``), four lanes an edge, with the register, clock and sideband pins in the middle of the left edge. The constraints budget each lane's ``rx_word_i`` against its ``word_clk`` pin, changing 2.15 to 2.49 ns after ``word_clk`` rises (the lane bench gives 2.15 to 2.39 ns at tt, ss and ff and the deserializer bench up to 2.48 ns at six more corners), so the word clock tree's delay counts as it does in the lane. One whole run of the flow on this logic (``flow/run.sh`` on 3 cores, beside one other flow run on the same machine, then ``python -m sicfwd.flow_report``) gave these figures from the finish stage's reports, on the routed layout with parasitics extracted by OpenRCX:
 
 .. list-table::
    :header-rows: 1

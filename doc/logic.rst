@@ -89,7 +89,7 @@ The gearbox registers the word on ``clk`` and sends bits [7:0] on the first ``cl
 Receive
 ~~~~~~~
 
-The FIFO pairs the bytes of the deserializer in the ``word_clk`` domain, the earlier byte in bits [7:0]. Pairing starts at the reset release, so the pairs are aligned with nothing in particular, and the rotation takes care of that together with the bit position. It takes each byte on the rising edge of ``word_clk``, which the deserializer puts in the middle of the byte: ``rx_word_i`` changes 2.15 to 2.49 ns after ``word_clk`` rises at the deserializer's pins (the lane bench's rows ``word_hold`` and ``word_setup``, and the deserializer bench), and the constraints budget it against each ``word_clk`` pin with those two figures.
+The FIFO pairs the bytes of the deserializer in the ``word_clk`` domain, the earlier byte in bits [7:0]. Pairing starts at the reset release, so the pairs are aligned with nothing in particular, and the rotation takes care of that together with the bit position. It takes each byte on the rising edge of ``word_clk``, which the deserializer puts in the middle of the byte: ``rx_word_i`` changes 2.15 to 2.48 ns after ``word_clk`` rises at the deserializer's pins (the lane bench's rows ``word_hold`` and ``word_setup`` at tt, ss and ff, and the deserializer bench at six more corners), and the constraints budget it against each ``word_clk`` pin from 2.15 to 2.49 ns.
 
 .. list-table::
    :header-rows: 1
