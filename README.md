@@ -43,7 +43,7 @@ The input impedance rows are judged at -40, 27 and 105 C and at 1.71, 1.8 and 1.
 
 The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff and 49 on the short route, with trim codes 1 at tt on both routes, 0 at ss and 2 at ff on both slicers. The sampling point lay 1.23, 0.30 and 1.50 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 607 to 685 CPU seconds, and a model bench 12 to 14, because it takes the block runs that the lane bench stored. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.4 %) sits close to its limit.
 
-The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, an area of 4451 um2 with 391 fF of wiring, the input impedance of the TIA alone at 58.4/60.3, 85.2/87.1 and 44.2/44.3 ohm (high/low gain) at tt, ss and ff, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the eight flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
+The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF FAIL, because a release allows nothing open and its two input impedance rows stand in `signoff/pending`. Every other check passed: no DRC violation (the KLayout deck and Magic's rules, both run), an LVS match of 21 devices and 5 ports, an area of 4451 um2 with 391 fF of wiring, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The input impedance of the TIA alone is 58.4/60.3, 85.3/86.7 and 44.2/44.3 ohm (high/low gain) at the nominal points of tt, ss and ff, and up to 222.4 ohm at ss, -40 C, 1.8 V, one of the 4 of its 27 points outside the row. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the eight flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
 
 The receive lanes' training is one engine shared by the sixteen lanes, with a reset synchroniser per clock domain and registered lane control and APB read data, and the logic bench passes on it with the same 376 checks (Logic, Logic bench). Generic synthesis gives 34,834 cells and 8,805 flip-flops, within the logic's budget of 35,000 cells but over its 7,000 flip-flops, because the sixteen lanes hold about 7,500 of them, 3,072 in the receive FIFOs' memories and read delays. The stock flow (`make flow`) is not in CI. Each lane's pins now take a stretch of an edge of their own, and with them the flow routes the current logic without violation: its one whole run (`flow/run.sh`, timing on the routed layout with extracted parasitics) took 31 minutes on 3 cores beside one other flow run, against the 25 that CI can carry, with setup slack of -0.54 ns at the slow corner (a lane's deskew code to its port, and -0.51 ns on a lane's PRBS7 checker) and +1.32 ns at the fast one, and hold slack of +0.11 and +0.08 ns. The deserializer's byte into the logic, budgeted against each `word_clk` pin, has +0.86 ns of setup slack at the slow corner and +2.07 ns of hold slack at the fast one. The eight flow rows stand in `signoff/pending` with these figures (see Design failures, Logic flow and Slow routing). On the first engine the training at ss kept deskew code 22, the lower middle code of an even window, and the margin before the sampling point at ss fell to 0.132 UI against its 0.15 UI row. The engine now takes the middle code away from the window edge with more errors, which keeps 23 at ss and 78 at ff (see Design failures, Training held in every lane).
 
