@@ -45,10 +45,8 @@ pytest: $(PYTHON_VENV)
 
 # CPU time: the whole run, each command bench by its own log, and each deck run's wall time
 # Every configuration runs even when an earlier one fails, so that each verdict is printed.
-# The block simulations that the lane and model benches share start from an empty store, so that each run simulates them once.
 signoff: $(PYTHON_VENV)
 	$(MAKE) extract
-	rm -rf build/cache
 	@failed=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

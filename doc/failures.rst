@@ -291,8 +291,8 @@ Model eye ended on a bit with nothing after it
 Block simulations one after another
    The lane and model benches ran their eight block simulations one after another, 250 s of the lane bench at tt before its transient could start. They now run two at a time, each ngspice run on one thread in a folder of its own. The clock run and the nominal line run that needs its result (about 115 s) are the longest chain, so a third run would not shorten it. The link file at tt came out byte for byte the same. Splitting the nominal line run by codes would shorten the chain further, but it changes that deck, so it was not done.
 
-Same blocks simulated by two benches
-   The model bench and ``lane_long`` simulated the same eight blocks at the same corner. Each block run is now stored in ``build/cache/`` under a hash of its deck without comment lines (signoff heads each bench's copy of the cells with the bench's name), every file that the deck includes, its ``.spiceinit`` and the ngspice binary. A run takes a lock on its hash, so a second bench waits for the first instead of simulating, and an entry is read only when it is whole and every file matches its manifest. A deck whose includes cannot all be read runs without the store. The model bench at tt took 18 s wall and 17.5 CPU s behind ``lane_long`` with every figure the same, 130 s and 213 CPU s with an empty store, and 231 s and 228 CPU s before the change. CPU time of one deck varied by up to 40 % with the machine's load (the nominal line run took 93 to 154 CPU s), so the model benches before and after ran back to back.
+Same blocks simulated by two benches (store taken out)
+   The model bench and ``lane_long`` simulated the same eight blocks at the same corner. Each block run was then stored in ``build/cache/`` under a hash of its deck without comment lines (signoff heads each bench's copy of the cells with the bench's name), every file that the deck includes, its ``.spiceinit`` and the ngspice binary. A run takes a lock on its hash, so a second bench waits for the first instead of simulating, and an entry is read only when it is whole and every file matches its manifest. A deck whose includes cannot all be read runs without the store. The model bench at tt took 18 s wall and 17.5 CPU s behind ``lane_long`` with every figure the same, 130 s and 213 CPU s with an empty store, and 231 s and 228 CPU s before the change. CPU time of one deck varied by up to 40 % with the machine's load (the nominal line run took 93 to 154 CPU s), so the model benches before and after ran back to back. The store let one bench take another bench's runs, which the project's benches must not do, so it was taken out again: each bench simulates its own blocks, and the model bench at tt takes 191 CPU s (``signoff sim signoff/sicfwd.toml model --corner tt``, margins unchanged at 0.185 and 0.243 UI).
 
 Device bypass in the block runs
    Bypass cut the pulse run from 73 to 60 CPU s, but moved the pulse by up to 3.9 mV on its edges. The block runs feed the training, and the margin after the sampling point at ss sits within 0.005 UI of its row, so they keep their decks and the link file stays the same.

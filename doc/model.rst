@@ -67,13 +67,9 @@ The runs go two at a time, each ngspice run on one thread in a folder of its own
 folder. The clock run and the nominal line run that needs its result form the longest chain, so
 they start first and the other runs share the second slot.
 
-Each run is also kept in ``build/cache/``, under a hash of its deck without comment lines, every
-file that the deck includes, its ``.spiceinit`` and the ngspice binary. A later run with the same
-hash copies the stored output instead of simulating, so the model bench and ``lane_long`` at one
-corner simulate the blocks once between them. A bench that asks for a run that another bench is
-simulating waits for it. An entry is renamed into place only when it is whole, and it is read only
-when every file matches the hash in its manifest. ``make signoff`` empties the store first, and
-the log names every run that was read from it.
+Every bench simulates these runs itself, at its own corner: the model bench and ``lane_long``
+simulate the same blocks, and neither takes a run of the other. The model bench takes about 190
+CPU seconds a corner (191 at tt in ``signoff sim signoff/sicfwd.toml model --corner tt``).
 
 Note the following points about these runs:
 

@@ -5,7 +5,7 @@ import resource
 
 import numpy as np
 
-from . import cache, kit, lane, waves
+from . import kit, lane, waves
 
 UI = lane.UI
 PERIOD = 2 * UI
@@ -55,8 +55,8 @@ def control_lines(options):
     return lane.transient(saves, step, stop, largest, uic=False)
 
 
-def block_run(setup, name, deck, outputs=("waves.txt",)):
-    """One block simulation in a folder of its own, or the stored run of the same deck.
+def block_run(setup, name, deck):
+    """One block simulation in a folder of its own, inside the bench's run folder.
 
     Returns ngspice's output and the folder.
     """
@@ -65,11 +65,8 @@ def block_run(setup, name, deck, outputs=("waves.txt",)):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    output, cpu, stored = cache.run(path, folder, 3000, outputs)
-    if stored:
-        log(f"{name}: stored run of the same deck taken from {cache.FOLDER}, ngspice took {cpu:.0f} CPU seconds on it")
-    else:
-        log(f"{name}: ngspice took {cpu:.0f} CPU seconds")
+    output, cpu = kit.execute(path, folder, 3000)
+    log(f"{name}: ngspice took {cpu:.0f} CPU seconds")
     return output, folder
 
 
@@ -338,7 +335,7 @@ def noise_deck(setup, gain_high, level):
 
 
 def run_figures(setup, name, deck, expected):
-    output, _ = block_run(setup, name, deck, outputs=())
+    output, _ = block_run(setup, name, deck)
     found = kit.figures(output)
     missing = [key for key in expected if key not in found]
     if missing:

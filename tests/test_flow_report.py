@@ -86,29 +86,29 @@ def test_worst_taken_over_groups():
         assert worst_slacks("corner slow\n" + body + hold, "slow") == (0.25, 0.20)
 
 
-def test_word_report_not_taken_for_the_whole(tmp_path):
-    print("the whole fast report given as the word inputs' must fail, and the word report as the whole")
+def swapped_reports(tmp_path, first, second):
+    """A flow tree with two of its reports exchanged."""
     work = flow_tree(tmp_path)
     reports = work.joinpath("reports", *PLACE)
-    whole = (reports / "6_finish_fast.rpt").read_text()
-    (reports / "6_finish_fast.rpt").write_text((reports / "6_finish_fast_word.rpt").read_text())
+    text = (reports / first).read_text()
+    (reports / first).write_text((reports / second).read_text())
+    (reports / second).write_text(text)
+    return work
+
+
+def test_word_report_not_taken_for_the_whole(tmp_path):
+    print("the fast report and the fast word report exchanged must fail on the first that is read")
     with pytest.raises(FlowReportError, match="'corner fast'"):
-        figures(work)
-    (reports / "6_finish_fast.rpt").write_text(whole)
-    (reports / "6_finish_fast_word.rpt").write_text(whole)
-    with pytest.raises(FlowReportError, match="'word inputs at corner fast'"):
-        figures(work)
+        figures(swapped_reports(tmp_path / "a", "6_finish_fast.rpt", "6_finish_fast_word.rpt"))
+    print("the word reports of the two corners exchanged must fail, on the slow one, which is read first")
+    with pytest.raises(FlowReportError, match="'word inputs at corner slow'"):
+        figures(swapped_reports(tmp_path / "b", "6_finish_fast_word.rpt", "6_finish_slow_word.rpt"))
 
 
 def test_corners_not_swapped(tmp_path):
     print("the slow report given as fast must fail")
-    work = flow_tree(tmp_path)
-    reports = work.joinpath("reports", *PLACE)
-    slow = (reports / "6_finish_slow.rpt").read_text()
-    (reports / "6_finish_slow.rpt").write_text((reports / "6_finish_fast.rpt").read_text())
-    (reports / "6_finish_fast.rpt").write_text(slow)
     with pytest.raises(FlowReportError, match="corner"):
-        figures(work)
+        figures(swapped_reports(tmp_path, "6_finish_slow.rpt", "6_finish_fast.rpt"))
 
 
 def test_derate_takes_the_smaller_side():

@@ -41,7 +41,7 @@ The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it c
 
 The input impedance rows are judged at -40, 27 and 105 C and at 1.71, 1.8 and 1.89 V at each corner. The table gives their nominal points. Over those 27 points the extracted TIA misses at four (ss at -40 C and 1.71 or 1.8 V, ss at 27 C and 1.71 V, tt at -40 C and 1.71 V), up to 213.2 ohm in high gain at ss, -40 C, 1.8 V, where the TIA stops inverting. These rows stand in `signoff/pending`. `make grid` meets 100 of 135 conditions of process, temperature, supply and passives (Skewed and crossed corners, Input impedance over the operating range).
 
-The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff and 49 on the short route, with trim codes 1 at tt on both routes, 0 at ss and 2 at ff on both slicers. The sampling point lay 1.23, 0.30 and 1.50 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 607 to 685 CPU seconds, and a model bench 12 to 14, because it takes the block runs that the lane bench stored. The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.4 %) sits close to its limit.
+The trained codes were deskew 46, 23 and 78 on the long route at tt, ss and ff and 49 on the short route, with trim codes 1 at tt on both routes, 0 at ss and 2 at ff on both slicers. The sampling point lay 1.23, 0.30 and 1.50 steps early of the transistor eye's centre on the long route and 2.9 steps on the short route. Training keeps the centre of the model's eye, and the transistor eye over 176 bits is centred later at tt and ff. A lane bench took 607 to 685 CPU seconds, and a model bench 12 to 14, because in that run it took the block runs that the lane bench had stored. That store is gone, so every bench now simulates its own blocks: the model bench at tt took 191 CPU seconds without it (`signoff sim signoff/sicfwd.toml model --corner tt`, extracted TIA, the same margins). The stretch rows of the margin (0.2 UI a side) are missed at ss, and the width agreement at ss (19.4 %) sits close to its limit.
 
 The drawn TIA's own configuration, `signoff run signoff/tia.toml --release` on this revision, ended in SIGNOFF FAIL, because a release allows nothing open and its two input impedance rows stand in `signoff/pending`. Every other check passed: no DRC violation (the KLayout deck and Magic's rules, both run), an LVS match of 21 devices and 5 ports, an area of 4451 um2 with 391 fF of wiring, and the planted fault `fault_layout` (a contact left out of the feedback resistor) caught by LVS. The input impedance of the TIA alone is 58.4/60.3, 85.3/86.7 and 44.2/44.3 ohm (high/low gain) at the nominal points of tt, ss and ff, and up to 222.4 ohm at ss, -40 C, 1.8 V, one of the 4 of its 27 points outside the row. The release check of `signoff/sicfwd.toml` was not run on this revision. A release allows nothing open, and the eight flow rows, `flow`, `crossed_corners` and `deskew_bench_time` stand in `signoff/pending`.
 
