@@ -324,7 +324,7 @@ Block figures
 
 The input impedance, offset loop, hand-over, deserializer, byte timing, deskew and offset figures come from the clean-clone CI run of this revision (``signoff run signoff/sicfwd.toml``), the benches with a TIA on its merged extraction, and the offset with the sixteen mismatch samples that sign-off runs at each corner. The single-bit pulse, driver, clock path and squarer figures and the slicer's own figures come from ``python -m sicfwd.kit`` on the schematic of the earlier revision, before the TIA was drawn, and have not been run again. The slicer's trim step was inside its 2.5 to 4 mV window at tt, ss and ff, and also at sf (2.80 to 3.57 mV) and fs (3.07 to 3.53 mV), but not at ss and -40 C (see Skewed and crossed corners).
 
-``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, 27 to 35 CPU minutes. Its tt and ff figures come from ``signoff sim signoff/sicfwd.toml offset_training --corner C`` on the revision before the deserializer's word clock change, whose deck and cells for this bench are the same. The transient has not run at other conditions. Over the operating grid only the operating points were run: the loop's balance moves between the gears by at most 0.46 mV at the 124 conditions where the loop holds (Design failures, Trim against a loop still leaving fast mode).
+``benches/offset_training.sp`` runs the trim as the logic sequences it, in one transient from fast mode on the 1010 pattern through the sideband exchange to the verify count (lane 0 of a one-lane die, whose counts come soonest after fast mode and after each code write), on the far driver, the long route with both aggressors, the extracted TIA, the offset loop, the reference and both slicers. It then reads each slicer's threshold against the TIA output's level with the loop settled on balanced data and cal_en low. Sign-off runs it at ss, 27 to 43 CPU minutes. Its tt and ff figures come from ``signoff sim signoff/sicfwd.toml offset_training --corner C`` on the revision before the deserializer's word clock change, whose deck and cells for this bench are the same. The transient has not run at other conditions. Over the operating grid only the operating points were run: the loop's balance moves between the gears by at most 0.46 mV at the 124 conditions where the loop holds (Design failures, Trim against a loop still leaving fast mode).
 
 The deskew bench sweeps all 128 codes in one transient, changing the code while the line's input is low, and takes about 3 to 5 CPU minutes a corner.
 

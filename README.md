@@ -18,7 +18,7 @@ sicfwd is die-to-die interface IP for chiplets on an organic package: a 2 Gb/s s
 
 The lane trains itself. At each corner the lane bench simulates the blocks for the link model, runs the logic's training on the model in Icarus, and puts the codes that the logic found (gain, both slicer trims, deskew) into the transistor lane, which then carries 176 bits of PRBS7 after a 32-bit preamble. The eye of the model for the same bits is compared with the transistor eye.
 
-The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `.ci/run` on a clean clone with an empty HOME, on the revision whose deserializer raises `word_clk` in the middle of its byte, with the rows that time the byte against that edge. `.ci/run` passed in 2,315 s (38.6 minutes) on 8 cores of this machine, under its 45-minute aim. The offset training transient at ss sets that length: it runs on one ngspice thread, and the sign-off started it about 10 minutes in, after the runs of the locked rows, and it ended 1,600 s later, near the end of the sign-off. A host that runs about 2.3 times slower, as the landing's 8-core Xeon at 2.0 GHz did, would take near 89 minutes by that ratio (an estimate, not a run), inside the 120-minute limit. In `signoff run signoff/sicfwd.toml` (2,211 s wall, 7,200 CPU s) every row that is not in `signoff/pending` was met, and the lock passed. Its faults check caught all three planted faults in 79 s: the Miller capacitor entered nine times too large (row margin_early_slow, margin_early at ss alone, in the schematic and the layout), the reversed deskew code bits (row deskew_step_first, the first 16 codes swept on their own) and the search that keeps the first passing code (row logic_centre, the logic bench's case noisy_edge alone). It ended in **SIGNOFF OPEN**, because the two input impedance rows and the eight flow rows stand in `signoff/pending`. `signoff/tia.toml` also ended in SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed, and its two input impedance rows are pending). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
+The TIA is drawn (`layout/tia.tcl`), and every figure of a bench that holds it comes from its extraction: the lane, the link model, the input impedance, the offset loop and the slicer offset. Magic's netlist is simulated with its parallel fingers merged into the schematic's multi-finger devices. Every other block is simulated from its schematic with estimated wire loads. The figures below come from `.ci/run` on a clean clone with an empty HOME, on the revision whose deserializer raises `word_clk` in the middle of its byte, with the rows that time the byte against that edge. `.ci/run` passed in 2,315 s (38.6 minutes) on 8 cores of this machine, under its 45-minute aim. The offset training transient at ss sets that length: it runs on one ngspice thread, and the sign-off started it about 10 minutes in, after the runs of the locked rows, and it ended 1,600 s later, near the end of the sign-off. Two later clean-clone runs, after the documents and after the block-run store was taken out, passed in 41.7 and 57.2 minutes. In the last the machine ran slower throughout (`signoff/tia.toml`, which did not change, took 61 s against 33 s, and the offset training transient 2,532 s), so the 45-minute aim is not held, and the item `ci_time` in `signoff/pending` says so. A host that runs about 2.3 times slower than the first run's, as the landing's 8-core Xeon at 2.0 GHz did, would take near 89 minutes by that ratio (an estimate, not a run), inside the 120-minute limit. In `signoff run signoff/sicfwd.toml` (2,211 s wall, 7,200 CPU s) every row that is not in `signoff/pending` was met, and the lock passed. Its faults check caught all three planted faults in 79 s: the Miller capacitor entered nine times too large (row margin_early_slow, margin_early at ss alone, in the schematic and the layout), the reversed deskew code bits (row deskew_step_first, the first 16 codes swept on their own) and the search that keeps the first passing code (row logic_centre, the logic bench's case noisy_edge alone). It ended in **SIGNOFF OPEN**, because the two input impedance rows and the eight flow rows stand in `signoff/pending`. `signoff/tia.toml` also ended in SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed, and its two input impedance rows are pending). The PRBS rows show that the lane carries data, not that its error rate is low. The margins are model estimates at 1e-12, with 3 ps rms random jitter on data and on the clock and the extracted TIA's simulated output noise (0.62 to 0.85 mV rms).
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
